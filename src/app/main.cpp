@@ -1,0 +1,139 @@
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <thread>
+
+#include <CLI/CLI.hpp>
+
+#include "app/cap2d.hpp"
+#include "app/stack_report.hpp"
+#include "geometry/generator.hpp"
+#include "geometry/section.hpp"
+#include "kit/itf.hpp"
+
+using namespace bnc;
+
+namespace {
+
+struct KitChoice {
+    std::string kit{kit::default_kit};
+    std::string itf;
+
+    kit::Stack load() const { return kit::read_itf(itf.empty() ? kit::itf_path(kit) : std::filesystem::path(itf)); }
+};
+
+void add_kit_options(CLI::App* command, KitChoice& choice)
+{
+    command->add_option("--kit", choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
+    command->add_option("--itf", choice.itf, "ITF file in place of the kit's typical one");
+}
+
+std::string join(const std::vector<std::string>& words, const std::string& separator)
+{
+    std::string text;
+    for (std::size_t i = 0; i < words.size(); ++i)
+        text += (i ? separator : "") + words[i];
+    return text;
+}
+
+std::string figure(double value)
+{
+    std::ostringstream text;
+    text.precision(6);
+    text << value;
+    return text.str();
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"BlockNetCap: reference capacitance of the wires on IHP SG13G2 sequential cell outputs"};
+    app.require_subcommand(1);
+
+    KitChoice kit_choice;
+    const std::string default_sections = "tests/cases/sections_ci.toml";
+
+    auto* stack = app.add_subcommand("stack", "print the metal stack read from the kit's ITF");
+    add_kit_options(stack, kit_choice);
+
+    auto* sections = app.add_subcommand("sections", "generate a cross-section list");
+    add_kit_options(sections, kit_choice);
+    geometry::GeneratorOptions generator;
+    std::string output;
+    sections->add_option("--seed", generator.seed, "seed of the draw")->required();
+    sections->add_option("--count", generator.count, "number of sections")->required();
+    sections->add_option("--layers", generator.layers, "metals drawn from")->required()->delimiter(',');
+    sections->add_option("--max-traces", generator.max_traces)->capture_default_str();
+    sections->add_option("--max-factor", generator.max_factor, "largest multiple of the minimum width and spacing")
+        ->capture_default_str();
+    sections->add_option("--output", output, "file to write")->required();
+
+    auto* cap2d = app.add_subcommand("cap2d", "moment method against the finite-difference reference");
+    add_kit_options(cap2d, kit_choice);
+    std::string sections_file = default_sections;
+    std::string report = "build/cap2d/report.md";
+    int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    app::Bounds bounds;
+    cap2d->add_option("--sections", sections_file)->capture_default_str();
+    cap2d->add_option("--report", report)->capture_default_str();
+    cap2d->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
+
+    auto* table = app.add_subcommand("table", "capacitance table of a cross-section list by the moment method");
+    add_kit_options(table, kit_choice);
+    table->add_option("--sections", sections_file)->capture_default_str();
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (stack->parsed()) {
+            std::cout << app::stack_table(kit_choice.load());
+            return 0;
+        }
+
+        if (sections->parsed()) {
+            const auto loaded = kit_choice.load();
+            std::ostringstream command;
+            command << "blocknetcap sections --seed " << generator.seed << " --count " << generator.count
+                    << " --layers " << join(generator.layers, ",") << " --max-traces " << generator.max_traces
+                    << " --max-factor " << generator.max_factor << " --output " << output;
+            const std::string text = geometry::generate_sections(loaded, generator, command.str());
+            std::ofstream out(output);
+            if (!(out << text))
+                throw std::runtime_error("cannot write " + output);
+            return 0;
+        }
+
+        if (table->parsed()) {
+            std::cout << app::capacitance_table(geometry::read_sections(sections_file, kit_choice.load()));
+            return 0;
+        }
+
+        if (cap2d->parsed()) {
+            const auto list = geometry::read_sections(sections_file, kit_choice.load());
+            const auto result = app::run_cap2d(list, bounds, jobs);
+            const std::string command = "blocknetcap cap2d --sections " + sections_file;
+            app::write_cap2d_report(result, command, report);
+
+            std::cout << "sections = " << list.size() << "\n";
+            std::cout << "self_error_pct = " << figure(result.worst.self_error_pct) << "\n";
+            std::cout << "coupling_error_pct = " << figure(result.worst.coupling_error_pct) << "\n";
+            std::cout << "wide_plate_ratio = " << figure(result.wide_plate_ratio) << "\n";
+            std::cout << "mom_seconds = " << figure(result.mom_seconds) << "\n";
+            std::cout << "reference_seconds = " << figure(result.reference_seconds) << "\n";
+            std::cerr << "worst self difference at " << result.worst.self_where << ", worst coupling difference at "
+                      << result.worst.coupling_where << "; report in " << report << "\n";
+            for (const auto& failure : result.failures)
+                std::cerr << "blocknetcap: cap2d: " << failure << "\n";
+            const bool finite = std::isfinite(result.worst.self_error_pct)
+                                && std::isfinite(result.worst.coupling_error_pct)
+                                && std::isfinite(result.wide_plate_ratio);
+            return result.failures.empty() && finite && !list.empty() ? 0 : 1;
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "blocknetcap: error: " << error.what() << "\n";
+        return 1;
+    }
+    return 1;
+}

@@ -1,0 +1,570 @@
+#include "fdm/fdm.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <sstream>
+#include <string>
+
+#include <Eigen/OrderingMethods>
+#include <Eigen/Sparse>
+#include <Eigen/SparseCholesky>
+
+namespace bnc::fdm {
+
+namespace {
+
+using geometry::Capacitance;
+using geometry::Section;
+using geometry::Trace;
+
+// required lines closer than this are one line
+constexpr double merge_um = 1e-9;
+
+// share of the error budget that the box loop may use, the rest is left to the mesh
+constexpr double box_share = 0.25;
+
+constexpr int free_node = -1;
+constexpr int ground_node = -2;
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text.precision(12);
+    text << value;
+    return text.str();
+}
+
+[[noreturn]] void fail(const Section& section, const std::string& what)
+{
+    throw Error("fdm: section '" + section.name + "': " + what);
+}
+
+std::string trace_name(const Section& section, std::size_t index)
+{
+    const std::string& layer = section.traces[index].layer;
+    return "trace " + std::to_string(index) + (layer.empty() ? "" : " (" + layer + ")");
+}
+
+// cell counts of a graded mesh: cells grow geometrically from the smallest size at the
+// nearest singular line, so the size grows linearly with the distance d from it and the
+// count of cells from that line is log(1 + (ratio - 1) d / smallest) / log(ratio)
+class Grading {
+public:
+    Grading(std::vector<double> singular, double smallest, double growth_ratio)
+        : singular_(std::move(singular)), smallest_(smallest), slope_(growth_ratio - 1),
+          log_ratio_(std::log(growth_ratio))
+    {
+        std::sort(singular_.begin(), singular_.end());
+        singular_.erase(std::unique(singular_.begin(), singular_.end()), singular_.end());
+        breaks_ = singular_;
+        for (std::size_t k = 0; k + 1 < singular_.size(); ++k)
+            breaks_.push_back(0.5 * (singular_[k] + singular_[k + 1]));
+        std::sort(breaks_.begin(), breaks_.end());
+    }
+
+    double count(double from, double to) const
+    {
+        double total = 0;
+        double start = from;
+        auto next = std::upper_bound(breaks_.begin(), breaks_.end(), from);
+        while (start < to) {
+            const double end = (next == breaks_.end()) ? to : std::min(*next, to);
+            total += piece(start, end);
+            start = end;
+            if (next != breaks_.end())
+                ++next;
+        }
+        return total;
+    }
+
+    // the point between from and to with the given count from `from`
+    double locate(double from, double to, double target) const
+    {
+        double low = from;
+        double high = to;
+        for (int step = 0; step < 200; ++step) {
+            const double middle = 0.5 * (low + high);
+            if (middle <= low || middle >= high)
+                break;
+            if (count(from, middle) < target)
+                low = middle;
+            else
+                high = middle;
+        }
+        return 0.5 * (low + high);
+    }
+
+private:
+    // a piece lies on one side of its nearest singular line
+    double piece(double start, double end) const
+    {
+        if (end <= start)
+            return 0;
+        const double middle = 0.5 * (start + end);
+        auto above = std::lower_bound(singular_.begin(), singular_.end(), middle);
+        double nearest;
+        if (above == singular_.end())
+            nearest = singular_.back();
+        else if (above == singular_.begin())
+            nearest = *above;
+        else
+            nearest = (*above - middle < middle - *(above - 1)) ? *above : *(above - 1);
+
+        const double near_distance = std::min(std::abs(start - nearest), std::abs(end - nearest));
+        return std::log1p(slope_ * (end - start) / (smallest_ + slope_ * near_distance)) / log_ratio_;
+    }
+
+    std::vector<double> singular_;
+    std::vector<double> breaks_;
+    double smallest_;
+    double slope_;
+    double log_ratio_;
+};
+
+std::vector<double> graded_lines(std::vector<double> required, const Grading& grading, int level)
+{
+    std::sort(required.begin(), required.end());
+    std::vector<double> kept;
+    for (double value : required)
+        if (kept.empty() || value - kept.back() > merge_um)
+            kept.push_back(value);
+
+    std::vector<double> coarse{kept.front()};
+    for (std::size_t k = 0; k + 1 < kept.size(); ++k) {
+        const double from = kept[k];
+        const double to = kept[k + 1];
+        const double cells = grading.count(from, to);
+        const int count = std::max(1, static_cast<int>(std::ceil(cells - 1e-9)));
+        for (int m = 1; m < count; ++m)
+            coarse.push_back(grading.locate(from, to, cells * m / count));
+        coarse.push_back(to);
+    }
+
+    const int parts = 1 << level;
+    std::vector<double> lines{coarse.front()};
+    for (std::size_t k = 0; k + 1 < coarse.size(); ++k) {
+        const double from = coarse[k];
+        const double width = coarse[k + 1] - from;
+        for (int m = 1; m < parts; ++m)
+            lines.push_back(from + width * m / parts);
+        lines.push_back(coarse[k + 1]);
+    }
+    return lines;
+}
+
+int line_index(const std::vector<double>& lines, double value)
+{
+    auto above = std::lower_bound(lines.begin(), lines.end(), value - merge_um);
+    if (above == lines.end() || std::abs(*above - value) > merge_um)
+        throw Error("fdm: no mesh line at " + number(value) + " um");
+    return static_cast<int>(above - lines.begin());
+}
+
+double permittivity_at(const Section& section, double y)
+{
+    for (const auto& region : section.medium)
+        if (y >= region.bottom_um && y < region.top_um)
+            return region.relative_permittivity;
+    fail(section, "no medium region holds y = " + number(y) + " um");
+}
+
+void check_box(const Section& section, const Box& box)
+{
+    if (!std::isfinite(box.left_um) || !std::isfinite(box.right_um) || !std::isfinite(box.top_um))
+        fail(section, "the box has a non-finite wall");
+    for (std::size_t k = 0; k < section.traces.size(); ++k) {
+        const Trace& trace = section.traces[k];
+        if (trace.left_um < box.left_um || trace.right_um() > box.right_um || trace.top_um() > box.top_um)
+            fail(section, trace_name(section, k) + " is not inside the box");
+    }
+}
+
+bool within(const Eigen::VectorXd& ground_change, const Eigen::MatrixXd& coupling_change,
+            const Capacitance& value, double self_fraction, double coupling_fraction)
+{
+    const int n = value.size();
+    for (int i = 0; i < n; ++i) {
+        if (!(ground_change(i) <= self_fraction * std::abs(value.ground(i))))
+            return false;
+        for (int j = 0; j < n; ++j)
+            if (i != j && !(coupling_change(i, j) <= coupling_fraction * std::abs(value.coupling(i, j))))
+                return false;
+    }
+    return true;
+}
+
+}
+
+void validate(const Section& section)
+{
+    if (section.traces.empty())
+        fail(section, "no traces");
+
+    for (std::size_t k = 0; k < section.traces.size(); ++k) {
+        const Trace& trace = section.traces[k];
+        const std::string name = trace_name(section, k);
+        if (!std::isfinite(trace.left_um) || !std::isfinite(trace.width_um) || !std::isfinite(trace.bottom_um)
+            || !std::isfinite(trace.thickness_um))
+            fail(section, name + " has a non-finite coordinate");
+        if (!(trace.width_um > 0))
+            fail(section, name + " has width " + number(trace.width_um) + " um, which is not positive");
+        if (trace.thickness_um < 0)
+            fail(section, name + " has negative thickness " + number(trace.thickness_um) + " um");
+        if (trace.bottom_um < 0)
+            fail(section, name + " lies below the ground plane (bottom " + number(trace.bottom_um) + " um)");
+        if (trace.bottom_um == 0)
+            fail(section, name + " touches the ground plane");
+    }
+
+    // closed rectangles, so touching counts as overlap
+    for (std::size_t a = 0; a < section.traces.size(); ++a)
+        for (std::size_t b = a + 1; b < section.traces.size(); ++b) {
+            const Trace& first = section.traces[a];
+            const Trace& second = section.traces[b];
+            if (first.left_um <= second.right_um() && second.left_um <= first.right_um()
+                && first.bottom_um <= second.top_um() && second.bottom_um <= first.top_um())
+                fail(section, trace_name(section, a) + " and " + trace_name(section, b) + " overlap or touch");
+        }
+
+    if (section.medium.empty() || section.medium.front().bottom_um != 0)
+        fail(section, "no medium region starts at the ground plane");
+    for (std::size_t k = 0; k < section.medium.size(); ++k) {
+        const auto& region = section.medium[k];
+        const std::string name = "medium region " + std::to_string(k);
+        const bool last = k + 1 == section.medium.size();
+        if (!std::isfinite(region.relative_permittivity) || !(region.relative_permittivity > 0))
+            fail(section, name + " has relative permittivity " + number(region.relative_permittivity)
+                              + ", which is not positive");
+        if (!std::isfinite(region.bottom_um) || std::isnan(region.top_um) || (!last && std::isinf(region.top_um)))
+            fail(section, name + " has a non-finite bound");
+        if (!(region.top_um > region.bottom_um))
+            fail(section, name + " has its top at or below its bottom");
+        if (last && region.top_um != std::numeric_limits<double>::infinity())
+            fail(section, "the last medium region ends at " + number(region.top_um)
+                              + " um instead of filling the half-space above");
+        if (!last && section.medium[k + 1].bottom_um != region.top_um)
+            fail(section, name + " and the next do not meet");
+    }
+}
+
+double smallest_dimension(const Section& section)
+{
+    double smallest = std::numeric_limits<double>::infinity();
+    for (const Trace& trace : section.traces) {
+        smallest = std::min({smallest, trace.width_um, trace.bottom_um});
+        if (trace.thickness_um > 0)
+            smallest = std::min(smallest, trace.thickness_um);
+    }
+
+    // two traces are as far apart as the larger of their horizontal and vertical gaps
+    for (std::size_t a = 0; a < section.traces.size(); ++a)
+        for (std::size_t b = a + 1; b < section.traces.size(); ++b) {
+            const Trace& first = section.traces[a];
+            const Trace& second = section.traces[b];
+            const double across = std::max({0.0, second.left_um - first.right_um(), first.left_um - second.right_um()});
+            const double up = std::max({0.0, second.bottom_um - first.top_um(), first.bottom_um - second.top_um()});
+            smallest = std::min(smallest, std::max(across, up));
+        }
+    return smallest;
+}
+
+Mesh make_mesh(const Section& section, const Box& box, double smallest_cell_um, double growth_ratio, int level)
+{
+    validate(section);
+    check_box(section, box);
+    if (!(smallest_cell_um > 0) || !std::isfinite(smallest_cell_um))
+        throw Error("fdm: the smallest cell must be positive, not " + number(smallest_cell_um));
+    if (!(growth_ratio > 1 && growth_ratio <= 2))
+        throw Error("fdm: the growth ratio must lie in (1, 2], not " + number(growth_ratio));
+    if (level < 0 || level > 12)
+        throw Error("fdm: mesh level " + std::to_string(level) + " is outside 0 to 12");
+
+    std::vector<double> singular_x;
+    std::vector<double> singular_y;
+    std::vector<double> required_x{box.left_um, box.right_um};
+    std::vector<double> required_y{0, box.top_um};
+    for (const Trace& trace : section.traces) {
+        singular_x.insert(singular_x.end(), {trace.left_um, trace.right_um()});
+        singular_y.insert(singular_y.end(), {trace.bottom_um, trace.top_um()});
+    }
+    required_x.insert(required_x.end(), singular_x.begin(), singular_x.end());
+    required_y.insert(required_y.end(), singular_y.begin(), singular_y.end());
+    for (const auto& region : section.medium)
+        for (double y : {region.bottom_um, region.top_um})
+            if (y > 0 && y < box.top_um)
+                required_y.push_back(y);
+
+    Mesh mesh;
+    mesh.x_um = graded_lines(required_x, Grading(singular_x, smallest_cell_um, growth_ratio), level);
+    mesh.y_um = graded_lines(required_y, Grading(singular_y, smallest_cell_um, growth_ratio), level);
+    return mesh;
+}
+
+Capacitance solve_mesh(const Section& section, const Box& box, const Mesh& mesh)
+{
+    validate(section);
+    check_box(section, box);
+
+    const int nx = static_cast<int>(mesh.x_um.size());
+    const int ny = static_cast<int>(mesh.y_um.size());
+    if (nx < 2 || ny < 2)
+        fail(section, "the mesh has fewer than two lines in a direction");
+    for (int i = 0; i + 1 < nx; ++i)
+        if (!(mesh.x_um[i + 1] > mesh.x_um[i]))
+            fail(section, "the mesh lines in x do not ascend");
+    for (int j = 0; j + 1 < ny; ++j)
+        if (!(mesh.y_um[j + 1] > mesh.y_um[j]))
+            fail(section, "the mesh lines in y do not ascend");
+    if (mesh.y_um.front() != 0 || std::abs(mesh.x_um.front() - box.left_um) > merge_um
+        || std::abs(mesh.x_um.back() - box.right_um) > merge_um || std::abs(mesh.y_um.back() - box.top_um) > merge_um)
+        fail(section, "the mesh does not span the box from the ground plane");
+
+    auto node = [nx](int i, int j) { return j * nx + i; };
+    const int count = nx * ny;
+    const int conductors = static_cast<int>(section.traces.size());
+
+    // node roles
+    std::vector<int> role(count, free_node);
+    for (int i = 0; i < nx; ++i)
+        role[node(i, 0)] = ground_node;
+    if (box.sides == Wall::grounded)
+        for (int j = 0; j < ny; ++j) {
+            role[node(0, j)] = ground_node;
+            role[node(nx - 1, j)] = ground_node;
+        }
+    if (box.top == Wall::grounded)
+        for (int i = 0; i < nx; ++i)
+            role[node(i, ny - 1)] = ground_node;
+
+    for (int k = 0; k < conductors; ++k) {
+        const Trace& trace = section.traces[k];
+        const int left = line_index(mesh.x_um, trace.left_um);
+        const int right = line_index(mesh.x_um, trace.right_um());
+        const int bottom = line_index(mesh.y_um, trace.bottom_um);
+        const int top = line_index(mesh.y_um, trace.top_um());
+        for (int j = bottom; j <= top; ++j)
+            for (int i = left; i <= right; ++i) {
+                int& here = role[node(i, j)];
+                if (here == ground_node)
+                    fail(section, trace_name(section, k) + " touches a grounded wall");
+                if (here != free_node)
+                    fail(section, trace_name(section, k) + " shares a mesh node with " + trace_name(section, here));
+                here = k;
+            }
+    }
+
+    // cell permittivity, constant along x because the regions are layers
+    std::vector<double> dx(nx - 1), dy(ny - 1), row_permittivity(ny - 1);
+    for (int i = 0; i + 1 < nx; ++i)
+        dx[i] = mesh.x_um[i + 1] - mesh.x_um[i];
+    for (int j = 0; j + 1 < ny; ++j) {
+        dy[j] = mesh.y_um[j + 1] - mesh.y_um[j];
+        row_permittivity[j] = permittivity_at(section, 0.5 * (mesh.y_um[j] + mesh.y_um[j + 1]));
+    }
+
+    // each edge carries the flux through its dual face, summed over the two cells it crosses
+    auto for_each_edge = [&](auto&& visit) {
+        for (int j = 0; j < ny; ++j)
+            for (int i = 0; i + 1 < nx; ++i) {
+                double face = 0;
+                if (j > 0)
+                    face += row_permittivity[j - 1] * 0.5 * dy[j - 1];
+                if (j + 1 < ny)
+                    face += row_permittivity[j] * 0.5 * dy[j];
+                visit(node(i, j), node(i + 1, j), face / dx[i]);
+            }
+        for (int j = 0; j + 1 < ny; ++j)
+            for (int i = 0; i < nx; ++i) {
+                double face = 0;
+                if (i > 0)
+                    face += 0.5 * dx[i - 1];
+                if (i + 1 < nx)
+                    face += 0.5 * dx[i];
+                visit(node(i, j), node(i, j + 1), row_permittivity[j] * face / dy[j]);
+            }
+    };
+
+    std::vector<int> unknown(count, -1);
+    int unknowns = 0;
+    for (int n = 0; n < count; ++n)
+        if (role[n] == free_node)
+            unknown[n] = unknowns++;
+
+    // free-node matrix, lower triangle, and one right-hand side per conductor
+    std::vector<Eigen::Triplet<double>> entries;
+    entries.reserve(3 * static_cast<std::size_t>(unknowns));
+    Eigen::MatrixXd rhs = Eigen::MatrixXd::Zero(unknowns, conductors);
+    for_each_edge([&](int a, int b, double weight) {
+        const int ua = unknown[a];
+        const int ub = unknown[b];
+        if (ua >= 0)
+            entries.emplace_back(ua, ua, weight);
+        if (ub >= 0)
+            entries.emplace_back(ub, ub, weight);
+        if (ua >= 0 && ub >= 0)
+            entries.emplace_back(std::max(ua, ub), std::min(ua, ub), -weight);
+        else if (ua >= 0 && role[b] >= 0)
+            rhs(ua, role[b]) += weight;
+        else if (ub >= 0 && role[a] >= 0)
+            rhs(ub, role[a]) += weight;
+    });
+
+    Eigen::MatrixXd potential(unknowns, conductors);
+    if (unknowns > 0) {
+        Eigen::SparseMatrix<double> matrix(unknowns, unknowns);
+        matrix.setFromTriplets(entries.begin(), entries.end());
+        entries.clear();
+        entries.shrink_to_fit();
+
+        Eigen::SimplicialLDLT<Eigen::SparseMatrix<double>, Eigen::Lower, Eigen::AMDOrdering<int>> factor;
+        factor.compute(matrix);
+        if (factor.info() != Eigen::Success)
+            fail(section, "the factorisation of the " + std::to_string(unknowns) + "-node matrix failed");
+        potential = factor.solve(rhs);
+        if (factor.info() != Eigen::Success)
+            fail(section, "the solve on the " + std::to_string(unknowns) + "-node matrix failed");
+    }
+
+    // discrete Gauss sum: the residual of the full equations on each conductor's nodes
+    auto value = [&](int n, int excitation) {
+        if (role[n] == free_node)
+            return potential(unknown[n], excitation);
+        return role[n] == excitation ? 1.0 : 0.0;
+    };
+    Eigen::MatrixXd charge = Eigen::MatrixXd::Zero(conductors, conductors);
+    for_each_edge([&](int a, int b, double weight) {
+        if (role[a] == role[b] || (role[a] < 0 && role[b] < 0))
+            return;
+        for (int k = 0; k < conductors; ++k) {
+            const double flux = weight * (value(a, k) - value(b, k));
+            if (role[a] >= 0)
+                charge(role[a], k) += flux;
+            if (role[b] >= 0)
+                charge(role[b], k) -= flux;
+        }
+    });
+
+    const Eigen::MatrixXd maxwell = charge * geometry::vacuum_permittivity_af_per_um;
+    if (!maxwell.allFinite())
+        fail(section, "the solve gave a non-finite charge");
+    return geometry::from_maxwell(maxwell);
+}
+
+Result solve(const Section& section, const Options& options)
+{
+    validate(section);
+    if (!(options.self_bound_pct > 0) || !(options.coupling_bound_pct > 0) || !std::isfinite(options.self_bound_pct)
+        || !std::isfinite(options.coupling_bound_pct))
+        throw Error("fdm: the bounds must be positive and finite");
+    if (options.max_mesh_levels < 2)
+        throw Error("fdm: max_mesh_levels must be at least 2, because an estimate needs two levels");
+    if (options.max_box_steps < 1)
+        throw Error("fdm: max_box_steps must be at least 1, because an estimate needs two boxes");
+    if (!(options.smallest_cell_fraction > 0 && options.smallest_cell_fraction <= 1))
+        throw Error("fdm: smallest_cell_fraction must lie in (0, 1]");
+    if (!(options.first_box_distance > 0) || !std::isfinite(options.first_box_distance))
+        throw Error("fdm: first_box_distance must be positive and finite");
+    if (options.max_nodes < 1)
+        throw Error("fdm: max_nodes must be positive");
+
+    const double self_fraction = options.self_bound_pct / 100 / 5;
+    const double coupling_fraction = options.coupling_bound_pct / 100 / 5;
+    const int n = static_cast<int>(section.traces.size());
+
+    double left = std::numeric_limits<double>::infinity();
+    double right = -left;
+    double top = 0;
+    for (const Trace& trace : section.traces) {
+        left = std::min(left, trace.left_um);
+        right = std::max(right, trace.right_um());
+        top = std::max(top, trace.top_um());
+    }
+    const double smallest = smallest_dimension(section) * options.smallest_cell_fraction;
+
+    // the walls are grounded because a grounded wall only adds ground, so every self term of
+    // the Maxwell matrix falls towards its open value as the walls move out. the box error
+    // falls as the inverse square of the distance, which leaves a third of the last change.
+    auto box_at = [&](double distance) {
+        return Box{left - distance, right + distance, top + distance, Wall::grounded, Wall::grounded};
+    };
+    auto mesh_at = [&](double distance, int level) {
+        return make_mesh(section, box_at(distance), smallest, options.growth_ratio, level);
+    };
+    auto solve_at = [&](double distance, const Mesh& mesh) {
+        if (mesh.nodes() > options.max_nodes)
+            fail(section, "the level 1 mesh has " + std::to_string(mesh.nodes()) + " nodes, more than max_nodes "
+                              + std::to_string(options.max_nodes));
+        return solve_mesh(section, box_at(distance), mesh);
+    };
+
+    auto ground_change = [](const Capacitance& a, const Capacitance& b) {
+        return Eigen::VectorXd((a.ground - b.ground).cwiseAbs());
+    };
+    auto coupling_change = [](const Capacitance& a, const Capacitance& b) {
+        return Eigen::MatrixXd((a.coupling - b.coupling).cwiseAbs());
+    };
+
+    // box: the walls move out on mesh level 1, whose box change is close to that of finer levels
+    Result result;
+    double distance = options.first_box_distance * std::max(right - left, top);
+    Capacitance wide = solve_at(distance, mesh_at(distance, 1));
+    Eigen::VectorXd box_ground;
+    Eigen::MatrixXd box_coupling;
+    bool box_done = false;
+    for (int step = 1; step <= options.max_box_steps && !box_done; ++step) {
+        const Capacitance narrow = wide;
+        distance *= 2;
+        wide = solve_at(distance, mesh_at(distance, 1));
+        result.box_steps = step;
+        box_ground = ground_change(narrow, wide);
+        box_coupling = coupling_change(narrow, wide);
+        box_done = within(box_ground, box_coupling, wide, box_share * self_fraction, box_share * coupling_fraction);
+    }
+    result.box_distance_um = distance;
+
+    // mesh: levels on the widest box until the sum of both changes fits the budget. the last
+    // change bounds the error left if each bisection at least halves it. the corners of thick
+    // traces give a ratio near 2.5 per level and the edges of a thin plate a ratio near 2.
+    Mesh finest = mesh_at(distance, 1);
+    Capacitance coarse = solve_at(distance, mesh_at(distance, 0));
+    Capacitance fine = wide;
+    result.mesh_levels = 2;
+    Eigen::VectorXd mesh_ground = ground_change(coarse, fine);
+    Eigen::MatrixXd mesh_coupling = coupling_change(coarse, fine);
+    auto estimate_fits = [&] {
+        return within(mesh_ground + box_ground, mesh_coupling + box_coupling, fine, self_fraction, coupling_fraction);
+    };
+    auto mesh_alone_fits = [&] {
+        return within(mesh_ground, mesh_coupling, fine, self_fraction, coupling_fraction);
+    };
+    // with an unfinished box the sum cannot fit, so the mesh stops on its own change
+    while (result.mesh_levels < options.max_mesh_levels && !(box_done ? estimate_fits() : mesh_alone_fits())) {
+        Mesh next = mesh_at(distance, result.mesh_levels);
+        if (next.nodes() > options.max_nodes)
+            break;
+        coarse = fine;
+        fine = solve_mesh(section, box_at(distance), next);
+        finest = std::move(next);
+        ++result.mesh_levels;
+        mesh_ground = ground_change(coarse, fine);
+        mesh_coupling = coupling_change(coarse, fine);
+    }
+
+    result.nodes = finest.nodes();
+    result.smallest_cell_um = std::numeric_limits<double>::infinity();
+    for (const auto* lines : {&finest.x_um, &finest.y_um})
+        for (std::size_t k = 0; k + 1 < lines->size(); ++k)
+            result.smallest_cell_um = std::min(result.smallest_cell_um, (*lines)[k + 1] - (*lines)[k]);
+    result.capacitance = fine;
+    result.ground_error = mesh_ground + box_ground;
+    result.coupling_error = mesh_coupling + box_coupling;
+    for (int i = 0; i < n; ++i)
+        result.coupling_error(i, i) = 0;
+    result.converged = estimate_fits();
+    if (!result.ground_error.allFinite() || !result.coupling_error.allFinite())
+        fail(section, "a non-finite error estimate");
+    return result;
+}
+
+}

@@ -1,0 +1,340 @@
+#include "geometry/section.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <optional>
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+// the reader relies on parse_error being thrown, not returned
+static_assert(TOML_EXCEPTIONS, "toml++ must be built with exceptions");
+
+namespace bnc::geometry {
+
+namespace {
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
+// the problem with a section, or an empty string
+std::string problem(const Section& section)
+{
+    if (section.name.empty())
+        return "the section name is empty";
+    if (section.traces.empty())
+        return "the section has no traces";
+
+    // traces one by one
+    for (const Trace& trace : section.traces) {
+        const std::string which = "trace on " + trace.layer + " at left " + number(trace.left_um);
+        if (!std::isfinite(trace.left_um) || !std::isfinite(trace.width_um)
+            || !std::isfinite(trace.bottom_um) || !std::isfinite(trace.thickness_um))
+            return which + " has a length that is not finite";
+        if (!(trace.width_um > 0))
+            return which + " has width " + number(trace.width_um) + ", which is not positive";
+        if (trace.thickness_um < 0)
+            return which + " has negative thickness " + number(trace.thickness_um);
+        if (trace.bottom_um < 0)
+            return which + " lies below the ground plane (bottom " + number(trace.bottom_um) + ")";
+    }
+
+    // order
+    for (std::size_t i = 1; i < section.traces.size(); ++i) {
+        const Trace& before = section.traces[i - 1];
+        const Trace& after = section.traces[i];
+        if (after.left_um < before.left_um
+            || (after.left_um == before.left_um && after.bottom_um < before.bottom_um))
+            return "traces are not sorted by left edge and bottom height";
+    }
+
+    // overlap, where touching edges count as overlap because the two conductors would be one
+    for (std::size_t i = 0; i < section.traces.size(); ++i)
+        for (std::size_t j = i + 1; j < section.traces.size(); ++j) {
+            const Trace& a = section.traces[i];
+            const Trace& b = section.traces[j];
+            const bool across = b.left_um <= a.right_um() && a.left_um <= b.right_um();
+            const bool up = b.bottom_um <= a.top_um() && a.bottom_um <= b.top_um();
+            if (across && up)
+                return "the trace on " + a.layer + " at left " + number(a.left_um) + " and the trace on "
+                       + b.layer + " at left " + number(b.left_um)
+                       + " overlap or touch (a gap of zero is not allowed)";
+        }
+
+    // medium
+    if (section.medium.empty())
+        return "the medium has no region";
+    for (std::size_t i = 0; i < section.medium.size(); ++i) {
+        const Region& region = section.medium[i];
+        const bool last = i + 1 == section.medium.size();
+        const std::string which = "medium region " + std::to_string(i + 1);
+        if (!std::isfinite(region.relative_permittivity) || !(region.relative_permittivity > 0))
+            return which + " has relative permittivity " + number(region.relative_permittivity)
+                   + ", which is not a positive number";
+        if (i == 0 && region.bottom_um != 0)
+            return "the medium starts at " + number(region.bottom_um) + ", not at the ground plane";
+        if (i > 0 && region.bottom_um != section.medium[i - 1].top_um)
+            return which + " starts at " + number(region.bottom_um) + " but the region below ends at "
+                   + number(section.medium[i - 1].top_um);
+        if (last && region.top_um != std::numeric_limits<double>::infinity())
+            return "the medium ends at " + number(region.top_um) + ", not at infinity";
+        if (!last && !std::isfinite(region.top_um))
+            return which + " reaches infinity but is not the top region";
+        if (!(region.top_um > region.bottom_um))
+            return which + " from " + number(region.bottom_um) + " to " + number(region.top_um) + " is empty";
+    }
+    return {};
+}
+
+void sort_traces(std::vector<Trace>& traces)
+{
+    std::stable_sort(traces.begin(), traces.end(), [](const Trace& a, const Trace& b) {
+        if (a.left_um != b.left_um)
+            return a.left_um < b.left_um;
+        return a.bottom_um < b.bottom_um;
+    });
+}
+
+// the routing metal of that name and the permittivity of the dielectric holding it;
+// an empty message means success
+struct Metal {
+    const kit::Layer* layer = nullptr;
+    double relative_permittivity = 0;
+    std::string problem;
+};
+
+Metal find_metal(const kit::Stack& stack, const std::string& name)
+{
+    Metal result;
+    const kit::Layer* layer = stack.find(name);
+    if (!layer) {
+        result.problem = "layer '" + name + "' is not in the stack";
+        return result;
+    }
+    if (!layer->is_metal()) {
+        result.problem = "layer '" + name + "' is not a routing metal";
+        return result;
+    }
+    try {
+        result.relative_permittivity = stack.holding_dielectric(*layer).relative_permittivity;
+    } catch (const kit::Error& error) {
+        result.problem = "layer '" + name + "' has no holding dielectric: " + error.what();
+        return result;
+    }
+    result.layer = layer;
+    return result;
+}
+
+std::string type_name(toml::node_type type)
+{
+    switch (type) {
+    case toml::node_type::table: return "a table";
+    case toml::node_type::array: return "an array";
+    case toml::node_type::string: return "a string";
+    case toml::node_type::integer: return "an integer";
+    case toml::node_type::floating_point: return "a floating-point number";
+    case toml::node_type::boolean: return "a boolean";
+    case toml::node_type::date: return "a date";
+    case toml::node_type::time: return "a time";
+    case toml::node_type::date_time: return "a date-time";
+    default: return "nothing";
+    }
+}
+
+// file and line prefix for messages; the section part is added once the name is known
+class Reader {
+public:
+    explicit Reader(const std::filesystem::path& file) : file_(file.string()) {}
+
+    [[noreturn]] void fail(const toml::node& node, const std::string& what) const
+    {
+        throw Error(file_ + ":" + std::to_string(node.source().begin.line) + ": " + where_ + what);
+    }
+
+    [[noreturn]] void fail(const std::string& what) const { throw Error(file_ + ": " + where_ + what); }
+
+    void enter(const std::string& where) { where_ = where + ": "; }
+
+    void check_keys(const toml::table& table, std::initializer_list<std::string_view> allowed,
+                    const std::string& owner) const
+    {
+        for (auto&& [key, node] : table)
+            if (std::find(allowed.begin(), allowed.end(), key.str()) == allowed.end())
+                fail(node, owner + " has unknown key '" + std::string(key.str()) + "'");
+        for (std::string_view key : allowed)
+            if (!table.contains(key))
+                fail(table, owner + " has no key '" + std::string(key) + "'");
+    }
+
+    std::string text(const toml::table& table, std::string_view key, const std::string& owner) const
+    {
+        const toml::node& node = *table.get(key);
+        if (!node.is_string())
+            fail(node, owner + " key '" + std::string(key) + "' must be a string, not " + type_name(node.type()));
+        return node.as_string()->get();
+    }
+
+    double length(const toml::table& table, std::string_view key, const std::string& owner) const
+    {
+        const toml::node& node = *table.get(key);
+        double value = 0;
+        if (node.is_floating_point())
+            value = node.as_floating_point()->get();
+        else if (node.is_integer())
+            value = static_cast<double>(node.as_integer()->get());
+        else
+            fail(node, owner + " key '" + std::string(key) + "' must be a number, not " + type_name(node.type()));
+        if (!std::isfinite(value))
+            fail(node, owner + " key '" + std::string(key) + "' is not finite");
+        return value;
+    }
+
+private:
+    std::string file_;
+    std::string where_;
+};
+
+}
+
+void check(const Section& section)
+{
+    const std::string found = problem(section);
+    if (!found.empty())
+        throw Error("section '" + section.name + "': " + found);
+}
+
+std::vector<Section> read_sections(const std::filesystem::path& file, const kit::Stack& stack)
+{
+    Reader reader(file);
+
+    // whole file
+    std::ifstream stream(file, std::ios::binary);
+    if (!stream)
+        reader.fail("cannot open the cross-section file");
+    std::ostringstream content;
+    content << stream.rdbuf();
+    if (stream.bad())
+        reader.fail("cannot read the cross-section file");
+
+    toml::table root;
+    try {
+        root = toml::parse(content.str(), file.string());
+    } catch (const toml::parse_error& error) {
+        throw Error(file.string() + ":" + std::to_string(error.source().begin.line) + ": not valid TOML ("
+                    + std::string(error.description()) + ")");
+    }
+
+    for (auto&& [key, node] : root)
+        if (key.str() != "section")
+            reader.fail(node, "unknown top-level key '" + std::string(key.str()) + "'");
+    const toml::node* list_node = root.get("section");
+    if (!list_node)
+        reader.fail("the file has no [[section]] table");
+    const toml::array* list = list_node->as_array();
+    if (!list || list->empty() || !list->is_array_of_tables())
+        reader.fail(*list_node, "'section' must be a non-empty array of tables ([[section]])");
+
+    std::vector<Section> sections;
+    std::map<std::string, int> first_line;
+    for (std::size_t index = 0; index < list->size(); ++index) {
+        const toml::table& table = *list->get(index)->as_table();
+        const int line = static_cast<int>(table.source().begin.line);
+
+        // name first, so that later messages can give it
+        const toml::node* name_node = table.get("name");
+        if (name_node && name_node->is_string() && !name_node->as_string()->get().empty())
+            reader.enter("section '" + name_node->as_string()->get() + "'");
+        else
+            reader.enter("section " + std::to_string(index + 1));
+        reader.check_keys(table, {"name", "medium", "traces"}, "the section");
+        Section section;
+        section.name = reader.text(table, "name", "the section");
+        if (section.name.empty())
+            reader.fail(table, "the section name is empty");
+        const auto [duplicate, inserted] = first_line.emplace(section.name, line);
+        if (!inserted)
+            reader.fail(table, "the name is used already by the section at line " + std::to_string(duplicate->second));
+
+        // medium
+        const std::string medium = reader.text(table, "medium", "the section");
+        if (medium != "homogeneous")
+            reader.fail(*table.get("medium"), "unknown medium '" + medium + "' (only 'homogeneous' is built)");
+
+        // traces
+        const toml::node& traces_node = *table.get("traces");
+        const toml::array* traces = traces_node.as_array();
+        if (!traces)
+            reader.fail(traces_node, "the section key 'traces' must be an array, not " + type_name(traces_node.type()));
+        if (traces->empty())
+            reader.fail(traces_node, "the trace list is empty");
+
+        std::optional<double> permittivity;
+        std::string permittivity_layer;
+        for (std::size_t number_in_list = 0; number_in_list < traces->size(); ++number_in_list) {
+            const toml::node& trace_node = *traces->get(number_in_list);
+            const std::string owner = "trace " + std::to_string(number_in_list + 1);
+            const toml::table* trace_table = trace_node.as_table();
+            if (!trace_table)
+                reader.fail(trace_node, owner + " must be a table, not " + type_name(trace_node.type()));
+            reader.check_keys(*trace_table, {"layer", "left", "width"}, owner);
+
+            Trace trace;
+            trace.layer = reader.text(*trace_table, "layer", owner);
+            trace.left_um = reader.length(*trace_table, "left", owner);
+            trace.width_um = reader.length(*trace_table, "width", owner);
+            if (!(trace.width_um > 0))
+                reader.fail(trace_node, owner + " has width " + number(trace.width_um) + ", which is not positive");
+
+            const Metal metal = find_metal(stack, trace.layer);
+            if (!metal.layer)
+                reader.fail(trace_node, owner + ": " + metal.problem);
+            trace.bottom_um = metal.layer->bottom_um;
+            trace.thickness_um = metal.layer->thickness_um;
+
+            if (!permittivity) {
+                permittivity = metal.relative_permittivity;
+                permittivity_layer = trace.layer;
+            } else if (*permittivity != metal.relative_permittivity) {
+                reader.fail(trace_node, "a homogeneous medium cannot hold " + permittivity_layer
+                                            + " (relative permittivity " + number(*permittivity) + ") and "
+                                            + trace.layer + " (relative permittivity "
+                                            + number(metal.relative_permittivity) + ")");
+            }
+            section.traces.push_back(trace);
+        }
+        section.medium.push_back(Region{0, std::numeric_limits<double>::infinity(), *permittivity});
+
+        sort_traces(section.traces);
+        const std::string found = problem(section);
+        if (!found.empty())
+            reader.fail(table, found);
+        sections.push_back(std::move(section));
+    }
+    return sections;
+}
+
+Section make_section(const std::string& name, const kit::Stack& stack, const std::string& layer,
+                     const std::vector<std::pair<double, double>>& left_and_width_um)
+{
+    const Metal metal = find_metal(stack, layer);
+    if (!metal.layer)
+        throw Error("section '" + name + "': " + metal.problem);
+
+    Section section;
+    section.name = name;
+    section.medium.push_back(Region{0, std::numeric_limits<double>::infinity(), metal.relative_permittivity});
+    for (const auto& [left, width] : left_and_width_um)
+        section.traces.push_back(Trace{layer, left, width, metal.layer->bottom_um, metal.layer->thickness_um});
+
+    sort_traces(section.traces);
+    check(section);
+    return section;
+}
+
+}

@@ -1,0 +1,54 @@
+#pragma once
+
+#include <stdexcept>
+#include <vector>
+
+#include <Eigen/Dense>
+
+#include "geometry/capacitance.hpp"
+#include "geometry/section.hpp"
+#include "mom/segment_integral.hpp"
+
+namespace bnc::mom {
+
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Options {
+    // a side of length L gets ceil(density * sqrt(L / feature)) subsections, where feature is
+    // the section's smallest width, thickness, gap or height; density grows by `growth` per level
+    double first_density = 3;
+    double growth = 1.4;
+    int max_levels = 10;
+    double tolerance = 5e-4;   // largest relative change of any capacitance between levels
+};
+
+struct Panel {
+    Segment segment;
+    int conductor = 0;
+};
+
+struct Result {
+    geometry::Capacitance capacitance;   // even and odd excitations, last level
+    geometry::Capacitance unit;          // unit excitations, same factorisation
+    double last_change = 0;              // relative, between the last two levels
+    int levels = 0;
+    int panels = 0;
+};
+
+// the conductor surfaces cut at Chebyshev roots, side by side counter-clockwise
+std::vector<Panel> make_panels(const geometry::Section& section, double density);
+
+// Galerkin matrix of pulses normalised to charge, homogeneous medium over the ground plane,
+// in units of 1 / (vacuum permittivity)
+Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, double relative_permittivity);
+
+// one level: factorise once, then every excitation by two triangular solves
+Result solve_panels(const std::vector<Panel>& panels, int conductors, double relative_permittivity);
+
+// refine until every capacitance changes by less than the tolerance; reaching
+// max_levels throws
+Result solve(const geometry::Section& section, const Options& options = {});
+
+}

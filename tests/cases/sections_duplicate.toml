@@ -1,0 +1,9 @@
+[[section]]
+name = "s01"
+medium = "homogeneous"
+traces = [{ layer = "Metal1", left = 0.0, width = 0.16 }]
+
+[[section]]
+name = "s01"
+medium = "homogeneous"
+traces = [{ layer = "Metal2", left = 0.0, width = 0.2 }]

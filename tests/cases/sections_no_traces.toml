@@ -1,0 +1,4 @@
+[[section]]
+name = "s01"
+medium = "homogeneous"
+traces = []

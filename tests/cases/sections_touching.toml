@@ -1,0 +1,7 @@
+[[section]]
+name = "s01"
+medium = "homogeneous"
+traces = [
+  { layer = "Metal1", left = 0.0, width = 0.16 },
+  { layer = "Metal1", left = 0.16, width = 0.16 },
+]

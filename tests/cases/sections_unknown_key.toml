@@ -1,0 +1,5 @@
+[[section]]
+name = "s01"
+medium = "homogeneous"
+pitch = 0.34
+traces = [{ layer = "Metal1", left = 0.0, width = 0.16 }]

@@ -1,0 +1,334 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <functional>
+#include <random>
+
+#include "mom/chebyshev.hpp"
+#include "mom/segment_integral.hpp"
+
+using namespace bnc;
+
+namespace {
+
+// adaptive Gauss-Kronrod (7, 15) with bisection, the second computation of each integral
+double kronrod(const std::function<double(double)>& f, double lower, double upper, double tolerance, int depth)
+{
+    static const double nodes[8] = {0.991455371120812639, 0.949107912342758525, 0.864864423359769073,
+                                    0.741531185599394440, 0.586087235467691130, 0.405845151377397167,
+                                    0.207784955007898468, 0.0};
+    static const double kronrod_weights[8] = {0.022935322010529225, 0.063092092629978553,
+                                              0.104790010322250184, 0.140653259715525919,
+                                              0.169004726639267903, 0.190350578064785410,
+                                              0.204432940075298892, 0.209482141084727828};
+    static const double gauss_weights[4] = {0.129484966168869693, 0.279705391489276668,
+                                            0.381830050505118945, 0.417959183673469388};
+
+    const double centre = 0.5 * (lower + upper);
+    const double half = 0.5 * (upper - lower);
+    double high = kronrod_weights[7] * f(centre);
+    double low = gauss_weights[3] * f(centre);
+    for (int i = 0; i < 7; ++i) {
+        const double sum = f(centre - half * nodes[i]) + f(centre + half * nodes[i]);
+        high += kronrod_weights[i] * sum;
+        if (i % 2 == 1)
+            low += gauss_weights[i / 2] * sum;
+    }
+    high *= half;
+    low *= half;
+    // the floor keeps rounding noise from forcing splits down to the depth limit
+    if (std::abs(high - low) <= std::max(tolerance, 1e-14 * std::abs(high)) || depth == 0)
+        return high;
+    return kronrod(f, lower, centre, 0.5 * tolerance, depth - 1)
+           + kronrod(f, centre, upper, 0.5 * tolerance, depth - 1);
+}
+
+double adaptive_log_integral(const mom::Segment& a, const mom::Segment& b)
+{
+    const double a_length = a.length();
+    const double b_length = b.length();
+    auto inner = [&](double s) {
+        const Eigen::Vector2d point = a.start + (s / a_length) * (a.end - a.start);
+        auto integrand = [&](double t) {
+            const Eigen::Vector2d source = b.start + (t / b_length) * (b.end - b.start);
+            return std::log((point - source).squaredNorm());
+        };
+        // split at the foot of the point on b, where the core is sharpest
+        const double foot = (point - b.start).dot(b.end - b.start) / b_length;
+        if (foot <= 0 || foot >= b_length)
+            return kronrod(integrand, 0, b_length, 1e-11, 40);
+        return kronrod(integrand, 0, foot, 1e-11, 40) + kronrod(integrand, foot, b_length, 1e-11, 40);
+    };
+    return kronrod(inner, 0, a_length, 1e-10, 30);
+}
+
+mom::Segment segment(double x0, double y0, double x1, double y1)
+{
+    return {Eigen::Vector2d(x0, y0), Eigen::Vector2d(x1, y1)};
+}
+
+void expect_integral(const mom::Segment& a, const mom::Segment& b)
+{
+    const double expected = adaptive_log_integral(a, b);
+    const double closed = mom::log_integral_closed(a, b);
+    const double scale = std::max(1.0, std::abs(expected));
+    EXPECT_NEAR(closed, expected, 1e-9 * scale);
+    EXPECT_NEAR(mom::log_integral_closed(b, a), closed, 1e-12 * scale);
+    EXPECT_NEAR(mom::log_integral(a, b), expected, 1e-9 * scale);
+}
+
+}
+
+TEST(Chebyshev, ThreeSubsections)
+{
+    // roots of T2 are +-cos(pi/4)
+    const auto boundaries = mom::chebyshev_boundaries(2.0, 3);
+    ASSERT_EQ(boundaries.size(), 4u);
+    EXPECT_DOUBLE_EQ(boundaries[0], 0.0);
+    EXPECT_NEAR(boundaries[1], 1.0 - std::sqrt(0.5), 1e-15);
+    EXPECT_NEAR(boundaries[2], 1.0 + std::sqrt(0.5), 1e-15);
+    EXPECT_DOUBLE_EQ(boundaries[3], 2.0);
+}
+
+TEST(Chebyshev, FourSubsections)
+{
+    // roots of T3 are 0 and +-cos(pi/6) = +-0.8660254
+    const auto boundaries = mom::chebyshev_boundaries(1.0, 4);
+    ASSERT_EQ(boundaries.size(), 5u);
+    EXPECT_NEAR(boundaries[1], 0.5 * (1.0 - 0.8660254037844386), 1e-15);
+    EXPECT_NEAR(boundaries[2], 0.5, 1e-15);
+    EXPECT_NEAR(boundaries[3], 0.5 * (1.0 + 0.8660254037844386), 1e-15);
+    EXPECT_DOUBLE_EQ(boundaries[4], 1.0);
+}
+
+TEST(Chebyshev, OneAndTwoSubsections)
+{
+    EXPECT_EQ(mom::chebyshev_boundaries(3.0, 1), (std::vector<double>{0.0, 3.0}));
+    const auto two = mom::chebyshev_boundaries(3.0, 2);
+    ASSERT_EQ(two.size(), 3u);
+    EXPECT_NEAR(two[1], 1.5, 1e-15);
+}
+
+TEST(Chebyshev, RejectsNoSubsectionOrLength)
+{
+    EXPECT_THROW(mom::chebyshev_boundaries(1.0, 0), std::invalid_argument);
+    EXPECT_THROW(mom::chebyshev_boundaries(0.0, 3), std::invalid_argument);
+    EXPECT_THROW(mom::chebyshev_boundaries(std::nan(""), 3), std::invalid_argument);
+}
+
+TEST(SegmentIntegral, Parallel)
+{
+    expect_integral(segment(0, 0, 1, 0), segment(0.3, 0.5, 2.0, 0.5));
+    expect_integral(segment(0, 0, 1, 0), segment(2.0, 0.25, 0.3, 0.25));
+}
+
+TEST(SegmentIntegral, Perpendicular)
+{
+    expect_integral(segment(0, 0, 1, 0), segment(1.5, 0.2, 1.5, 1.1));
+    expect_integral(segment(0, 0, 1, 0), segment(0.4, -0.7, 0.4, -0.1));
+}
+
+TEST(SegmentIntegral, Oblique)
+{
+    expect_integral(segment(0, 0, 1, 0), segment(1.2, 0.3, 2.0, 1.5));
+    expect_integral(segment(-0.3, 0.2, 0.9, 0.7), segment(0.1, -0.8, 1.3, -0.2));
+}
+
+TEST(SegmentIntegral, Touching)
+{
+    // corner of a rectangle, a slanted wall meeting a top, and an end on the other's inside
+    expect_integral(segment(0, 0, 1, 0), segment(1, 0, 1, 0.4));
+    expect_integral(segment(0, 0, 0.6, 0), segment(0.6, 0, 0.8, 0.5));
+    expect_integral(segment(0, 0, 1, 0), segment(0.4, 0, 0.4, 0.6));
+    expect_integral(segment(0, 0, 1, 0), segment(1, 0, 2.5, 0));
+}
+
+TEST(SegmentIntegral, Coincident)
+{
+    // L^2 (ln L^2 - 3) for a segment with itself
+    const auto a = segment(0.2, 0.1, 0.9, 0.5);
+    const double length = a.length();
+    EXPECT_NEAR(mom::log_integral_closed(a, a), length * length * (std::log(length * length) - 3.0), 1e-14);
+    expect_integral(a, a);
+    expect_integral(segment(0, 0, 1, 0), segment(1, 0, 0, 0));
+    expect_integral(segment(0, 0, 1, 0), segment(0.5, 0, 1.7, 0));
+}
+
+TEST(SegmentIntegral, Crossing)
+{
+    expect_integral(segment(0, 0, 1, 0), segment(0.5, -0.5, 0.5, 0.5));
+    expect_integral(segment(-1, -1, 1, 1), segment(-1, 1, 1, -1));
+}
+
+TEST(SegmentIntegral, DistantPairAgreesBetweenClosedFormAndGauss)
+{
+    // far pairs are where the closed form cancels digits; both must still agree
+    const auto a = segment(0, 0, 0.01, 0);
+    const auto b = segment(3.0, 2.0, 3.0, 2.05);
+    const double gauss = mom::log_integral_gauss(a, b, 8);
+    EXPECT_NEAR(mom::log_integral_closed(a, b), gauss, 1e-10 * std::abs(gauss));
+    EXPECT_NEAR(mom::log_integral(a, b), gauss, 1e-15 * std::abs(gauss));
+    expect_integral(segment(0, 0, 1, 0), segment(6, 1, 7, 1.5));
+}
+
+TEST(SegmentIntegral, RejectsPointSegment)
+{
+    EXPECT_THROW(mom::log_integral(segment(0, 0, 0, 0), segment(1, 0, 2, 0)), std::invalid_argument);
+}
+
+#include "mom/excitation.hpp"
+#include "mom/solver.hpp"
+
+namespace {
+
+// a Maxwell matrix as a physical system gives it: negative couplings, positive ground
+Eigen::MatrixXd random_maxwell(int n, unsigned seed)
+{
+    std::mt19937 generator(seed);
+    auto uniform = [&] { return (generator() + 0.5) / 4294967296.0; };
+    Eigen::MatrixXd maxwell = Eigen::MatrixXd::Zero(n, n);
+    for (int i = 0; i < n; ++i)
+        for (int j = i + 1; j < n; ++j)
+            maxwell(i, j) = maxwell(j, i) = -(1.0 + 40.0 * uniform());
+    for (int i = 0; i < n; ++i)
+        maxwell(i, i) = -maxwell.row(i).sum() + 10.0 + 50.0 * uniform();
+    return maxwell;
+}
+
+geometry::Section row_of_traces(int count, double width, double gap)
+{
+    geometry::Section section;
+    section.name = "row";
+    section.medium = {{0.0, std::numeric_limits<double>::infinity(), 4.1}};
+    for (int k = 0; k < count; ++k)
+        section.traces.push_back({"Metal1", k * (width + gap), width, 1.48, 0.42});
+    return section;
+}
+
+geometry::Section thin_plate(double width, double height)
+{
+    geometry::Section section;
+    section.name = "plate";
+    section.medium = {{0.0, std::numeric_limits<double>::infinity(), 1.0}};
+    section.traces.push_back({"plate", 0.0, width, height, 0.0});
+    return section;
+}
+
+}
+
+TEST(Excitation, EvenOddMatchesUnitForTwoToTen)
+{
+    for (int n = 2; n <= 10; ++n) {
+        const Eigen::MatrixXd maxwell = random_maxwell(n, 17u + n);
+        const Eigen::MatrixXd charges = maxwell * mom::even_odd_patterns(n);
+        const auto even_odd = mom::from_even_odd(charges);
+        const auto unit = geometry::from_maxwell(maxwell);
+        EXPECT_LE((even_odd.maxwell - unit.maxwell).cwiseAbs().maxCoeff(), 1e-9 * maxwell.cwiseAbs().maxCoeff())
+            << "n = " << n;
+        EXPECT_LE((even_odd.ground - unit.ground).cwiseAbs().maxCoeff(), 1e-9 * maxwell.cwiseAbs().maxCoeff());
+    }
+}
+
+TEST(Excitation, TwoConductorsUseOppositePotentials)
+{
+    // the general rule would raise both, which is the even mode again
+    const Eigen::MatrixXd patterns = mom::even_odd_patterns(2);
+    EXPECT_EQ(patterns.col(1), Eigen::Vector2d(1, -1));
+
+    Eigen::MatrixXd maxwell(2, 2);
+    maxwell << 30, -12, -12, 25;
+    const auto result = mom::from_even_odd(maxwell * patterns);
+    EXPECT_NEAR(result.coupling(0, 1), 12.0, 1e-12);
+    EXPECT_NEAR(result.ground(0), 18.0, 1e-12);
+    EXPECT_NEAR(result.ground(1), 13.0, 1e-12);
+}
+
+TEST(Excitation, FourConductorsUseSeparateEquations)
+{
+    // the summed equations of the general rule are dependent for four conductors
+    const Eigen::MatrixXd patterns = mom::even_odd_patterns(4);
+    ASSERT_EQ(patterns.cols(), 4);
+    const Eigen::MatrixXd maxwell = random_maxwell(4, 5u);
+    const auto result = mom::from_even_odd(maxwell * patterns);
+    EXPECT_NEAR(result.coupling(2, 3), -maxwell(2, 3), 1e-9);
+}
+
+TEST(Excitation, RejectsChargesOfTheWrongShape)
+{
+    EXPECT_THROW(mom::from_even_odd(Eigen::MatrixXd::Ones(3, 2)), std::invalid_argument);
+    EXPECT_THROW(mom::even_odd_patterns(0), std::invalid_argument);
+}
+
+TEST(MomentMethod, EvenOddMatchesUnitOnTracesForTwoToTen)
+{
+    for (int n = 2; n <= 10; ++n) {
+        const auto section = row_of_traces(n, 0.16, 0.18);
+        const auto result = mom::solve_panels(mom::make_panels(section, 3.0), n, 4.1);
+        const double scale = result.unit.maxwell.diagonal().maxCoeff();
+        EXPECT_LE((result.capacitance.maxwell - result.unit.maxwell).cwiseAbs().maxCoeff(), 1e-9 * scale)
+            << "n = " << n;
+    }
+}
+
+TEST(MomentMethod, KernelIsSymmetricPositiveDefinite)
+{
+    auto section = row_of_traces(3, 0.3, 0.2);
+    section.traces[2].width_um = 1.1;
+    const auto panels = mom::make_panels(section, 4.0);
+    const Eigen::MatrixXd kernel = mom::kernel_matrix(panels, 4.1);
+    EXPECT_EQ((kernel - kernel.transpose()).cwiseAbs().maxCoeff(), 0.0);
+    const Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> eigen(kernel);
+    EXPECT_GT(eigen.eigenvalues().minCoeff(), 0.0);
+
+    const auto result = mom::solve_panels(panels, 3, 4.1);
+    const Eigen::MatrixXd& maxwell = result.unit.maxwell;
+    EXPECT_LE((maxwell - maxwell.transpose()).cwiseAbs().maxCoeff(), 1e-9 * maxwell.maxCoeff());
+}
+
+TEST(MomentMethod, PanelsFollowChebyshevRootsOnEachSide)
+{
+    const auto section = row_of_traces(1, 0.42, 1.0);
+    const auto panels = mom::make_panels(section, 3.0);
+    // width and thickness are equal, so each side has ceil(3) = 3 subsections
+    ASSERT_EQ(panels.size(), 12u);
+    EXPECT_NEAR(panels[0].segment.length(), 0.42 * 0.5 * (1 - std::sqrt(0.5)), 1e-12);
+    EXPECT_NEAR(panels[1].segment.length(), 0.42 * std::sqrt(0.5), 1e-12);
+    EXPECT_EQ(panels[11].segment.end, panels[0].segment.start);
+}
+
+TEST(MomentMethod, LevelCountJustPastItsLimitFails)
+{
+    const auto section = row_of_traces(2, 0.16, 0.18);
+    const auto converged = mom::solve(section);
+    ASSERT_GE(converged.levels, 2);
+    EXPECT_LT(converged.last_change, 5e-4);
+
+    mom::Options options;
+    options.max_levels = converged.levels - 1;
+    EXPECT_THROW(mom::solve(section, options), mom::Error);
+    options.max_levels = converged.levels;
+    EXPECT_NO_THROW(mom::solve(section, options));
+}
+
+TEST(MomentMethod, RejectsLayeredMediumAndBadSection)
+{
+    auto section = row_of_traces(1, 0.16, 0.18);
+    section.medium = {{0.0, 0.84, 5.5}, {0.84, std::numeric_limits<double>::infinity(), 4.1}};
+    EXPECT_THROW(mom::solve(section), mom::Error);
+    auto empty = row_of_traces(1, 0.16, 0.18);
+    empty.traces.clear();
+    EXPECT_THROW(mom::solve(empty), std::exception);
+}
+
+TEST(MomentMethod, WidePlateAgainstThinPlateFormula)
+{
+    // the thesis on interconnect capacitance, Section 3.2.1, Eq. (3.2), in vacuum:
+    // C / eps = w / h (1 + 2h / (pi w) (1 + ln(pi w / h))) = 1005.763 at w / h = 1000
+    const double ratio = 1000.0;
+    const double formula = ratio * (1.0 + 2.0 / (M_PI * ratio) * (1.0 + std::log(M_PI * ratio)));
+    EXPECT_NEAR(formula, 1005.763, 1e-3);
+
+    const auto result = mom::solve(thin_plate(ratio * 0.5, 0.5));
+    const double computed = result.capacitance.ground(0) / geometry::vacuum_permittivity_af_per_um;
+    EXPECT_NEAR(computed / formula, 1.0, 5e-4);
+}
