@@ -133,7 +133,7 @@ void write_cap2d_report(const Cap2d& result, const std::string& command_line, co
             out << "Not run: " << run.failure << "\n\n";
             continue;
         }
-        out << run.section.traces.size() << " traces on " << run.section.traces.front().layer << ", medium eps_r "
+        out << "Traces: " << run.section.traces.size() << " on " << run.section.traces.front().layer << ", medium eps_r "
             << run.section.medium.front().relative_permittivity << ". Moment method " << run.mom.levels
             << " levels, " << run.mom.panels << " panels, last change " << number(100 * run.mom.last_change, 4)
             << "%, " << number(1000 * run.mom_seconds, 1) << " ms. Reference " << run.reference.nodes << " nodes, "

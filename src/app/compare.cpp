@@ -73,14 +73,12 @@ Worst worst(const std::vector<SectionComparison>& comparisons)
         for (const auto& entry : comparison.entries) {
             double& figure = entry.coupling ? result.coupling_error_pct : result.self_error_pct;
             std::string& where = entry.coupling ? result.coupling_where : result.self_where;
-            const double folded = fold(figure, entry.error_pct);
-            if (std::isnan(folded) && !std::isnan(figure))
+            const double before = figure;
+            figure = fold(figure, entry.error_pct);
+
+            const bool became_nan = std::isnan(figure) && !std::isnan(before);
+            if (where.empty() || became_nan || figure > before)
                 where = comparison.section + " " + entry.label;
-            else if (!std::isnan(folded) && folded > figure)
-                where = comparison.section + " " + entry.label;
-            if (where.empty())
-                where = comparison.section + " " + entry.label;
-            figure = folded;
         }
     return result;
 }

@@ -113,8 +113,10 @@ int main(int argc, char** argv)
         if (cap2d->parsed()) {
             const auto list = geometry::read_sections(sections_file, kit_choice.load());
             const auto result = app::run_cap2d(list, bounds, jobs);
-            const std::string command = "blocknetcap cap2d --sections " + sections_file;
-            app::write_cap2d_report(result, command, report);
+            std::vector<std::string> words{"blocknetcap"};
+            for (int k = 1; k < argc; ++k)
+                words.emplace_back(argv[k]);
+            app::write_cap2d_report(result, join(words, " "), report);
 
             std::cout << "sections = " << list.size() << "\n";
             std::cout << "self_error_pct = " << figure(result.worst.self_error_pct) << "\n";

@@ -1,1 +1,127 @@
 #include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+
+#include "app/cap2d.hpp"
+#include "app/compare.hpp"
+
+using namespace bnc;
+
+namespace {
+
+geometry::Capacitance pair(double ground0, double ground1, double coupling)
+{
+    Eigen::MatrixXd maxwell(2, 2);
+    maxwell << ground0 + coupling, -coupling, -coupling, ground1 + coupling;
+    return geometry::from_maxwell(maxwell);
+}
+
+fdm::Result reference(double ground0, double ground1, double coupling, double ground_estimate,
+                      double coupling_estimate)
+{
+    fdm::Result result;
+    result.capacitance = pair(ground0, ground1, coupling);
+    result.ground_error = Eigen::Vector2d(ground_estimate, ground_estimate);
+    result.coupling_error = Eigen::Matrix2d::Constant(coupling_estimate);
+    return result;
+}
+
+geometry::Section two_traces(const std::string& name, double gap)
+{
+    geometry::Section section;
+    section.name = name;
+    section.medium = {{0.0, std::numeric_limits<double>::infinity(), 4.1}};
+    section.traces = {{"Metal2", 0.0, 0.2, 2.4, 0.49}, {"Metal2", 0.2 + gap, 0.4, 2.4, 0.49}};
+    return section;
+}
+
+}
+
+TEST(Compare, ErrorsAgainstTheReference)
+{
+    const auto result = app::compare("s", pair(51, 40, 30), reference(50, 40, 32, 0, 0), {});
+    ASSERT_EQ(result.entries.size(), 3u);
+    EXPECT_NEAR(result.self_error_pct, 2.0, 1e-12);
+    EXPECT_NEAR(result.coupling_error_pct, 6.25, 1e-12);
+    EXPECT_EQ(result.entries[2].label, "C0,1");
+    EXPECT_TRUE(result.unconverged.empty());
+}
+
+TEST(Compare, ReferenceEstimateJustPastAFifthOfTheBound)
+{
+    // a fifth of 2% is 0.4% of the value, a fifth of 5% is 1%
+    auto inside = app::compare("s", pair(50, 40, 20), reference(50, 40, 20, 0.1599, 0.1999), {});
+    EXPECT_TRUE(inside.unconverged.empty());
+
+    auto self_past = app::compare("s", pair(50, 40, 20), reference(50, 40, 20, 0.1601, 0.1999), {});
+    ASSERT_EQ(self_past.unconverged.size(), 1u);
+    EXPECT_EQ(self_past.unconverged[0], "s C1");
+
+    auto coupling_past = app::compare("s", pair(50, 40, 20), reference(50, 40, 20, 0.1599, 0.2001), {});
+    ASSERT_EQ(coupling_past.unconverged.size(), 1u);
+    EXPECT_EQ(coupling_past.unconverged[0], "s C0,1");
+}
+
+TEST(Compare, NonFiniteValueIsNeverDropped)
+{
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    auto first = app::compare("s", pair(nan, 40, 20), reference(50, 40, 20, 0, 0), {});
+    EXPECT_TRUE(std::isnan(first.self_error_pct));
+    auto second = app::compare("s", pair(50, nan, 20), reference(50, 40, 20, 0, 0), {});
+    EXPECT_TRUE(std::isnan(second.self_error_pct));
+    auto zero_reference = app::compare("s", pair(50, 40, 20), reference(50, 40, 0, 0, 0), {});
+    EXPECT_TRUE(std::isnan(zero_reference.coupling_error_pct));
+    EXPECT_FALSE(zero_reference.unconverged.empty());
+}
+
+TEST(Compare, RejectsResultsOfDifferentSizes)
+{
+    auto three = reference(50, 40, 20, 0, 0);
+    three.ground_error = Eigen::Vector3d::Zero();
+    EXPECT_THROW(app::compare("s", pair(50, 40, 20), three, {}), std::invalid_argument);
+}
+
+TEST(Worst, TakesTheLargerInBothOrders)
+{
+    const auto low = app::compare("low", pair(50.5, 40, 20.2), reference(50, 40, 20, 0, 0), {});
+    const auto high = app::compare("high", pair(52, 40, 20.1), reference(50, 40, 20, 0, 0), {});
+    for (const auto& list : {std::vector{low, high}, std::vector{high, low}}) {
+        const auto result = app::worst(list);
+        EXPECT_NEAR(result.self_error_pct, 4.0, 1e-12);
+        EXPECT_EQ(result.self_where, "high C0");
+        EXPECT_NEAR(result.coupling_error_pct, 1.0, 1e-12);
+        EXPECT_EQ(result.coupling_where, "low C0,1");
+    }
+}
+
+TEST(Worst, NonFiniteWinsInBothOrders)
+{
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    const auto good = app::compare("good", pair(52, 40, 20), reference(50, 40, 20, 0, 0), {});
+    const auto bad = app::compare("bad", pair(nan, 40, 20), reference(50, 40, 20, 0, 0), {});
+    for (const auto& list : {std::vector{good, bad}, std::vector{bad, good}}) {
+        const auto result = app::worst(list);
+        EXPECT_TRUE(std::isnan(result.self_error_pct));
+        EXPECT_EQ(result.self_where, "bad C0");
+    }
+}
+
+TEST(Cap2d, WidePlateRatioAgainstThinPlateFormula)
+{
+    // the thesis on interconnect capacitance, Section 3.2.1, Eq. (3.2) at w/h = 1000
+    const double formula = 1.0 + 2.0 / (M_PI * 1000.0) * (1.0 + std::log(M_PI * 1000.0));
+    EXPECT_NEAR(app::wide_plate_ratio(), formula, 5e-4);
+}
+
+TEST(Cap2d, SectionThatCannotRunIsAFailure)
+{
+    auto layered = two_traces("layered", 0.21);
+    layered.medium = {{0.0, 0.84, 5.5}, {0.84, std::numeric_limits<double>::infinity(), 4.1}};
+    const auto result = app::run_cap2d({two_traces("plain", 0.21), layered}, {}, 2);
+    ASSERT_EQ(result.failures.size(), 1u);
+    EXPECT_NE(result.failures[0].find("layered"), std::string::npos);
+    EXPECT_TRUE(result.runs[0].failure.empty());
+    EXPECT_LT(result.worst.self_error_pct, 2.0);
+    EXPECT_LT(result.worst.coupling_error_pct, 5.0);
+}

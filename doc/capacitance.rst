@@ -1,0 +1,205 @@
+Per-length capacitance
+======================
+
+BlockNetCap computes the capacitance per unit length of parallel traces over the substrate by the method
+of moments (MoM) of the thesis on interconnect capacitance, and holds every result against a
+finite-difference (FD) reference that solves the same cross-section by an unrelated method. Lengths are
+in µm and capacitance per unit length in aF/µm. The ground capacitance of a trace and the coupling
+capacitance between two traces are those of the thesis on interconnect capacitance, Eq. (2.1): the
+ground capacitance is the charge of the trace when every trace is at 1 V, and the coupling capacitance is
+the negative of the off-diagonal Maxwell term.
+
+Stack
+-----
+
+The stack is read from the kit's typical ITF (``libs.tech/parasitics/itf/sg13g2_typ.itf`` under
+``$PDK_ROOT/ihp-sg13g2``). The file lists layers from the top down. Dielectric thicknesses add up from the
+substrate, which is the ground plane, and a conductor's bottom lies on the top of the dielectric listed
+directly below it. Every layer is kept in file order, and a name listed twice (``oxTopMetal2``) is kept
+twice with a note. ``blocknetcap stack`` prints the routing metals.
+
+.. list-table:: Routing metals as read from the kit (``blocknetcap stack``)
+   :header-rows: 1
+
+   * - Metal
+     - Bottom (µm)
+     - Thickness (µm)
+     - Minimum width (µm)
+     - Minimum spacing (µm)
+     - Sheet resistance (Ω/sq)
+   * - Metal1
+     - 1.480
+     - 0.420
+     - 0.16
+     - 0.18
+     - 0.110
+   * - Metal2
+     - 2.400
+     - 0.490
+     - 0.20
+     - 0.21
+     - 0.088
+   * - Metal3
+     - 3.430
+     - 0.490
+     - 0.20
+     - 0.21
+     - 0.088
+   * - Metal4
+     - 4.460
+     - 0.490
+     - 0.20
+     - 0.21
+     - 0.088
+   * - Metal5
+     - 5.490
+     - 0.490
+     - 0.20
+     - 0.21
+     - 0.088
+   * - TopMetal1
+     - 6.830
+     - 2.000
+     - 1.50
+     - 1.50
+     - 0.018
+   * - TopMetal2
+     - 11.630
+     - 3.000
+     - 2.00
+     - 2.00
+     - 0.011
+
+Metal1 lies 1.48 µm above the substrate (Trench 0.40, fox 0.40, nitride 0.04 and dummyOx 0.64 µm). The
+kit's other views place it lower, and the ITF governs here. The comparison with the kit's Magic area
+capacitance is not built yet and stands in ``signoff/pending``.
+
+Cross-sections
+--------------
+
+A cross-section file is TOML. Each ``[[section]]`` has a name, a medium and a list of traces given by
+layer, left edge and width. Height and thickness come from the stack. The only medium built so far is
+``homogeneous``, whose relative permittivity is that of the dielectric holding the traces' layer (4.1 for
+Metal1 to Metal5). An unknown layer, a width that is not positive, traces that overlap or touch, and an
+unknown key are rejected with the file, line and section in the message.
+
+The CI list ``tests/cases/sections_ci.toml`` is written by ``blocknetcap sections`` with a fixed seed,
+and its first line gives the command. It holds 20 sections, one to four traces each on Metal1 to Metal5,
+every pairing of layer and trace count once. Widths and gaps are drawn log-uniformly from the kit's
+minimum to ten times it and rounded to the 0.005 µm grid.
+
+Method of moments
+-----------------
+
+Each side of a trace is cut into subsections whose inner boundaries are the roots of the Chebyshev
+polynomial of degree n-1 mapped onto the side, which crowds them toward the corners. A trace of no
+thickness is a thin plate cut along its width. Basis and testing functions are the same pulses, each
+normalised by its width so that the unknown is the subsection's charge (Galerkin, the thesis on
+interconnect capacitance, Section 2.4).
+
+In a homogeneous medium of permittivity ε over the ground plane the Green's function is
+
+.. math::
+
+   G(r, r') = \frac{1}{4\pi\varepsilon}\left(\ln|r - \bar r'|^2 - \ln|r - r'|^2\right),
+
+where :math:`\bar r'` is the image of the source below the ground plane (the thesis on interconnect
+capacitance, Section 2.5.1, Eq. 2.15). A kernel entry is therefore a sum of double integrals of
+:math:`\ln|r - r'|^2` over two straight segments. The closed form used is derived afresh, because the
+scanned formulas of Appendix C are not legible throughout. With points written as complex numbers,
+segment a from A along the unit direction α for a length :math:`L_a`, and segment b from B along β for
+:math:`L_b`, the separation is :math:`w(s, t) = A - B + s\alpha - t\beta` and
+
+.. math::
+
+   \frac{\partial^2}{\partial s\,\partial t}\left[-\operatorname{Re}\frac{w^2\log w - \tfrac32 w^2}{\alpha\beta}\right]
+   = \ln|w|^2 ,
+
+so the integral is the mixed difference of the bracket over the four corners. The logarithm must be
+continuous over the parallelogram of separations, which holds while the origin lies outside it or on its
+edge. Touching and coincident pairs are of that kind. A pair that crosses is split at the crossing, and
+collinear pairs take the one-dimensional form :math:`-(u^2\ln|u| - \tfrac32 u^2)` of the offset u. The
+logarithm is taken relative to the centre separation, which keeps the digits of the mixed difference.
+Pairs whose centres lie more than five half-lengths apart use an 8 by 8 Gauss-Legendre rule, whose
+nearest singularity is then far enough for full precision. The unit tests hold the closed form against
+adaptive Gauss-Kronrod quadrature to 1e-9 for parallel, perpendicular, oblique, touching, coincident and
+crossing pairs, and against the coincident closed form :math:`L^2(\ln L^2 - 3)`.
+
+The kernel matrix is symmetric and positive definite. It is factorised once by Cholesky, and each
+excitation is then a pair of triangular solves. The capacitance matrix comes from the even and odd
+excitations of the thesis on interconnect capacitance, Section 2.3: all traces at 1 V give the ground
+capacitances, and odd patterns with two traces at +1 V and the rest at -1 V give the couplings. Four
+traces take the separate equations of Eq. (2.5) to (2.10), and two traces take the pattern (+1, -1),
+because the general rule would repeat the even mode for them. The same factorisation also gives the unit
+excitations, and every solve fails if the two matrices differ by more than 1e-9 of the largest
+self term.
+
+A side of length L gets :math:`\lceil d\sqrt{L/\ell}\rceil` subsections, at least two, where ℓ is the
+section's smallest width, thickness, gap or height. The edge subsection is then near
+:math:`\ell/d^2` whatever the length of the side. The density d starts at 3 and grows by 1.4 per level.
+Refinement stops when every ground and coupling capacitance changes by less than 0.05% between levels,
+and ten levels without that are an error. Galerkin MoM gives a lower bound, so the converged value and its
+last change are both reported.
+
+Finite-difference reference
+---------------------------
+
+The reference solves Laplace's equation by finite volumes on a tensor mesh with lines on every trace
+edge, every dielectric interface and each wall. Cells start at 0.05 of the smallest dimension at the trace
+edges and grow by 1.3 away from them. The permittivity map is built from the section's regions, one value
+per cell, and the coupling of two neighbouring nodes is the flux through the dual face between them
+summed over the cells it crosses, so interfaces on grid lines are exact. The ground plane closes the box
+from below, and the side and top walls are grounded. A grounded wall only adds ground, so each self term
+falls toward its open value as the walls move out. The matrix of free nodes is factorised once by sparse
+Cholesky (AMD ordering) for all unit excitations. A conductor's charge is the residual of the full
+equations summed over its nodes, which is exact for the discrete problem.
+
+The walls start two section extents away and are moved out by doubling until the change is below a
+quarter of the target, on mesh level 1. On the widest box, mesh levels (each bisecting every cell) are
+added until the last mesh change plus the last box change is below a fifth of the comparison bound for
+every value: 0.4% for ground and 1% for coupling capacitance. That sum is the reference's own error
+estimate, printed beside each value. It assumes each bisection at least halves the error, which holds at
+the corners of thick traces (a ratio of 2.5 to 3 per level was seen) and only just at the edge of a thin
+plate (a ratio near 2).
+
+Comparison
+----------
+
+The ``cap2d`` bench runs both solvers on every section of the CI list and prints the worst difference of
+any ground capacitance (``self_error_pct``) and of any coupling capacitance (``coupling_error_pct``),
+MoM against FD, together with ``wide_plate_ratio``, the MoM capacitance of a thin plate at w/h = 1000
+over εw/h. A value whose reference estimate exceeds a fifth of its bound, a section that either solver
+cannot finish, and any non-finite figure make the bench exit non-zero. Signoff holds the figures to the
+specification's rows.
+
+.. list-table:: ``blocknetcap cap2d --jobs 1`` on ``tests/cases/sections_ci.toml``, 2026-12-20
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Bound
+     - Where
+   * - ``self_error_pct``
+     - 0.101
+     - 2
+     - s17_Metal2_n1, ground capacitance 83.154 (MoM) against 83.238 ± 0.156 (FD)
+   * - ``coupling_error_pct``
+     - 0.132
+     - 5
+     - s02_Metal2_n2, coupling 81.018 (MoM) against 81.125 ± 0.168 (FD)
+   * - ``wide_plate_ratio``
+     - 1.00575
+     - 1.0 to 1.01
+     - thin plate at w/h = 1000
+   * - MoM time, all sections
+     - 0.51 s
+     -
+     - one thread
+   * - FD time, all sections
+     - 30.2 s
+     -
+     - one thread, ratio 59
+
+MoM lies below FD on every value of that run, as a lower bound should. The largest reference estimate
+was 0.33% of its value. The thin-plate formula of the thesis on interconnect capacitance, Section
+3.2.1 (Eq. 3.2), gives 1.005763 at w/h = 1000, and the unit test holds the MoM value to it within 5e-4.
