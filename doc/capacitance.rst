@@ -154,11 +154,12 @@ falls toward its open value as the walls move out. The matrix of free nodes is f
 Cholesky (AMD ordering) for all unit excitations. A conductor's charge is the residual of the full
 equations summed over its nodes, which is exact for the discrete problem.
 
-The walls start two section extents away and are moved out by doubling until the change is below a
-quarter of the target, on mesh level 1. On the widest box, mesh levels (each bisecting every cell) are
-added until the last mesh change plus the last box change is below a fifth of the comparison bound for
-every value: 0.4% for ground and 1% for coupling capacitance. That sum is the reference's own error
-estimate, printed beside each value. It assumes each bisection at least halves the error, which holds at
+The walls start two section extents away and are moved out by doubling, on mesh level 1, until the
+change is below a quarter of the target or the step count is reached. On the widest box, mesh levels
+(each bisecting every cell) are added until the last mesh change plus the last box change is below a
+fifth of the comparison bound for every value: 0.4% for ground and 1% for coupling capacitance. That sum
+is the reference's own error estimate, printed beside each value, and it keeps the last box change
+whether the box loop ended on its target or on its count. It assumes each bisection at least halves the error, which holds at
 the corners of thick traces (a ratio of 2.5 to 3 per level was seen) and only just at the edge of a thin
 plate (a ratio near 2).
 
@@ -169,7 +170,8 @@ The ``cap2d`` bench runs both solvers on every section of the CI list and prints
 any ground capacitance (``self_error_pct``) and of any coupling capacitance (``coupling_error_pct``),
 MoM against FD, together with ``wide_plate_ratio``, the MoM capacitance of a thin plate at w/h = 1000
 over εw/h. A value whose reference estimate exceeds a fifth of its bound, a section that either solver
-cannot finish, and any non-finite figure make the bench exit non-zero. Signoff holds the figures to the
+cannot finish, a list with no ground or no coupling value to compare, and any non-finite figure make the
+bench exit non-zero. It also prints the two solvers' summed times and their ratio. Signoff holds the figures to the
 specification's rows.
 
 .. list-table:: ``blocknetcap cap2d --jobs 1`` on ``tests/cases/sections_ci.toml``, 2026-12-20
@@ -192,13 +194,17 @@ specification's rows.
      - 1.0 to 1.01
      - thin plate at w/h = 1000
    * - MoM time, all sections
-     - 0.51 s
+     - 0.55 s
      -
      - one thread
    * - FD time, all sections
-     - 30.2 s
+     - 32.5 s
      -
-     - one thread, ratio 59
+     - one thread
+   * - ``reference_to_mom_time_ratio``
+     - 59.5
+     -
+     - same run
 
 MoM lies below FD on every value of that run, as a lower bound should. The largest reference estimate
 was 0.33% of its value. The thin-plate formula of the thesis on interconnect capacitance, Section

@@ -78,8 +78,9 @@ and that part stands in ``signoff/pending``.
      - With a negligible third moment the pi model is (C, 0, 0). Any non-finite figure is a failed
        point.
      - The folds built so far keep a NaN: ``Worst.NonFiniteWinsInBothOrders``,
-       ``Compare.NonFiniteValueIsNeverDropped``, and the refinement's change treats a non-finite value
-       as an infinite change. The pi tests at R = 0 come with ``plan:rc:ladder``.
+       ``Worst.NothingComparedIsNotANumber``, ``Compare.NonFiniteValueIsNeverDropped``, and
+       ``RelativeChange.NonFiniteOrMismatchedIsInfinite`` for the refinement's change. The pi tests at
+       R = 0 come with ``plan:rc:ladder``.
    * - R8
      - Read literally, the ITF puts Metal1 1.48 µm above the substrate (28.7 aF/µm²), while the kit's
        Magic rules give 35.0 aF/µm² and its KLayout cross-section puts Metal1 at 1.04 µm.
@@ -99,5 +100,6 @@ and that part stands in ``signoff/pending``.
      - The 0.5 s per reference point target is below the measured 0.6 s of the bare cell.
      - minor
      - Targets are the measured figures, taken as ratios in one run.
-     - The MoM to FD time ratio is printed by ``cap2d``. The reference-run ratio comes with
+     - ``cap2d`` prints the MoM and FD times of one run and their ratio
+       (``reference_to_mom_time_ratio``). The reference-run ratio comes with
        ``plan:spice:runs`` and ``plan:performance``.

@@ -118,7 +118,9 @@ void write_cap2d_report(const Cap2d& result, const std::string& command_line, co
         << result.worst.coupling_where << " |\n";
     out << "| wide_plate_ratio | " << number(result.wide_plate_ratio, 6) << " | thin plate, w/h = 1000 |\n";
     out << "| moment method time | " << number(result.mom_seconds, 3) << " s | all sections |\n";
-    out << "| reference time | " << number(result.reference_seconds, 3) << " s | all sections |\n\n";
+    out << "| reference time | " << number(result.reference_seconds, 3) << " s | all sections |\n";
+    out << "| reference_to_mom_time_ratio | " << number(result.reference_seconds / result.mom_seconds, 1)
+        << " | same run |\n\n";
 
     if (!result.failures.empty()) {
         out << "## Failures\n\n";
@@ -152,6 +154,10 @@ void write_cap2d_report(const Cap2d& result, const std::string& command_line, co
                 << number(entry.error_pct, 3) << " |\n";
         out << "\n";
     }
+
+    out.close();
+    if (!out)
+        throw std::runtime_error("cannot write " + file.string());
 }
 
 std::string capacitance_table(const std::vector<geometry::Section>& sections)

@@ -80,6 +80,16 @@ Worst worst(const std::vector<SectionComparison>& comparisons)
             if (where.empty() || became_nan || figure > before)
                 where = comparison.section + " " + entry.label;
         }
+
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    if (result.self_where.empty()) {
+        result.self_error_pct = nan;
+        result.self_where = "no ground capacitance compared";
+    }
+    if (result.coupling_where.empty()) {
+        result.coupling_error_pct = nan;
+        result.coupling_where = "no coupling capacitance compared";
+    }
     return result;
 }
 

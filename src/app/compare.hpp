@@ -37,7 +37,8 @@ struct SectionComparison {
 SectionComparison compare(const std::string& section, const geometry::Capacitance& mom,
                           const fdm::Result& reference, const Bounds& bounds);
 
-// worst over sections; a non-finite error stays non-finite rather than dropping out
+// worst over sections; a non-finite error stays non-finite rather than dropping out, and a
+// kind of value that no section has is NaN, since no comparison stands behind it
 struct Worst {
     double self_error_pct = 0;
     std::string self_where;

@@ -20,7 +20,11 @@ struct KitChoice {
     std::string kit{kit::default_kit};
     std::string itf;
 
-    kit::Stack load() const { return kit::read_itf(itf.empty() ? kit::itf_path(kit) : std::filesystem::path(itf)); }
+    kit::Stack load() const
+    {
+        kit::check_kit(kit);
+        return kit::read_itf(itf.empty() ? kit::itf_path(kit) : std::filesystem::path(itf));
+    }
 };
 
 void add_kit_options(CLI::App* command, KitChoice& choice)
@@ -35,6 +39,17 @@ std::string join(const std::vector<std::string>& words, const std::string& separ
     for (std::size_t i = 0; i < words.size(); ++i)
         text += (i ? separator : "") + words[i];
     return text;
+}
+
+// a full disk or closed pipe shows only when the stream is flushed
+int finish_output()
+{
+    std::cout.flush();
+    if (!std::cout) {
+        std::cerr << "blocknetcap: error: cannot write the standard output\n";
+        return 1;
+    }
+    return 0;
 }
 
 std::string figure(double value)
@@ -89,7 +104,7 @@ int main(int argc, char** argv)
     try {
         if (stack->parsed()) {
             std::cout << app::stack_table(kit_choice.load());
-            return 0;
+            return finish_output();
         }
 
         if (sections->parsed()) {
@@ -100,14 +115,16 @@ int main(int argc, char** argv)
                     << " --max-factor " << generator.max_factor << " --output " << output;
             const std::string text = geometry::generate_sections(loaded, generator, command.str());
             std::ofstream out(output);
-            if (!(out << text))
+            out << text;
+            out.close();
+            if (!out)
                 throw std::runtime_error("cannot write " + output);
             return 0;
         }
 
         if (table->parsed()) {
             std::cout << app::capacitance_table(geometry::read_sections(sections_file, kit_choice.load()));
-            return 0;
+            return finish_output();
         }
 
         if (cap2d->parsed()) {
@@ -124,6 +141,8 @@ int main(int argc, char** argv)
             std::cout << "wide_plate_ratio = " << figure(result.wide_plate_ratio) << "\n";
             std::cout << "mom_seconds = " << figure(result.mom_seconds) << "\n";
             std::cout << "reference_seconds = " << figure(result.reference_seconds) << "\n";
+            std::cout << "reference_to_mom_time_ratio = " << figure(result.reference_seconds / result.mom_seconds)
+                      << "\n";
             std::cerr << "worst self difference at " << result.worst.self_where << ", worst coupling difference at "
                       << result.worst.coupling_where << "; report in " << report << "\n";
             for (const auto& failure : result.failures)
@@ -131,7 +150,8 @@ int main(int argc, char** argv)
             const bool finite = std::isfinite(result.worst.self_error_pct)
                                 && std::isfinite(result.worst.coupling_error_pct)
                                 && std::isfinite(result.wide_plate_ratio);
-            return result.failures.empty() && finite && !list.empty() ? 0 : 1;
+            const bool passed = result.failures.empty() && finite && !list.empty();
+            return finish_output() == 0 && passed ? 0 : 1;
         }
     } catch (const std::exception& error) {
         std::cerr << "blocknetcap: error: " << error.what() << "\n";

@@ -538,7 +538,8 @@ Result solve(const Section& section, const Options& options)
     auto mesh_alone_fits = [&] {
         return within(mesh_ground, mesh_coupling, fine, self_fraction, coupling_fraction);
     };
-    // with an unfinished box the sum cannot fit, so the mesh stops on its own change
+    // a box loop that ended by count leaves its last change in the sum, so the mesh stops on its
+    // own change and the result is converged only if the sum still fits
     while (result.mesh_levels < options.max_mesh_levels && !(box_done ? estimate_fits() : mesh_alone_fits())) {
         Mesh next = mesh_at(distance, result.mesh_levels);
         if (next.nodes() > options.max_nodes)

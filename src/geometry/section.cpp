@@ -43,6 +43,8 @@ std::string problem(const Section& section)
             return which + " has negative thickness " + number(trace.thickness_um);
         if (trace.bottom_um < 0)
             return which + " lies below the ground plane (bottom " + number(trace.bottom_um) + ")";
+        if (trace.bottom_um == 0)
+            return which + " touches the ground plane, which would short it";
     }
 
     // order

@@ -322,10 +322,15 @@ const Layer& Stack::holding_dielectric(const Layer& conductor) const
     throw Error("no dielectric is listed above conductor " + conductor.name + " in " + source.string());
 }
 
-std::filesystem::path itf_path(const std::string& kit)
+void check_kit(const std::string& kit)
 {
     if (kit != default_kit)
         throw Error("unknown kit '" + kit + "': BlockNetCap serves only " + std::string(default_kit));
+}
+
+std::filesystem::path itf_path(const std::string& kit)
+{
+    check_kit(kit);
 
     const char* root = std::getenv("PDK_ROOT");
     if (root == nullptr || *root == '\0')

@@ -63,6 +63,9 @@ struct Stack {
 
 Stack read_itf(const std::filesystem::path& file);
 
+// an unknown kit throws Error
+void check_kit(const std::string& kit);
+
 // the typical ITF of a kit under $PDK_ROOT; an unknown kit or a missing file throws Error
 std::filesystem::path itf_path(const std::string& kit);
 

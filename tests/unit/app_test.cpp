@@ -125,3 +125,20 @@ TEST(Cap2d, SectionThatCannotRunIsAFailure)
     EXPECT_LT(result.worst.self_error_pct, 2.0);
     EXPECT_LT(result.worst.coupling_error_pct, 5.0);
 }
+
+TEST(Worst, NothingComparedIsNotANumber)
+{
+    const auto none = app::worst({});
+    EXPECT_TRUE(std::isnan(none.self_error_pct));
+    EXPECT_TRUE(std::isnan(none.coupling_error_pct));
+
+    fdm::Result single;
+    single.capacitance = geometry::from_maxwell(Eigen::MatrixXd::Constant(1, 1, 50.0));
+    single.ground_error = Eigen::VectorXd::Zero(1);
+    single.coupling_error = Eigen::MatrixXd::Zero(1, 1);
+    const auto alone = app::compare("alone", geometry::from_maxwell(Eigen::MatrixXd::Constant(1, 1, 50.5)), single, {});
+    const auto result = app::worst({alone});
+    EXPECT_NEAR(result.self_error_pct, 1.0, 1e-12);
+    EXPECT_TRUE(std::isnan(result.coupling_error_pct));
+    EXPECT_EQ(result.coupling_where, "no coupling capacitance compared");
+}

@@ -1,3 +1,4 @@
+#include "geometry/capacitance.hpp"
 #include "geometry/generator.hpp"
 #include "geometry/section.hpp"
 
@@ -375,6 +376,7 @@ TEST(Check, RejectsBadTraces)
         {[](geometry::Section& s) { s.traces.clear(); }, "has no traces"},
         {[](geometry::Section& s) { s.traces[1].thickness_um = -0.01; }, "negative thickness -0.01"},
         {[](geometry::Section& s) { s.traces[0].bottom_um = -0.01; }, "lies below the ground plane"},
+        {[](geometry::Section& s) { s.traces[0].bottom_um = 0; }, "touches the ground plane"},
         {[](geometry::Section& s) { s.traces[1].width_um = 0; }, "which is not positive"},
         {[](geometry::Section& s) { s.traces[0].left_um = std::nan(""); }, "not finite"},
         {[](geometry::Section& s) { s.traces[1].thickness_um = infinity; }, "not finite"},
@@ -641,4 +643,31 @@ TEST(Generator, KitStackTextReadsBack)
     const std::string text = geometry::generate_sections(stack, options, "blocknetcap generate");
     const auto sections = geometry::read_sections(write_temporary("sections_kit.toml", text), stack);
     EXPECT_EQ(sections.size(), static_cast<std::size_t>(options.count));
+}
+
+TEST(RelativeChange, PicksTheLargerChangeInBothOrders)
+{
+    Eigen::MatrixXd small(2, 2), large(2, 2);
+    small << 30, -10, -10, 25;
+    large << 30.3, -10, -10, 25;
+    const auto base = geometry::from_maxwell(small);
+    const auto moved = geometry::from_maxwell(large);
+    EXPECT_NEAR(geometry::largest_relative_change(base, moved), 0.3 / 20.3, 1e-12);
+    EXPECT_NEAR(geometry::largest_relative_change(moved, base), 0.3 / 20.0, 1e-12);
+
+    Eigen::MatrixXd coupled(2, 2);
+    coupled << 30.5, -10.5, -10.5, 25.5;
+    EXPECT_NEAR(geometry::largest_relative_change(base, geometry::from_maxwell(coupled)), 0.5 / 10.5, 1e-12);
+}
+
+TEST(RelativeChange, NonFiniteOrMismatchedIsInfinite)
+{
+    Eigen::MatrixXd maxwell(2, 2);
+    maxwell << 30, -10, -10, 25;
+    const auto base = geometry::from_maxwell(maxwell);
+    Eigen::MatrixXd broken = maxwell;
+    broken(1, 1) = std::nan("");
+    EXPECT_TRUE(std::isinf(geometry::largest_relative_change(base, geometry::from_maxwell(broken))));
+    EXPECT_TRUE(std::isinf(geometry::largest_relative_change(geometry::from_maxwell(broken), base)));
+    EXPECT_TRUE(std::isinf(geometry::largest_relative_change(base, geometry::from_maxwell(Eigen::MatrixXd::Ones(1, 1)))));
 }

@@ -360,6 +360,12 @@ TEST(KitItfPath, UnknownKit)
     expect_contains(message, std::string(kit::default_kit));
 }
 
+TEST(KitItfPath, CheckKitAloneRejectsUnknownKit)
+{
+    EXPECT_THROW(kit::check_kit("nokit"), kit::Error);
+    EXPECT_NO_THROW(kit::check_kit(std::string(kit::default_kit)));
+}
+
 TEST(KitItfPath, PdkRootUnset)
 {
     const PdkRoot root(nullptr);
