@@ -215,6 +215,8 @@ void validate(const Section& section)
             fail(section, name + " lies below the ground plane (bottom " + number(trace.bottom_um) + " um)");
         if (trace.bottom_um == 0)
             fail(section, name + " touches the ground plane");
+        if (trace.wall_angle_deg != 90)
+            fail(section, name + " has a slanted wall, which the reference does not mesh yet");
     }
 
     // closed rectangles, so touching counts as overlap

@@ -45,6 +45,16 @@ std::string problem(const Section& section)
             return which + " lies below the ground plane (bottom " + number(trace.bottom_um) + ")";
         if (trace.bottom_um == 0)
             return which + " touches the ground plane, which would short it";
+        if (!std::isfinite(trace.wall_angle_deg) || !(trace.wall_angle_deg > 0) || trace.wall_angle_deg > 90)
+            return which + " has wall angle " + number(trace.wall_angle_deg) + ", outside (0, 90] degrees";
+        if (trace.wall_angle_deg != 90) {
+            if (trace.thickness_um == 0)
+                return which + " is a thin plate and cannot have a slanted wall";
+            const double least = std::atan2(2.0 * trace.thickness_um, trace.width_um) * 180.0 / M_PI;
+            if (!(trace.top_right_um() - trace.top_left_um() > 0))
+                return which + " has wall angle " + number(trace.wall_angle_deg) + ", at or below atan(2t/w) = "
+                       + number(least) + " degrees, so its top width is not positive";
+        }
     }
 
     // order
@@ -91,6 +101,14 @@ std::string problem(const Section& section)
         if (!(region.top_um > region.bottom_um))
             return which + " from " + number(region.bottom_um) + " to " + number(region.top_um) + " is empty";
     }
+    // interfaces, which a trace may touch but never cross
+    for (const Trace& trace : section.traces)
+        for (std::size_t i = 0; i + 1 < section.medium.size(); ++i) {
+            const double height = section.medium[i].top_um;
+            if (trace.bottom_um < height && height < trace.top_um())
+                return "trace on " + trace.layer + " at left " + number(trace.left_um) + " crosses the interface at "
+                       + number(height);
+        }
     return {};
 }
 
@@ -202,6 +220,22 @@ private:
     std::string where_;
 };
 
+}
+
+double Trace::inset_um() const
+{
+    if (wall_angle_deg == 90)
+        return 0;
+    return thickness_um / std::tan(wall_angle_deg * M_PI / 180.0);
+}
+
+std::size_t region_of(const Section& section, const Trace& trace)
+{
+    const double middle = 0.5 * (trace.bottom_um + trace.top_um());
+    for (std::size_t i = 0; i < section.medium.size(); ++i)
+        if (middle <= section.medium[i].top_um)
+            return i;
+    throw Error("section '" + section.name + "': no medium region holds the trace on " + trace.layer);
 }
 
 void check(const Section& section)

@@ -28,9 +28,15 @@ struct Trace {
     double width_um = 0;
     double bottom_um = 0;
     double thickness_um = 0;
+    // side walls of a symmetric trapezoid, measured from the base; 90 is a rectangle
+    double wall_angle_deg = 90;
 
     double right_um() const { return left_um + width_um; }
     double top_um() const { return bottom_um + thickness_um; }
+    // horizontal run of each side wall
+    double inset_um() const;
+    double top_left_um() const { return left_um + inset_um(); }
+    double top_right_um() const { return right_um() - inset_um(); }
 };
 
 struct Section {
@@ -42,9 +48,13 @@ struct Section {
 };
 
 // rejects an empty name or trace list, a length that is not finite, a width that is not
-// positive, a negative thickness, a trace below the ground plane, traces out of order,
-// overlapping or touching traces and a medium with gaps; the message names the section
+// positive, a negative thickness, a trace on or below the ground plane, a wall angle outside
+// (atan(2t/w), 90], traces out of order, overlapping or touching traces, a medium with gaps
+// and a trace that crosses an interface (touching one is allowed); the message names the section
 void check(const Section& section);
+
+// index of the medium region that holds the trace
+std::size_t region_of(const Section& section, const Trace& trace);
 
 // the stack gives each trace its height and thickness and the medium its permittivity;
 // every error names the file, the line and the section

@@ -81,12 +81,13 @@ std::vector<Panel> make_panels(const geometry::Section& section, double density)
             continue;
         }
 
-        const Eigen::Vector2d upper_right(trace.right_um(), trace.top_um());
-        const Eigen::Vector2d upper_left(trace.left_um, trace.top_um());
+        const Eigen::Vector2d upper_right(trace.top_right_um(), trace.top_um());
+        const Eigen::Vector2d upper_left(trace.top_left_um(), trace.top_um());
+        const double wall = (upper_right - lower_right).norm();
         add_side(panels, lower_left, lower_right, conductor, count(trace.width_um));
-        add_side(panels, lower_right, upper_right, conductor, count(trace.thickness_um));
-        add_side(panels, upper_right, upper_left, conductor, count(trace.width_um));
-        add_side(panels, upper_left, lower_left, conductor, count(trace.thickness_um));
+        add_side(panels, lower_right, upper_right, conductor, count(wall));
+        add_side(panels, upper_right, upper_left, conductor, count(upper_right.x() - upper_left.x()));
+        add_side(panels, upper_left, lower_left, conductor, count(wall));
     }
     return panels;
 }

@@ -393,10 +393,11 @@ TEST(Check, RejectsBadTraces)
         expect_contains(message, item.phrase);
     }
 
-    // one step above the touching height is apart
+    // one step above the touching height is apart; thinner, so it stays below the interface
     geometry::Section section = two_traces();
     section.traces[1].left_um = 0.1;
     section.traces[1].bottom_um = 1.505;
+    section.traces[1].thickness_um = 0.4;
     EXPECT_NO_THROW(geometry::check(section));
 }
 
@@ -670,4 +671,50 @@ TEST(RelativeChange, NonFiniteOrMismatchedIsInfinite)
     EXPECT_TRUE(std::isinf(geometry::largest_relative_change(base, geometry::from_maxwell(broken))));
     EXPECT_TRUE(std::isinf(geometry::largest_relative_change(geometry::from_maxwell(broken), base)));
     EXPECT_TRUE(std::isinf(geometry::largest_relative_change(base, geometry::from_maxwell(Eigen::MatrixXd::Ones(1, 1)))));
+}
+
+TEST(Check, WallAngleJustInsideAndJustPastEachEdge)
+{
+    // top width w - 2t / tan(theta) reaches zero at theta = atan(2t / w) = 78.69 degrees for w = 0.2, t = 0.5
+    const double least = std::atan2(2.0 * 0.5, 0.2) * 180.0 / M_PI;
+    geometry::Section section = two_traces();
+    section.traces[0].wall_angle_deg = least + 0.01;
+    EXPECT_NO_THROW(geometry::check(section));
+    EXPECT_GT(section.traces[0].top_right_um() - section.traces[0].top_left_um(), 0.0);
+    section.traces[0].wall_angle_deg = least - 0.01;
+    expect_contains(error_of([&] { geometry::check(section); }), "top width is not positive");
+
+    section.traces[0].wall_angle_deg = 90;
+    EXPECT_NO_THROW(geometry::check(section));
+    section.traces[0].wall_angle_deg = 90.01;
+    expect_contains(error_of([&] { geometry::check(section); }), "outside (0, 90]");
+    section.traces[0].wall_angle_deg = std::nan("");
+    expect_contains(error_of([&] { geometry::check(section); }), "outside (0, 90]");
+}
+
+TEST(Check, BaseGapJustInsideAndJustPastZero)
+{
+    // slanted walls leave the base as the narrowest gap
+    geometry::Section section = two_traces();
+    for (auto& trace : section.traces)
+        trace.wall_angle_deg = 85;
+    section.traces[1].left_um = section.traces[0].right_um() + 0.005;
+    EXPECT_NO_THROW(geometry::check(section));
+    section.traces[1].left_um = section.traces[0].right_um();
+    expect_contains(error_of([&] { geometry::check(section); }), "overlap or touch");
+    section.traces[1].left_um = section.traces[0].right_um() - 0.005;
+    expect_contains(error_of([&] { geometry::check(section); }), "overlap or touch");
+}
+
+TEST(Check, TraceMayTouchButNotCrossAnInterface)
+{
+    geometry::Section section = two_traces();
+    section.traces[0].bottom_um = 1.5;
+    EXPECT_NO_THROW(geometry::check(section));
+    EXPECT_EQ(geometry::region_of(section, section.traces[0]), 0u);
+    section.traces[0].bottom_um = 2.0;
+    EXPECT_NO_THROW(geometry::check(section));
+    EXPECT_EQ(geometry::region_of(section, section.traces[0]), 1u);
+    section.traces[0].bottom_um = 1.501;
+    expect_contains(error_of([&] { geometry::check(section); }), "crosses the interface at 2");
 }
