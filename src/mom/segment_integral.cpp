@@ -87,7 +87,9 @@ Rule legendre_rule(int points)
     return rule;
 }
 
-const Rule& gauss_legendre(int points)
+}
+
+const std::vector<std::array<double, 2>>& gauss_rule(int points)
 {
     static const std::vector<Rule> rules = [] {
         std::vector<Rule> all(33);
@@ -96,10 +98,8 @@ const Rule& gauss_legendre(int points)
         return all;
     }();
     if (points < 1 || points > 32)
-        throw std::invalid_argument("log_integral_gauss: 1 to 32 points");
+        throw std::invalid_argument("gauss_rule: 1 to 32 points");
     return rules[points];
-}
-
 }
 
 double log_integral_closed(const Segment& a, const Segment& b)
@@ -151,7 +151,7 @@ double log_integral_closed(const Segment& a, const Segment& b)
 
 double log_integral_gauss(const Segment& a, const Segment& b, int points)
 {
-    const auto& rule = gauss_legendre(points);
+    const auto& rule = gauss_rule(points);
     const Eigen::Vector2d a_half = 0.5 * (a.end - a.start);
     const Eigen::Vector2d b_half = 0.5 * (b.end - b.start);
     const Eigen::Vector2d a_centre = a.centre();
@@ -166,12 +166,15 @@ double log_integral_gauss(const Segment& a, const Segment& b, int points)
 
 double log_integral(const Segment& a, const Segment& b)
 {
-    // beyond five half-lengths the nearest singularity is far enough for 8 points
-    // to reach the last digits, where the closed form would lose them to cancellation
+    // beyond five half-lengths the nearest singularity is far enough for Gauss-Legendre to
+    // reach the last digits, where the closed form would lose them to cancellation; the error
+    // falls as (2 ratio)^(-2 points), so distant pairs take fewer points
     const double reach = 0.5 * std::max(a.length(), b.length());
-    if ((a.centre() - b.centre()).norm() >= 5.0 * reach)
-        return log_integral_gauss(a, b, 8);
-    return log_integral_closed(a, b);
+    const double ratio = (a.centre() - b.centre()).norm() / reach;
+    if (!(ratio >= 5.0))
+        return log_integral_closed(a, b);
+    const int points = std::min(8, static_cast<int>(std::ceil(13.0 / (2.0 * std::log10(2.0 * ratio)))));
+    return log_integral_gauss(a, b, std::max(points, 2));
 }
 
 }

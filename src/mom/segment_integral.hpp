@@ -1,5 +1,8 @@
 #pragma once
 
+#include <array>
+#include <vector>
+
 #include <Eigen/Dense>
 
 namespace bnc::mom {
@@ -18,6 +21,9 @@ double log_integral(const Segment& a, const Segment& b);
 
 // the closed form alone, at any distance
 double log_integral_closed(const Segment& a, const Segment& b);
+
+// Gauss-Legendre nodes and weights on [-1, 1], 1 to 32 points
+const std::vector<std::array<double, 2>>& gauss_rule(int points);
 
 // tensor Gauss-Legendre rule of `points` per segment, for pairs far apart
 double log_integral_gauss(const Segment& a, const Segment& b, int points);

@@ -7,6 +7,7 @@
 
 #include "geometry/capacitance.hpp"
 #include "geometry/section.hpp"
+#include "mom/green.hpp"
 #include "mom/segment_integral.hpp"
 
 namespace bnc::mom {
@@ -22,11 +23,15 @@ struct Options {
     double growth = 1.4;
     int max_levels = 10;
     double tolerance = 5e-4;   // largest relative change of any capacitance between levels
+    int max_generations = 2000;      // of the image series in a layered medium
+    double series_tolerance = 1e-9;  // relative change of every kernel entry that ends the series
+    int far_order = 24;              // terms of the expansion of images beyond three section spreads
 };
 
 struct Panel {
     Segment segment;
     int conductor = 0;
+    int region = 0;   // medium region of the trace, also for a side that lies on an interface
 };
 
 struct Result {
@@ -35,17 +40,21 @@ struct Result {
     double last_change = 0;              // relative, between the last two levels
     int levels = 0;
     int panels = 0;
+    int generations = 0;                 // of the image series at the last level
 };
 
 // the conductor surfaces cut at Chebyshev roots, side by side counter-clockwise
 std::vector<Panel> make_panels(const geometry::Section& section, double density);
 
-// Galerkin matrix of pulses normalised to charge, homogeneous medium over the ground plane,
-// in units of 1 / (vacuum permittivity)
-Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, double relative_permittivity);
+// Galerkin matrix of pulses normalised to charge over the ground plane, in units of
+// 1 / (vacuum permittivity). The image series runs until two generations in a row change no
+// entry by more than the series tolerance; reaching max_generations throws.
+Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& layers, const Options& options,
+                              int* generations = nullptr);
 
 // one level: factorise once, then every excitation by two triangular solves
-Result solve_panels(const std::vector<Panel>& panels, int conductors, double relative_permittivity);
+Result solve_panels(const std::vector<Panel>& panels, int conductors, const Layers& layers,
+                    const Options& options = {});
 
 // refine until every capacitance changes by less than the tolerance; reaching
 // max_levels throws

@@ -195,6 +195,11 @@ Eigen::MatrixXd random_maxwell(int n, unsigned seed)
     return maxwell;
 }
 
+mom::Layers oxide()
+{
+    return {{}, {4.1}};
+}
+
 geometry::Section row_of_traces(int count, double width, double gap)
 {
     geometry::Section section;
@@ -263,7 +268,7 @@ TEST(MomentMethod, EvenOddMatchesUnitOnTracesForTwoToTen)
 {
     for (int n = 2; n <= 10; ++n) {
         const auto section = row_of_traces(n, 0.16, 0.18);
-        const auto result = mom::solve_panels(mom::make_panels(section, 3.0), n, 4.1);
+        const auto result = mom::solve_panels(mom::make_panels(section, 3.0), n, oxide());
         const double scale = result.unit.maxwell.diagonal().maxCoeff();
         EXPECT_LE((result.capacitance.maxwell - result.unit.maxwell).cwiseAbs().maxCoeff(), 1e-9 * scale)
             << "n = " << n;
@@ -275,12 +280,12 @@ TEST(MomentMethod, KernelIsSymmetricPositiveDefinite)
     auto section = row_of_traces(3, 0.3, 0.2);
     section.traces[2].width_um = 1.1;
     const auto panels = mom::make_panels(section, 4.0);
-    const Eigen::MatrixXd kernel = mom::kernel_matrix(panels, 4.1);
+    const Eigen::MatrixXd kernel = mom::kernel_matrix(panels, oxide(), {});
     EXPECT_EQ((kernel - kernel.transpose()).cwiseAbs().maxCoeff(), 0.0);
     const Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> eigen(kernel);
     EXPECT_GT(eigen.eigenvalues().minCoeff(), 0.0);
 
-    const auto result = mom::solve_panels(panels, 3, 4.1);
+    const auto result = mom::solve_panels(panels, 3, oxide());
     const Eigen::MatrixXd& maxwell = result.unit.maxwell;
     EXPECT_LE((maxwell - maxwell.transpose()).cwiseAbs().maxCoeff(), 1e-9 * maxwell.maxCoeff());
 }
@@ -310,10 +315,11 @@ TEST(MomentMethod, LevelCountJustPastItsLimitFails)
     EXPECT_NO_THROW(mom::solve(section, options));
 }
 
-TEST(MomentMethod, RejectsLayeredMediumAndBadSection)
+TEST(MomentMethod, RejectsFourRegionsAndBadSection)
 {
     auto section = row_of_traces(1, 0.16, 0.18);
-    section.medium = {{0.0, 0.84, 5.5}, {0.84, std::numeric_limits<double>::infinity(), 4.1}};
+    section.medium = {{0.0, 0.4, 8.85}, {0.4, 0.8, 3.95}, {0.8, 0.84, 6.5},
+                      {0.84, std::numeric_limits<double>::infinity(), 4.1}};
     EXPECT_THROW(mom::solve(section), mom::Error);
     auto empty = row_of_traces(1, 0.16, 0.18);
     empty.traces.clear();
@@ -331,4 +337,192 @@ TEST(MomentMethod, WidePlateAgainstThinPlateFormula)
     const auto result = mom::solve(thin_plate(ratio * 0.5, 0.5));
     const double computed = result.capacitance.ground(0) / geometry::vacuum_permittivity_af_per_um;
     EXPECT_NEAR(computed / formula, 1.0, 5e-4);
+}
+
+#include "mom/green.hpp"
+
+namespace {
+
+// the second computation: the spectral form G = (1 / pi) int_0^inf cos(k X) g(k; y, y') dk, where
+// -(eps g')' + eps k^2 g = delta(y - y'), g(0) = 0 and g decays above, solved at each k as a
+// linear system over the layers cut at the source height
+double spectral_green(const mom::Layers& layers, const Eigen::Vector2d& observation, const Eigen::Vector2d& source)
+{
+    std::vector<double> heights{0.0};
+    for (double h : layers.interface_um)
+        heights.push_back(h);
+    heights.push_back(source.y());
+    std::sort(heights.begin(), heights.end());
+    heights.erase(std::unique(heights.begin(), heights.end()), heights.end());
+
+    const int pieces = static_cast<int>(heights.size());
+    auto permittivity = [&](int piece) {
+        const double middle = piece + 1 < pieces ? 0.5 * (heights[piece] + heights[piece + 1]) : heights[piece] + 1.0;
+        int region = 0;
+        while (region + 1 < layers.regions() && middle > layers.interface_um[region])
+            ++region;
+        return layers.permittivity[region];
+    };
+
+    // piece p below the top: g = a_p exp(-k (hi - y)) + b_p exp(-k (y - lo)); the top piece has b only
+    auto profile = [&](double k) {
+        const int unknowns = 2 * (pieces - 1) + 1;
+        Eigen::MatrixXd system = Eigen::MatrixXd::Zero(unknowns, unknowns);
+        Eigen::VectorXd right = Eigen::VectorXd::Zero(unknowns);
+        auto a = [](int p) { return 2 * p; };
+        auto b = [&](int p) { return p + 1 < pieces ? 2 * p + 1 : 2 * p; };
+        auto decay = [&](int p) { return std::exp(-k * (heights[p + 1] - heights[p])); };
+
+        int row = 0;
+        system(row, a(0)) = decay(0);
+        system(row++, b(0)) = 1;
+        for (int p = 0; p + 1 < pieces; ++p) {
+            const int q = p + 1;
+            const bool top = q + 1 == pieces;
+            system(row, a(p)) = 1;
+            system(row, b(p)) = decay(p);
+            if (!top)
+                system(row, a(q)) = -decay(q);
+            system(row++, b(q)) = -1;
+
+            system(row, a(p)) = permittivity(p) * k;
+            system(row, b(p)) = -permittivity(p) * k * decay(p);
+            if (!top)
+                system(row, a(q)) = -permittivity(q) * k * decay(q);
+            system(row, b(q)) = permittivity(q) * k;
+            right(row++) = heights[q] == source.y() ? 1.0 : 0.0;
+        }
+        const Eigen::VectorXd solution = system.fullPivLu().solve(right);
+
+        int p = 0;
+        while (p + 1 < pieces && observation.y() > heights[p + 1])
+            ++p;
+        if (p + 1 == pieces)
+            return solution(b(p)) * std::exp(-k * (observation.y() - heights[p]));
+        return solution(a(p)) * std::exp(-k * (heights[p + 1] - observation.y()))
+               + solution(b(p)) * std::exp(-k * (observation.y() - heights[p]));
+    };
+
+    const double across = observation.x() - source.x();
+    const double rise = std::abs(observation.y() - source.y());
+    const double reach = 40.0 / std::max(rise, 0.05);
+    auto integrand = [&](double k) { return k == 0 ? 0.0 : std::cos(k * across) * profile(k) / M_PI; };
+
+    // pieces of one period keep the oscillation within each adaptive rule
+    const double period = 2.0 * M_PI / std::max(std::abs(across), 1.0);
+    double total = 0;
+    for (double from = 0; from < reach; from += period)
+        total += kronrod(integrand, from, std::min(from + period, reach), 1e-12, 30);
+    return total;
+}
+
+double relative(double value, double expected) { return std::abs(value - expected) / std::abs(expected); }
+
+struct Point {
+    double x, y;
+    int region;
+};
+
+void expect_spectral(const mom::Layers& layers, const Point& observation, const Point& source)
+{
+    const Eigen::Vector2d at(observation.x, observation.y);
+    const Eigen::Vector2d from(source.x, source.y);
+    const double series = mom::green_function(layers, at, observation.region, from, source.region);
+    EXPECT_LT(relative(series, spectral_green(layers, at, from)), 1e-7)
+        << "observation (" << observation.x << ", " << observation.y << ") source (" << source.x << ", " << source.y
+        << ")";
+}
+
+}
+
+TEST(GreenFunction, HomogeneousIsTheGroundImagePair)
+{
+    const mom::Layers layers{{}, {4.1}};
+    const Eigen::Vector2d at(0.7, 1.3), from(0.1, 0.5);
+    const double closed = (std::log(0.36 + 1.8 * 1.8) - std::log(0.36 + 0.8 * 0.8)) / (4.0 * M_PI * 4.1);
+    EXPECT_NEAR(mom::green_function(layers, at, 0, from, 0), closed, 1e-14);
+    EXPECT_LT(relative(spectral_green(layers, at, from), closed), 1e-8);
+}
+
+TEST(GreenFunction, TwoLayersAgainstSpectralForm)
+{
+    // the media of the thesis's Appendix B, Example 2
+    const mom::Layers layers{{1.07}, {4.0, 7.5}};
+    expect_spectral(layers, {0.3, 0.6, 0}, {0.0, 0.38, 0});
+    expect_spectral(layers, {1.2, 2.9, 1}, {0.0, 0.6, 0});
+    expect_spectral(layers, {0.5, 0.4, 0}, {0.0, 2.37, 1});
+    expect_spectral(layers, {2.0, 3.5, 1}, {0.3, 2.37, 1});
+    expect_spectral(layers, {0.4, 1.07, 0}, {0.0, 0.6, 0});
+    expect_spectral(layers, {0.4, 1.07, 1}, {0.0, 2.0, 1});
+    expect_spectral(layers, {0.4, 0.5, 0}, {0.0, 1.07, 0});
+}
+
+TEST(GreenFunction, ThreeLayersAgainstSpectralForm)
+{
+    // a thick oxide, a thin nitride cap and air, as over the top metals
+    const mom::Layers layers{{1.0, 1.4}, {4.16, 6.6, 1.0}};
+    expect_spectral(layers, {0.3, 0.7, 0}, {0.0, 0.5, 0});
+    expect_spectral(layers, {0.3, 1.2, 1}, {0.0, 0.5, 0});
+    expect_spectral(layers, {0.3, 2.2, 2}, {0.0, 0.5, 0});
+    expect_spectral(layers, {0.6, 0.3, 0}, {0.0, 1.2, 1});
+    expect_spectral(layers, {0.6, 1.3, 1}, {0.0, 1.1, 1});
+    expect_spectral(layers, {0.6, 2.0, 2}, {0.0, 1.1, 1});
+    expect_spectral(layers, {0.2, 1.0, 0}, {0.0, 0.6, 0});
+    expect_spectral(layers, {0.2, 1.4, 1}, {0.0, 0.6, 0});
+    expect_spectral(layers, {0.5, 0.3, 0}, {0.0, 1.0, 0});
+}
+
+TEST(GreenFunction, Reciprocity)
+{
+    const mom::Layers layers{{1.0, 1.4}, {4.16, 6.6, 1.0}};
+    const Eigen::Vector2d low(0.2, 0.6), middle(0.9, 1.25);
+    EXPECT_LT(relative(mom::green_function(layers, low, 0, middle, 1), mom::green_function(layers, middle, 1, low, 0)),
+              1e-10);
+}
+
+TEST(GreenFunction, ThreeLayersReduceToTwoAndTwoToOne)
+{
+    const Eigen::Vector2d at(0.4, 0.9), from(0.0, 0.3);
+    const double three = mom::green_function({{1.0, 1.4}, {4.0, 7.5, 7.5}}, at, 0, from, 0);
+    const double two = mom::green_function({{1.0}, {4.0, 7.5}}, at, 0, from, 0);
+    EXPECT_LT(relative(three, two), 1e-12);
+
+    const double flat_three = mom::green_function({{1.0, 1.4}, {4.1, 4.1, 4.1}}, at, 0, from, 0);
+    const double flat_two = mom::green_function({{1.0}, {4.1, 4.1}}, at, 0, from, 0);
+    const double one = mom::green_function({{}, {4.1}}, at, 0, from, 0);
+    EXPECT_LT(relative(flat_three, one), 1e-12);
+    EXPECT_LT(relative(flat_two, one), 1e-12);
+}
+
+TEST(GreenFunction, KernelOfThreeLayersReducesToTwo)
+{
+    auto section = row_of_traces(2, 0.3, 0.25);
+    section.traces[1].bottom_um = 1.6;
+    section.medium = {{0.0, 1.0, 4.0}, {1.0, 1.4, 7.5}, {1.4, std::numeric_limits<double>::infinity(), 7.5}};
+    const auto panels = mom::make_panels(section, 3.0);
+    const Eigen::MatrixXd three = mom::kernel_matrix(panels, mom::Layers::of(section), {});
+
+    section.medium = {{0.0, 1.0, 4.0}, {1.0, std::numeric_limits<double>::infinity(), 7.5}};
+    auto two_panels = mom::make_panels(section, 3.0);
+    const Eigen::MatrixXd two = mom::kernel_matrix(two_panels, mom::Layers::of(section), {});
+    EXPECT_LT((three - two).cwiseAbs().maxCoeff(), 1e-8 * two.cwiseAbs().maxCoeff());
+}
+
+TEST(GreenFunction, GenerationCountJustPastItsLimitFails)
+{
+    auto section = row_of_traces(1, 0.3, 0.25);
+    section.traces[0].bottom_um = 1.0;
+    section.traces[0].thickness_um = 0.4;
+    section.medium = {{0.0, 1.0, 4.16}, {1.0, 1.4, 6.6}, {1.4, std::numeric_limits<double>::infinity(), 1.0}};
+    const auto panels = mom::make_panels(section, 3.0);
+    const auto layers = mom::Layers::of(section);
+    int generations = 0;
+    mom::kernel_matrix(panels, layers, {}, &generations);
+    ASSERT_GT(generations, 4);
+
+    mom::Options options;
+    options.max_generations = generations - 1;
+    EXPECT_THROW(mom::kernel_matrix(panels, layers, options), mom::Error);
+    options.max_generations = generations;
+    EXPECT_NO_THROW(mom::kernel_matrix(panels, layers, options));
 }
