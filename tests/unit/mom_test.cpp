@@ -167,7 +167,8 @@ TEST(SegmentIntegral, DistantPairAgreesBetweenClosedFormAndGauss)
     const auto b = segment(3.0, 2.0, 3.0, 2.05);
     const double gauss = mom::log_integral_gauss(a, b, 8);
     EXPECT_NEAR(mom::log_integral_closed(a, b), gauss, 1e-10 * std::abs(gauss));
-    EXPECT_NEAR(mom::log_integral(a, b), gauss, 1e-15 * std::abs(gauss));
+    // the distance picks fewer points for this pair, whose error bound is 1e-13
+    EXPECT_NEAR(mom::log_integral(a, b), gauss, 1e-13 * std::abs(gauss));
     expect_integral(segment(0, 0, 1, 0), segment(6, 1, 7, 1.5));
 }
 
