@@ -14,6 +14,9 @@ struct GeneratorOptions {
     std::vector<std::string> layers;   // drawn from, by name
     int max_traces = 4;
     double max_factor = 10;            // widths and spacings up to this multiple of the kit's minimum
+    std::string medium = "homogeneous"; // written into every section
+    // every n-th section gets slanted walls, drawn between a degree above atan(2t/w) and 90 (0: none)
+    int slanted_every = 0;
 };
 
 inline constexpr double largest_max_factor = 1000;

@@ -63,11 +63,13 @@ double relative_difference(const geometry::Capacitance& a, const geometry::Capac
 
 }
 
-std::vector<Panel> make_panels(const geometry::Section& section, double density)
+std::vector<Panel> make_panels(const geometry::Section& section, double density, int per_side)
 {
     geometry::check(section);
     const double feature = smallest_feature(section);
     auto count = [&](double length) {
+        if (per_side > 0)
+            return per_side;
         return std::max(2, static_cast<int>(std::ceil(density * std::sqrt(length / feature))));
     };
 
@@ -326,6 +328,12 @@ Result solve(const geometry::Section& section, const Options& options)
 
     const int conductors = static_cast<int>(section.traces.size());
     const Layers layers = Layers::of(section);
+
+    if (options.subsections_per_side > 0) {
+        Result fixed = solve_panels(make_panels(section, 0, options.subsections_per_side), conductors, layers, options);
+        fixed.levels = 1;
+        return fixed;
+    }
 
     Result previous;
     double density = options.first_density;

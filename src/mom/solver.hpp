@@ -26,6 +26,8 @@ struct Options {
     int max_generations = 2000;      // of the image series in a layered medium
     double series_tolerance = 1e-9;  // relative change of every kernel entry that ends the series
     int far_order = 24;              // terms of the expansion of images beyond three section spreads
+    // a fixed count on every side, solved once with no refinement (0 keeps the refinement)
+    int subsections_per_side = 0;
 };
 
 struct Panel {
@@ -43,8 +45,9 @@ struct Result {
     int generations = 0;                 // of the image series at the last level
 };
 
-// the conductor surfaces cut at Chebyshev roots, side by side counter-clockwise
-std::vector<Panel> make_panels(const geometry::Section& section, double density);
+// the conductor surfaces cut at Chebyshev roots, side by side counter-clockwise; a positive
+// `per_side` gives every side that count instead of the density rule
+std::vector<Panel> make_panels(const geometry::Section& section, double density, int per_side = 0);
 
 // Galerkin matrix of pulses normalised to charge over the ground plane, in units of
 // 1 / (vacuum permittivity). The image series runs until two generations in a row change no

@@ -718,3 +718,31 @@ TEST(Check, TraceMayTouchButNotCrossAnInterface)
     section.traces[0].bottom_um = 1.501;
     expect_contains(error_of([&] { geometry::check(section); }), "crosses the interface at 2");
 }
+
+TEST(Generator, SlantedWallsStayInsideTheValidDomain)
+{
+    const kit::Stack stack = test_stack();
+    geometry::GeneratorOptions options;
+    options.seed = 11;
+    options.count = 12;
+    options.layers = {"Metal1"};
+    options.slanted_every = 2;
+    options.medium = "reduced";
+    const std::string text = geometry::generate_sections(stack, options, "test");
+    EXPECT_NE(text.find("medium = \"reduced\""), std::string::npos);
+
+    const std::regex trace(R"(width = ([0-9.]+), wall_angle = ([0-9.]+))");
+    int slanted = 0;
+    for (auto it = std::sregex_iterator(text.begin(), text.end(), trace); it != std::sregex_iterator(); ++it) {
+        const double width = std::stod((*it)[1]);
+        const double angle = std::stod((*it)[2]);
+        const double lowest = std::atan2(2.0 * 0.42, width) * 180.0 / M_PI;
+        EXPECT_GE(angle, lowest + 1.0 - 1e-9);
+        EXPECT_LT(angle, 90.0);
+        ++slanted;
+    }
+    EXPECT_GT(slanted, 0);
+
+    options.slanted_every = -1;
+    EXPECT_THROW(geometry::generate_sections(stack, options, "test"), geometry::Error);
+}
