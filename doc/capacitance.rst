@@ -71,8 +71,158 @@ twice with a note. ``blocknetcap stack`` prints the routing metals.
      - 0.011
 
 Metal1 lies 1.48 µm above the substrate (Trench 0.40, fox 0.40, nitride 0.04 and dummyOx 0.64 µm). The
-kit's other views place it lower, and the ITF governs here. The comparison with the kit's Magic area
-capacitance is not built yet and stands in ``signoff/pending``.
+kit's other views place it lower, and the ITF governs here.
+
+The Green's functions of the moment method take at most three dielectric regions over the ground plane,
+so the stack is reduced for the trace layers of each section. The band is the run of layers of equal
+permittivity that holds the trace layers, and every layer below it is merged by the series rule (thickness
+over the sum of thickness/εr), which keeps the parallel-plate capacitance. The band stays the half-space
+when its top lies farther above the highest trace top than the lowest trace bottom lies above the ground
+plane. Otherwise the band merges into the bottom region, the layer above the band is the middle region and
+the one layer above that is the half-space. Trace layers in different bands, or a middle region with no
+layer or more than one layer above it, are an error. ``blocknetcap stack`` prints the regions of every
+metal.
+
+.. list-table:: Reduced medium per metal (``blocknetcap stack``)
+   :header-rows: 1
+
+   * - Metals
+     - Bottom region
+     - Middle region
+     - Half-space
+   * - Metal1 to Metal5
+     - εr 5.504 up to 0.84 µm (Trench, fox, nitride)
+     -
+     - εr 4.1 (dummyOx up to oxTopMetal2)
+   * - TopMetal1, TopMetal2
+     - εr 4.161 up to 14.63 µm (Trench up to oxTopMetal2)
+     - εr 6.6 up to 15.03 µm (nitTop)
+     - εr 1.0 (air)
+
+A cross-section file selects the medium with ``medium = "reduced"``, ``medium = "full"`` (every
+dielectric layer of the ITF as a region, the duplicate ``oxTopMetal2`` as two, and the top layer as the
+half-space) or a list of regions for a synthetic stack, such as
+``medium = [ { top = 1.07, er = 4.0 }, { er = 7.5 } ]``, where every region but the last gives its top in
+µm. A trace may touch an interface but never cross it. TopMetal2 crosses the boundary of the two
+``oxTopMetal2`` listings at 13.13 µm, so a TopMetal2 section on ``"full"`` is rejected by the reader.
+
+The ``stack`` bench (``blocknetcap stack-bench``) solves every section of
+``tests/cases/stack_sections.toml`` by FD on the reduced medium and again on the full stack, and prints
+per metal the worst difference of any ground capacitance (``metal1_self_error_pct`` and so on) and of any
+coupling capacitance (``metal1_coupling_error_pct``), relative to the full stack. The list holds per metal
+a single trace at minimum width, three traces at minimum width and spacing, and a trace at ten times the
+minimum width with a neighbour. The FD runs on the full stack skip the interface rule, which serves the
+moment method. A value whose estimate in either run exceeds a fifth of its bound, a section that cannot
+run, a metal with no ground or no coupling value, and any non-finite figure make the bench exit non-zero.
+
+.. list-table:: ``blocknetcap stack-bench --jobs 2``, reduced medium against the full stack
+   :header-rows: 1
+
+   * - Metal
+     - Self error (%)
+     - Where
+     - Coupling error (%)
+     - Where
+   * - Metal1
+     - 0.822
+     - three traces, middle
+     - 0.300
+     - three traces, outer pair
+   * - Metal2
+     - 0.825
+     - wide trace
+     - 0.574
+     - three traces, outer pair
+   * - Metal3
+     - 1.341
+     - wide trace
+     - 0.857
+     - three traces, outer pair
+   * - Metal4
+     - 2.050
+     - wide trace
+     - 1.143
+     - three traces, outer pair
+   * - Metal5
+     - 2.935
+     - wide trace
+     - 1.469
+     - three traces, outer pair
+   * - TopMetal1
+     - 0.859
+     - wide trace
+     - 2.963
+     - three traces, outer pair
+   * - TopMetal2
+     - 0.597
+     - single trace
+     - 2.352
+     - three traces, outer pair
+
+The ground capacitance of the wide Metal4 and Metal5 traces differs by more than 2%, the bound of the
+reduction gate, with the reduced medium above the full stack. Every FD estimate of that run was within a
+fifth of its bound.
+
+``blocknetcap stack`` also prints each metal's parallel-plate area capacitance from the ITF
+(vacuum permittivity over the sum of thickness/εr of the dielectrics below the metal) beside the nominal
+``defaultareacap`` of the kit's Magic extraction rules. Magic's metal planes are paired with the ITF's
+routing metals by order. Magic's values lie 1.7% (TopMetal2) to 22.1% (Metal1) above the ITF's. In
+uniform 4.1 oxide they correspond to Metal2 to TopMetal2 sitting 0.401 to 0.404 µm lower than the ITF
+places them, and Metal1 0.443 µm lower. The common offset equals the 0.40 µm Trench layer at the bottom of
+the ITF, which fits Magic measuring from the top of the Trench layer while the ITF read literally places
+the ground plane below it.
+
+.. list-table:: Area capacitance to the substrate in aF/µm² (``blocknetcap stack``)
+   :header-rows: 1
+
+   * - Metal
+     - ITF
+     - Magic
+     - Difference (%)
+     - ITF bottom (µm)
+     - Height of Magic's value in 4.1 oxide (µm)
+   * - Metal1
+     - 28.681
+     - 35.015
+     - 22.09
+     - 1.480
+     - 1.037
+   * - Metal2
+     - 16.609
+     - 18.180
+     - 9.46
+     - 2.400
+     - 1.997
+   * - Metal3
+     - 11.289
+     - 11.994
+     - 6.25
+     - 3.430
+     - 3.027
+   * - Metal4
+     - 8.550
+     - 8.948
+     - 4.65
+     - 4.460
+     - 4.057
+   * - Metal5
+     - 6.881
+     - 7.136
+     - 3.71
+     - 5.490
+     - 5.087
+   * - TopMetal1
+     - 5.487
+     - 5.649
+     - 2.95
+     - 6.830
+     - 6.426
+   * - TopMetal2
+     - 3.180
+     - 3.233
+     - 1.67
+     - 11.630
+     - 11.229
 
 Cross-sections
 --------------

@@ -178,4 +178,41 @@ std::string capacitance_table(const std::vector<geometry::Section>& sections)
     return out.str();
 }
 
+std::string capacitance_matrix(const std::vector<geometry::Section>& sections, int per_side, bool reference)
+{
+    std::ostringstream out;
+    out << "section,solver,value,traces,af_per_um,eps0_units,estimate_af_per_um\n";
+    for (const auto& section : sections) {
+        mom::Options options;
+        options.subsections_per_side = per_side;
+        const auto result = mom::solve(section, options);
+        const std::string solver = per_side > 0 ? "mom_" + std::to_string(per_side) + "_per_side" : "mom_converged";
+
+        fdm::Result fd;
+        if (reference)
+            fd = fdm::solve(section);
+
+        const int n = result.capacitance.size();
+        auto row = [&](const std::string& name, const std::string& value, const std::string& traces, double af,
+                       const std::string& estimate) {
+            out << section.name << "," << name << "," << value << "," << traces << "," << number(af, 4) << ","
+                << number(af / geometry::vacuum_permittivity_af_per_um, 4) << "," << estimate << "\n";
+        };
+        for (int i = 0; i < n; ++i) {
+            const std::string label = section.traces[i].layer;
+            row(solver, "ground", label, result.capacitance.ground(i), "");
+            if (reference)
+                row("fd", "ground", label, fd.capacitance.ground(i), number(fd.ground_error(i), 4));
+        }
+        for (int i = 0; i < n; ++i)
+            for (int j = i + 1; j < n; ++j) {
+                const std::string labels = section.traces[i].layer + " " + section.traces[j].layer;
+                row(solver, "coupling", labels, result.capacitance.coupling(i, j), "");
+                if (reference)
+                    row("fd", "coupling", labels, fd.capacitance.coupling(i, j), number(fd.coupling_error(i, j), 4));
+            }
+    }
+    return out.str();
+}
+
 }

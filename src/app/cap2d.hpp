@@ -41,4 +41,9 @@ void write_cap2d_report(const Cap2d& result, const std::string& command_line, co
 // per-section table of the moment method alone
 std::string capacitance_table(const std::vector<geometry::Section>& sections);
 
+// every ground and coupling capacitance of each section, in aF/um and in units of the vacuum
+// permittivity, by the moment method at a fixed subdivision (per_side > 0) or converged, and by
+// the reference when asked
+std::string capacitance_matrix(const std::vector<geometry::Section>& sections, int per_side, bool reference);
+
 }

@@ -1,3 +1,4 @@
+#include <chrono>
 #include <cmath>
 #include <fstream>
 #include <iostream>
@@ -7,10 +8,12 @@
 #include <CLI/CLI.hpp>
 
 #include "app/cap2d.hpp"
+#include "app/stack_bench.hpp"
 #include "app/stack_report.hpp"
 #include "geometry/generator.hpp"
 #include "geometry/section.hpp"
 #include "kit/itf.hpp"
+#include "kit/magic.hpp"
 
 using namespace bnc;
 
@@ -70,8 +73,11 @@ int main(int argc, char** argv)
     KitChoice kit_choice;
     const std::string default_sections = "tests/cases/sections_ci.toml";
 
-    auto* stack = app.add_subcommand("stack", "print the metal stack read from the kit's ITF");
+    auto* stack = app.add_subcommand("stack", "print the metal stack read from the kit's ITF, the reduced medium "
+                                              "per metal and the comparison with the kit's Magic area capacitance");
     add_kit_options(stack, kit_choice);
+    std::string magic_file;
+    stack->add_option("--magic", magic_file, "Magic extraction rules in place of the kit's");
 
     auto* sections = app.add_subcommand("sections", "generate a cross-section list");
     add_kit_options(sections, kit_choice);
@@ -95,16 +101,68 @@ int main(int argc, char** argv)
     cap2d->add_option("--report", report)->capture_default_str();
     cap2d->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
 
+    auto* matrix = app.add_subcommand("matrix", "every ground and coupling capacitance of each section");
+    add_kit_options(matrix, kit_choice);
+    int per_side = 0;
+    bool with_reference = false;
+    matrix->add_option("--sections", sections_file)->capture_default_str();
+    matrix->add_option("--per-side", per_side, "fixed subsections on every side, no refinement (0: converged)")
+        ->check(CLI::NonNegativeNumber);
+    matrix->add_flag("--reference", with_reference, "also run the finite-difference reference");
+
     auto* table = app.add_subcommand("table", "capacitance table of a cross-section list by the moment method");
     add_kit_options(table, kit_choice);
     table->add_option("--sections", sections_file)->capture_default_str();
+
+    auto* stack_bench = app.add_subcommand("stack-bench", "finite differences on the reduced medium against the "
+                                                          "full stack, per metal");
+    add_kit_options(stack_bench, kit_choice);
+    std::string stack_sections = "tests/cases/stack_sections.toml";
+    std::string stack_report = "build/stack/report.md";
+    stack_bench->add_option("--sections", stack_sections)->capture_default_str();
+    stack_bench->add_option("--report", stack_report)->capture_default_str();
+    stack_bench->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
 
     CLI11_PARSE(app, argc, argv);
 
     try {
         if (stack->parsed()) {
-            std::cout << app::stack_table(kit_choice.load());
+            const auto loaded = kit_choice.load();
+            const auto magic =
+                kit::read_magic_extract(magic_file.empty() ? kit::magic_extract_path(kit_choice.kit)
+                                                        : std::filesystem::path(magic_file));
+            const std::string text = app::stack_table(loaded) + "\n" + app::region_table(loaded) + "\n"
+                                     + app::area_cap_table(app::area_cap_rows(loaded, magic), magic);
+            std::cout << text;
             return finish_output();
+        }
+
+        if (stack_bench->parsed()) {
+            const auto loaded = kit_choice.load();
+            const auto list = geometry::read_sections(stack_sections, loaded);
+            const auto start = std::chrono::steady_clock::now();
+            const auto result = app::run_stack_bench(list, loaded, jobs);
+            const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            std::vector<std::string> words{"blocknetcap"};
+            for (int k = 1; k < argc; ++k)
+                words.emplace_back(argv[k]);
+            app::write_stack_report(result, join(words, " "), stack_report);
+
+            std::cout << "sections = " << list.size() << "\n";
+            for (const auto& layer : result.layers) {
+                std::cout << app::figure_name(layer.layer, false) << " = " << figure(layer.self_error_pct) << "\n";
+                std::cout << app::figure_name(layer.layer, true) << " = " << figure(layer.coupling_error_pct) << "\n";
+            }
+            std::cout << "reference_seconds = " << figure(result.seconds) << "\n";
+            std::cout << "wall_seconds = " << figure(wall) << "\n";
+            for (const auto& layer : result.layers)
+                std::cerr << layer.layer << ": worst self difference at " << layer.self_where
+                          << ", worst coupling difference at " << layer.coupling_where << "\n";
+            std::cerr << "report in " << stack_report << "\n";
+            for (const auto& failure : result.failures)
+                std::cerr << "blocknetcap: stack-bench: " << failure << "\n";
+            const bool passed = result.failures.empty() && !list.empty();
+            return finish_output() == 0 && passed ? 0 : 1;
         }
 
         if (sections->parsed()) {
@@ -120,6 +178,12 @@ int main(int argc, char** argv)
             if (!out)
                 throw std::runtime_error("cannot write " + output);
             return 0;
+        }
+
+        if (matrix->parsed()) {
+            std::cout << app::capacitance_matrix(geometry::read_sections(sections_file, kit_choice.load()), per_side,
+                                                 with_reference);
+            return finish_output();
         }
 
         if (table->parsed()) {

@@ -1,4 +1,5 @@
 #include "geometry/section.hpp"
+#include "geometry/stack_reduction.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -184,10 +185,17 @@ public:
     void check_keys(const toml::table& table, std::initializer_list<std::string_view> allowed,
                     const std::string& owner) const
     {
+        check_keys(table, allowed, {}, owner);
+    }
+
+    void check_keys(const toml::table& table, std::initializer_list<std::string_view> required,
+                    std::initializer_list<std::string_view> optional, const std::string& owner) const
+    {
         for (auto&& [key, node] : table)
-            if (std::find(allowed.begin(), allowed.end(), key.str()) == allowed.end())
+            if (std::find(required.begin(), required.end(), key.str()) == required.end()
+                && std::find(optional.begin(), optional.end(), key.str()) == optional.end())
                 fail(node, owner + " has unknown key '" + std::string(key.str()) + "'");
-        for (std::string_view key : allowed)
+        for (std::string_view key : required)
             if (!table.contains(key))
                 fail(table, owner + " has no key '" + std::string(key) + "'");
     }
@@ -219,6 +227,46 @@ private:
     std::string file_;
     std::string where_;
 };
+
+// regions bottom up; each but the last gives its top, and the last is the half-space
+std::vector<Region> read_regions(const Reader& reader, const toml::array& list)
+{
+    if (list.empty())
+        reader.fail(list, "the region list of the medium is empty");
+
+    std::vector<Region> regions;
+    double bottom = 0;
+    for (std::size_t i = 0; i < list.size(); ++i) {
+        const toml::node& node = *list.get(i);
+        const std::string owner = "medium region " + std::to_string(i + 1);
+        const bool last = i + 1 == list.size();
+        const toml::table* table = node.as_table();
+        if (!table)
+            reader.fail(node, owner + " must be a table, not " + type_name(node.type()));
+        if (last && table->contains("top"))
+            reader.fail(node, owner + " is the half-space and cannot have a top");
+        if (last)
+            reader.check_keys(*table, {"er"}, owner);
+        else
+            reader.check_keys(*table, {"top", "er"}, owner);
+
+        Region region;
+        region.bottom_um = bottom;
+        region.relative_permittivity = reader.length(*table, "er", owner);
+        if (!(region.relative_permittivity > 0))
+            reader.fail(node, owner + " has relative permittivity " + number(region.relative_permittivity)
+                                  + ", which is not positive");
+        if (!last) {
+            region.top_um = reader.length(*table, "top", owner);
+            if (!(region.top_um > bottom))
+                reader.fail(node, owner + " has its top at " + number(region.top_um) + ", not above its bottom at "
+                                      + number(bottom));
+            bottom = region.top_um;
+        }
+        regions.push_back(region);
+    }
+    return regions;
+}
 
 }
 
@@ -298,9 +346,19 @@ std::vector<Section> read_sections(const std::filesystem::path& file, const kit:
             reader.fail(table, "the name is used already by the section at line " + std::to_string(duplicate->second));
 
         // medium
-        const std::string medium = reader.text(table, "medium", "the section");
-        if (medium != "homogeneous")
-            reader.fail(*table.get("medium"), "unknown medium '" + medium + "' (only 'homogeneous' is built)");
+        const toml::node& medium_node = *table.get("medium");
+        std::string medium = "list";
+        if (medium_node.is_string()) {
+            medium = medium_node.as_string()->get();
+            if (medium != "homogeneous" && medium != "reduced" && medium != "full")
+                reader.fail(medium_node, "unknown medium '" + medium
+                                             + "' (one of 'homogeneous', 'reduced', 'full' or a list of regions)");
+        } else if (medium_node.is_array()) {
+            section.medium = read_regions(reader, *medium_node.as_array());
+        } else {
+            reader.fail(medium_node, "the section key 'medium' must be a string or an array of tables, not "
+                                         + type_name(medium_node.type()));
+        }
 
         // traces
         const toml::node& traces_node = *table.get("traces");
@@ -318,7 +376,7 @@ std::vector<Section> read_sections(const std::filesystem::path& file, const kit:
             const toml::table* trace_table = trace_node.as_table();
             if (!trace_table)
                 reader.fail(trace_node, owner + " must be a table, not " + type_name(trace_node.type()));
-            reader.check_keys(*trace_table, {"layer", "left", "width"}, owner);
+            reader.check_keys(*trace_table, {"layer", "left", "width"}, {"wall_angle", "bottom", "thickness"}, owner);
 
             Trace trace;
             trace.layer = reader.text(*trace_table, "layer", owner);
@@ -326,6 +384,21 @@ std::vector<Section> read_sections(const std::filesystem::path& file, const kit:
             trace.width_um = reader.length(*trace_table, "width", owner);
             if (!(trace.width_um > 0))
                 reader.fail(trace_node, owner + " has width " + number(trace.width_um) + ", which is not positive");
+            if (trace_table->contains("wall_angle"))
+                trace.wall_angle_deg = reader.length(*trace_table, "wall_angle", owner);
+
+            // a synthetic stack may place its traces itself, and its layer names are labels
+            const bool placed = trace_table->contains("bottom") || trace_table->contains("thickness");
+            if (placed) {
+                if (medium != "list")
+                    reader.fail(trace_node, owner + " gives its own bottom or thickness, which only a listed medium allows");
+                if (!trace_table->contains("bottom") || !trace_table->contains("thickness"))
+                    reader.fail(trace_node, owner + " must give both bottom and thickness");
+                trace.bottom_um = reader.length(*trace_table, "bottom", owner);
+                trace.thickness_um = reader.length(*trace_table, "thickness", owner);
+                section.traces.push_back(trace);
+                continue;
+            }
 
             const Metal metal = find_metal(stack, trace.layer);
             if (!metal.layer)
@@ -336,7 +409,7 @@ std::vector<Section> read_sections(const std::filesystem::path& file, const kit:
             if (!permittivity) {
                 permittivity = metal.relative_permittivity;
                 permittivity_layer = trace.layer;
-            } else if (*permittivity != metal.relative_permittivity) {
+            } else if (medium == "homogeneous" && *permittivity != metal.relative_permittivity) {
                 reader.fail(trace_node, "a homogeneous medium cannot hold " + permittivity_layer
                                             + " (relative permittivity " + number(*permittivity) + ") and "
                                             + trace.layer + " (relative permittivity "
@@ -344,7 +417,19 @@ std::vector<Section> read_sections(const std::filesystem::path& file, const kit:
             }
             section.traces.push_back(trace);
         }
-        section.medium.push_back(Region{0, std::numeric_limits<double>::infinity(), *permittivity});
+        if (medium == "homogeneous") {
+            section.medium.push_back(Region{0, std::numeric_limits<double>::infinity(), *permittivity});
+        } else if (medium == "reduced" || medium == "full") {
+            std::vector<std::string> layers;
+            for (const Trace& trace : section.traces)
+                if (std::find(layers.begin(), layers.end(), trace.layer) == layers.end())
+                    layers.push_back(trace.layer);
+            try {
+                section.medium = medium == "reduced" ? reduced_medium(stack, layers) : full_medium(stack);
+            } catch (const Error& error) {
+                reader.fail(medium_node, std::string("medium '") + medium + "': " + error.what());
+            }
+        }
 
         sort_traces(section.traces);
         const std::string found = problem(section);

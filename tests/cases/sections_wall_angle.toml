@@ -1,4 +1,4 @@
 [[section]]
 name = "s01"
 medium = "homogeneous"
-traces = [{ layer = "Metal1", left = 0.0, width = 0.16, wall_angle = 85.0 }]
+traces = [{ layer = "Metal1", left = 0.0, width = 0.16, wall_angle = 75.0 }]

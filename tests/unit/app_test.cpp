@@ -116,8 +116,10 @@ TEST(Cap2d, WidePlateRatioAgainstThinPlateFormula)
 
 TEST(Cap2d, SectionThatCannotRunIsAFailure)
 {
+    // the moment method takes at most three regions
     auto layered = two_traces("layered", 0.21);
-    layered.medium = {{0.0, 0.84, 5.5}, {0.84, std::numeric_limits<double>::infinity(), 4.1}};
+    layered.medium = {{0.0, 0.4, 8.85}, {0.4, 0.8, 3.95}, {0.8, 0.84, 6.5},
+                      {0.84, std::numeric_limits<double>::infinity(), 4.1}};
     const auto result = app::run_cap2d({two_traces("plain", 0.21), layered}, {}, 2);
     ASSERT_EQ(result.failures.size(), 1u);
     EXPECT_NE(result.failures[0].find("layered"), std::string::npos);

@@ -250,7 +250,7 @@ INSTANTIATE_TEST_SUITE_P(
         Rejection{"sections_missing_key.toml", "section 's01'", "trace 1 has no key 'width'"},
         Rejection{"sections_unknown_key.toml", "section 's01'", "the section has unknown key 'pitch'"},
         Rejection{"sections_unknown_trace_key.toml", "section 's01'", "trace 1 has unknown key 'net'"},
-        Rejection{"sections_wall_angle.toml", "section 's01'", "trace 1 has unknown key 'wall_angle'"},
+        Rejection{"sections_wall_angle.toml", "section 's01'", "top width is not positive"},
         Rejection{"sections_unknown_medium.toml", "section 's01'", "unknown medium 'layered'"},
         Rejection{"sections_no_traces.toml", "section 's01'", "the trace list is empty"},
         Rejection{"sections_duplicate.toml", "sections_duplicate.toml:6: section 's01'",

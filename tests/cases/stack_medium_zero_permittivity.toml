@@ -1,0 +1,4 @@
+[[section]]
+name = "s01"
+medium = [ { top = 1.0, er = 4.0 }, { er = 0 } ]
+traces = [{ layer = "Metal1", left = 0.0, width = 0.16 }]
