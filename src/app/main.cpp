@@ -87,6 +87,9 @@ int main(int argc, char** argv)
     sections->add_option("--count", generator.count, "number of sections")->required();
     sections->add_option("--layers", generator.layers, "metals drawn from")->required()->delimiter(',');
     sections->add_option("--max-traces", generator.max_traces)->capture_default_str();
+    sections->add_option("--medium", generator.medium, "medium written into every section")->capture_default_str();
+    sections->add_option("--slanted-every", generator.slanted_every, "every n-th section gets slanted walls")
+        ->capture_default_str();
     sections->add_option("--max-factor", generator.max_factor, "largest multiple of the minimum width and spacing")
         ->capture_default_str();
     sections->add_option("--output", output, "file to write")->required();
@@ -97,7 +100,8 @@ int main(int argc, char** argv)
     std::string report = "build/cap2d/report.md";
     int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     app::Bounds bounds;
-    cap2d->add_option("--sections", sections_file)->capture_default_str();
+    std::vector<std::string> cap2d_files{default_sections};
+    cap2d->add_option("--sections", cap2d_files, "section lists, run in the order given")->capture_default_str();
     cap2d->add_option("--report", report)->capture_default_str();
     cap2d->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
 
@@ -170,7 +174,8 @@ int main(int argc, char** argv)
             std::ostringstream command;
             command << "blocknetcap sections --seed " << generator.seed << " --count " << generator.count
                     << " --layers " << join(generator.layers, ",") << " --max-traces " << generator.max_traces
-                    << " --max-factor " << generator.max_factor << " --output " << output;
+                    << " --max-factor " << generator.max_factor << " --medium " << generator.medium
+                    << " --slanted-every " << generator.slanted_every << " --output " << output;
             const std::string text = geometry::generate_sections(loaded, generator, command.str());
             std::ofstream out(output);
             out << text;
@@ -192,7 +197,11 @@ int main(int argc, char** argv)
         }
 
         if (cap2d->parsed()) {
-            const auto list = geometry::read_sections(sections_file, kit_choice.load());
+            const auto stack = kit_choice.load();
+            std::vector<geometry::Section> list;
+            for (const auto& file : cap2d_files)
+                for (auto& section : geometry::read_sections(file, stack))
+                    list.push_back(std::move(section));
             const auto result = app::run_cap2d(list, bounds, jobs);
             std::vector<std::string> words{"blocknetcap"};
             for (int k = 1; k < argc; ++k)

@@ -19,9 +19,12 @@ double cross(Complex a, Complex b) { return a.real() * b.imag() - a.imag() * b.r
 // log(1 + z) without the loss of digits near z = 0, principal branch
 Complex log1p_complex(Complex z)
 {
+    // near z = -1 the sum 2x + x^2 + y^2 can round below -1, so the plain form takes over there
     const double x = z.real();
     const double y = z.imag();
-    return {0.5 * std::log1p(2.0 * x + x * x + y * y), std::atan2(y, 1.0 + x)};
+    const double modulus = std::abs(z) < 0.5 ? 0.5 * std::log1p(2.0 * x + x * x + y * y)
+                                             : 0.5 * std::log((1.0 + x) * (1.0 + x) + y * y);
+    return {modulus, std::atan2(y, 1.0 + x)};
 }
 
 // both segments on one line: the integral of ln (x - y)^2 over two intervals

@@ -200,10 +200,12 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
             for (int i = 0; i <= j; ++i) {
                 const double entry = std::abs(kernel(i, j));
                 smallest_entry = std::min(smallest_entry, entry);
-                if (part(i, j) != 0 || entry == 0)
+                if (entry == 0)
+                    change = std::numeric_limits<double>::infinity();
+                else
                     change = std::max(change, std::abs(part(i, j)) / entry);
             }
-        if (std::isnan(change) || !kernel.allFinite())
+        if (!kernel.allFinite())
             throw Error("moment method: a kernel entry is not finite");
 
         double remaining = 0;

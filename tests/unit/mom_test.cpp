@@ -143,6 +143,16 @@ TEST(SegmentIntegral, Touching)
     expect_integral(segment(0, 0, 1, 0), segment(1, 0, 2.5, 0));
 }
 
+TEST(SegmentIntegral, CornerClosedByRounding)
+{
+    // a wall and a top that meet at a corner up to the last bit, as an interface image leaves them
+    const auto wall = segment(0.5, 2.8571762239271874, 0.5, 2.8899999999999997);
+    const auto top = segment(0.5, 2.8900000000000006, 0.4665063509461097, 2.8900000000000006);
+    const double value = mom::log_integral(wall, top);
+    EXPECT_TRUE(std::isfinite(value));
+    EXPECT_NEAR(value, mom::log_integral(wall, segment(0.5, 2.89, 0.4665063509461097, 2.89)), 1e-12);
+}
+
 TEST(SegmentIntegral, Coincident)
 {
     // L^2 (ln L^2 - 3) for a segment with itself
