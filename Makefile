@@ -18,7 +18,11 @@ deps:
 		fi; \
 	fi
 
+# a build folder copied along with the tree belongs to the old path and is made again
 build:
+	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(BUILD)/CMakeCache.txt; then \
+		echo "$(BUILD) was configured for another tree, so it is made again"; rm -rf $(BUILD); \
+	fi
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
 

@@ -117,6 +117,13 @@ double series_permittivity(const std::vector<const kit::Layer*>& layers)
     return permittivity;
 }
 
+// a thin cap far above the traces takes the band's permittivity, a thick one does not
+constexpr double largest_cap_share = 0.25;
+
+// the near case may move the area capacitance under the lowest trace by no more than the
+// bound on self capacitance
+constexpr double largest_area_change = 0.02;
+
 std::vector<MergedRegion> reduce_stack(const kit::Stack& stack, const std::vector<std::string>& layers)
 {
     if (layers.empty())
@@ -188,9 +195,14 @@ std::vector<MergedRegion> reduce_stack(const kit::Stack& stack, const std::vecto
     // layer takes the band's permittivity: a series merge would change the permittivity at the
     // traces themselves
     if (band_top - highest_top > lowest_bottom) {
+        const std::size_t top_layer = list.size() - 1;
+        const double cap = list[top_layer]->bottom_um - band_top;
+        if (cap > largest_cap_share * (band_top - highest_top))
+            fail(stack, "the layers between " + band_text + " and the top layer are " + number(cap)
+                            + " um thick, more than a quarter of their distance above the traces ("
+                            + number(band_top - highest_top) + " um), so the band cannot take them over");
         if (band.first > 0)
             result.push_back(merge(list, 0, band.first - 1));
-        const std::size_t top_layer = list.size() - 1;
         MergedRegion middle = merge(list, band.first, top_layer - 1);
         middle.region.relative_permittivity = list[band.first]->relative_permittivity;
         result.push_back(middle);
@@ -212,7 +224,18 @@ std::vector<MergedRegion> reduce_stack(const kit::Stack& stack, const std::vecto
                         + " would be the middle region, but " + found
                         + ", and the moment method takes exactly one half-space above the middle region");
     }
-    result.push_back(merge(list, 0, band.last));
+    // the merged bottom region must keep the area capacitance under the lowest trace
+    double resistance = 0;
+    for (const kit::Layer* layer : list)
+        if (layer->top_um <= lowest_bottom)
+            resistance += (layer->top_um - layer->bottom_um) / layer->relative_permittivity;
+    MergedRegion bottom = merge(list, 0, band.last);
+    const double area_change = bottom.region.relative_permittivity * resistance / lowest_bottom - 1.0;
+    if (std::abs(area_change) > largest_area_change)
+        fail(stack, "merging every layer up to the top of " + band_text + " changes the area capacitance under the "
+                        + "lowest trace by " + number(100.0 * area_change) + "%, more than "
+                        + number(100.0 * largest_area_change) + "%");
+    result.push_back(bottom);
     result.push_back(single(list, middle));
     MergedRegion half_space = single(list, middle + 1);
     half_space.region.top_um = infinity;

@@ -5,7 +5,7 @@ name = "reduced_mixed"
 medium = "reduced"
 traces = [
   { layer = "TopMetal2", left = 2.0, width = 2.0 },
-  { layer = "Metal1", left = 0.0, width = 0.16 },
+  { layer = "TopMetal1", left = 0.0, width = 1.5 },
 ]
 
 [[section]]

@@ -45,12 +45,13 @@ std::filesystem::path write_temporary(const std::string& name, const std::string
 
 // a trace held by the band ox of the given thickness, over a substrate 1 um thick; the
 // layers above ox follow from `above`, listed top down
-kit::Stack band_stack(const std::string& name, const std::string& above, const std::string& band_thickness)
+kit::Stack band_stack(const std::string& name, const std::string& above, const std::string& band_thickness,
+                      const std::string& substrate_permittivity = "2.0")
 {
     const std::string text = "TECHNOLOGY = test\n" + above + "DIELECTRIC ox {THICKNESS=" + band_thickness
                              + " ER=4.0}\n"
                                "CONDUCTOR M {THICKNESS=0.5 WMIN=0.2 SMIN=0.2 RPSQ=0.1}\n"
-                               "DIELECTRIC sub {THICKNESS=1.0 ER=2.0}\n";
+                               "DIELECTRIC sub {THICKNESS=1.0 ER=" + substrate_permittivity + "}\n";
     return kit::read_itf(write_temporary(name, text));
 }
 
@@ -142,8 +143,8 @@ TEST(StackReduction, KitLayersOfOneBandShareOneMedium)
 {
     // the highest trace decides, in either order
     const auto stack = kit_stack();
-    const auto forward = geometry::reduced_medium(stack, {"Metal1", "TopMetal2"});
-    const auto backward = geometry::reduced_medium(stack, {"TopMetal2", "Metal1"});
+    const auto forward = geometry::reduced_medium(stack, {"TopMetal1", "TopMetal2"});
+    const auto backward = geometry::reduced_medium(stack, {"TopMetal2", "TopMetal1"});
     ASSERT_EQ(forward.size(), 3u);
     ASSERT_EQ(backward.size(), 3u);
     for (std::size_t i = 0; i < 3; ++i)
@@ -204,18 +205,54 @@ TEST(StackReduction, BandTopJustPastTheTraceHeight)
     EXPECT_EQ(far[2].relative_permittivity, 1.0);
     EXPECT_EQ(far[2].top_um, infinity);
 
+    // a substrate of 3.87 keeps the merged area capacitance under the trace within 2%
     for (const std::string thickness : {"1.5", "1.499"}) {
         SCOPED_TRACE(thickness);
-        const auto near = geometry::reduced_medium(band_stack("band_near.itf", above, thickness), {"M"});
+        const auto near = geometry::reduced_medium(band_stack("band_near.itf", above, thickness, "3.87"), {"M"});
         ASSERT_EQ(near.size(), 3u);
         const double top = 1.0 + std::stod(thickness);
         EXPECT_NEAR(near[0].top_um, top, 1e-12);
-        EXPECT_NEAR(near[0].relative_permittivity, top / (1.0 / 2.0 + (top - 1.0) / 4.0), 1e-12);
+        EXPECT_NEAR(near[0].relative_permittivity, top / (1.0 / 3.87 + (top - 1.0) / 4.0), 1e-12);
         EXPECT_EQ(near[1].relative_permittivity, 7.0);
         EXPECT_NEAR(near[1].top_um, top + 0.2, 1e-12);
         EXPECT_EQ(near[2].relative_permittivity, 1.0);
         EXPECT_EQ(near[2].top_um, infinity);
     }
+}
+
+TEST(StackReduction, NearCaseAreaCapacitanceJustPastTwoPercent)
+{
+    // merging 1.0 um of eps 3.868 with 1.5 um of eps 4.0 raises eps / 1 um under the trace by 2.02%
+    const std::string above = "DIELECTRIC air {THICKNESS=3.0 ER=1.0}\nDIELECTRIC nit {THICKNESS=0.2 ER=7.0}\n";
+    const double merged = 2.5 / (1.0 / 3.868 + 1.5 / 4.0);
+    EXPECT_NEAR(merged / 3.868 - 1.0, 0.0202, 1e-4);
+    const auto past = band_stack("band_near_past.itf", above, "1.5", "3.868");
+    const std::string message = error_of<geometry::Error>([&] { geometry::reduced_medium(past, {"M"}); });
+    expect_contains(message, "changes the area capacitance under the lowest trace by 2.0");
+
+    // the kit: TopMetal1 alone moves it by 1.7%, Metal1 beside TopMetal2 by 13%
+    const auto stack = kit_stack();
+    EXPECT_EQ(geometry::reduced_medium(stack, {"TopMetal1"}).size(), 3u);
+    const std::string mixed = error_of<geometry::Error>([&] { geometry::reduced_medium(stack, {"Metal1", "TopMetal2"}); });
+    expect_contains(mixed, "area capacitance under the lowest trace by -13.");
+}
+
+TEST(StackReduction, FarCaseCapJustPastAQuarterOfItsDistance)
+{
+    // the trace tops out at 1.5 um and the band at 3.0 um, so a cap up to 0.375 um is taken over
+    const auto inside = band_stack("band_cap_inside.itf",
+                                   "DIELECTRIC air {THICKNESS=3.0 ER=1.0}\nDIELECTRIC cap {THICKNESS=0.375 ER=7.5}\n",
+                                   "2.0");
+    const auto medium = geometry::reduced_medium(inside, {"M"});
+    ASSERT_EQ(medium.size(), 3u);
+    EXPECT_EQ(medium[1].relative_permittivity, 4.0);
+    EXPECT_NEAR(medium[1].top_um, 3.375, 1e-12);
+
+    const auto past = band_stack("band_cap_past.itf",
+                                 "DIELECTRIC air {THICKNESS=3.0 ER=1.0}\nDIELECTRIC cap {THICKNESS=0.376 ER=7.5}\n",
+                                 "2.0");
+    const std::string message = error_of<geometry::Error>([&] { geometry::reduced_medium(past, {"M"}); });
+    expect_contains(message, "more than a quarter of their distance above the traces");
 }
 
 TEST(StackReduction, MiddleRegionNeedsExactlyOneLayerAbove)
