@@ -76,12 +76,22 @@ kit's other views place it lower, and the ITF governs here.
 The Green's functions of the moment method take at most three dielectric regions over the ground plane,
 so the stack is reduced for the trace layers of each section. The band is the run of layers of equal
 permittivity that holds the trace layers, and every layer below it is merged by the series rule (thickness
-over the sum of thickness/εr), which keeps the parallel-plate capacitance. The band stays the half-space
-when its top lies farther above the highest trace top than the lowest trace bottom lies above the ground
-plane. Otherwise the band merges into the bottom region, the layer above the band is the middle region and
-the one layer above that is the half-space. Trace layers in different bands, or a middle region with no
-layer or more than one layer above it, are an error. ``blocknetcap stack`` prints the regions of every
-metal.
+over the sum of thickness/εr), which keeps the parallel-plate capacitance. A band at the top of the stack
+is the half-space. When the band's top lies farther above the highest trace top than the lowest trace
+bottom lies above the ground plane (the far case), the band keeps its own permittivity up to the stack's
+top layer, which is the half-space. The thin layers between band and top layer take the band's
+permittivity, because a series merge would change the permittivity at the traces themselves, while the
+low permittivity of the air still lowers the fringe capacitance from afar. Otherwise (the near case) the
+band merges into the bottom region, the layer above the band is the middle region and the one layer above
+that is the half-space.
+
+The rule refuses what three regions cannot hold. A far case whose layers between band and top layer are
+thicker than a quarter of their distance above the traces is an error, and so is a near case whose merged
+bottom region moves the area capacitance under the lowest trace by more than 2%, the bound on self
+capacitance. The second refuses a section that mixes TopMetal2 with Metal1, whose merged bottom region
+would put εr 4.161 under Metal1 and move its area capacitance by -13.2%. Trace layers in different bands,
+or a middle region with no layer or more than one layer above it, are an error too. ``blocknetcap stack``
+prints the regions of every metal.
 
 .. list-table:: Reduced medium per metal (``blocknetcap stack``)
    :header-rows: 1
@@ -92,8 +102,8 @@ metal.
      - Half-space
    * - Metal1 to Metal5
      - εr 5.504 up to 0.84 µm (Trench, fox, nitride)
-     -
-     - εr 4.1 (dummyOx up to oxTopMetal2)
+     - εr 4.1 up to 15.03 µm (dummyOx up to nitTop)
+     - εr 1.0 (air)
    * - TopMetal1, TopMetal2
      - εr 4.161 up to 14.63 µm (Trench up to oxTopMetal2)
      - εr 6.6 up to 15.03 µm (nitTop)
@@ -103,7 +113,8 @@ A cross-section file selects the medium with ``medium = "reduced"``, ``medium = 
 dielectric layer of the ITF as a region, the duplicate ``oxTopMetal2`` as two, and the top layer as the
 half-space) or a list of regions for a synthetic stack, such as
 ``medium = [ { top = 1.07, er = 4.0 }, { er = 7.5 } ]``, where every region but the last gives its top in
-µm. A trace may touch an interface but never cross it. TopMetal2 crosses the boundary of the two
+µm. With a listed medium a trace may give its own ``bottom`` and ``thickness``, and its layer name is then
+a label. A trace may touch an interface but never cross it. TopMetal2 crosses the boundary of the two
 ``oxTopMetal2`` listings at 13.13 µm, so a TopMetal2 section on ``"full"`` is rejected by the reader.
 
 The ``stack`` bench (``blocknetcap stack-bench``) solves every section of
@@ -114,8 +125,9 @@ a single trace at minimum width, three traces at minimum width and spacing, and 
 minimum width with a neighbour. The FD runs on the full stack skip the interface rule, which serves the
 moment method. A value whose estimate in either run exceeds a fifth of its bound, a section that cannot
 run, a metal with no ground or no coupling value, and any non-finite figure make the bench exit non-zero.
+The specification holds each figure to 2% and 5%.
 
-.. list-table:: ``blocknetcap stack-bench --jobs 2``, reduced medium against the full stack
+.. list-table:: ``blocknetcap stack-bench --jobs 4``, reduced medium against the full stack
    :header-rows: 1
 
    * - Metal
@@ -124,44 +136,44 @@ run, a metal with no ground or no coupling value, and any non-finite figure make
      - Coupling error (%)
      - Where
    * - Metal1
-     - 0.822
-     - three traces, middle
-     - 0.300
-     - three traces, outer pair
+     - 0.579
+     - metal1_three C1
+     - 0.643
+     - metal1_three C0,2
    * - Metal2
-     - 0.825
-     - wide trace
-     - 0.574
-     - three traces, outer pair
+     - 0.075
+     - metal2_three C1
+     - 0.058
+     - metal2_three C0,2
    * - Metal3
-     - 1.341
-     - wide trace
-     - 0.857
-     - three traces, outer pair
+     - 0.032
+     - metal3_wide C1
+     - 0.034
+     - metal3_three C0,2
    * - Metal4
-     - 2.050
-     - wide trace
-     - 1.143
-     - three traces, outer pair
+     - 0.066
+     - metal4_wide C1
+     - 0.045
+     - metal4_three C0,2
    * - Metal5
-     - 2.935
-     - wide trace
-     - 1.469
-     - three traces, outer pair
+     - 0.107
+     - metal5_wide C0
+     - 0.058
+     - metal5_three C0,2
    * - TopMetal1
      - 0.859
-     - wide trace
+     - topmetal1_wide C0
      - 2.963
-     - three traces, outer pair
+     - topmetal1_three C0,2
    * - TopMetal2
      - 0.597
-     - single trace
+     - topmetal2_single C0
      - 2.352
-     - three traces, outer pair
+     - topmetal2_three C0,2
 
-The ground capacitance of the wide Metal4 and Metal5 traces differs by more than 2%, the bound of the
-reduction gate, with the reduced medium above the full stack. Every FD estimate of that run was within a
-fifth of its bound.
+With the oxide as the half-space over Metal1 to Metal5, as first planned, the same bench gave 2.05%
+(Metal4) and 2.94% (Metal5) on the wide traces, over the bound, because the air 8.65 µm above Metal5
+lowers the fringe capacitance. Keeping the air as the half-space brought every metal within the bounds.
 
 ``blocknetcap stack`` also prints each metal's parallel-plate area capacitance from the ITF
 (vacuum permittivity over the sum of thickness/εr of the dielectrics below the metal) beside the nominal
@@ -228,15 +240,34 @@ Cross-sections
 --------------
 
 A cross-section file is TOML. Each ``[[section]]`` has a name, a medium and a list of traces given by
-layer, left edge and width. Height and thickness come from the stack. The only medium built so far is
-``homogeneous``, whose relative permittivity is that of the dielectric holding the traces' layer (4.1 for
-Metal1 to Metal5). An unknown layer, a width that is not positive, traces that overlap or touch, and an
-unknown key are rejected with the file, line and section in the message.
+layer, left edge, width and an optional wall angle (``wall_angle``, degrees, 90 by default). Height and
+thickness come from the stack. The medium is ``homogeneous`` (the permittivity of the dielectric holding the
+traces' layer), ``reduced``, ``full`` or a listed synthetic stack, as described above. A trace is a
+trapezoid symmetric about its centre line with its width at the base. Its top width must stay above zero,
+so the wall angle must lie above atan(2t/w) and at most 90°, and the gap to its neighbour at the base must
+be above zero. An unknown layer, a width that is not positive, a wall angle outside that domain, traces
+that overlap or touch, a trace crossing an interface and an unknown key are rejected with the file, line
+and section in the message.
 
-The CI list ``tests/cases/sections_ci.toml`` is written by ``blocknetcap sections`` with a fixed seed,
-and its first line gives the command. It holds 20 sections, one to four traces each on Metal1 to Metal5,
-every pairing of layer and trace count once. Widths and gaps are drawn log-uniformly from the kit's
-minimum to ten times it and rounded to the 0.005 µm grid.
+The CI lists are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``tests/cases/sections_ci.toml``
+     - 28 sections on the reduced medium, written by ``blocknetcap sections`` with a fixed seed (its first
+       line gives the command): one to four traces each on Metal1 to TopMetal2, every pairing of layer and
+       trace count once, widths and gaps drawn log-uniformly from the kit's minimum to ten times it and
+       rounded to the 0.005 µm grid, and every third section with slanted walls drawn between a degree
+       above the valid domain's edge and 90°
+   * - ``tests/cases/sections_layered.toml``
+     - 8 sections written for the layered media: traces of two metals in one section on the reduced
+       medium, synthetic two-region stacks of εr 4.0 and 7.5 in both orders with the interface below,
+       above and touching the traces, a three-region stack, and slanted walls in a synthetic stack
+   * - ``tests/cases/thesis_example2.toml``
+     - the four trapezoidal traces of the thesis on interconnect capacitance, Appendix B, Example 2
 
 Method of moments
 -----------------
@@ -270,10 +301,49 @@ continuous over the parallelogram of separations, which holds while the origin l
 edge. Touching and coincident pairs are of that kind. A pair that crosses is split at the crossing, and
 collinear pairs take the one-dimensional form :math:`-(u^2\ln|u| - \tfrac32 u^2)` of the offset u. The
 logarithm is taken relative to the centre separation, which keeps the digits of the mixed difference.
-Pairs whose centres lie more than five half-lengths apart use an 8 by 8 Gauss-Legendre rule, whose
-nearest singularity is then far enough for full precision. The unit tests hold the closed form against
+Pairs whose centres lie more than five half-lengths apart use a Gauss-Legendre rule instead, whose
+error falls as :math:`(2\rho)^{-2n}` for n points at a distance of ρ half-lengths, so n runs from 8 at five
+half-lengths down to 2 for distant pairs, keeping the error near 1e-13. The unit tests hold the closed form against
 adaptive Gauss-Kronrod quadrature to 1e-9 for parallel, perpendicular, oblique, touching, coincident and
 crossing pairs, and against the coincident closed form :math:`L^2(\ln L^2 - 3)`.
+
+In layered media the Green's function is a series of images, derived afresh here rather than read from
+the scanned Eq. (2.16) and (2.22) of the thesis on interconnect capacitance. In the spectral domain the
+potential of a line charge is a sum of waves :math:`e^{-k d}` whose path length d grows as they meet the
+interfaces and the ground plane. A wave in a medium of permittivity :math:`\varepsilon_a` that meets a
+medium of :math:`\varepsilon_b` is reflected with :math:`(\varepsilon_a - \varepsilon_b)/(\varepsilon_a +
+\varepsilon_b)` and transmitted with :math:`2\varepsilon_a/(\varepsilon_a + \varepsilon_b)`, and the
+ground plane reflects with -1. Since :math:`\int_0^\infty e^{-kd}\cos(kx)\,dk/k` is
+:math:`-\tfrac12\ln(x^2 + d^2)` up to a constant that cancels over the series, every path becomes one image
+of the source, reflected (:math:`y' \to -y'`) or not and shifted, with the product of its coefficients as
+amplitude:
+
+.. math::
+
+   G(r, r') = -\frac{1}{4\pi\varepsilon_s}\sum_m a_m \ln\left((x - x')^2 + (y - s_m y' - b_m)^2\right),
+
+with :math:`\varepsilon_s` the permittivity around the source. The series is enumerated generation by
+generation, a generation being one more reflection or transmission at an interface, and paths of equal
+length are merged. One routine serves any number of regions. The homogeneous medium keeps only the source
+and its ground image, and every image term reuses the segment-pair integral on the mapped source segment.
+A panel lying on an interface belongs to its trace's region, which is exact because the potential is
+continuous there.
+
+Images whose offset W from the section's centre is more than three times the spread of the section (twice
+its radius) are summed as a series instead, :math:`\ln|q - W|^2 = 2\ln|W| - \operatorname{Re}\sum_p
+2q^p/(pW^p)` with :math:`|q/W| \le 1/3`, kept to 24 terms (truncation near 1e-12). The moments of the
+series are summed once over all far images, and each panel pair then needs only the averages of the powers
+of its two end positions, which keeps the long series of the three-region stacks cheap. The series stops
+after two generations in a row in which no near image changes any kernel entry by more than 1e-9 of it, the
+far images' bound stays below 1e-9 of the smallest entry, and the waves still under way have a summed
+amplitude below 1e-9. Reaching 2000 generations is an error.
+
+The unit tests hold the series against a second computation at sample points, including points on an
+interface and sources on an interface: the spectral integral :math:`G = \pi^{-1}\int_0^\infty \cos(kX)\,
+g(k; y, y')\,dk`, where g solves the one-dimensional problem of the layers by a linear system at each k.
+They also check reciprocity, that three regions with equal upper permittivities give the two-region kernel,
+and that two or three equal regions give the homogeneous function. The thesis's four-trace example in two
+media, rerun at its own subdivision, lies within 0.2% of the printed values (see the thesis example page).
 
 The kernel matrix is symmetric and positive definite. It is factorised once by Cholesky, and each
 excitation is then a pair of triangular solves. The capacitance matrix comes from the even and odd

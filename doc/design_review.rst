@@ -1,10 +1,11 @@
 Design review
 =============
 
-The findings below were raised against the architecture before any part was built. Each row gives the
-failing case, its severity, the fix taken in the design or the reason for none, and the test or run that
-covers it. Where the part is not built yet, the last column names the part that will cover the finding,
-and that part stands in ``signoff/pending``.
+Findings R1 to R10 were raised against the architecture before any part was built. R11 was found by the
+``stack`` bench, and R12 to R15 by the review of the change that R11 led to, before it was built. Each row
+gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
+run that covers it. Where the part is not built yet, the last column names the part that will cover the
+finding, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -33,19 +34,21 @@ and that part stands in ``signoff/pending``.
        the whole half-space: self +43%.
      - serious
      - Regions are chosen per trace layer, keeping the nearest interfaces. Two gates: MoM against FD on
-       the same reduced stack, and FD reduced against FD full per metal, both at 2% and 5%.
-     - The solver gate runs now as ``cap2d`` on the homogeneous CI sections. The reduction, the
-       ``stack`` bench and the region-choice tests for Metal1 and TopMetal2 are not built
-       (``plan:stack:reduction``, ``plan:bench:stack``).
+       the same reduced stack, and FD reduced against FD full per metal, both at 2% and 5%. The rule as
+       built keeps the air as the half-space over Metal1 to Metal5 (see R11).
+     - ``StackReduction.KitMetal1ToMetal5KeepTheOxideUpToTheAir``,
+       ``StackReduction.KitTopMetalsKeepNitrideCapAndAir``; the ``stack`` bench with its 14 rows (worst
+       0.86% self and 2.96% coupling, TopMetal1); ``cap2d`` on the reduced CI sections.
    * - R3
      - A symmetric trapezoid of base w and height t at 60° has a negative top width at every kit minimum
        width, which breaks the subdivision, Cholesky and the FD mesh.
      - serious
      - The valid domain is a top width above zero (θ > atan(2t/w)) and a non-negative gap at the base.
        Inputs past it are rejected and the generator draws only inside it.
-     - Not built. Sections with a wall angle are rejected as an unknown key
-       (``sections_wall_angle.toml`` in ``ReadSectionsRejects.NamesFileSectionAndProblem``). The domain tests come with
-       ``plan:geometry:slanted``.
+     - ``Check.WallAngleJustInsideAndJustPastEachEdge``, ``Check.BaseGapJustInsideAndJustPastZero``,
+       ``Generator.SlantedWallsStayInsideTheValidDomain``, ``sections_wall_angle.toml`` in
+       ``ReadSectionsRejects.NamesFileSectionAndProblem``; ``cap2d`` on the slanted CI sections and the
+       thesis example.
    * - R4
      - Six cells at six corners on the kit's grid is about 10,900 transients, 54 to 88 minutes on two
        cores before signoff's own runs.
@@ -87,8 +90,9 @@ and that part stands in ``signoff/pending``.
      - minor
      - The ITF governs. ``blocknetcap stack`` prints each metal's height and the Magic comparison, and
        the manual records the cause.
-     - Heights: ``KitInstalled.MetalHeights`` (Metal1 bottom 1.48 µm, TopMetal2 top 14.63 µm) and
-       ``blocknetcap stack``. The Magic comparison and its report are not built (``plan:stack:magic``).
+     - ``KitInstalled.MetalHeights``, ``Magic.KitNominalValues``,
+       ``Magic.PairsMetalsByOrderWithParallelPlateArithmetic``; the ``blocknetcap stack`` table in the
+       manual's Stack section (Magic's values sit 0.40 µm lower, the Trench layer's thickness).
    * - R9
      - Elmore delay at the end of a pi-section ladder is RC/2 for every N, so a stopping rule on it
        measures nothing.
@@ -103,3 +107,42 @@ and that part stands in ``signoff/pending``.
      - ``cap2d`` prints the MoM and FD times of one run and their ratio
        (``reference_to_mom_time_ratio``). The reference-run ratio comes with
        ``plan:spice:runs`` and ``plan:performance``.
+   * - R11
+     - With the oxide as the half-space over Metal1 to Metal5, the ``stack`` bench gave 2.05% (Metal4) and
+       2.94% (Metal5) on the ground capacitance of a wide trace, over the 2% bound, because the air 8.65 µm
+       above Metal5 lowers the fringe capacitance.
+     - serious
+     - In the far case the band keeps its permittivity up to the stack's top layer, which becomes the
+       half-space. The 0.4 µm nitride cap takes the band's permittivity, since a series merge put about 1%
+       on every metal. The change was reviewed before it was built, giving R12 to R15.
+     - ``StackReduction.KitMetal1ToMetal5KeepTheOxideUpToTheAir``; the ``stack`` bench (Metal4 0.07%,
+       Metal5 0.11%).
+   * - R12
+     - The far case lets any cap between band and top layer take the band's permittivity. A synthetic
+       stack with a 5 µm cap of εr 7.5 above Metal1 gave -3.6% ground capacitance against the full stack.
+     - serious
+     - A far case whose layers between band and top layer are thicker than a quarter of their distance
+       above the traces is rejected.
+     - ``StackReduction.FarCaseCapJustPastAQuarterOfItsDistance``.
+   * - R13
+     - A section mixing TopMetal2 with Metal1 is a near case, whose bottom region of εr 4.161 replaces the
+       Trench, fox and nitride under Metal1: -7.8% ground and +9.0% coupling against the full stack.
+     - serious
+     - A near case whose merged bottom region moves the area capacitance under the lowest trace by more
+       than 2% is rejected (-13.2% for Metal1 with TopMetal2, -1.7% for TopMetal1 alone). Such sections
+       need a fourth region and stand in ``signoff/pending`` as ``plan:stack:rejected-media``.
+     - ``StackReduction.NearCaseAreaCapacitanceJustPastTwoPercent``.
+   * - R14
+     - On a synthetic stack the result jumped where the rule switches from near to far: a 0.02 µm change of
+       the oxide moved the reduced Metal1 coupling by 8% while the full stack moved by 0.1%.
+     - minor
+     - The near side of that step moves the area capacitance under Metal1 by -8.7%, so the rule of R13
+       rejects it and no value is given there.
+     - ``StackReduction.NearCaseAreaCapacitanceJustPastTwoPercent``.
+   * - R15
+     - The near case is undefined unless exactly one layer lies above the middle region (oxide directly
+       under air, or a polyimide between nitTop and air).
+     - minor
+     - No fix: such a stack is rejected with a message naming the layers, since the Green's functions take
+       one half-space above the middle region.
+     - ``StackReduction.MiddleRegionNeedsExactlyOneLayerAbove``.

@@ -312,6 +312,39 @@ TEST(MomentMethod, PanelsFollowChebyshevRootsOnEachSide)
     EXPECT_EQ(panels[11].segment.end, panels[0].segment.start);
 }
 
+TEST(MomentMethod, TrapezoidPanelsCloseTheOutline)
+{
+    auto section = row_of_traces(1, 0.6, 1.0);
+    section.traces[0].wall_angle_deg = 75;
+    const auto panels = mom::make_panels(section, 3.0);
+    const double inset = 0.42 / std::tan(75.0 * M_PI / 180.0);
+    double perimeter = 0;
+    for (std::size_t k = 0; k < panels.size(); ++k) {
+        perimeter += panels[k].segment.length();
+        EXPECT_EQ(panels[k].segment.end, panels[(k + 1) % panels.size()].segment.start);
+    }
+    EXPECT_NEAR(perimeter, 0.6 + (0.6 - 2 * inset) + 2 * 0.42 / std::sin(75.0 * M_PI / 180.0), 1e-12);
+}
+
+TEST(MomentMethod, SlantedWallsApproachTheRectangle)
+{
+    // a wall a hundredth of a degree off vertical moves the capacitance by far less than the tolerance,
+    // and a steeper slant takes charge off the top corners
+    const auto rectangle = mom::solve(row_of_traces(2, 0.3, 0.25));
+    auto almost = row_of_traces(2, 0.3, 0.25);
+    auto slanted = almost;
+    for (auto& trace : almost.traces)
+        trace.wall_angle_deg = 89.99;
+    for (auto& trace : slanted.traces)
+        trace.wall_angle_deg = 80;
+    const auto near = mom::solve(almost);
+    const auto far = mom::solve(slanted);
+    EXPECT_NEAR(near.capacitance.ground(0) / rectangle.capacitance.ground(0), 1.0, 5e-4);
+    EXPECT_NEAR(near.capacitance.coupling(0, 1) / rectangle.capacitance.coupling(0, 1), 1.0, 5e-4);
+    EXPECT_LT(far.capacitance.coupling(0, 1), rectangle.capacitance.coupling(0, 1));
+    EXPECT_LT(far.capacitance.ground(0), rectangle.capacitance.ground(0));
+}
+
 TEST(MomentMethod, LevelCountJustPastItsLimitFails)
 {
     const auto section = row_of_traces(2, 0.16, 0.18);

@@ -1,6 +1,6 @@
 # BlockNetCap
 
-BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments, checked against a finite-difference reference on the same cross-section. RC ladders, pi models, effective capacitance, SPEF and libngspice reference runs follow in later parts (see `signoff/pending` for what is not built yet).
+BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments in the kit's layered dielectric stack, checked against a finite-difference reference on the same cross-section. RC ladders, pi models, effective capacitance, SPEF and libngspice reference runs follow in later parts (see `signoff/pending` for what is not built yet).
 
 ```
 make run     # installs missing Debian packages (as root), builds, prints the capacitance table of the CI cross-sections
@@ -22,10 +22,12 @@ make test    # builds, runs the unit tests, then signoff run signoff/blocknetcap
 
 | command | what it does |
 |---|---|
-| `blocknetcap stack` | each metal's bottom height, thickness, minimum width and spacing, sheet resistance and holding dielectric from the kit's ITF |
+| `blocknetcap stack` | each metal's bottom height, thickness, minimum width and spacing, sheet resistance, holding dielectric, reduced medium, and the ITF's area capacitance beside the kit's Magic rule |
 | `blocknetcap table [--sections FILE]` | moment-method ground and coupling capacitance of each section (default `tests/cases/sections_ci.toml`) |
-| `blocknetcap cap2d [--sections FILE] [--report FILE] [--jobs N]` | both solvers on every section; prints `self_error_pct`, `coupling_error_pct` and `wide_plate_ratio` as `name = number` and writes a Markdown report (default `build/cap2d/report.md`) |
-| `blocknetcap sections --seed N --count N --layers A,B --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
+| `blocknetcap matrix [--sections FILE] [--per-side N] [--reference]` | every ground and coupling value of each section in aF/um and in units of the vacuum permittivity, at a fixed subdivision or converged, with the finite-difference reference if asked |
+| `blocknetcap cap2d [--sections FILE]... [--report FILE] [--jobs N]` | both solvers on every section; prints `self_error_pct`, `coupling_error_pct` and `wide_plate_ratio` as `name = number` and writes a Markdown report (default `build/cap2d/report.md`) |
+| `blocknetcap stack-bench [--sections FILE] [--report FILE] [--jobs N]` | the finite-difference reference on the reduced medium against every ITF layer, per metal (`metal1_self_error_pct` and so on) |
+| `blocknetcap sections --seed N --count N --layers A,B [--medium M] [--slanted-every N] --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
 
 Every command takes `--kit` (only `ihp-sg13g2` is served) and `--itf FILE` to read another ITF. Lengths are in um and capacitance per unit length in aF/um.
 
