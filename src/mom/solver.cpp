@@ -104,63 +104,83 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
     using Complex = std::complex<double>;
     const int n = static_cast<int>(panels.size());
     const int regions = layers.regions();
-
-    // every panel lies within `reach` of the centre, so q below stays within twice that
-    Eigen::Vector2d low = panels.front().segment.start, high = low;
-    for (const Panel& panel : panels)
-        for (const auto& point : {panel.segment.start, panel.segment.end}) {
-            low = low.cwiseMin(point);
-            high = high.cwiseMax(point);
-        }
-    const Eigen::Vector2d centre = 0.5 * (low + high);
-    double reach = 0;
-    for (const Panel& panel : panels)
-        reach = std::max({reach, (panel.segment.start - centre).norm(), (panel.segment.end - centre).norm()});
-    const double spread = 2.0 * reach;
-    const double far = 3.0 * spread;
     const int order = options.far_order;
+
+    // panels come trace by trace; each trace has a centre and a reach that holds its panels
+    struct Group {
+        int first = 0;
+        int last = 0;
+        int region = 0;
+        Eigen::Vector2d centre;
+        double reach = 0;
+    };
+    std::vector<Group> groups;
+    for (int k = 0; k < n; ++k) {
+        if (groups.empty() || panels[k].conductor != panels[groups.back().last].conductor)
+            groups.push_back({k, k, panels[k].region, Eigen::Vector2d::Zero(), 0});
+        groups.back().last = k;
+    }
+    for (Group& group : groups) {
+        Eigen::Vector2d low = panels[group.first].segment.start, high = low;
+        for (int k = group.first; k <= group.last; ++k)
+            for (const auto& point : {panels[k].segment.start, panels[k].segment.end}) {
+                low = low.cwiseMin(point);
+                high = high.cwiseMax(point);
+            }
+        group.centre = 0.5 * (low + high);
+        for (int k = group.first; k <= group.last; ++k)
+            group.reach = std::max({group.reach, (panels[k].segment.start - group.centre).norm(),
+                                    (panels[k].segment.end - group.centre).norm()});
+    }
+    const int traces = static_cast<int>(groups.size());
 
     std::vector<ImageSeries> series;
     for (int region = 0; region < regions; ++region)
         series.emplace_back(layers, region);
-    std::vector<std::vector<bool>> present(regions, std::vector<bool>(regions, false));
-    for (int j = 0; j < n; ++j)
-        for (int i = 0; i <= j; ++i)
-            present[panels[j].region][panels[i].region] = true;
 
-    // far images as a series in q = (x - x') + i((y - yc) - scale (y' - yc)) about W, the offset of
-    // the centre's image: ln |q - W|^2 = 2 ln |W| - Re sum_p 2 q^p / (p W^p), with |q / W| <= 1/3
+    // an image of source trace J seen from trace I: with zeta = z - c_I and eta = (x' - c_Jx) +
+    // i scale (y' - c_Jy), z - image = q - W with q = zeta - eta and W the offset of c_J's image from
+    // c_I. Beyond three times the two reaches, ln |q - W|^2 = 2 ln |W| - Re sum_p 2 q^p / (p W^p)
+    // with |q / W| <= 1/3, and the moments of that series are summed once over every far image.
     struct FarSum {
         double constant = 0;
         std::vector<Complex> moments;
         bool any = false;
     };
-    auto far_index = [&](int source, int observer, double scale) { return (source * regions + observer) * 2 + (scale > 0 ? 0 : 1); };
-    std::vector<FarSum> far_sums(regions * regions * 2);
+    auto far_index = [&](int observer, int source, double scale) {
+        return (observer * traces + source) * 2 + (scale > 0 ? 0 : 1);
+    };
+    std::vector<FarSum> far_sums(traces * traces * 2);
     for (auto& sum : far_sums)
         sum.moments.assign(order + 1, Complex(0, 0));
 
     // near images are integrated exactly, generation by generation
     Eigen::MatrixXd kernel = Eigen::MatrixXd::Zero(n, n);
     Eigen::MatrixXd part(n, n);
-    double smallest_entry = 0;
     bool quiet_before = false;
     int used = 0;
+    std::vector<Image> near;
     for (int g = 0; g < options.max_generations && used == 0; ++g) {
-        std::vector<std::vector<std::vector<Image>>> near(regions, std::vector<std::vector<Image>>(regions));
+        part.setZero();
         double far_bound = 0;
-        for (int source = 0; source < regions; ++source)
-            for (int observer = 0; observer < regions; ++observer) {
-                if (!present[source][observer])
-                    continue;
-                for (const Image& map : series[source].generation(observer, g)) {
-                    const Complex offset(0.0, map.shift + (map.scale - 1.0) * centre.y());
+        for (int source = 0; source < traces; ++source)
+            for (int observer = 0; observer <= source; ++observer) {
+                const Group& from = groups[source];
+                const Group& at = groups[observer];
+                const double permittivity = layers.permittivity[from.region];
+                const double spread = from.reach + at.reach;
+
+                near.clear();
+                double pair_bound = 0;
+                for (const Image& map : series[from.region].generation(at.region, g)) {
+                    const Complex offset(from.centre.x() - at.centre.x(),
+                                         map.scale * from.centre.y() + map.shift - at.centre.y());
                     const double distance = std::abs(offset);
-                    if (g == 0 || distance < far) {
-                        near[source][observer].push_back(map);
+                    if (g == 0 || distance < 3.0 * spread) {
+                        near.push_back(map);
                         continue;
                     }
-                    FarSum& sum = far_sums[far_index(source, observer, map.scale)];
+                    FarSum& sum = far_sums[far_index(observer, source, map.scale)];
                     sum.any = true;
                     sum.constant += map.amplitude * 2.0 * std::log(distance);
                     Complex power(1.0, 0.0);
@@ -170,32 +190,29 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
                     }
                     const double largest_log = std::max(std::abs(2.0 * std::log(distance + spread)),
                                                         std::abs(2.0 * std::log(distance - spread)));
-                    far_bound += std::abs(map.amplitude) * largest_log / (4.0 * M_PI * layers.permittivity[source]);
+                    pair_bound += std::abs(map.amplitude) * largest_log / (4.0 * M_PI * permittivity);
+                }
+                far_bound = std::max(far_bound, pair_bound);
+                if (near.empty())
+                    continue;
+
+                for (int j = from.first; j <= from.last; ++j) {
+                    const Segment& source_segment = panels[j].segment;
+                    const double factor = -1.0 / (4.0 * M_PI * permittivity * source_segment.length());
+                    for (int i = at.first; i <= std::min(at.last, j); ++i) {
+                        double sum = 0;
+                        for (const Image& map : near)
+                            sum += map.amplitude * log_integral(panels[i].segment, image(source_segment, map));
+                        part(i, j) = factor * sum / panels[i].segment.length();
+                    }
                 }
             }
-
-        part.setZero();
-        for (int j = 0; j < n; ++j) {
-            const Panel& source = panels[j];
-            const double factor
-                = -1.0 / (4.0 * M_PI * layers.permittivity[source.region] * source.segment.length());
-            for (int i = 0; i <= j; ++i) {
-                const Panel& observer = panels[i];
-                const auto& maps = near[source.region][observer.region];
-                if (maps.empty())
-                    continue;
-                double sum = 0;
-                for (const Image& map : maps)
-                    sum += map.amplitude * log_integral(observer.segment, image(source.segment, map));
-                part(i, j) = factor * sum / observer.segment.length();
-            }
-        }
         kernel += part;
 
         // an entry between regions is still zero before its first image arrives, so it keeps
         // the series going through the relative change
         double change = 0;
-        smallest_entry = std::numeric_limits<double>::infinity();
+        double smallest_entry = std::numeric_limits<double>::infinity();
         for (int j = 0; j < n; ++j)
             for (int i = 0; i <= j; ++i) {
                 const double entry = std::abs(kernel(i, j));
@@ -209,10 +226,8 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
             throw Error("moment method: a kernel entry is not finite");
 
         double remaining = 0;
-        for (int source = 0; source < regions; ++source)
-            for (int observer = 0; observer < regions; ++observer)
-                if (present[source][observer])
-                    remaining = std::max(remaining, series[source].remaining_amplitude(g));
+        for (const Group& group : groups)
+            remaining = std::max(remaining, series[group.region].remaining_amplitude(g));
         const bool quiet = g > 0 && change <= options.series_tolerance
                            && far_bound <= options.series_tolerance * smallest_entry
                            && remaining <= options.series_tolerance;
@@ -229,16 +244,14 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
     if (generations)
         *generations = used;
 
-    // far sums: the average of zeta^k over each observing panel and of (-eta)^l over each source
-    // panel, zeta = (x - xc) + i (y - yc) and eta = (x' - xc) + i scale (y' - yc), so that
-    // q^p = sum over k + l = p of C(p, k) zeta^k (-eta)^l
-    const int points = order / 2 + 1;
-    const auto& rule = gauss_rule(points);
-    auto averages = [&](const Segment& segment, double scale, bool negate) {
+    // far sums: the averages of zeta^k over each observing panel and of (-eta)^l over each source
+    // panel, so that q^p = sum over k + l = p of C(p, k) zeta^k (-eta)^l
+    const auto& rule = gauss_rule(order / 2 + 1);
+    auto averages = [&](const Segment& segment, const Eigen::Vector2d& about, double scale, bool negate) {
         std::vector<Complex> result(order + 1, Complex(0, 0));
         for (const auto& [node, weight] : rule) {
             const Eigen::Vector2d point = segment.centre() + 0.5 * node * (segment.end - segment.start);
-            Complex value((point.x() - centre.x()), scale * (point.y() - centre.y()));
+            Complex value(point.x() - about.x(), scale * (point.y() - about.y()));
             if (negate)
                 value = -value;
             Complex power(1.0, 0.0);
@@ -258,23 +271,31 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
 
     std::vector<std::vector<Complex>> observing(n);
     std::vector<std::array<std::vector<Complex>, 2>> sourcing(n);
-    for (int i = 0; i < n; ++i) {
-        observing[i] = averages(panels[i].segment, 1.0, false);
-        sourcing[i] = {averages(panels[i].segment, 1.0, true), averages(panels[i].segment, -1.0, true)};
-    }
-    for (int j = 0; j < n; ++j)
-        for (int i = 0; i <= j; ++i)
+    for (const Group& group : groups)
+        for (int k = group.first; k <= group.last; ++k) {
+            observing[k] = averages(panels[k].segment, group.centre, 1.0, false);
+            sourcing[k] = {averages(panels[k].segment, group.centre, 1.0, true),
+                           averages(panels[k].segment, group.centre, -1.0, true)};
+        }
+    for (int source = 0; source < traces; ++source)
+        for (int observer = 0; observer <= source; ++observer)
             for (int side = 0; side < 2; ++side) {
-                const FarSum& sum = far_sums[far_index(panels[j].region, panels[i].region, side == 0 ? 1.0 : -1.0)];
+                const FarSum& sum = far_sums[far_index(observer, source, side == 0 ? 1.0 : -1.0)];
                 if (!sum.any)
                     continue;
-                Complex series_part(0, 0);
-                for (int k = 0; k <= order; ++k)
-                    for (int l = 0; k + l <= order; ++l)
-                        if (k + l > 0)
-                            series_part += binomial[k + l][k] * observing[i][k] * sourcing[j][side][l] * sum.moments[k + l];
-                const double value = sum.constant - series_part.real();
-                kernel(i, j) += -value / (4.0 * M_PI * layers.permittivity[panels[j].region]);
+                const Group& from = groups[source];
+                const Group& at = groups[observer];
+                const double factor = -1.0 / (4.0 * M_PI * layers.permittivity[from.region]);
+                for (int j = from.first; j <= from.last; ++j)
+                    for (int i = at.first; i <= std::min(at.last, j); ++i) {
+                        Complex series_part(0, 0);
+                        for (int k = 0; k <= order; ++k)
+                            for (int l = 0; k + l <= order; ++l)
+                                if (k + l > 0)
+                                    series_part += binomial[k + l][k] * observing[i][k] * sourcing[j][side][l]
+                                                   * sum.moments[k + l];
+                        kernel(i, j) += factor * (sum.constant - series_part.real());
+                    }
             }
 
     kernel.triangularView<Eigen::StrictlyLower>() = kernel.transpose();
