@@ -329,14 +329,15 @@ and its ground image, and every image term reuses the segment-pair integral on t
 A panel lying on an interface belongs to its trace's region, which is exact because the potential is
 continuous there.
 
-Images whose offset W from the section's centre is more than three times the spread of the section (twice
-its radius) are summed as a series instead, :math:`\ln|q - W|^2 = 2\ln|W| - \operatorname{Re}\sum_p
-2q^p/(pW^p)` with :math:`|q/W| \le 1/3`, kept to 24 terms (truncation near 1e-12). The moments of the
-series are summed once over all far images, and each panel pair then needs only the averages of the powers
-of its two end positions, which keeps the long series of the three-region stacks cheap. The series stops
-after two generations in a row in which no near image changes any kernel entry by more than 1e-9 of it, the
-far images' bound stays below 1e-9 of the smallest entry, and the waves still under way have a summed
-amplitude below 1e-9. Reaching 2000 generations is an error.
+Seen from one trace, the image of another trace (or of itself) whose centre lies more than three times
+the two traces' reaches away is summed as a series instead, :math:`\ln|q - W|^2 = 2\ln|W| -
+\operatorname{Re}\sum_p 2q^p/(pW^p)` with :math:`|q/W| \le 1/3`, kept to 24 terms (truncation near
+1e-12), where W is the offset of the image's centre and q the position within the two traces. The
+moments of the series are summed once per pair of traces over all far images, and each panel pair then
+needs only the averages of the powers of its two positions, which keeps the long series of the
+three-region stacks cheap. The series stops after two generations in a row in which no near image changes
+any kernel entry by more than 1e-9 of it, the far images' bound stays below 1e-9 of the smallest entry, and
+the waves still under way have a summed amplitude below 1e-9. Reaching 2000 generations is an error.
 
 The unit tests hold the series against a second computation at sample points, including points on an
 interface and sources on an interface: the spectral integral :math:`G = \pi^{-1}\int_0^\infty \cos(kX)\,
