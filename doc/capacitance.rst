@@ -366,36 +366,55 @@ Finite-difference reference
 ---------------------------
 
 The reference solves Laplace's equation by finite volumes on a tensor mesh with lines on every trace
-edge, every dielectric interface and each wall. Cells start at 0.05 of the smallest dimension at the trace
-edges and grow by 1.3 away from them. The permittivity map is built from the section's regions, one value
-per cell, and the coupling of two neighbouring nodes is the flux through the dual face between them
-summed over the cells it crosses, so interfaces on grid lines are exact. The ground plane closes the box
-from below, and the side and top walls are grounded. A grounded wall only adds ground, so each self term
-falls toward its open value as the walls move out. The matrix of free nodes is factorised once by sparse
-Cholesky (AMD ordering) for all unit excitations. A conductor's charge is the residual of the full
+corner, every dielectric interface and each wall. Cells start at 0.05 of the smallest dimension at the
+trace corners and grow by 1.3 away from them. The permittivity map is built from the section's regions,
+one value per cell, and the coupling of two neighbouring nodes is the flux through the dual face between
+them summed over the cells it crosses, so interfaces on grid lines are exact. The ground plane closes the
+box from below, and the side and top walls are grounded. A grounded wall only adds ground, so each self
+term falls toward its open value as the walls move out. The matrix of free nodes is factorised once by
+sparse Cholesky (AMD ordering) for all unit excitations. A conductor's charge is the residual of the full
 equations summed over its nodes, which is exact for the discrete problem.
+
+Slanted walls are meshed with cut cells. A cell that a wall crosses is split along it, and the part
+outside the conductor is cut into triangles from its widest corner. Each triangle couples its corners by
+half the cotangent of the opposite angle, which is the stiffness of linear finite elements. The
+five-point coupling of a whole cell is the same pair of elements on its two halves, so whole and cut
+cells form one conforming linear-element mesh of the exact trapezoid, with the points where a wall
+crosses a mesh line held at the conductor's potential. The method assumes that a cell meets at most one
+wall, which the lines on the four corners of each trapezoid ensure. A rectangle has no cut cells, and a
+wall at 90° gives the same values, bit for bit, as the rectangle. A wall whose horizontal run is below
+1e-4 of the section's smallest dimension is meshed as vertical to keep thinner columns out of the mesh,
+which moves a capacitance by about that share.
 
 The walls start two section extents away and are moved out by doubling, on mesh level 1, until the
 change is below a quarter of the target or the step count is reached. On the widest box, mesh levels
 (each bisecting every cell) are added until the last mesh change plus the last box change is below a
 fifth of the comparison bound for every value: 0.4% for ground and 1% for coupling capacitance. That sum
 is the reference's own error estimate, printed beside each value, and it keeps the last box change
-whether the box loop ended on its target or on its count. It assumes each bisection at least halves the error, which holds at
-the corners of thick traces (a ratio of 2.5 to 3 per level was seen) and only just at the edge of a thin
-plate (a ratio near 2).
+whether the box loop ended on its target or on its count. It assumes each bisection at least halves the
+error, which holds at the corners of thick traces (a ratio of 2.5 to 3 per level was seen) and only just
+at the edge of a thin plate (a ratio near 2). Cut cells are not nested from one level to the next, but
+the corners still govern. Trapezoids from 12° to 89.99°, the slanted sections of the CI and layered
+lists and the thesis example gave ratios of 2.7 to 4.1 per level. Their values differed from a solve one
+level finer by at most 0.35 of the estimate, and from the value extrapolated from that solve and a box
+eight times as wide by at most 0.52 of it.
+
+Sections on the kit's full dielectric stack converge like homogeneous ones. A thin layer such as the
+0.04 µm nitride adds a single row of cells, because the grading starts only at trace corners, and under
+the air above the passivation the box change still fell by a factor of 2.7 or more per doubling.
 
 Comparison
 ----------
 
-The ``cap2d`` bench runs both solvers on every section of the CI list and prints the worst difference of
-any ground capacitance (``self_error_pct``) and of any coupling capacitance (``coupling_error_pct``),
-MoM against FD, together with ``wide_plate_ratio``, the MoM capacitance of a thin plate at w/h = 1000
-over εw/h. A value whose reference estimate exceeds a fifth of its bound, a section that either solver
-cannot finish, a list with no ground or no coupling value to compare, and any non-finite figure make the
-bench exit non-zero. It also prints the two solvers' summed times and their ratio. Signoff holds the figures to the
-specification's rows.
+The ``cap2d`` bench runs both solvers on every section of the CI lists, each on the same reduced or
+synthetic medium, and prints the worst difference of any ground capacitance (``self_error_pct``) and of any
+coupling capacitance (``coupling_error_pct``), MoM against FD, together with ``wide_plate_ratio``, the MoM
+capacitance of a thin plate at w/h = 1000 over εw/h. A value whose reference estimate exceeds a fifth of its
+bound, a section that either solver cannot finish, a list with no ground or no coupling value to compare,
+and any non-finite figure make the bench exit non-zero. It also prints the two solvers' summed times and
+their ratio. Signoff holds the figures to the specification's rows.
 
-.. list-table:: ``blocknetcap cap2d --jobs 1`` on ``tests/cases/sections_ci.toml``, 2026-12-20
+.. list-table:: ``blocknetcap cap2d --jobs 1`` on the three CI lists (37 sections), 2026-12-20
    :header-rows: 1
 
    * - Figure
@@ -403,30 +422,37 @@ specification's rows.
      - Bound
      - Where
    * - ``self_error_pct``
-     - 0.101
+     - 0.150
      - 2
-     - s17_Metal2_n1, ground capacitance 83.154 (MoM) against 83.238 ± 0.156 (FD)
+     - s07_TopMetal2_n3, ground capacitance 59.377 (MoM) against 59.466 ± 0.208 (FD)
    * - ``coupling_error_pct``
-     - 0.132
+     - 0.366
      - 5
-     - s02_Metal2_n2, coupling 81.018 (MoM) against 81.125 ± 0.168 (FD)
+     - thesis example, C(1,3) 15.820 (MoM) against 15.878 ± 0.127 (FD), in aF/µm
    * - ``wide_plate_ratio``
      - 1.00575
      - 1.0 to 1.01
      - thin plate at w/h = 1000
    * - MoM time, all sections
-     - 0.55 s
+     - 31.8 s
      -
      - one thread
    * - FD time, all sections
-     - 32.5 s
+     - 36.0 s
      -
      - one thread
    * - ``reference_to_mom_time_ratio``
-     - 59.5
+     - 1.13
      -
      - same run
 
-MoM lies below FD on every value of that run, as a lower bound should. The largest reference estimate
-was 0.33% of its value. The thin-plate formula of the thesis on interconnect capacitance, Section
-3.2.1 (Eq. 3.2), gives 1.005763 at w/h = 1000, and the unit test holds the MoM value to it within 5e-4.
+MoM lies below FD on every ground value of that run, as a lower bound should. Three small couplings
+between the outer traces of four lie above FD by at most 0.084%. The largest reference estimate was 0.82%
+of its value, on a coupling of 2.08 aF/µm. The thin-plate formula of the thesis on interconnect
+capacitance, Section 3.2.1 (Eq. 3.2), gives 1.005763 at w/h = 1000, and the unit test holds the MoM value
+to it within 5e-4.
+
+The three-region stacks make the moment method slow. Their image series runs to several hundred
+generations, because a wave between the ground plane and the air loses little at each pass, and the
+sections of four TopMetal1 or TopMetal2 traces take 3 to 4 s each against 50 ms planned. The homogeneous
+sections of the first list took 0.55 s for all 20, against 32.5 s for FD.

@@ -47,7 +47,8 @@ finding, and that part stands in ``signoff/pending``.
        Inputs past it are rejected and the generator draws only inside it.
      - ``Check.WallAngleJustInsideAndJustPastEachEdge``, ``Check.BaseGapJustInsideAndJustPastZero``,
        ``Generator.SlantedWallsStayInsideTheValidDomain``, ``sections_wall_angle.toml`` in
-       ``ReadSectionsRejects.NamesFileSectionAndProblem``; ``cap2d`` on the slanted CI sections and the
+       ``ReadSectionsRejects.NamesFileSectionAndProblem``, ``FdmSlanted.EdgesOfTheValidDomainRun``,
+       ``MomentMethod.TrapezoidPanelsCloseTheOutline``; ``cap2d`` on the slanted CI sections and the
        thesis example.
    * - R4
      - Six cells at six corners on the kit's grid is about 10,900 transients, 54 to 88 minutes on two

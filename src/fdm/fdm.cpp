@@ -24,6 +24,10 @@ constexpr double merge_um = 1e-9;
 // share of the error budget that the box loop may use, the rest is left to the mesh
 constexpr double box_share = 0.25;
 
+// a side wall whose run is below this share of the smallest dimension is meshed as vertical,
+// which moves a capacitance by about that share and keeps columns thinner than it out of the mesh
+constexpr double vertical_run_share = 1e-4;
+
 constexpr int free_node = -1;
 constexpr int ground_node = -2;
 
@@ -44,6 +48,131 @@ std::string trace_name(const Section& section, std::size_t index)
 {
     const std::string& layer = section.traces[index].layer;
     return "trace " + std::to_string(index) + (layer.empty() ? "" : " (" + layer + ")");
+}
+
+// a trace as meshed, with the run of each side wall
+struct Outline {
+    double left = 0;
+    double right = 0;
+    double bottom = 0;
+    double top = 0;
+    double run = 0;
+
+    bool slanted() const { return run > 0; }
+    double left_at(double y) const { return left + (y - bottom) / (top - bottom) * run; }
+    double right_at(double y) const { return right - (y - bottom) / (top - bottom) * run; }
+};
+
+std::vector<Outline> outlines(const Section& section)
+{
+    const double least_run = vertical_run_share * smallest_dimension(section);
+    std::vector<Outline> result;
+    for (const Trace& trace : section.traces) {
+        const double run = trace.inset_um();
+        result.push_back({trace.left_um, trace.right_um(), trace.bottom_um, trace.top_um(), run < least_run ? 0 : run});
+    }
+    return result;
+}
+
+enum class Side { left, right };
+
+// a coupling of two nodes, where -1 stands for the wall
+struct Link {
+    int from;
+    int to;
+    double weight;
+};
+
+// the part of a cell outside a slanted wall, as the edges of its triangles
+struct Cut {
+    int column;
+    int row;
+    int conductor;
+    std::vector<Link> links;
+};
+
+// splits the cell between lines i, i + 1 and j, j + 1 along the wall and cuts the part outside
+// into triangles from its widest corner. each triangle couples its corners by half the cotangent
+// of the opposite angle, the stiffness of linear elements, and the five-point terms of a whole
+// cell are the same elements on its two halves, so whole and cut cells form one conforming mesh
+// of the trapezoid, with the wall's crossings of the mesh lines at the conductor's potential.
+// this assumes that a cell meets at most one wall, which the lines on the trapezoid's corners ensure.
+void cut_cell(const Mesh& mesh, const Outline& shape, int conductor, Side side, int i, int j, std::vector<Cut>& cuts)
+{
+    const int nx = static_cast<int>(mesh.x_um.size());
+    struct Point {
+        double x;
+        double y;
+        int id;
+    };
+    const Point corners[4] = {{mesh.x_um[i], mesh.y_um[j], j * nx + i},
+                              {mesh.x_um[i + 1], mesh.y_um[j], j * nx + i + 1},
+                              {mesh.x_um[i + 1], mesh.y_um[j + 1], (j + 1) * nx + i + 1},
+                              {mesh.x_um[i], mesh.y_um[j + 1], (j + 1) * nx + i}};
+
+    // horizontal distance outside the wall, negative inside
+    auto outside = [&](const Point& point) {
+        return side == Side::left ? shape.left_at(point.y) - point.x : point.x - shape.right_at(point.y);
+    };
+    double distance[4];
+    for (int c = 0; c < 4; ++c)
+        distance[c] = outside(corners[c]);
+    if (*std::max_element(distance, distance + 4) <= merge_um || *std::min_element(distance, distance + 4) >= -merge_um)
+        return;
+
+    // outside part, counter-clockwise
+    std::vector<Point> polygon;
+    for (int c = 0; c < 4; ++c) {
+        const Point& from = corners[c];
+        const Point& to = corners[(c + 1) % 4];
+        const double a = distance[c];
+        const double b = distance[(c + 1) % 4];
+        if (a >= -merge_um)
+            polygon.push_back(from);
+        if ((a > merge_um && b < -merge_um) || (a < -merge_um && b > merge_um)) {
+            if (from.y == to.y)
+                polygon.push_back({side == Side::left ? shape.left_at(from.y) : shape.right_at(from.y), from.y, -1});
+            else {
+                const double share = side == Side::left ? (from.x - shape.left) / shape.run : (shape.right - from.x) / shape.run;
+                polygon.push_back({from.x, shape.bottom + share * (shape.top - shape.bottom), -1});
+            }
+        }
+    }
+
+    const int n = static_cast<int>(polygon.size());
+    auto angle = [&](int at, int before, int after) {
+        const double ux = polygon[before].x - polygon[at].x;
+        const double uy = polygon[before].y - polygon[at].y;
+        const double vx = polygon[after].x - polygon[at].x;
+        const double vy = polygon[after].y - polygon[at].y;
+        return std::atan2(std::abs(ux * vy - uy * vx), ux * vx + uy * vy);
+    };
+    int apex = 0;
+    for (int v = 1; v < n; ++v)
+        if (angle(v, (v + n - 1) % n, (v + 1) % n) > angle(apex, (apex + n - 1) % n, (apex + 1) % n))
+            apex = v;
+
+    Cut cut{i, j, conductor, {}};
+    auto cotangent = [&](const Point& at, const Point& one, const Point& other) {
+        const double ux = one.x - at.x;
+        const double uy = one.y - at.y;
+        const double vx = other.x - at.x;
+        const double vy = other.y - at.y;
+        return (ux * vx + uy * vy) / std::abs(ux * vy - uy * vx);
+    };
+    auto link = [&](const Point& one, const Point& other, double weight) {
+        if (one.id >= 0 || other.id >= 0)
+            cut.links.push_back({one.id, other.id, weight});
+    };
+    for (int step = 1; step + 1 < n; ++step) {
+        const Point& a = polygon[apex];
+        const Point& b = polygon[(apex + step) % n];
+        const Point& c = polygon[(apex + step + 1) % n];
+        link(a, b, 0.5 * cotangent(c, a, b));
+        link(b, c, 0.5 * cotangent(a, b, c));
+        link(c, a, 0.5 * cotangent(b, c, a));
+    }
+    cuts.push_back(std::move(cut));
 }
 
 // cell counts of a graded mesh: cells grow geometrically from the smallest size at the
@@ -215,8 +344,15 @@ void validate(const Section& section)
             fail(section, name + " lies below the ground plane (bottom " + number(trace.bottom_um) + " um)");
         if (trace.bottom_um == 0)
             fail(section, name + " touches the ground plane");
-        if (trace.wall_angle_deg != 90)
-            fail(section, name + " has a slanted wall, which the reference does not mesh yet");
+        if (!std::isfinite(trace.wall_angle_deg) || !(trace.wall_angle_deg > 0) || trace.wall_angle_deg > 90)
+            fail(section, name + " has wall angle " + number(trace.wall_angle_deg) + ", outside (0, 90] degrees");
+        if (trace.wall_angle_deg != 90) {
+            if (trace.thickness_um == 0)
+                fail(section, name + " is a thin plate with a slanted wall");
+            if (!(trace.top_right_um() - trace.top_left_um() > 0))
+                fail(section, name + " has wall angle " + number(trace.wall_angle_deg)
+                                  + " degrees, which leaves no top width");
+        }
     }
 
     // closed rectangles, so touching counts as overlap
@@ -286,9 +422,11 @@ Mesh make_mesh(const Section& section, const Box& box, double smallest_cell_um, 
     std::vector<double> singular_y;
     std::vector<double> required_x{box.left_um, box.right_um};
     std::vector<double> required_y{0, box.top_um};
-    for (const Trace& trace : section.traces) {
-        singular_x.insert(singular_x.end(), {trace.left_um, trace.right_um()});
-        singular_y.insert(singular_y.end(), {trace.bottom_um, trace.top_um()});
+    for (const Outline& shape : outlines(section)) {
+        singular_x.insert(singular_x.end(), {shape.left, shape.right});
+        if (shape.slanted())
+            singular_x.insert(singular_x.end(), {shape.left + shape.run, shape.right - shape.run});
+        singular_y.insert(singular_y.end(), {shape.bottom, shape.top});
     }
     required_x.insert(required_x.end(), singular_x.begin(), singular_x.end());
     required_y.insert(required_y.end(), singular_y.begin(), singular_y.end());
@@ -326,8 +464,11 @@ Capacitance solve_mesh(const Section& section, const Box& box, const Mesh& mesh)
     const int count = nx * ny;
     const int conductors = static_cast<int>(section.traces.size());
 
-    // node roles
-    std::vector<int> role(count, free_node);
+    // node roles, with one node past the grid per conductor for the points where a slanted wall
+    // crosses a mesh line
+    std::vector<int> role(count + conductors, free_node);
+    for (int k = 0; k < conductors; ++k)
+        role[count + k] = k;
     for (int i = 0; i < nx; ++i)
         role[node(i, 0)] = ground_node;
     if (box.sides == Wall::grounded)
@@ -339,14 +480,33 @@ Capacitance solve_mesh(const Section& section, const Box& box, const Mesh& mesh)
         for (int i = 0; i < nx; ++i)
             role[node(i, ny - 1)] = ground_node;
 
+    const std::vector<Outline> shapes = outlines(section);
+    std::vector<Cut> cuts;
     for (int k = 0; k < conductors; ++k) {
-        const Trace& trace = section.traces[k];
-        const int left = line_index(mesh.x_um, trace.left_um);
-        const int right = line_index(mesh.x_um, trace.right_um());
-        const int bottom = line_index(mesh.y_um, trace.bottom_um);
-        const int top = line_index(mesh.y_um, trace.top_um());
-        for (int j = bottom; j <= top; ++j)
-            for (int i = left; i <= right; ++i) {
+        const Outline& shape = shapes[k];
+        const int left = line_index(mesh.x_um, shape.left);
+        const int right = line_index(mesh.x_um, shape.right);
+        const int bottom = line_index(mesh.y_um, shape.bottom);
+        const int top = line_index(mesh.y_um, shape.top);
+        int top_left = left;
+        int top_right = right;
+        if (shape.slanted()) {
+            top_left = line_index(mesh.x_um, shape.left + shape.run);
+            top_right = line_index(mesh.x_um, shape.right - shape.run);
+        }
+
+        for (int j = bottom; j <= top; ++j) {
+            int first = left;
+            int last = right;
+            if (shape.slanted()) {
+                const double y = mesh.y_um[j];
+                first = static_cast<int>(std::lower_bound(mesh.x_um.begin(), mesh.x_um.end(), shape.left_at(y) - merge_um)
+                                         - mesh.x_um.begin());
+                last = static_cast<int>(std::upper_bound(mesh.x_um.begin(), mesh.x_um.end(), shape.right_at(y) + merge_um)
+                                        - mesh.x_um.begin())
+                       - 1;
+            }
+            for (int i = first; i <= last; ++i) {
                 int& here = role[node(i, j)];
                 if (here == ground_node)
                     fail(section, trace_name(section, k) + " touches a grounded wall");
@@ -354,7 +514,20 @@ Capacitance solve_mesh(const Section& section, const Box& box, const Mesh& mesh)
                     fail(section, trace_name(section, k) + " shares a mesh node with " + trace_name(section, here));
                 here = k;
             }
+        }
+
+        if (shape.slanted())
+            for (int j = bottom; j < top; ++j) {
+                for (int i = left; i < top_left; ++i)
+                    cut_cell(mesh, shape, k, Side::left, i, j, cuts);
+                for (int i = top_right; i < right; ++i)
+                    cut_cell(mesh, shape, k, Side::right, i, j, cuts);
+            }
     }
+    std::vector<char> is_cut(static_cast<std::size_t>(nx - 1) * (ny - 1), 0);
+    for (const Cut& cut : cuts)
+        is_cut[static_cast<std::size_t>(cut.row) * (nx - 1) + cut.column] = 1;
+    auto whole = [&](int i, int j) { return !is_cut[static_cast<std::size_t>(j) * (nx - 1) + i]; };
 
     // cell permittivity, constant along x because the regions are layers
     std::vector<double> dx(nx - 1), dy(ny - 1), row_permittivity(ny - 1);
@@ -365,29 +538,34 @@ Capacitance solve_mesh(const Section& section, const Box& box, const Mesh& mesh)
         row_permittivity[j] = permittivity_at(section, 0.5 * (mesh.y_um[j] + mesh.y_um[j + 1]));
     }
 
-    // each edge carries the flux through its dual face, summed over the two cells it crosses
+    // each edge carries the flux through its dual face, summed over the whole cells it borders.
+    // a cut cell adds the edges of its triangles instead.
     auto for_each_edge = [&](auto&& visit) {
         for (int j = 0; j < ny; ++j)
             for (int i = 0; i + 1 < nx; ++i) {
                 double face = 0;
-                if (j > 0)
+                if (j > 0 && whole(i, j - 1))
                     face += row_permittivity[j - 1] * 0.5 * dy[j - 1];
-                if (j + 1 < ny)
+                if (j + 1 < ny && whole(i, j))
                     face += row_permittivity[j] * 0.5 * dy[j];
                 visit(node(i, j), node(i + 1, j), face / dx[i]);
             }
         for (int j = 0; j + 1 < ny; ++j)
             for (int i = 0; i < nx; ++i) {
                 double face = 0;
-                if (i > 0)
+                if (i > 0 && whole(i - 1, j))
                     face += 0.5 * dx[i - 1];
-                if (i + 1 < nx)
+                if (i + 1 < nx && whole(i, j))
                     face += 0.5 * dx[i];
                 visit(node(i, j), node(i, j + 1), row_permittivity[j] * face / dy[j]);
             }
+        for (const Cut& cut : cuts)
+            for (const Link& link : cut.links)
+                visit(link.from < 0 ? count + cut.conductor : link.from, link.to < 0 ? count + cut.conductor : link.to,
+                      row_permittivity[cut.row] * link.weight);
     };
 
-    std::vector<int> unknown(count, -1);
+    std::vector<int> unknown(count + conductors, -1);
     int unknowns = 0;
     for (int n = 0; n < count; ++n)
         if (role[n] == free_node)
@@ -527,7 +705,8 @@ Result solve(const Section& section, const Options& options)
 
     // mesh: levels on the widest box until the sum of both changes fits the budget. the last
     // change bounds the error left if each bisection at least halves it. the corners of thick
-    // traces give a ratio near 2.5 per level and the edges of a thin plate a ratio near 2.
+    // traces give a ratio near 2.5 per level, the edges of a thin plate a ratio near 2 and
+    // trapezoids with cut cells ratios of 2.7 to 4.1.
     Mesh finest = mesh_at(distance, 1);
     Capacitance coarse = solve_at(distance, mesh_at(distance, 0));
     Capacitance fine = wide;

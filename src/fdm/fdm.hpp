@@ -69,8 +69,9 @@ void validate(const geometry::Section& section);
 // smallest trace width, non-zero thickness, gap between traces or height over ground
 double smallest_dimension(const geometry::Section& section);
 
-// lines on every trace edge, dielectric interface and wall; cells grow by growth_ratio away
-// from the trace edges, starting at smallest_cell_um on level 0, and each level bisects every cell
+// lines on every trace corner, dielectric interface and wall; cells grow by growth_ratio away
+// from the trace corners, starting at smallest_cell_um on level 0, and each level bisects every cell.
+// a slanted wall crosses its cells, which solve_mesh cuts along it
 Mesh make_mesh(const geometry::Section& section, const Box& box, double smallest_cell_um,
                double growth_ratio, int level);
 
