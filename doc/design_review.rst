@@ -2,7 +2,7 @@ Design review
 =============
 
 Findings R1 to R10 were raised against the architecture before any part was built. R11 was found by the
-``stack`` bench, and R12 to R15 by the review of the change that R11 led to, before it was built. Each row
+``stack`` bench, and R12 to R15 by a review, on concrete cases, of the change that R11 led to. Each row
 gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover the
 finding, and that part stands in ``signoff/pending``.
@@ -115,7 +115,7 @@ finding, and that part stands in ``signoff/pending``.
      - serious
      - In the far case the band keeps its permittivity up to the stack's top layer, which becomes the
        half-space. The 0.4 µm nitride cap takes the band's permittivity, since a series merge put about 1%
-       on every metal. The change was reviewed before it was built, giving R12 to R15.
+       on every metal. A review of the change on concrete cases gave R12 to R15.
      - ``StackReduction.KitMetal1ToMetal5KeepTheOxideUpToTheAir``; the ``stack`` bench (Metal4 0.07%,
        Metal5 0.11%).
    * - R12
