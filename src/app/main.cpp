@@ -8,6 +8,7 @@
 #include <CLI/CLI.hpp>
 
 #include "app/cap2d.hpp"
+#include "app/length_table.hpp"
 #include "app/stack_bench.hpp"
 #include "app/stack_report.hpp"
 #include "geometry/generator.hpp"
@@ -114,9 +115,21 @@ int main(int argc, char** argv)
         ->check(CLI::NonNegativeNumber);
     matrix->add_flag("--reference", with_reference, "also run the finite-difference reference");
 
-    auto* table = app.add_subcommand("table", "capacitance table of a cross-section list by the moment method");
+    auto* listing = app.add_subcommand("list", "capacitance of each section of a list by the moment method");
+    add_kit_options(listing, kit_choice);
+    listing->add_option("--sections", sections_file)->capture_default_str();
+
+    auto* table = app.add_subcommand("table", "per-length resistance and capacitance tables of the metals");
     add_kit_options(table, kit_choice);
-    table->add_option("--sections", sections_file)->capture_default_str();
+    std::vector<std::string> table_layers;
+    std::vector<double> factors{1, 1.5, 2, 3, 5, 10};
+    std::string table_folder = "tables";
+    table->add_option("--layers", table_layers, "metals to tabulate (default: every routing metal)")->delimiter(',');
+    table->add_option("--factors", factors, "widths and spacings as multiples of the kit's minimum")
+        ->delimiter(',')
+        ->capture_default_str();
+    table->add_option("--output", table_folder, "folder for one CSV file per metal")->capture_default_str();
+    table->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
 
     auto* stack_bench = app.add_subcommand("stack-bench", "finite differences on the reduced medium against the "
                                                           "full stack, per metal");
@@ -191,8 +204,32 @@ int main(int argc, char** argv)
             return finish_output();
         }
 
-        if (table->parsed()) {
+        if (listing->parsed()) {
             std::cout << app::capacitance_table(geometry::read_sections(sections_file, kit_choice.load()));
+            return finish_output();
+        }
+
+        if (table->parsed()) {
+            const auto loaded = kit_choice.load();
+            if (table_layers.empty())
+                for (const auto* metal : loaded.metals())
+                    table_layers.push_back(metal->name);
+            std::vector<std::string> factor_text;
+            for (double factor : factors)
+                factor_text.push_back(figure(factor));
+            const std::string command = "blocknetcap table --layers " + join(table_layers, ",") + " --factors "
+                                        + join(factor_text, ",") + " --output " + table_folder;
+            std::filesystem::create_directories(table_folder);
+            for (const auto& layer : table_layers) {
+                const auto rows = app::length_table(loaded, layer, factors, jobs);
+                const std::string file = table_folder + "/" + layer + ".csv";
+                std::ofstream out(file);
+                out << app::length_table_csv(rows, command);
+                out.close();
+                if (!out)
+                    throw std::runtime_error("cannot write " + file);
+                std::cout << file << ": " << rows.size() << " rows\n";
+            }
             return finish_output();
         }
 

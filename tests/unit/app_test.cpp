@@ -144,3 +144,71 @@ TEST(Worst, NothingComparedIsNotANumber)
     EXPECT_TRUE(std::isnan(result.coupling_error_pct));
     EXPECT_EQ(result.coupling_where, "no coupling capacitance compared");
 }
+
+#include <fstream>
+
+#include "app/length_table.hpp"
+#include "kit/itf.hpp"
+
+namespace {
+
+std::string write_case(const std::string& name, const std::string& text)
+{
+    const std::string path = testing::TempDir() + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+}
+
+TEST(LengthTable, CommittedMetal2RowsAgreeWithAFreshSolve)
+{
+    // the committed table is the generator's output; two of its rows are solved again here
+    const auto rows = app::read_length_table("tables/Metal2.csv");
+    ASSERT_EQ(rows.size(), 42u);
+    const auto stack = kit::read_itf(kit::itf_path(std::string(kit::default_kit)));
+    const auto fresh = app::length_table(stack, "Metal2", {1, 2}, 2);
+    ASSERT_EQ(fresh.size(), 6u);
+    const auto& alone = fresh[0];
+    const auto& packed = fresh[1];
+    EXPECT_EQ(rows[0].neighbours, 0);
+    EXPECT_NEAR(rows[0].ground_af_per_um, alone.ground_af_per_um, 1e-4);
+    EXPECT_EQ(rows[1].neighbours, 2);
+    EXPECT_NEAR(rows[1].ground_af_per_um, packed.ground_af_per_um, 1e-4);
+    EXPECT_NEAR(rows[1].coupling_af_per_um, packed.coupling_af_per_um, 1e-4);
+
+    // sheet resistance over width, 0.088 ohm/sq over 0.2 um
+    EXPECT_NEAR(rows[0].resistance_ohm_per_um, 0.088 / 0.2, 1e-12);
+}
+
+TEST(LengthTable, RoundTripAndTotal)
+{
+    std::vector<app::LengthRow> rows{{"M", 0.2, 0.0, 0, 0.44, 70.0, 0.0, 0.01},
+                                     {"M", 0.2, 0.21, 2, 0.44, 17.5, 123.25, 0.02}};
+    const auto path = write_case("round.csv", app::length_table_csv(rows, "test"));
+    const auto back = app::read_length_table(path);
+    ASSERT_EQ(back.size(), 2u);
+    EXPECT_DOUBLE_EQ(back[1].total_af_per_um(), 17.5 + 2 * 123.25);
+    EXPECT_EQ(back[0].neighbours, 0);
+}
+
+TEST(LengthTable, MissingGarbledOrInconsistentFileFails)
+{
+    EXPECT_THROW(app::read_length_table("tables/no_such.csv"), std::runtime_error);
+    const std::string header = "layer,width_um,spacing_um,neighbours,r_ohm_per_um,c_ground_af_per_um,"
+                               "c_coupling_af_per_um,c_total_af_per_um,mom_last_change_pct\n";
+    EXPECT_THROW(app::read_length_table(write_case("garbled.csv", header + "M,0.2,,0,0.44,seventy,0,70,0\n")),
+                 std::runtime_error);
+    EXPECT_THROW(app::read_length_table(write_case("short.csv", header + "M,0.2,,0,0.44\n")), std::runtime_error);
+    EXPECT_THROW(app::read_length_table(write_case("total.csv", header + "M,0.2,0.21,2,0.44,17.5,123.25,200,0\n")),
+                 std::runtime_error);
+    EXPECT_THROW(app::read_length_table(write_case("empty.csv", header)), std::runtime_error);
+}
+
+TEST(LengthTable, FactorBelowOneOrNonMetalFails)
+{
+    const auto stack = kit::read_itf(kit::itf_path(std::string(kit::default_kit)));
+    EXPECT_THROW(app::length_table(stack, "Metal2", {0.99}, 1), std::runtime_error);
+    EXPECT_THROW(app::length_table(stack, "GatPoly", {1}, 1), std::runtime_error);
+    EXPECT_THROW(app::length_table(stack, "Metal2", {}, 1), std::runtime_error);
+}
