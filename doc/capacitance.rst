@@ -456,3 +456,33 @@ The three-region stacks make the moment method slow. Their image series runs to 
 generations, because a wave between the ground plane and the air loses little at each pass, and the
 sections of four TopMetal1 or TopMetal2 traces take 3 to 4 s each against 50 ms planned. The homogeneous
 sections of the first list took 0.55 s for all 20, against 32.5 s for FD.
+
+Per-length tables
+-----------------
+
+``blocknetcap table`` writes one CSV file per metal into ``tables/``, whose first line gives the command.
+Each row is a wire of one width on the reduced medium of its layer, alone or between two neighbours of the
+same width at one spacing, solved by the converged moment method. Widths and spacings are the kit's minimum
+times 1, 1.5, 2, 3, 5 and 10, on the 0.005 µm grid, so each metal has 6 rows alone and 36 with neighbours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - ``r_ohm_per_um``
+     - sheet resistance from the ITF over the width
+   * - ``c_ground_af_per_um``
+     - capacitance of the middle wire to the ground plane
+   * - ``c_coupling_af_per_um``
+     - capacitance to each neighbour
+   * - ``c_total_af_per_um``
+     - ground plus both couplings, the load on a driver with its neighbours held still
+   * - ``mom_last_change_pct``
+     - the last change of the moment method's refinement
+
+Every metal passed the reduction gate, so every metal has a table. The unit test
+``LengthTable.CommittedMetal2RowsAgreeWithAFreshSolve`` solves two Metal2 rows again and holds the
+committed file to them, so a change of the solver that moves a value shows up as a failing test until the
+tables are written again.
+
