@@ -1,0 +1,62 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "spice/deck.hpp"
+
+namespace bnc::spice {
+
+struct SessionOptions {
+    // created if missing; holds the kit's .spiceinit and a copy of every deck run
+    std::filesystem::path run_folder;
+    // empty for decks without kit models, otherwise the kit under $PDK_ROOT
+    std::string kit;
+};
+
+// what one transient run leaves in memory
+struct Run {
+    std::string plot;
+    // the vectors asked for, under the names given
+    std::map<std::string, std::vector<double>> vectors;
+    // one value per .meas card of the deck, under its name in lower case
+    std::map<std::string, double> measures;
+};
+
+// the one libngspice instance of the process. every error line printed by ngspice, a
+// controlled exit, a missing vector, a measurement without a value or a non-finite number
+// throws Error naming the deck. after a controlled exit the session is closed for good,
+// because libngspice crashes on the next circuit even after ngSpice_Reset
+class Session {
+public:
+    // a second Session in the same process throws Error, even after the first is gone
+    explicit Session(const SessionOptions& options);
+    ~Session();
+
+    Session(const Session&) = delete;
+    Session& operator=(const Session&) = delete;
+
+    // loads the deck, runs its .tran card in the foreground, takes the .meas cards out
+    // and runs them as meas commands after the analysis, then removes circuit and plots.
+    // includes in a deck must be absolute or on the kit's sourcepath
+    Run tran(const Deck& deck, const std::vector<std::string>& vectors = {});
+
+    bool closed() const { return closed_; }
+    const std::filesystem::path& run_folder() const { return run_folder_; }
+
+    struct Output;
+
+private:
+    void command(const std::string& text);
+    void check(const std::string& subject, const std::string& step);
+    void clear_up();
+
+    std::unique_ptr<Output> output_;
+    std::filesystem::path run_folder_;
+    bool closed_ = false;
+};
+
+}
