@@ -302,43 +302,57 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
     return kernel;
 }
 
-Result solve_panels(const std::vector<Panel>& panels, int conductors, const Layers& layers, const Options& options)
+Excited excite(const Eigen::MatrixXd& kernel, const std::vector<int>& conductor_of_panel, int conductors)
 {
-    int generations = 0;
-    const Eigen::MatrixXd kernel = kernel_matrix(panels, layers, options, &generations);
     const Eigen::LLT<Eigen::MatrixXd> factor(kernel);
     if (factor.info() != Eigen::Success)
         throw Error("moment method: the kernel matrix is not positive definite");
 
     const Eigen::MatrixXd even_odd = even_odd_patterns(conductors);
     const Eigen::MatrixXd unit = unit_patterns(conductors);
-    Eigen::MatrixXd potentials(panels.size(), even_odd.cols() + unit.cols());
-    for (std::size_t i = 0; i < panels.size(); ++i) {
-        potentials.row(i).head(even_odd.cols()) = even_odd.row(panels[i].conductor);
-        potentials.row(i).tail(unit.cols()) = unit.row(panels[i].conductor);
+    const std::size_t count = conductor_of_panel.size();
+    Eigen::MatrixXd potentials(count, even_odd.cols() + unit.cols());
+    for (std::size_t i = 0; i < count; ++i) {
+        potentials.row(i).head(even_odd.cols()) = even_odd.row(conductor_of_panel[i]);
+        potentials.row(i).tail(unit.cols()) = unit.row(conductor_of_panel[i]);
     }
 
     const Eigen::MatrixXd panel_charges = factor.solve(potentials);
     Eigen::MatrixXd charges = Eigen::MatrixXd::Zero(conductors, potentials.cols());
-    for (std::size_t i = 0; i < panels.size(); ++i)
-        charges.row(panels[i].conductor) += panel_charges.row(i);
+    for (std::size_t i = 0; i < count; ++i)
+        charges.row(conductor_of_panel[i]) += panel_charges.row(i);
     charges *= geometry::vacuum_permittivity_af_per_um;
     if (!charges.allFinite())
         throw Error("moment method: a charge is not finite");
 
-    Result result;
-    result.capacitance = from_even_odd(charges.leftCols(even_odd.cols()));
+    Excited result;
+    result.even_odd = from_even_odd(charges.leftCols(even_odd.cols()));
     result.unit = geometry::from_maxwell(charges.rightCols(unit.cols()));
-    result.panels = static_cast<int>(panels.size());
-    result.generations = generations;
 
     // the two sets of excitations share one factorisation and must give one matrix
-    const double mismatch = relative_difference(result.capacitance, result.unit);
+    const double mismatch = relative_difference(result.even_odd, result.unit);
     if (!(mismatch <= 1e-9)) {
         std::ostringstream message;
         message << "moment method: even and odd excitations differ from unit excitations by " << mismatch;
         throw Error(message.str());
     }
+    return result;
+}
+
+Result solve_panels(const std::vector<Panel>& panels, int conductors, const Layers& layers, const Options& options)
+{
+    int generations = 0;
+    const Eigen::MatrixXd kernel = kernel_matrix(panels, layers, options, &generations);
+    std::vector<int> conductor_of_panel;
+    for (const Panel& panel : panels)
+        conductor_of_panel.push_back(panel.conductor);
+    const Excited excited = excite(kernel, conductor_of_panel, conductors);
+
+    Result result;
+    result.capacitance = excited.even_odd;
+    result.unit = excited.unit;
+    result.panels = static_cast<int>(panels.size());
+    result.generations = generations;
     return result;
 }
 

@@ -55,6 +55,14 @@ std::vector<Panel> make_panels(const geometry::Section& section, double density,
 Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& layers, const Options& options,
                               int* generations = nullptr);
 
+// a factorised kernel under the even and odd excitations and under unit excitations, which must
+// agree to 1e-9 of the largest self term; the charges are in aF/um for a 2D kernel and aF for 3D
+struct Excited {
+    geometry::Capacitance even_odd;
+    geometry::Capacitance unit;
+};
+Excited excite(const Eigen::MatrixXd& kernel, const std::vector<int>& conductor_of_panel, int conductors);
+
 // one level: factorise once, then every excitation by two triangular solves
 Result solve_panels(const std::vector<Panel>& panels, int conductors, const Layers& layers,
                     const Options& options = {});
