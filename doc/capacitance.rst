@@ -486,3 +486,175 @@ Every metal passed the reduction gate, so every metal has a table. The unit test
 committed file to them, so a change of the solver that moves a value shows up as a failing test until the
 tables are written again.
 
+Three-dimensional moment method
+-------------------------------
+
+Conductors in 3D are axis-aligned blocks, z being the height over the ground plane, and a block of no
+height is a thin plate. Every face is cut into rectangles whose boundaries along each axis lie at the
+Chebyshev roots of that edge, so the panels are graded toward edges and corners, with
+:math:`\lceil d\sqrt{L/\ell}\rceil` of them along an edge of length L as in 2D. The pulses are
+normalised by their areas, and the kernel integrates the inverse-square-root core over pairs of
+rectangles. The closed forms for parallel and perpendicular rectangles (the functions P and Q of the
+thesis on interconnect capacitance, Appendix D) were derived again and checked by differentiation: a
+four-fold antiderivative of :math:`1/R` summed over the 16 corner combinations of a parallel pair, and a
+two-once-once antiderivative over the 16 of a perpendicular one. A pair whose rectangles lie three of
+their largest half-widths apart takes a Gauss-Legendre rule of 2 to 9 points per axis instead, chosen from
+the distance so that the error stays near 1e-13.
+
+The images of a layered medium are those of the 2D series, because the spectral form of the potential
+depends on the height through the same :math:`e^{-k|z - z'|}` waves, so the same reflection and
+transmission coefficients give the same amplitudes and positions. Near images are integrated exactly.
+Images whose heights stay three spans of the structure away from every panel are summed once into a
+table :math:`F(\rho, z, z') = \sum_m a_m / \sqrt{\rho^2 + (z - s_m z' - b_m)^2}`, a tensor Chebyshev
+series of 16 terms in the horizontal distance and 10 in each height, and taken at the panel centres. The
+unit test ``Solver3d.TabulatedFarImagesMatchExactIntegration`` holds the tabulated kernel to the fully
+integrated one within 1e-6 of its largest entry.
+
+Refinement stops when every coupling capacitance (or the ground capacitance of a lone conductor) changes
+by less than 0.5% between levels. Six levels without that, or a level needing more than 6000 panels, are
+an error.
+
+The ``cap3d`` bench holds two figures to the specification's rows. The capacitance of a free unit cube is
+0.66068 times :math:`4\pi\varepsilon_0` times its edge. Since the moment method gives a lower bound,
+``cube_ratio`` may not exceed 1. The refinement converges geometrically from below and stops once a level
+changes the value by less than 0.5%, which leaves about one last change below the limit, so the row's lower
+bound is 0.99. ``long_wire_ratio`` is the per-length capacitance of a wire (0.5 µm by 0.49 µm, 2.4 µm over
+ground in εr 4.1) taken from the difference of its lengths of 40 and 20 µm, over the 2D value of the same
+section. The difference cancels the ends up to a correction that falls with length (+0.8% from 10 and
+20 µm, +0.25% from 20 and 40 µm at the same panels), and each 3D value carries its 0.5% refinement, so the
+row holds the ratio within 1%. The bench also prints the coupling of the thesis's thin cross-over at
+l/h = 2 and of the Metal1 and Metal2 cross-over on the reduced stack.
+
+.. list-table:: ``blocknetcap cap3d``, 2026-12-20
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Bound
+   * - ``cube_ratio``
+     - 0.99800 (96 panels, last change 0.19%)
+     - 0.99 to 1.0
+   * - ``long_wire_ratio``
+     - 1.00177 (78.949 against 78.810 aF/µm)
+     - 0.99 to 1.01
+   * - Metal1 and Metal2 cross-over, coupling
+     - 48.74 aF (482 panels, 6.3 s)
+     -
+
+Cross-over study
+----------------
+
+``blocknetcap crossover-study`` runs the cross-over of two perpendicular wires of equal width, each five
+times as long as wide and centred on each other, outside CI, and wrote ``tests/cases/crossover_study.csv``
+(1 min 51 s on one core). It holds every pair of adjacent kit metals at the wider minimum width on the
+reduced medium, the thin cross-overs of the thesis on interconnect capacitance, Table 2.4 (w/h1 = 1,
+h2/h1 = 2 in a homogeneous medium, values in units of εh1), and the thesis's Appendix B, Example 1. The
+thesis's values are a comparison and serve as no pass mark.
+
+.. list-table:: Thin cross-overs against the thesis, Table 2.4 (units of εh1)
+   :header-rows: 1
+
+   * - l/h1
+     - C11 thesis
+     - C11 here
+     - C22 thesis
+     - C22 here
+     - C12 thesis
+     - C12 here
+   * - 2
+     - 6.92
+     - 7.080
+     - 5.78
+     - 5.891
+     - 2.29
+     - 2.367
+   * - 3
+     - 9.44
+     - 9.629
+     - 7.60
+     - 7.721
+     - 3.15
+     - 3.238
+   * - 5
+     - 14.72
+     - 15.019
+     - 11.44
+     - 11.630
+     - 4.19
+     - 4.309
+   * - 10
+     - 28.73
+     - 29.216
+     - 21.87
+     - 22.158
+     - 5.29
+     - 5.451
+   * - 20
+     - 57.40
+     - 58.421
+     - 43.56
+     - 44.156
+     - 5.95
+     - 6.213
+
+The converged values lie 1.5% to 4.4% above the thesis's, as values refined further than a lower bound
+computed on a coarse subdivision should. Example 1 (two crossing wires in εr 4.0, units of ε0 µm) printed
+166.02, 140.52 and 51.89 for C11, C22 and C12. At the thesis's own subdivision (4, 3 and 3 panels along
+the axes of the first wire, 3, 4 and 3 of the second, 132 panels) this run gave 170.54, 144.05 and 52.43,
+and converged 173.84, 143.96 and 55.59. The subdivision matches the thesis's printed panel sizes, so the
+2.7% left at equal subdivision is a difference of the kernel integration, which the thesis does not
+print.
+
+.. list-table:: Kit cross-overs on the reduced medium (aF)
+   :header-rows: 1
+
+   * - Metals
+     - Width (µm)
+     - C11
+     - C22
+     - C12
+     - Panels
+     - Time (s)
+   * - Metal1, Metal2
+     - 0.2
+     - 134.92
+     - 135.54
+     - 48.74
+     - 482
+     - 7.2
+   * - Metal2, Metal3
+     - 0.2
+     - 134.67
+     - 130.62
+     - 50.21
+     - 284
+     - 3.1
+   * - Metal3, Metal4
+     - 0.2
+     - 130.15
+     - 127.98
+     - 51.81
+     - 284
+     - 2.9
+   * - Metal4, Metal5
+     - 0.2
+     - 127.72
+     - 126.30
+     - 52.78
+     - 284
+     - 3.3
+   * - Metal5, TopMetal1
+     - 1.5
+     - 585.62
+     - 849.13
+     - 595.50
+     - 1000
+     - 37.3
+   * - TopMetal1, TopMetal2
+     - 2.0
+     - 1104.71
+     - 893.02
+     - 582.40
+     - 378
+     - 46.1
+

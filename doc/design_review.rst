@@ -65,7 +65,10 @@ finding, and that part stands in ``signoff/pending``.
      - serious
      - 3D converges on coupling to 0.5%, with graded panels, a panel cap that is an error when reached,
        image sums tabulated once, and a study outside CI for the fit data.
-     - Not built (``plan:mom:3d``, ``plan:bench:cap3d``).
+     - ``Solver3d.PanelCapJustPastItsLimitFails``, ``Solver3d.LevelCountJustPastItsLimitFails``,
+       ``Solver3d.TabulatedFarImagesMatchExactIntegration``; the ``cap3d`` bench (unit cube, long wire,
+       two cross-overs; the Metal1 and Metal2 cross-over converged with 482 panels in 6.3 s) and
+       ``blocknetcap crossover-study``, whose table is ``tests/cases/crossover_study.csv``.
    * - R6
      - For two conductors the odd pattern of Section 2.3 repeats the even mode, so the coupling system
        has rank 0.
