@@ -267,6 +267,9 @@ Eigen::MatrixXd kernel_matrix_3d(const std::vector<Panel3d>& panels, const Struc
             layers.interface_um.push_back(structure.medium[i].top_um);
     }
     const int regions = layers.regions();
+    for (const Panel3d& panel : panels)
+        if (panel.region < 0 || panel.region >= regions)
+            throw Error("moment method: a panel lies in a region that structure '" + structure.name + "' does not have");
     std::vector<ImageSeries> series;
     for (int region = 0; region < regions; ++region)
         series.emplace_back(layers, region);

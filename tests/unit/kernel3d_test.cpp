@@ -421,6 +421,11 @@ TEST(Solver3d, RejectsBadStructures)
     auto grounded = crossing({{0.0, infinity, 4.0}});
     grounded.conductors[0].low[2] = 0.0;
     EXPECT_THROW(bnc::mom::solve_3d(grounded), bnc::mom::Error);
+
+    // panels made for two regions cannot be assembled in one
+    const auto layered = crossing({{0.0, 1.8, 4.0}, {1.8, infinity, 7.5}});
+    EXPECT_THROW(bnc::mom::kernel_matrix_3d(bnc::mom::make_panels_3d(layered, 1.2), crossing({{0.0, infinity, 4.0}}), {}),
+                 bnc::mom::Error);
 }
 
 TEST(Solver3d, ParallelPlateOverGroundByHand)
@@ -439,4 +444,35 @@ TEST(Solver3d, ParallelPlateOverGroundByHand)
     const double fringe = 1.0 + 2.0 * 2.0 / (M_PI * 50.0) * (1.0 + std::log(M_PI * 50.0));
     EXPECT_NEAR(fringe, 1.154, 1e-3);
     EXPECT_NEAR(result.capacitance.ground(0) / by_hand, fringe, 0.03);
+}
+
+TEST(Solver3d, ThreeRegionsReduceToTwoAndTwoToOne)
+{
+    const auto three = crossing({{0.0, 1.8, 4.0}, {1.8, 3.0, 7.5}, {3.0, infinity, 7.5}});
+    const auto two = crossing({{0.0, 1.8, 4.0}, {1.8, infinity, 7.5}});
+    const auto panels = bnc::mom::make_panels_3d(two, 1.2);
+    const Eigen::MatrixXd of_three = bnc::mom::kernel_matrix_3d(panels, three, {});
+    const Eigen::MatrixXd of_two = bnc::mom::kernel_matrix_3d(panels, two, {});
+    EXPECT_LT((of_three - of_two).cwiseAbs().maxCoeff(), 1e-8 * of_two.cwiseAbs().maxCoeff());
+
+    // the panels carry their region, so each medium gets its own
+    const auto flat = crossing({{0.0, 1.8, 4.1}, {1.8, infinity, 4.1}});
+    const auto one = crossing({{0.0, infinity, 4.1}});
+    const Eigen::MatrixXd of_flat = bnc::mom::kernel_matrix_3d(bnc::mom::make_panels_3d(flat, 1.2), flat, {});
+    const Eigen::MatrixXd of_one = bnc::mom::kernel_matrix_3d(bnc::mom::make_panels_3d(one, 1.2), one, {});
+    EXPECT_LT((of_flat - of_one).cwiseAbs().maxCoeff(), 1e-12 * of_one.cwiseAbs().maxCoeff());
+}
+
+TEST(Solver3d, GenerationCountJustPastItsLimitFails)
+{
+    const auto structure = crossing({{0.0, 1.8, 4.0}, {1.8, infinity, 7.5}});
+    const auto panels = bnc::mom::make_panels_3d(structure, 1.2);
+    int generations = 0;
+    bnc::mom::kernel_matrix_3d(panels, structure, {}, &generations);
+    ASSERT_GT(generations, 3);
+    bnc::mom::Options3d options;
+    options.max_generations = generations - 1;
+    EXPECT_THROW(bnc::mom::kernel_matrix_3d(panels, structure, options), bnc::mom::Error);
+    options.max_generations = generations;
+    EXPECT_NO_THROW(bnc::mom::kernel_matrix_3d(panels, structure, options));
 }
