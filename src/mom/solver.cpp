@@ -183,10 +183,19 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
                     FarSum& sum = far_sums[far_index(observer, source, map.scale)];
                     sum.any = true;
                     sum.constant += map.amplitude * 2.0 * std::log(distance);
-                    Complex power(1.0, 0.0);
-                    for (int p = 1; p <= order; ++p) {
-                        power /= offset;
-                        sum.moments[p] += map.amplitude * 2.0 / p * power;
+                    // plain real arithmetic, since std::complex calls a library routine for
+                    // every product and quotient
+                    const double scale = 1.0 / std::norm(offset);
+                    const double inverse_real = offset.real() * scale, inverse_imaginary = -offset.imag() * scale;
+                    // a distant image needs fewer terms, (spread / distance)^p falling below 1e-13
+                    const int terms = std::min(order, static_cast<int>(std::ceil(13.0 / std::log10(distance / spread))));
+                    double power_real = 1.0, power_imaginary = 0.0;
+                    for (int p = 1; p <= terms; ++p) {
+                        const double next_real = power_real * inverse_real - power_imaginary * inverse_imaginary;
+                        power_imaginary = power_real * inverse_imaginary + power_imaginary * inverse_real;
+                        power_real = next_real;
+                        const double weight = map.amplitude * 2.0 / p;
+                        sum.moments[p] += Complex(weight * power_real, weight * power_imaginary);
                     }
                     const double largest_log = std::max(std::abs(2.0 * std::log(distance + spread)),
                                                         std::abs(2.0 * std::log(distance - spread)));
@@ -286,16 +295,28 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
                 const Group& from = groups[source];
                 const Group& at = groups[observer];
                 const double factor = -1.0 / (4.0 * M_PI * layers.permittivity[from.region]);
-                for (int j = from.first; j <= from.last; ++j)
-                    for (int i = at.first; i <= std::min(at.last, j); ++i) {
-                        Complex series_part(0, 0);
-                        for (int k = 0; k <= order; ++k)
-                            for (int l = 0; k + l <= order; ++l)
-                                if (k + l > 0)
-                                    series_part += binomial[k + l][k] * observing[i][k] * sourcing[j][side][l]
-                                                   * sum.moments[k + l];
-                        kernel(i, j) += factor * (sum.constant - series_part.real());
+
+                // per observing panel, the sum over k of C(k + l, k) zeta^k m_(k+l), so that each
+                // pair takes one sum over l
+                std::vector<double> folded_real(order + 1), folded_imaginary(order + 1);
+                for (int i = at.first; i <= at.last; ++i) {
+                    for (int l = 0; l <= order; ++l) {
+                        Complex folded(0, 0);
+                        for (int k = 0; k + l <= order; ++k)
+                            if (k + l > 0)
+                                folded += binomial[k + l][k] * observing[i][k] * sum.moments[k + l];
+                        folded_real[l] = folded.real();
+                        folded_imaginary[l] = folded.imag();
                     }
+                    for (int j = std::max(i, from.first); j <= from.last; ++j) {
+                        const auto& source_powers = sourcing[j][side];
+                        double real_part = 0;
+                        for (int l = 0; l <= order; ++l)
+                            real_part += folded_real[l] * source_powers[l].real()
+                                         - folded_imaginary[l] * source_powers[l].imag();
+                        kernel(i, j) += factor * (sum.constant - real_part);
+                    }
+                }
             }
 
     kernel.triangularView<Eigen::StrictlyLower>() = kernel.transpose();
