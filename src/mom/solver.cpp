@@ -99,7 +99,7 @@ std::vector<Panel> make_panels(const geometry::Section& section, double density,
 }
 
 Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& layers, const Options& options,
-                              int* generations)
+                              int* generations, std::vector<ImageSeries>* kept)
 {
     using Complex = std::complex<double>;
     const int n = static_cast<int>(panels.size());
@@ -134,9 +134,13 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
     }
     const int traces = static_cast<int>(groups.size());
 
-    std::vector<ImageSeries> series;
-    for (int region = 0; region < regions; ++region)
-        series.emplace_back(layers, region);
+    std::vector<ImageSeries> own;
+    if (!kept)
+        for (int region = 0; region < regions; ++region)
+            own.emplace_back(layers, region);
+    std::vector<ImageSeries>& series = kept ? *kept : own;
+    if (static_cast<int>(series.size()) != regions)
+        throw Error("moment method: the kept image series do not match the medium");
 
     // an image of source trace J seen from trace I: with zeta = z - c_I and eta = (x' - c_Jx) +
     // i scale (y' - c_Jy), z - image = q - W with q = zeta - eta and W the offset of c_J's image from
@@ -360,10 +364,11 @@ Excited excite(const Eigen::MatrixXd& kernel, const std::vector<int>& conductor_
     return result;
 }
 
-Result solve_panels(const std::vector<Panel>& panels, int conductors, const Layers& layers, const Options& options)
+Result solve_panels(const std::vector<Panel>& panels, int conductors, const Layers& layers, const Options& options,
+                    std::vector<ImageSeries>* series)
 {
     int generations = 0;
-    const Eigen::MatrixXd kernel = kernel_matrix(panels, layers, options, &generations);
+    const Eigen::MatrixXd kernel = kernel_matrix(panels, layers, options, &generations, series);
     std::vector<int> conductor_of_panel;
     for (const Panel& panel : panels)
         conductor_of_panel.push_back(panel.conductor);
@@ -393,10 +398,15 @@ Result solve(const geometry::Section& section, const Options& options)
         return fixed;
     }
 
+    // the images depend on the medium alone, so every level reuses them
+    std::vector<ImageSeries> series;
+    for (int region = 0; region < layers.regions(); ++region)
+        series.emplace_back(layers, region);
+
     Result previous;
     double density = options.first_density;
     for (int level = 0; level < options.max_levels; ++level, density *= options.growth) {
-        Result current = solve_panels(make_panels(section, density), conductors, layers, options);
+        Result current = solve_panels(make_panels(section, density), conductors, layers, options, &series);
         current.levels = level + 1;
         if (level > 0) {
             current.last_change = geometry::largest_relative_change(previous.capacitance, current.capacitance);

@@ -51,9 +51,10 @@ std::vector<Panel> make_panels(const geometry::Section& section, double density,
 
 // Galerkin matrix of pulses normalised to charge over the ground plane, in units of
 // 1 / (vacuum permittivity). The image series runs until two generations in a row change no
-// entry by more than the series tolerance; reaching max_generations throws.
+// entry by more than the series tolerance; reaching max_generations throws. `series`, one per
+// region of `layers`, keeps the enumerated images from one level to the next.
 Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& layers, const Options& options,
-                              int* generations = nullptr);
+                              int* generations = nullptr, std::vector<ImageSeries>* series = nullptr);
 
 // a factorised kernel under the even and odd excitations and under unit excitations, which must
 // agree to 1e-9 of the largest self term; the charges are in aF/um for a 2D kernel and aF for 3D
@@ -65,7 +66,7 @@ Excited excite(const Eigen::MatrixXd& kernel, const std::vector<int>& conductor_
 
 // one level: factorise once, then every excitation by two triangular solves
 Result solve_panels(const std::vector<Panel>& panels, int conductors, const Layers& layers,
-                    const Options& options = {});
+                    const Options& options = {}, std::vector<ImageSeries>* series = nullptr);
 
 // refine until every capacitance changes by less than the tolerance; reaching
 // max_levels throws
