@@ -10,6 +10,8 @@
 #include "app/cap2d.hpp"
 #include "app/cap3d.hpp"
 #include "app/length_table.hpp"
+#include "formula/coupling_fit.hpp"
+#include "formula/self_report.hpp"
 #include "app/stack_bench.hpp"
 #include "app/stack_report.hpp"
 #include "geometry/generator.hpp"
@@ -123,6 +125,25 @@ int main(int argc, char** argv)
     add_kit_options(study, kit_choice);
     std::string study_output;
     study->add_option("--output", study_output, "CSV file to write")->required();
+
+    auto* self_formulas = app.add_subcommand("self-formulas", "closed-form self capacitance against the moment method");
+    add_kit_options(self_formulas, kit_choice);
+    std::string self_output = "doc/self_formulas_report.md";
+    self_formulas->add_option("--output", self_output, "Markdown report to write")->capture_default_str();
+    self_formulas->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
+
+    auto* fit_points = app.add_subcommand("fit-points", "write the validation points of the coupling fits");
+    add_kit_options(fit_points, kit_choice);
+    std::string points_output = "tests/cases/fit_heldout_parallel.csv";
+    fit_points->add_option("--output", points_output)->capture_default_str();
+
+    auto* fit = app.add_subcommand("fit", "fit the coupling formula of parallel lines and report it on the validation points");
+    add_kit_options(fit, kit_choice);
+    std::string fit_output = "build/fit/fit_report.md";
+    std::string svg_folder = "build/fit";
+    fit->add_option("--report", fit_output)->capture_default_str();
+    fit->add_option("--svg", svg_folder, "folder for the histograms")->capture_default_str();
+    fit->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
 
     auto* listing = app.add_subcommand("list", "capacitance of each section of a list by the moment method");
     add_kit_options(listing, kit_choice);
@@ -294,6 +315,42 @@ int main(int argc, char** argv)
             file.close();
             if (!file)
                 throw std::runtime_error("cannot write " + study_output);
+            return finish_output();
+        }
+
+        if (fit_points->parsed()) {
+            formula::write_heldout_sets(kit_choice.load(), points_output,
+                                        "blocknetcap fit-points --output " + points_output);
+            std::cout << points_output << "\n";
+            return finish_output();
+        }
+
+        if (fit->parsed()) {
+            const auto outcomes = formula::run_fits(kit_choice.load(), jobs, formula::default_heldout_file());
+            std::filesystem::create_directories(svg_folder);
+            if (std::filesystem::path(fit_output).has_parent_path())
+                std::filesystem::create_directories(std::filesystem::path(fit_output).parent_path());
+            std::ofstream out(fit_output);
+            out << formula::fit_report(outcomes, svg_folder);
+            out.close();
+            if (!out)
+                throw std::runtime_error("cannot write " + fit_output);
+            bool finite = true;
+            for (const auto& [name, value] : formula::fit_figures(outcomes)) {
+                std::cout << name << " = " << figure(value) << "\n";
+                finite = finite && std::isfinite(value);
+            }
+            return finish_output() == 0 && finite ? 0 : 1;
+        }
+
+        if (self_formulas->parsed()) {
+            const std::string text = formula::self_formula_report(kit_choice.load(), jobs);
+            std::ofstream out(self_output);
+            out << text;
+            out.close();
+            if (!out)
+                throw std::runtime_error("cannot write " + self_output);
+            std::cout << self_output << "\n";
             return finish_output();
         }
 
