@@ -434,15 +434,15 @@ their ratio. Signoff holds the figures to the specification's rows.
      - 1.0 to 1.01
      - thin plate at w/h = 1000
    * - MoM time, all sections
-     - 31.8 s
+     - 12.3 s
      -
      - one thread
    * - FD time, all sections
-     - 36.0 s
+     - 42.6 s
      -
      - one thread
    * - ``reference_to_mom_time_ratio``
-     - 1.13
+     - 3.45
      -
      - same run
 
@@ -453,9 +453,10 @@ capacitance, Section 3.2.1 (Eq. 3.2), gives 1.005763 at w/h = 1000, and the unit
 to it within 5e-4.
 
 The three-region stacks make the moment method slow. Their image series runs to several hundred
-generations, because a wave between the ground plane and the air loses little at each pass, and the
-sections of four TopMetal1 or TopMetal2 traces take 3 to 4 s each against 50 ms planned. The homogeneous
-sections of the first list took 0.55 s for all 20, against 32.5 s for FD.
+generations, because a wave between the ground plane and the air loses little at each pass. In that run
+the sections of four traces took 0.35 to 0.43 s on Metal1 to Metal5 and 1.1 to 1.6 s on TopMetal1 and
+TopMetal2, against 50 ms planned. The homogeneous sections of the first list took 0.55 s for all 20,
+against 32.5 s for FD.
 
 Per-length tables
 -----------------
