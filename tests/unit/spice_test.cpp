@@ -223,8 +223,8 @@ TEST(SpicePlayback, Metal2WireCharge)
 
 TEST(SpicePlayback, Metal2TableLadderDrawsTableChargeTimesLength)
 {
-    // the committed Metal2 table, minimum width alone: C L V by hand is the table's total times
-    // 100 um times 1 V
+    // the committed Metal2 table, minimum width alone: C L V is the table's total times 100 um
+    // times 1 V
     const auto rows = bnc::app::read_length_table(project_path("tables/Metal2.csv").string());
     const bnc::app::LengthRow& row = rows.front();
     ASSERT_EQ(row.neighbours, 0);
