@@ -98,6 +98,26 @@ std::vector<Panel> make_panels(const geometry::Section& section, double density,
     return panels;
 }
 
+bool quiet_generation(const Eigen::MatrixXd& kernel, const Eigen::MatrixXd& part, double far_bound,
+                      double remaining, double tolerance)
+{
+    if (!kernel.allFinite())
+        throw Error("moment method: a kernel entry is not finite");
+
+    // an entry between regions is still zero before its first image arrives, so it keeps the
+    // series going through the relative change
+    double change = 0;
+    double smallest_entry = std::numeric_limits<double>::infinity();
+    for (int j = 0; j < kernel.cols(); ++j)
+        for (int i = 0; i <= j; ++i) {
+            const double entry = std::abs(kernel(i, j));
+            smallest_entry = std::min(smallest_entry, entry);
+            change = entry == 0 ? std::numeric_limits<double>::infinity()
+                                : std::max(change, std::abs(part(i, j)) / entry);
+        }
+    return change <= tolerance && far_bound <= tolerance * smallest_entry && remaining <= tolerance;
+}
+
 Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& layers, const Options& options,
                               int* generations, std::vector<ImageSeries>* kept)
 {
@@ -222,28 +242,11 @@ Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& la
             }
         kernel += part;
 
-        // an entry between regions is still zero before its first image arrives, so it keeps
-        // the series going through the relative change
-        double change = 0;
-        double smallest_entry = std::numeric_limits<double>::infinity();
-        for (int j = 0; j < n; ++j)
-            for (int i = 0; i <= j; ++i) {
-                const double entry = std::abs(kernel(i, j));
-                smallest_entry = std::min(smallest_entry, entry);
-                if (entry == 0)
-                    change = std::numeric_limits<double>::infinity();
-                else
-                    change = std::max(change, std::abs(part(i, j)) / entry);
-            }
-        if (!kernel.allFinite())
-            throw Error("moment method: a kernel entry is not finite");
-
         double remaining = 0;
         for (const Group& group : groups)
             remaining = std::max(remaining, series[group.region].remaining_amplitude(g));
-        const bool quiet = g > 0 && change <= options.series_tolerance
-                           && far_bound <= options.series_tolerance * smallest_entry
-                           && remaining <= options.series_tolerance;
+        const bool settled = quiet_generation(kernel, part, far_bound, remaining, options.series_tolerance);
+        const bool quiet = g > 0 && settled;
         if (quiet && quiet_before)
             used = g + 1;
         quiet_before = quiet;

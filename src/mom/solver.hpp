@@ -56,6 +56,13 @@ std::vector<Panel> make_panels(const geometry::Section& section, double density,
 Eigen::MatrixXd kernel_matrix(const std::vector<Panel>& panels, const Layers& layers, const Options& options,
                               int* generations = nullptr, std::vector<ImageSeries>* series = nullptr);
 
+// whether one generation of an image series leaves the kernel (upper triangle) settled: it moved
+// no entry by more than `tolerance` of it, the bound on its far images is below `tolerance` of the
+// smallest entry and the waves still under way sum to less than `tolerance`; a kernel entry that
+// is not finite throws
+bool quiet_generation(const Eigen::MatrixXd& kernel, const Eigen::MatrixXd& part, double far_bound,
+                      double remaining, double tolerance);
+
 // a factorised kernel under the even and odd excitations and under unit excitations, which must
 // agree to 1e-9 of the largest self term; the charges are in aF/um for a 2D kernel and aF for 3D
 struct Excited {

@@ -340,28 +340,18 @@ Eigen::MatrixXd kernel_matrix_3d(const std::vector<Panel3d>& panels, const Struc
             }
         }
         kernel += part;
-        if (!kernel.allFinite())
-            throw Error("moment method: a kernel entry is not finite");
         if (!structure.ground_plane) {
+            if (!kernel.allFinite())
+                throw Error("moment method: a kernel entry is not finite");
             used = 1;
             break;
         }
 
-        double change = 0;
-        double smallest_entry = std::numeric_limits<double>::infinity();
-        for (int j = 0; j < n; ++j)
-            for (int i = 0; i <= j; ++i) {
-                const double entry = std::abs(kernel(i, j));
-                smallest_entry = std::min(smallest_entry, entry);
-                change = entry == 0 ? std::numeric_limits<double>::infinity()
-                                    : std::max(change, std::abs(part(i, j)) / entry);
-            }
         double remaining = 0;
         for (const Panel3d& panel : panels)
             remaining = std::max(remaining, series[panel.region].remaining_amplitude(g));
-        const bool quiet = g > 0 && change <= options.series_tolerance
-                           && far_bound <= options.series_tolerance * smallest_entry
-                           && remaining <= options.series_tolerance;
+        const bool settled = quiet_generation(kernel, part, far_bound, remaining, options.series_tolerance);
+        const bool quiet = g > 0 && settled;
         if (quiet && quiet_before)
             used = g + 1;
         quiet_before = quiet;
