@@ -1,6 +1,6 @@
 # BlockNetCap
 
-BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments in the kit's layered dielectric stack, checked against a finite-difference reference on the same cross-section. RC ladders, pi models, effective capacitance, SPEF and libngspice reference runs follow in later parts (see `signoff/pending` for what is not built yet).
+BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments in the kit's layered dielectric stack, checked against a finite-difference reference on the same cross-section, per-length resistance and capacitance tables of every metal, 3D cross-over capacitance, closed-form formulas measured and fitted against the solver, and a libngspice session that plays the tables back. RC ladders, pi models, effective capacitance, SPEF and the reference runs of the cells follow in later parts (see `signoff/pending` for what is not built yet).
 
 ```
 make run     # installs missing Debian packages (as root), builds, writes the per-length tables of every metal to tables/
