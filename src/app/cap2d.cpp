@@ -1,12 +1,12 @@
 #include "app/cap2d.hpp"
 
-#include <atomic>
 #include <chrono>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
 #include <sstream>
-#include <thread>
+
+#include "geometry/parallel.hpp"
 
 namespace bnc::app {
 
@@ -67,16 +67,11 @@ Cap2d run_cap2d(const std::vector<geometry::Section>& sections, const Bounds& bo
     for (std::size_t i = 0; i < sections.size(); ++i)
         result.runs[i].section = sections[i];
 
-    std::atomic<std::size_t> next{0};
-    auto worker = [&] {
-        for (std::size_t i = next++; i < result.runs.size(); i = next++)
-            run_section(result.runs[i], bounds);
-    };
-    std::vector<std::thread> threads;
-    for (int k = 0; k < std::max(1, jobs); ++k)
-        threads.emplace_back(worker);
-    for (auto& thread : threads)
-        thread.join();
+    const auto failures = geometry::for_each_index(result.runs.size(), jobs,
+                                                   [&](std::size_t i) { run_section(result.runs[i], bounds); });
+    for (std::size_t i = 0; i < failures.size(); ++i)
+        if (!failures[i].empty() && result.runs[i].failure.empty())
+            result.runs[i].failure = failures[i];
 
     std::vector<SectionComparison> comparisons;
     for (const auto& run : result.runs) {

@@ -1,13 +1,12 @@
 #include "app/length_table.hpp"
 
-#include <atomic>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
 #include <sstream>
 #include <stdexcept>
-#include <thread>
 
+#include "geometry/parallel.hpp"
 #include "geometry/section.hpp"
 #include "geometry/stack_reduction.hpp"
 #include "mom/solver.hpp"
@@ -78,23 +77,9 @@ std::vector<LengthRow> length_table(const kit::Stack& stack, const std::string& 
         }
     }
 
-    // one row per thread at a time; the first failure is kept and thrown after the join
-    std::atomic<std::size_t> next{0};
-    std::vector<std::string> failures(rows.size());
-    auto worker = [&] {
-        for (std::size_t i = next++; i < rows.size(); i = next++) {
-            try {
-                solve_row(rows[i], stack, *metal);
-            } catch (const std::exception& error) {
-                failures[i] = error.what();
-            }
-        }
-    };
-    std::vector<std::thread> threads;
-    for (int k = 0; k < std::max(1, jobs); ++k)
-        threads.emplace_back(worker);
-    for (auto& thread : threads)
-        thread.join();
+    // the first failure is thrown once every row has run
+    const auto failures
+        = geometry::for_each_index(rows.size(), jobs, [&](std::size_t i) { solve_row(rows[i], stack, *metal); });
     for (const auto& failure : failures)
         if (!failure.empty())
             throw std::runtime_error(failure);

@@ -1,7 +1,6 @@
 #include "app/stack_bench.hpp"
 
 #include <algorithm>
-#include <atomic>
 #include <cctype>
 #include <chrono>
 #include <cmath>
@@ -10,8 +9,8 @@
 #include <limits>
 #include <sstream>
 #include <stdexcept>
-#include <thread>
 
+#include "geometry/parallel.hpp"
 #include "geometry/stack_reduction.hpp"
 
 namespace bnc::app {
@@ -181,16 +180,11 @@ StackBench run_stack_bench(const std::vector<geometry::Section>& sections, const
     for (std::size_t i = 0; i < sections.size(); ++i)
         bench.runs[i].reduced = sections[i];
 
-    std::atomic<std::size_t> next{0};
-    auto worker = [&] {
-        for (std::size_t i = next++; i < bench.runs.size(); i = next++)
-            run_section(bench.runs[i], stack, bounds);
-    };
-    std::vector<std::thread> threads;
-    for (int k = 0; k < std::max(1, jobs); ++k)
-        threads.emplace_back(worker);
-    for (auto& thread : threads)
-        thread.join();
+    const auto failures = geometry::for_each_index(bench.runs.size(), jobs,
+                                                   [&](std::size_t i) { run_section(bench.runs[i], stack, bounds); });
+    for (std::size_t i = 0; i < failures.size(); ++i)
+        if (!failures[i].empty() && bench.runs[i].failure.empty())
+            bench.runs[i].failure = failures[i];
 
     std::vector<std::string> metals;
     for (const auto* metal : stack.metals())

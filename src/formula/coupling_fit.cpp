@@ -1,19 +1,18 @@
 #include "formula/coupling_fit.hpp"
 
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
 #include <set>
 #include <sstream>
-#include <thread>
 
 #include <Eigen/Dense>
 #include <unsupported/Eigen/NonLinearOptimization>
 
 #include "geometry/capacitance.hpp"
+#include "geometry/parallel.hpp"
 #include "geometry/section.hpp"
 #include "geometry/stack_reduction.hpp"
 #include "mom/solver.hpp"
@@ -300,12 +299,15 @@ Fit fit(Form form, const std::vector<Sample>& training, const std::vector<double
     return result;
 }
 
-std::vector<Point> layer_training(const kit::Stack& stack, const std::string& layer)
+namespace {
+
+// every pairing of width and spacing at the given multiples of the kit's minimum
+std::vector<Point> layer_grid(const kit::Stack& stack, const std::string& layer, const std::vector<double>& factors)
 {
     const kit::Layer& metal = routing_metal(stack, layer);
     std::vector<Point> points;
-    for (double width_factor : training_factors)
-        for (double spacing_factor : training_factors) {
+    for (double width_factor : factors)
+        for (double spacing_factor : factors) {
             Point point;
             point.layer = layer;
             point.width_um = on_grid(metal.min_width_um * width_factor);
@@ -318,22 +320,16 @@ std::vector<Point> layer_training(const kit::Stack& stack, const std::string& la
     return points;
 }
 
+}
+
+std::vector<Point> layer_training(const kit::Stack& stack, const std::string& layer)
+{
+    return layer_grid(stack, layer, training_factors);
+}
+
 std::vector<Point> layer_heldout(const kit::Stack& stack, const std::string& layer)
 {
-    const kit::Layer& metal = routing_metal(stack, layer);
-    std::vector<Point> points;
-    for (double width_factor : heldout_factors)
-        for (double spacing_factor : heldout_factors) {
-            Point point;
-            point.layer = layer;
-            point.width_um = on_grid(metal.min_width_um * width_factor);
-            point.spacing_um = on_grid(metal.min_spacing_um * spacing_factor);
-            point.height_um = metal.bottom_um;
-            point.thickness_um = metal.thickness_um;
-            point.name = layer + "_w" + number(point.width_um, 3) + "_s" + number(point.spacing_um, 3);
-            points.push_back(point);
-        }
-    return points;
+    return layer_grid(stack, layer, heldout_factors);
 }
 
 namespace {
@@ -458,25 +454,11 @@ std::filesystem::path default_heldout_file()
 std::vector<Sample> solve_points(const kit::Stack& stack, const std::vector<Point>& points, int jobs)
 {
     std::vector<Sample> samples(points.size());
-    std::vector<std::string> failures(points.size());
-    std::atomic<std::size_t> next{0};
-    auto worker = [&] {
-        for (std::size_t i = next++; i < points.size(); i = next++) {
-            try {
-                samples[i] = solve_point(stack, points[i]);
-            } catch (const std::exception& error) {
-                failures[i] = points[i].name + ": " + error.what();
-            }
-        }
-    };
-    std::vector<std::thread> threads;
-    for (int k = 0; k < std::max(1, jobs); ++k)
-        threads.emplace_back(worker);
-    for (auto& thread : threads)
-        thread.join();
-    for (const auto& failure : failures)
-        if (!failure.empty())
-            throw FitError("coupling fit: " + failure);
+    const auto failures = geometry::for_each_index(points.size(), jobs,
+                                                   [&](std::size_t i) { samples[i] = solve_point(stack, points[i]); });
+    for (std::size_t i = 0; i < failures.size(); ++i)
+        if (!failures[i].empty())
+            throw FitError("coupling fit: " + points[i].name + ": " + failures[i]);
     return samples;
 }
 

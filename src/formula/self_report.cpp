@@ -1,17 +1,16 @@
 #include "formula/self_report.hpp"
 
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <functional>
 #include <iomanip>
 #include <limits>
 #include <map>
 #include <sstream>
-#include <thread>
 
 #include "formula/self_formulas.hpp"
 #include "geometry/capacitance.hpp"
+#include "geometry/parallel.hpp"
 #include "geometry/section.hpp"
 #include "geometry/stack_reduction.hpp"
 #include "mom/solver.hpp"
@@ -88,28 +87,15 @@ double error_pct(double formula, double reference) { return 100.0 * (formula - r
 std::vector<double> solve_all(const std::vector<geometry::Section>& sections, int jobs)
 {
     std::vector<double> ground(sections.size(), std::numeric_limits<double>::quiet_NaN());
-    std::vector<std::string> failures(sections.size());
-    std::atomic<std::size_t> next{0};
-    auto worker = [&] {
-        for (std::size_t i = next++; i < sections.size(); i = next++) {
-            try {
-                const double value = mom::solve(sections[i]).capacitance.ground(0);
-                if (!std::isfinite(value) || !(value > 0))
-                    throw std::runtime_error("the moment method gave " + std::to_string(value) + " aF/um");
-                ground[i] = value;
-            } catch (const std::exception& error) {
-                failures[i] = "self-formulas: section " + sections[i].name + ": " + error.what();
-            }
-        }
-    };
-    std::vector<std::thread> threads;
-    for (int k = 0; k < jobs; ++k)
-        threads.emplace_back(worker);
-    for (auto& thread : threads)
-        thread.join();
-    for (const auto& failure : failures)
-        if (!failure.empty())
-            throw std::runtime_error(failure);
+    const auto failures = geometry::for_each_index(sections.size(), jobs, [&](std::size_t i) {
+        const double value = mom::solve(sections[i]).capacitance.ground(0);
+        if (!std::isfinite(value) || !(value > 0))
+            throw std::runtime_error("the moment method gave " + std::to_string(value) + " aF/um");
+        ground[i] = value;
+    });
+    for (std::size_t i = 0; i < failures.size(); ++i)
+        if (!failures[i].empty())
+            throw std::runtime_error("self-formulas: section " + sections[i].name + ": " + failures[i]);
     return ground;
 }
 

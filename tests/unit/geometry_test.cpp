@@ -1,5 +1,6 @@
 #include "geometry/capacitance.hpp"
 #include "geometry/generator.hpp"
+#include "geometry/parallel.hpp"
 #include "geometry/section.hpp"
 
 #include <gtest/gtest.h>
@@ -745,4 +746,24 @@ TEST(Generator, SlantedWallsStayInsideTheValidDomain)
 
     options.slanted_every = -1;
     EXPECT_THROW(geometry::generate_sections(stack, options, "test"), geometry::Error);
+}
+
+TEST(ForEachIndex, EveryIndexRunsAndFailuresStayAtTheirIndex)
+{
+    std::vector<int> done(7, 0);
+    const auto failures = geometry::for_each_index(done.size(), 3, [&](std::size_t i) {
+        done[i] = 1;
+        if (i == 2 || i == 5)
+            throw std::runtime_error("index " + std::to_string(i));
+    });
+    EXPECT_EQ(done, std::vector<int>(7, 1));
+    ASSERT_EQ(failures.size(), 7u);
+    EXPECT_EQ(failures[2], "index 2");
+    EXPECT_EQ(failures[5], "index 5");
+    EXPECT_TRUE(failures[0].empty());
+
+    // no thread count still runs every index, on one thread
+    int count = 0;
+    geometry::for_each_index(4, 0, [&](std::size_t) { ++count; });
+    EXPECT_EQ(count, 4);
 }
