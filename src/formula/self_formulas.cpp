@@ -1,5 +1,6 @@
 #include "formula/self_formulas.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 #include "geometry/capacitance.hpp"
@@ -38,6 +39,79 @@ Terms thin_plate(double width_um, double height_um, double thickness_um)
     if (!(fringe > 0))
         throw Error("thin plate: w / h = " + text(ratio) + " is at or below 1 / (pi e), where the fringing term "
                     "is not positive");
+    return {ratio, fringe};
+}
+
+namespace {
+
+void check_finite(const char* quantity, double value)
+{
+    if (!std::isfinite(value))
+        throw Error(std::string("Chang: ") + quantity + " is not finite");
+}
+
+}
+
+double chang_top_face(double rho, double p)
+{
+    if (!std::isfinite(rho) || !std::isfinite(p) || !(p > 1))
+        throw Error("Chang: map parameter p = " + text(p) + " is not above 1");
+    if (!(rho >= p))
+        throw Error("Chang: rho = " + text(rho) + " lies below the top corner at p = " + text(p));
+    const double root_p = std::sqrt(p);
+    const double ratio = (rho - p) / (rho - 1.0);
+    const double distance = std::sqrt((rho - 1.0) * (rho - p)) - (p + 1.0) * std::atanh(std::sqrt(ratio))
+                            + 2.0 * root_p * std::atanh(std::sqrt(ratio / p));
+    check_finite("the distance along the top face", distance);
+    return distance;
+}
+
+ChangMap chang_map(double width_um, double height_um, double thickness_um)
+{
+    check_inputs("Chang", width_um, height_um, thickness_um);
+    if (!(thickness_um > 0))
+        throw Error("Chang: thickness is zero, where the map parameter p is 1 and Eq. (3.3) is singular");
+    const double ratio = width_um / height_um;
+    if (!(ratio >= 1.0))
+        throw Error("Chang: w / h = " + text(ratio) + " is below 1, outside the stated domain of Eq. (3.3)");
+
+    // p - 1 and its logarithms are formed without cancellation, because p tends to 1 with t / h
+    ChangMap map;
+    const double tau = thickness_um / height_um;
+    const double excess = 2.0 * tau * (2.0 + tau);
+    const double p_minus_one = excess + std::sqrt(excess * (2.0 + excess));
+    map.p = 1.0 + p_minus_one;
+    const double root_p = std::sqrt(map.p);
+    const double corner = 0.5 * std::log((root_p + 1.0) * (root_p + 1.0) / p_minus_one);
+    check_finite("the map parameter p", map.p);
+    check_finite("atanh(1 / sqrt(p))", corner);
+
+    const double half_width = M_PI * ratio / 2.0;
+    map.log_r_a = -1.0 - half_width - (map.p + 1.0) / root_p * corner - std::log(p_minus_one / (4.0 * map.p));
+    map.eta = root_p * half_width + (map.p + 1.0) / 2.0 * (1.0 + std::log(4.0 / p_minus_one)) - 2.0 * root_p * corner;
+    map.rho_prime = map.eta + (map.p + 1.0) / 2.0 * std::log(std::max(map.eta, map.p));
+    check_finite("ln r_a", map.log_r_a);
+    check_finite("eta", map.eta);
+    check_finite("rho'", map.rho_prime);
+
+    // below w / h = 5 one fixed-point step on the top-face distance equation
+    map.rho_b = map.rho_prime;
+    if (ratio < 5.0)
+        map.rho_b = map.rho_prime - chang_top_face(map.rho_prime, map.p) + root_p * half_width;
+    check_finite("rho_b", map.rho_b);
+    if (!(map.rho_b > 0))
+        throw Error("Chang: rho_b = " + text(map.rho_b) + " is not positive");
+    return map;
+}
+
+Terms chang(double width_um, double height_um, double thickness_um)
+{
+    const ChangMap map = chang_map(width_um, height_um, thickness_um);
+    const double ratio = width_um / height_um;
+
+    // -(2 / pi) ln r_a holds the plate term w / h, which is taken out before the sum
+    const double fringe = 2.0 / M_PI * (std::log(2.0 * map.rho_b) - (map.log_r_a + M_PI * ratio / 2.0));
+    check_finite("the fringing term", fringe);
     return {ratio, fringe};
 }
 
@@ -87,6 +161,7 @@ const std::vector<SelfFormula>& self_formulas()
     static const std::vector<SelfFormula> list{
         {"parallel plate", "Eq. (3.1)", parallel_plate},
         {"thin plate", "Eq. (3.2)", thin_plate},
+        {"Chang", "Eq. (3.3)", chang},
         {"cylindrical", "Eq. (3.6), (3.7)", cylindrical},
     };
     return list;

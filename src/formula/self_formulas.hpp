@@ -26,6 +26,30 @@ Terms parallel_plate(double width_um, double height_um, double thickness_um);
 // Section 3.2.1.2, Eq. (3.2); its fringing term is negative below w / h = 1 / (pi e), which throws
 Terms thin_plate(double width_um, double height_um, double thickness_um);
 
+// Chang's formula, Section 3.2.1.3, Eq. (3.3), as read and derived again. A Schwarz-Christoffel map
+// takes the upper half plane to the field region of a thick plate edge over the ground plane, with the
+// ground plane on the negative axis and the bottom and top corners at 1 and p, so that
+// 1 + t / h = (p + 1) / (2 sqrt(p)). r_a and rho_b are the images of the bottom and top points half a
+// width from the corners, both from the asymptotic form of the map.
+struct ChangMap {
+    double p = 0;
+    double log_r_a = 0;
+    double eta = 0;
+    double rho_prime = 0;   // asymptotic root for rho_b
+    double rho_b = 0;       // one fixed-point step further below w / h = 5
+};
+
+// throws outside w / h >= 1 and t > 0, and on any intermediate that is not finite
+ChangMap chang_map(double width_um, double height_um, double thickness_um);
+
+// distance along the top face from the top corner to the image of rho >= p, in units of
+// h / (pi sqrt(p))
+double chang_top_face(double rho, double p);
+
+// Eq. (3.3), C / eps = (2 / pi) ln(2 rho_b / r_a), for w / h >= 1 and t > 0. The thesis applies no
+// two-layer weighting to it.
+Terms chang(double width_um, double height_um, double thickness_um);
+
 // Section 3.2.2.1, Eq. (3.6) for w >= t / 2 and Eq. (3.7) below it. The fringing term of
 // Eq. (3.7) turns negative at t / h = 2 / 0.0543, so a narrow trace that thick throws.
 Terms cylindrical(double width_um, double height_um, double thickness_um);
