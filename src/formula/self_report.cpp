@@ -47,6 +47,9 @@ const std::vector<double> width_factors{1.0, 2.0, 5.0, 10.0, 20.0, 50.0};
 const double oxide_permittivity = 3.9;
 const double nitride_permittivity = 7.5;
 
+// Section 3.2.1.3, the accuracy of Chang's formula against two-dimensional numerical computation
+const double chang_claim_pct = 2.0;
+
 // Section 3.2.2.2 against Chang's formula; the second bound at t / h = 1 is the one for w / h 1 to 50
 struct Claim {
     double thickness_ratio;
@@ -155,24 +158,48 @@ void error_table(std::ostringstream& out, const std::string& first, const std::v
     out << "\n";
 }
 
+std::size_t index_of(const std::string& name)
+{
+    const auto& formulas = self_formulas();
+    for (std::size_t k = 0; k < formulas.size(); ++k)
+        if (formulas[k].name == name)
+            return k;
+    throw std::runtime_error("self-formulas: no formula is named " + name);
+}
+
 struct Folded {
     std::vector<ErrorFold> folds;
     std::vector<std::vector<std::string>> outside;
+    ErrorFold chang_claim;
 };
 
 // a case outside a formula's domain is listed apart, never folded
 Folded fold_rows(const std::vector<Row>& rows)
 {
-    Folded folded{std::vector<ErrorFold>(self_formulas().size()),
-                  std::vector<std::vector<std::string>>(self_formulas().size())};
+    Folded folded;
+    folded.folds.resize(self_formulas().size());
+    folded.outside.resize(self_formulas().size());
+    folded.chang_claim.limit_pct = chang_claim_pct;
+    const std::size_t chang_index = index_of("Chang");
     for (const auto& row : rows)
         for (std::size_t k = 0; k < folded.folds.size(); ++k) {
-            if (row.outside[k].empty())
-                folded.folds[k].add(row.errors[k], row.name);
-            else
+            if (!row.outside[k].empty()) {
                 folded.outside[k].push_back(row.name + " (" + row.outside[k] + ")");
+                continue;
+            }
+            folded.folds[k].add(row.errors[k], row.name);
+            if (k == chang_index)
+                folded.chang_claim.add(row.errors[k], row.name);
         }
     return folded;
+}
+
+std::string joined(const std::vector<std::string>& names)
+{
+    std::string text;
+    for (std::size_t i = 0; i < names.size(); ++i)
+        text += (i ? "; " : "") + names[i];
+    return names.empty() ? "none" : text;
 }
 
 void summary_table(std::ostringstream& out, const Folded& folded)
@@ -184,16 +211,10 @@ void summary_table(std::ostringstream& out, const Folded& folded)
         out << "| " << formulas[k].name << ", " << formulas[k].equation << " | " << number(folds[k].worst_pct, 2)
             << " | " << folds[k].where << " | " << folds[k].over_limit.size() << " of " << folds[k].cases << " |\n";
     out << "\n";
-    for (std::size_t k = 0; k < folds.size(); ++k) {
-        out << "Over 10% for the " << formulas[k].name << " formula: ";
-        if (folds[k].over_limit.empty()) {
-            out << "none.\n\n";
-            continue;
-        }
-        for (std::size_t i = 0; i < folds[k].over_limit.size(); ++i)
-            out << (i ? "; " : "") << folds[k].over_limit[i];
-        out << ".\n\n";
-    }
+    for (std::size_t k = 0; k < folds.size(); ++k)
+        out << "Over 10% for the " << formulas[k].name << " formula: " << joined(folds[k].over_limit) << ".\n\n";
+    out << "Over 2% for the Chang formula, the accuracy that the thesis claims for it in one medium: "
+        << joined(folded.chang_claim.over_limit) << ".\n\n";
     for (std::size_t k = 0; k < folds.size(); ++k) {
         if (folded.outside[k].empty())
             continue;
@@ -202,15 +223,6 @@ void summary_table(std::ostringstream& out, const Folded& folded)
             out << (i ? "; " : "") << folded.outside[k][i];
         out << ".\n\n";
     }
-}
-
-std::size_t index_of(const std::string& name)
-{
-    const auto& formulas = self_formulas();
-    for (std::size_t k = 0; k < formulas.size(); ++k)
-        if (formulas[k].name == name)
-            return k;
-    throw std::runtime_error("self-formulas: no formula is named " + name);
 }
 
 void check_finite(const Folded& folded, const std::string& part)
@@ -305,46 +317,119 @@ std::string self_formula_report(const kit::Stack& stack, int jobs)
     out << "The closed-form self-capacitance formulas of the thesis on interconnect capacitance, Section 3.2, are "
         << "evaluated against the converged two-dimensional moment method for a single trace over the ground "
         << "plane. An error is (formula - moment method) / moment method in percent. The thesis measures its "
-        << "formulas against Chang's formula, Eq. (3.3), which is not built here because its printed form cannot "
-        << "be read with certainty. Elmasry's formula, Eq. (3.4), is left out for the same reason.\n\n";
+        << "formulas against Chang's formula, Eq. (3.3), which it calls accurate to within 2% of two-dimensional "
+        << "numerical computation. The scanned form of Eq. (3.3) was read and derived again from the "
+        << "Schwarz-Christoffel map of a thick plate edge over the ground plane, and each step of the derivation "
+        << "is tested. Elmasry's formula, Eq. (3.4), is empirical, so it cannot be derived again, and it is left out "
+        << "because its scanned form stays ambiguous.\n\n";
     out << "| formula | equation | value over the permittivity |\n|---|---|---|\n";
     out << "| parallel plate | Eq. (3.1) | w/h |\n";
     out << "| thin plate | Eq. (3.2) | w/h + (2/pi) (1 + ln(pi w/h)) |\n";
+    out << "| Chang, w/h >= 1 | Eq. (3.3) | (2/pi) ln(2 rho_b / r_a), with the terms below |\n";
     out << "| cylindrical, w >= t/2 | Eq. (3.6) | (w - t/2)/h + 2 pi / ln(1 + 2h/t + sqrt(2h/t (2h/t + 2))) |\n";
     out << "| cylindrical, w < t/2 | Eq. (3.7) | w/h + pi (1 - 0.0543 t/(2h)) / ln(1 + 2h/t + sqrt(2h/t (2h/t + 2))) "
            "+ 1.47 |\n\n";
-    out << "The first term of each formula is its parallel-plate term and the rest its fringing term.\n\n";
+    out << "| term of Eq. (3.3) | value |\n|---|---|\n";
+    out << "| B | 1 + t/h |\n";
+    out << "| p | 2B^2 - 1 + sqrt((2B^2 - 1)^2 - 1), so that B = (p + 1) / (2 sqrt(p)) |\n";
+    out << "| ln r_a | -1 - pi w/(2h) - ((p + 1)/sqrt(p)) atanh(1/sqrt(p)) - ln((p - 1)/(4p)) |\n";
+    out << "| eta | sqrt(p) pi w/(2h) + ((p + 1)/2) (1 + ln(4/(p - 1))) - 2 sqrt(p) atanh(1/sqrt(p)) |\n";
+    out << "| rho' | eta + ((p + 1)/2) ln(max(eta, p)) |\n";
+    out << "| rho_b, w/h < 5 | rho' - sqrt((rho' - 1)(rho' - p)) + (p + 1) atanh(sqrt((rho' - p)/(rho' - 1))) "
+           "- 2 sqrt(p) atanh(sqrt((rho' - p)/(p (rho' - 1)))) + sqrt(p) pi w/(2h) |\n";
+    out << "| rho_b, w/h >= 5 | rho' |\n\n";
+    out << "The first term of each formula is its parallel-plate term and the rest its fringing term. The "
+        << "parallel-plate term of Chang's formula is w/h.\n\n";
 
     out << "## One medium\n\n";
     out << "The trace is placed at h = 1 um in vacuum, because the ratios are free of scale.\n\n";
     error_table(out, "case", one_medium, {}, {});
     summary_table(out, one_medium_folds);
 
-    out << "### Accuracy claimed for the cylindrical approximation\n\n";
-    out << "Section 3.2.2.2 states these bounds against Chang's formula. They are checked here against the moment "
-        << "method on the grid above, which starts at w/h = 1.\n\n";
-    out << "| t/h | claim | worst error (%) | where | holds | cases past the bound |\n|---|---|---|---|---|---|\n";
+    // Chang's formula on the grid, which lies inside its domain, so a throw ends the report
+    const std::size_t chang_index = index_of("Chang");
     const std::size_t cylindrical_index = index_of("cylindrical");
+    std::vector<Terms> chang_terms;
+    for (std::size_t i = 0; i < grid_size; ++i) {
+        const auto& trace = sections[i].traces[0];
+        chang_terms.push_back(chang(trace.width_um, trace.bottom_um, trace.thickness_um));
+    }
+
+    out << "### Accuracy claimed for Chang's formula\n\n";
+    out << "Section 3.2.1.3 states that the errors of Chang's formula against two-dimensional numerical "
+        << "computation are all within 2% for different combinations of w/h and t/h. The claim is checked here "
+        << "against the moment method on the grid above.\n\n";
+    out << "| t/h | worst error (%) | where | holds | cases past 2% |\n|---|---|---|---|---|\n";
+    for (std::size_t t = 0; t < thickness_ratios.size(); ++t) {
+        ErrorFold fold;
+        fold.limit_pct = chang_claim_pct;
+        for (std::size_t w = 0; w < width_ratios.size(); ++w) {
+            const auto& row = one_medium[t * width_ratios.size() + w];
+            fold.add(row.errors[chang_index], row.name);
+        }
+        const bool holds = fold.over_limit.empty() && fold.cases > 0;
+        out << "| " << ratio(thickness_ratios[t]) << " | " << number(fold.worst_pct, 2) << " | " << fold.where
+            << " | " << (holds ? "yes" : "no") << " | " << joined(fold.over_limit) << " |\n";
+    }
+    out << "\n";
+
+    out << "### Against Chang's formula\n\n";
+    out << "The thesis takes Chang's formula as the true value. Figure 3.2 shows the capacitance over the "
+        << "parallel-plate value, and Figures 3.3 to 3.5 show the errors of the other formulas against Chang's "
+        << "formula at t/h = 0.1, 1 and 10. The same quantities follow on the grid, with the moment method "
+        << "beside them. An error here is (value - Chang) / Chang in percent.\n\n";
+    out << "| case | Chang / parallel plate | cylindrical / parallel plate | moment method (%) | thin plate (%) | "
+        << "cylindrical (%) |\n|---|---|---|---|---|---|\n";
+    const std::size_t thin_index = index_of("thin plate");
+    for (std::size_t i = 0; i < grid_size; ++i) {
+        const auto& trace = sections[i].traces[0];
+        const double reference = chang_terms[i].total();
+        const double plate = trace.width_um / trace.bottom_um;
+        const double cylinder = cylindrical(trace.width_um, trace.bottom_um, trace.thickness_um).total();
+        const double thin = thin_plate(trace.width_um, trace.bottom_um, trace.thickness_um).total();
+        const double moment = one_medium[i].reference / geometry::vacuum_permittivity_af_per_um;
+        for (double value : {reference, cylinder, thin, moment})
+            if (!std::isfinite(value) || !(value > 0))
+                throw std::runtime_error("self-formulas: a value against Chang's formula at " + one_medium[i].name
+                                         + " is not finite and positive");
+        out << "| " << one_medium[i].name << " | " << number(reference / plate, 3) << " | "
+            << number(cylinder / plate, 3) << " | " << number(error_pct(moment, reference), 2) << " | "
+            << number(error_pct(thin, reference), 2) << " | " << number(error_pct(cylinder, reference), 2) << " |\n";
+    }
+    out << "\n";
+
+    out << "### Accuracy claimed for the cylindrical approximation\n\n";
+    out << "Section 3.2.2.2 states these bounds against Chang's formula. They are checked here against Chang's "
+        << "formula, as in the thesis, and against the moment method, on the grid above, which starts at "
+        << "w/h = 1.\n\n";
+    out << "| t/h | claim | against | worst error (%) | where | holds | cases past the bound |\n"
+        << "|---|---|---|---|---|---|---|\n";
     std::vector<std::string> claim_lines;
     for (const auto& claim : claims) {
-        ErrorFold fold;
-        fold.limit_pct = claim.bound_pct;
+        ErrorFold against_chang;
+        ErrorFold against_moment;
+        against_chang.limit_pct = claim.bound_pct;
+        against_moment.limit_pct = claim.bound_pct;
         for (std::size_t t = 0; t < thickness_ratios.size(); ++t)
             if (thickness_ratios[t] == claim.thickness_ratio)
                 for (std::size_t w = 0; w < width_ratios.size(); ++w) {
-                    const auto& row = one_medium[t * width_ratios.size() + w];
-                    fold.add(row.errors[cylindrical_index], row.name);
+                    const std::size_t i = t * width_ratios.size() + w;
+                    const auto& trace = sections[i].traces[0];
+                    const double cylinder = cylindrical(trace.width_um, trace.bottom_um, trace.thickness_um).total();
+                    against_chang.add(error_pct(cylinder, chang_terms[i].total()), one_medium[i].name);
+                    against_moment.add(one_medium[i].errors[cylindrical_index], one_medium[i].name);
                 }
-        std::string past;
-        for (std::size_t i = 0; i < fold.over_limit.size(); ++i)
-            past += (i ? "; " : "") + fold.over_limit[i];
-        const bool holds = fold.over_limit.empty() && fold.cases > 0;
-        out << "| " << ratio(claim.thickness_ratio) << " | " << claim.text << " | " << number(fold.worst_pct, 2)
-            << " | " << fold.where << " | " << (holds ? "yes" : "no") << " | " << (past.empty() ? "none" : past)
-            << " |\n";
-        claim_lines.push_back("At t/h = " + ratio(claim.thickness_ratio) + " the claim \"" + claim.text + "\" "
-                              + (holds ? "holds, with the worst error " : "does not hold, with the worst error ")
-                              + number(fold.worst_pct, 2) + "% at " + fold.where + ".");
+        for (const auto* fold : {&against_chang, &against_moment}) {
+            const bool holds = fold->over_limit.empty() && fold->cases > 0;
+            const std::string reference = fold == &against_chang ? "Chang's formula" : "the moment method";
+            out << "| " << ratio(claim.thickness_ratio) << " | " << claim.text << " | " << reference << " | "
+                << number(fold->worst_pct, 2) << " | " << fold->where << " | " << (holds ? "yes" : "no") << " | "
+                << joined(fold->over_limit) << " |\n";
+            claim_lines.push_back("At t/h = " + ratio(claim.thickness_ratio) + " the claim \"" + claim.text + "\" "
+                                  + (holds ? "holds" : "does not hold") + " against " + reference
+                                  + ", with the worst error " + number(fold->worst_pct, 2) + "% at " + fold->where
+                                  + ".");
+        }
     }
     out << "\n";
     for (const auto& line : claim_lines)
@@ -352,7 +437,6 @@ std::string self_formula_report(const kit::Stack& stack, int jobs)
     out << "\n";
 
     // distance from Table 3.1 under the mean weight, and under the nitride alone for the fringe
-    const std::size_t thin_index = index_of("thin plate");
     double mean_distance = 0;
     double nitride_distance = 0;
     ErrorFold nitride_fold;
@@ -391,7 +475,9 @@ std::string self_formula_report(const kit::Stack& stack, int jobs)
     out << "The trace lies on an oxide of relative permittivity " << number(oxide_permittivity, 1) << " and "
         << "thickness h = 1 um, within a nitride of " << number(nitride_permittivity, 1) << " that fills the "
         << "half-space above, as in Section 3.2.2.3. Each formula is weighted by Eq. (3.8), so its parallel-plate "
-        << "term takes the oxide's permittivity and its fringing term the mean of the two. The copy of the thesis "
+        << "term takes the oxide's permittivity and its fringing term the mean of the two. Chang's formula is weighted "
+        << "in the same way, although the thesis applies Eq. (3.8) only to the cylindrical and thin-plate formulas. "
+        << "The copy of the thesis "
         << "does not show the weight of the fringing term legibly, so it was chosen by this comparison. With the "
         << "mean, every error of Table 3.1 is given back within " << number(mean_distance, 2) << " percentage points. "
         << "With the nitride's permittivity alone on the fringing term, the cylindrical formula is off by up to "
@@ -405,7 +491,8 @@ std::string self_formula_report(const kit::Stack& stack, int jobs)
     out << "Every routing metal of " << stack.source.filename().string() << " is placed alone on its layer's reduced "
         << "medium, at widths of the kit's minimum times 1, 2, 5, 10, 20 and 50. The formulas take one permittivity, "
         << "so each uses the permittivity of the region that holds the trace and h is the height of the trace's "
-        << "bottom over the ground plane. The moment method solves the full reduced medium.\n\n";
+        << "bottom over the ground plane. Chang's formula is taken in the same way, although the thesis states it "
+        << "for one medium only. The moment method solves the full reduced medium.\n\n";
     out << "| metal | h (um) | t (um) | permittivity used | reduced medium, bottom up (top in um: permittivity) |\n"
         << "|---|---|---|---|---|\n";
     for (std::size_t i = 0; i < kit_cases.size(); i += width_factors.size()) {
