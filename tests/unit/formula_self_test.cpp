@@ -28,16 +28,6 @@ double jump_at_half_thickness(double thickness_ratio)
     return narrow / wide - 1.0;
 }
 
-double kronrod(const std::function<double(double)>& f, double lower, double upper, double tolerance, int depth)
-{
-    const auto [high, low] = kronrod_step(f, lower, upper);
-    const double centre = 0.5 * (lower + upper);
-    if (std::abs(high - low) <= std::max(tolerance, 1e-14 * std::abs(high)) || depth == 0)
-        return high;
-    return kronrod(f, lower, centre, 0.5 * tolerance, depth - 1)
-           + kronrod(f, centre, upper, 0.5 * tolerance, depth - 1);
-}
-
 double map_parameter(double thickness_ratio)
 {
     return formula::chang_map(1.0, 1.0, thickness_ratio).p;
@@ -109,7 +99,7 @@ TEST(SelfFormula, ChangParameterGivesTheThickness)
         EXPECT_NEAR(std::sqrt(p), b + std::sqrt(b * b - 1.0), 1e-12 * std::sqrt(p)) << "t/h = " << thickness_ratio;
 
         // side wall of the map, from the bottom corner at 1 to the top corner at p
-        const double wall = kronrod([p](double s) { return map_integrand(s, p); }, 1.0, p, 1e-14 * p, 40);
+        const double wall = adaptive_kronrod([p](double s) { return map_integrand(s, p); }, 1.0, p, 1e-14 * p, 40);
         EXPECT_NEAR(wall / (M_PI * std::sqrt(p)), thickness_ratio, 1e-6 * thickness_ratio)
             << "t/h = " << thickness_ratio;
     }
@@ -122,7 +112,7 @@ TEST(SelfFormula, ChangTopFaceIsTheMapIntegral)
         EXPECT_EQ(formula::chang_top_face(p, p), 0.0);
         for (double factor : {1.5, 10.0, 1000.0}) {
             const double rho = factor * p;
-            const double integral = kronrod([p](double s) { return map_integrand(s, p); }, p, rho, 1e-12 * rho, 40);
+            const double integral = adaptive_kronrod([p](double s) { return map_integrand(s, p); }, p, rho, 1e-12 * rho, 40);
             EXPECT_NEAR(formula::chang_top_face(rho, p), integral, 1e-9 * rho)
                 << "t/h = " << thickness_ratio << ", rho / p = " << factor;
         }
@@ -196,7 +186,7 @@ TEST(SelfFormula, ChangBottomPointIsTheAsymptoticImage)
             const auto map = formula::chang_map(width_ratio, 1.0, thickness_ratio);
             const double target = std::sqrt(map.p) * M_PI * width_ratio / 2.0;
             const auto distance = [&](double log_r) {
-                return kronrod([&](double u) { return map_integrand(std::exp(u), map.p) * std::exp(u); }, log_r, 0.0,
+                return adaptive_kronrod([&](double u) { return map_integrand(std::exp(u), map.p) * std::exp(u); }, log_r, 0.0,
                                1e-13 * target, 40);
             };
             double log_r = map.log_r_a;

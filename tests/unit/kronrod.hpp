@@ -1,5 +1,6 @@
 #pragma once
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <utility>
@@ -29,4 +30,17 @@ inline std::pair<double, double> kronrod_step(const std::function<double(double)
             low += gauss_weights[i / 2] * sum;
     }
     return {high * half, low * half};
+}
+
+// adaptive Gauss-Kronrod (7, 15) with bisection on an absolute tolerance, halved at each split
+inline double adaptive_kronrod(const std::function<double(double)>& f, double lower, double upper, double tolerance,
+                               int depth)
+{
+    const auto [high, low] = kronrod_step(f, lower, upper);
+    const double centre = 0.5 * (lower + upper);
+    // the floor keeps rounding noise from forcing splits down to the depth limit
+    if (std::abs(high - low) <= std::max(tolerance, 1e-14 * std::abs(high)) || depth == 0)
+        return high;
+    return adaptive_kronrod(f, lower, centre, 0.5 * tolerance, depth - 1)
+           + adaptive_kronrod(f, centre, upper, 0.5 * tolerance, depth - 1);
 }

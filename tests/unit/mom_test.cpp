@@ -12,18 +12,6 @@ using namespace bnc;
 
 namespace {
 
-// adaptive Gauss-Kronrod (7, 15) with bisection, the second computation of each integral
-double kronrod(const std::function<double(double)>& f, double lower, double upper, double tolerance, int depth)
-{
-    const auto [high, low] = kronrod_step(f, lower, upper);
-    const double centre = 0.5 * (lower + upper);
-    // the floor keeps rounding noise from forcing splits down to the depth limit
-    if (std::abs(high - low) <= std::max(tolerance, 1e-14 * std::abs(high)) || depth == 0)
-        return high;
-    return kronrod(f, lower, centre, 0.5 * tolerance, depth - 1)
-           + kronrod(f, centre, upper, 0.5 * tolerance, depth - 1);
-}
-
 double adaptive_log_integral(const mom::Segment& a, const mom::Segment& b)
 {
     const double a_length = a.length();
@@ -37,10 +25,10 @@ double adaptive_log_integral(const mom::Segment& a, const mom::Segment& b)
         // split at the foot of the point on b, where the core is sharpest
         const double foot = (point - b.start).dot(b.end - b.start) / b_length;
         if (foot <= 0 || foot >= b_length)
-            return kronrod(integrand, 0, b_length, 1e-11, 40);
-        return kronrod(integrand, 0, foot, 1e-11, 40) + kronrod(integrand, foot, b_length, 1e-11, 40);
+            return adaptive_kronrod(integrand, 0, b_length, 1e-11, 40);
+        return adaptive_kronrod(integrand, 0, foot, 1e-11, 40) + adaptive_kronrod(integrand, foot, b_length, 1e-11, 40);
     };
-    return kronrod(inner, 0, a_length, 1e-10, 30);
+    return adaptive_kronrod(inner, 0, a_length, 1e-10, 30);
 }
 
 mom::Segment segment(double x0, double y0, double x1, double y1)
@@ -437,7 +425,7 @@ double spectral_green(const mom::Layers& layers, const Eigen::Vector2d& observat
     const double period = 2.0 * M_PI / std::max(std::abs(across), 1.0);
     double total = 0;
     for (double from = 0; from < reach; from += period)
-        total += kronrod(integrand, from, std::min(from + period, reach), 1e-12, 30);
+        total += adaptive_kronrod(integrand, from, std::min(from + period, reach), 1e-12, 30);
     return total;
 }
 
