@@ -9,8 +9,10 @@
 
 #include "app/cap2d.hpp"
 #include "app/cap3d.hpp"
+#include "app/crossover_table.hpp"
 #include "app/length_table.hpp"
 #include "formula/coupling_fit.hpp"
+#include "formula/crossover_fit.hpp"
 #include "formula/self_report.hpp"
 #include "app/stack_bench.hpp"
 #include "app/stack_report.hpp"
@@ -137,7 +139,20 @@ int main(int argc, char** argv)
     std::string points_output = "tests/cases/fit_heldout_parallel.csv";
     fit_points->add_option("--output", points_output)->capture_default_str();
 
-    auto* fit = app.add_subcommand("fit", "fit the coupling formula of parallel lines and report it on the validation points");
+    auto* crossover_points = app.add_subcommand("crossover-points", "write the validation points of the cross-over fits");
+    add_kit_options(crossover_points, kit_choice);
+    std::string crossover_points_output = "tests/cases/fit_heldout_crossover.csv";
+    crossover_points->add_option("--output", crossover_points_output)->capture_default_str();
+
+    auto* crossover_table = app.add_subcommand("crossover-table",
+                                               "solve the cross-overs of the fit's training grid and validation points");
+    add_kit_options(crossover_table, kit_choice);
+    std::string crossover_table_output = "tests/cases/crossover_fit_table.csv";
+    crossover_table->add_option("--output", crossover_table_output)->capture_default_str();
+    crossover_table->add_option("--jobs", jobs, "cross-overs solved at once")->check(CLI::PositiveNumber);
+
+    auto* fit = app.add_subcommand("fit", "fit the coupling formulas of parallel lines and of the cross-over and report "
+                                          "them on the validation points");
     add_kit_options(fit, kit_choice);
     std::string fit_output = "build/fit/fit_report.md";
     std::string svg_folder = "build/fit";
@@ -325,8 +340,33 @@ int main(int argc, char** argv)
             return finish_output();
         }
 
+        if (crossover_points->parsed()) {
+            formula::write_crossover_heldout(kit_choice.load(), crossover_points_output,
+                                             "blocknetcap crossover-points --output " + crossover_points_output);
+            std::cout << crossover_points_output << "\n";
+            return finish_output();
+        }
+
+        if (crossover_table->parsed()) {
+            const auto loaded = kit_choice.load();
+            const auto validation = formula::read_points(formula::default_crossover_heldout_file());
+            const auto rows = app::solve_crossover_rows(loaded, formula::crossover_training_points(loaded), validation,
+                                                        jobs);
+            std::ofstream file(crossover_table_output);
+            file << formula::crossover_table_csv(rows, "blocknetcap crossover-table --output " + crossover_table_output);
+            file.close();
+            if (!file)
+                throw std::runtime_error("cannot write " + crossover_table_output);
+            std::cout << crossover_table_output << "\n";
+            return finish_output();
+        }
+
         if (fit->parsed()) {
-            const auto outcomes = formula::run_fits(kit_choice.load(), jobs, formula::default_heldout_file());
+            const auto loaded = kit_choice.load();
+            auto outcomes = formula::run_fits(loaded, jobs, formula::default_heldout_file());
+            const auto crossover = formula::run_crossover_fits(loaded, formula::default_crossover_heldout_file(),
+                                                               formula::default_crossover_table_file());
+            outcomes.insert(outcomes.end(), crossover.begin(), crossover.end());
             std::filesystem::create_directories(svg_folder);
             if (std::filesystem::path(fit_output).has_parent_path())
                 std::filesystem::create_directories(std::filesystem::path(fit_output).parent_path());

@@ -112,34 +112,6 @@ struct Residuals {
     }
 };
 
-std::vector<std::string> split_fields(const std::string& line)
-{
-    std::vector<std::string> fields;
-    std::stringstream split(line);
-    std::string field;
-    while (std::getline(split, field, ','))
-        fields.push_back(field);
-    if (!line.empty() && line.back() == ',')
-        fields.emplace_back();
-    return fields;
-}
-
-double parse_length(const std::string& text, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        throw FitError(where + ": '" + text + "' is not a number");
-    }
-    if (used != text.size())
-        throw FitError(where + ": '" + text + "' is not a number");
-    if (!std::isfinite(value) || !(value > 0))
-        throw FitError(where + ": length " + text + " must be finite and positive");
-    return value;
-}
-
 Sample solve_point(const kit::Stack& stack, const Point& point)
 {
     geometry::Section section;
@@ -171,22 +143,51 @@ Sample solve_point(const kit::Stack& stack, const Point& point)
     return {point, coupling};
 }
 
+bool per_layer(Form form) { return form == Form::layer || form == Form::crossover_pair; }
+
 std::string case_label(const Fit& fit)
 {
-    return form_name(fit.form) + (fit.form == Form::layer ? "_" + fit.layer : "");
+    return form_name(fit.form) + (per_layer(fit.form) ? "_" + fit.layer : "");
 }
 
 }
 
-std::string form_name(Form form) { return form == Form::homogeneous ? "eq3_12_homogeneous" : "eq3_12_layer"; }
+std::string form_name(Form form)
+{
+    switch (form) {
+    case Form::homogeneous:
+        return "eq3_12_homogeneous";
+    case Form::layer:
+        return "eq3_12_layer";
+    case Form::crossover_homogeneous:
+        return "eq3_13_homogeneous";
+    case Form::crossover_pair:
+        return "eq3_13_pair";
+    }
+    throw FitError("coupling fit: unknown form");
+}
 
-int coefficient_count(Form form) { return form == Form::homogeneous ? 9 : 7; }
+int coefficient_count(Form form)
+{
+    switch (form) {
+    case Form::homogeneous:
+    case Form::crossover_homogeneous:
+        return 9;
+    case Form::layer:
+        return 7;
+    case Form::crossover_pair:
+        return 5;
+    }
+    throw FitError("coupling fit: unknown form");
+}
 
 std::vector<std::string> coefficient_names(Form form)
 {
-    if (form == Form::homogeneous)
-        return {"k0", "k1", "k2", "k3", "k4", "k5", "k6", "k7", "k8"};
-    return {"c0", "c1", "c2", "c3", "c4", "c5", "c6"};
+    std::vector<std::string> names;
+    const std::string prefix = per_layer(form) ? "c" : "k";
+    for (int i = 0; i < coefficient_count(form); ++i)
+        names.push_back(prefix + std::to_string(i));
+    return names;
 }
 
 std::vector<double> thesis_coefficients()
@@ -206,10 +207,18 @@ double evaluate(Form form, const std::vector<double>& k, const Point& point)
 {
     check_count(form, k);
     const Ratios r = ratios(point);
-    if (form == Form::homogeneous)
+    switch (form) {
+    case Form::homogeneous:
+    case Form::crossover_homogeneous:
         return k[0] * std::pow(r.width, k[1]) + k[2] * std::pow(r.height, k[3])
                + std::pow(r.spacing, k[4]) * (k[5] * std::pow(r.width, k[6]) + k[7] * std::pow(r.height, k[8]));
-    return k[0] * std::pow(r.width, k[1]) + k[2] + std::pow(r.spacing, k[3]) * (k[4] * std::pow(r.width, k[5]) + k[6]);
+    case Form::layer:
+        return k[0] * std::pow(r.width, k[1]) + k[2]
+               + std::pow(r.spacing, k[3]) * (k[4] * std::pow(r.width, k[5]) + k[6]);
+    case Form::crossover_pair:
+        return k[0] * std::pow(r.width, k[1]) + k[2] + k[3] * std::pow(r.width, k[4]);
+    }
+    throw FitError("coupling fit: unknown form");
 }
 
 std::vector<double> gradient(Form form, const std::vector<double>& k, const Point& point)
@@ -220,7 +229,13 @@ std::vector<double> gradient(Form form, const std::vector<double>& k, const Poin
     const double log_height = std::log(r.height);
     const double log_spacing = std::log(r.spacing);
 
-    if (form == Form::homogeneous) {
+    if (form == Form::crossover_pair) {
+        const double first = std::pow(r.width, k[1]);
+        const double second = std::pow(r.width, k[4]);
+        return {first, k[0] * first * log_width, 1.0, second, k[3] * second * log_width};
+    }
+
+    if (form == Form::homogeneous || form == Form::crossover_homogeneous) {
         const double width_term = std::pow(r.width, k[1]);
         const double height_term = std::pow(r.height, k[3]);
         const double spacing_term = std::pow(r.spacing, k[4]);
@@ -373,6 +388,34 @@ std::vector<std::string> shared_points(const std::vector<Point>& first, const st
     return shared;
 }
 
+std::vector<std::string> csv_fields(const std::string& line)
+{
+    std::vector<std::string> fields;
+    std::stringstream split(line);
+    std::string field;
+    while (std::getline(split, field, ','))
+        fields.push_back(field);
+    if (!line.empty() && line.back() == ',')
+        fields.emplace_back();
+    return fields;
+}
+
+double positive_number(const std::string& text, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw FitError(where + ": '" + text + "' is not a number");
+    }
+    if (used != text.size())
+        throw FitError(where + ": '" + text + "' is not a number");
+    if (!std::isfinite(value) || !(value > 0))
+        throw FitError(where + ": " + text + " must be finite and positive");
+    return value;
+}
+
 std::string points_csv(const std::vector<Point>& points, const std::string& command_line)
 {
     std::ostringstream out;
@@ -409,15 +452,15 @@ std::vector<Point> read_points(const std::filesystem::path& file)
             continue;
         }
 
-        const auto fields = split_fields(line);
+        const auto fields = csv_fields(line);
         if (fields.size() != 6)
             throw FitError(where + ": expected 6 fields, found " + std::to_string(fields.size()));
         if (fields[0].empty() || fields[1].empty())
             throw FitError(where + ": empty name or layer");
         if (!names.insert(fields[0]).second)
             throw FitError(where + ": point " + fields[0] + " is listed twice");
-        points.push_back({fields[0], fields[1], parse_length(fields[2], where), parse_length(fields[3], where),
-                          parse_length(fields[4], where), parse_length(fields[5], where)});
+        points.push_back({fields[0], fields[1], positive_number(fields[2], where), positive_number(fields[3], where),
+                          positive_number(fields[4], where), positive_number(fields[5], where)});
     }
     if (!header_seen)
         throw FitError("coupling fit: the point file " + file.string() + " has no header");
@@ -638,11 +681,18 @@ std::string fit_report(const std::vector<Outcome>& outcomes, const std::string& 
 {
     std::ostringstream out;
     out << "# Coupling formula fits (`blocknetcap fit`)\n\n";
-    out << "Each fit minimises the relative error of the thesis on interconnect capacitance, Eq. (3.12), against "
-           "mom::solve on its training grid by Levenberg-Marquardt. The validation points lie between and beyond "
-           "the grid lines, were written before any fit ran and enter no fit. The form for one kit layer is "
-           "`C12/eps0 = c0 (w/t)^c1 + c2 + (s/t)^c3 (c4 (w/t)^c5 + c6)` and the homogeneous form is "
-           "`C12/eps = k0 (w/t)^k1 + k2 (h/t)^k3 + (s/t)^k4 (k5 (w/t)^k6 + k7 (h/t)^k8)`.\n\n";
+    out << "Each fit minimises the relative error of a form of the thesis on interconnect capacitance by "
+           "Levenberg-Marquardt on its training grid. The validation points lie between and beyond the grid lines, "
+           "were written before any fit ran and enter no fit.\n\n"
+           "| form | data | fitted expression |\n|---|---|---|\n"
+           "| eq3_12_layer | mom::solve per unit length, two parallel lines of one kit metal | "
+           "`C12/eps0 = c0 (w/t)^c1 + c2 + (s/t)^c3 (c4 (w/t)^c5 + c6)` |\n"
+           "| eq3_12_homogeneous | mom::solve per unit length, one medium | "
+           "`C12/eps = k0 (w/t)^k1 + k2 (h/t)^k3 + (s/t)^k4 (k5 (w/t)^k6 + k7 (h/t)^k8)` |\n"
+           "| eq3_13_pair | mom::solve_3d from tests/cases/crossover_fit_table.csv, equal lines of length 5w "
+           "crossing on two adjacent kit metals, t of the lower one | `C12/(eps0 t) = c0 (w/t)^c1 + c2 + c3 (w/t)^c4` |\n"
+           "| eq3_13_homogeneous | the same table, one medium, s the vertical gap and h the lower line's height | "
+           "`C12/(eps t) = k0 (w/t)^k1 + k2 (h/t)^k3 + (s/t)^k4 (k5 (w/t)^k6 + k7 (h/t)^k8)` |\n\n";
 
     for (const auto& outcome : outcomes) {
         const Fit& fit = outcome.fit;
@@ -691,18 +741,7 @@ std::string fit_report(const std::vector<Outcome>& outcomes, const std::string& 
         }
     }
 
-    out << "## Cross-over\n\n"
-           "Eq. (3.13) of the thesis is not fitted. Its exponents cannot be read from the scan, and its form, "
-           "which has the structure of Eq. (3.11), takes about nine coefficients in w/t, h/t and s/t. The five "
-           "thin cross-overs of Table 2.4 have no thickness to normalise by and vary only l/h1, which Eq. (3.13) "
-           "fixes at l = 5w. Fits per pair of kit metals need a larger 3D study than the one point per pair in "
-           "tests/cases/crossover_study.csv.\n";
     return out.str();
-}
-
-std::string fit_report(const kit::Stack& stack, int jobs, const std::string& svg_folder)
-{
-    return fit_report(run_fits(stack, jobs, default_heldout_file()), svg_folder);
 }
 
 std::vector<std::pair<std::string, double>> fit_figures(const std::vector<Outcome>& outcomes)
@@ -723,7 +762,7 @@ std::vector<std::pair<std::string, double>> fit_figures(const std::vector<Outcom
         figures.emplace_back(form_name(form) + "_heldout_over_10pct", counts[histogram_bins - 1]);
     }
     for (const auto& outcome : outcomes) {
-        if (outcome.fit.form != Form::layer)
+        if (!per_layer(outcome.fit.form))
             continue;
         const std::string label = case_label(outcome.fit);
         figures.emplace_back(label + "_worst_heldout_pct", std::abs(worst_case(outcome.heldout).error_pct));
