@@ -30,8 +30,10 @@ make test    # builds, runs the unit tests, then signoff run signoff/blocknetcap
 | `blocknetcap stack-bench [--sections FILE] [--report FILE] [--jobs N]` | the finite-difference reference on the reduced medium against every ITF layer, per metal (`metal1_self_error_pct` and so on) |
 | `blocknetcap cap3d` | the 3D moment method against the free unit cube and the 2D solver on a long wire, and two cross-overs; prints `cube_ratio`, `long_wire_ratio` and the cross-over couplings |
 | `blocknetcap crossover-study --output FILE` | cross-overs of every pair of adjacent kit metals and of the thesis's cases, outside CI (about 2 minutes); wrote `tests/cases/crossover_study.csv` |
-| `blocknetcap self-formulas [--output FILE]` | the self-capacitance formulas against the moment method; wrote `doc/self_formulas_report.md` |
-| `blocknetcap fit-points` and `blocknetcap fit [--report FILE] [--svg DIR]` | the validation points of the coupling fits, then the fits with their histograms; the committed report is `doc/fit/report.md` |
+| `blocknetcap self-formulas [--output FILE] [--jobs N]` | the self-capacitance formulas (parallel plate, thin plate, Chang's and the cylindrical approximation) against the moment method; wrote `doc/self_formulas_report.md` |
+| `blocknetcap fit-points` and `blocknetcap crossover-points` | the validation points of the parallel-line and cross-over fits, written to `tests/cases` before any fit |
+| `blocknetcap crossover-table [--jobs N]` | the 3D moment method on the cross-over fit's training grid and validation points, outside CI; wrote `tests/cases/crossover_fit_table.csv` |
+| `blocknetcap fit [--report FILE] [--svg DIR] [--jobs N]` | the fits of Eq. 3.12 and Eq. 3.13 with their validation histograms; the committed report is `doc/fit/report.md` |
 | `blocknetcap sections --seed N --count N --layers A,B [--medium M] [--slanted-every N] --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
 
 Every command takes `--kit` (only `ihp-sg13g2` is served) and `--itf FILE` to read another ITF. Lengths are in um and capacitance per unit length in aF/um.
@@ -44,7 +46,7 @@ Every command takes `--kit` (only `ihp-sg13g2` is served) and `--itf FILE` to re
 | `src/geometry` | cross-sections, their TOML reader and the generator |
 | `src/mom` | Chebyshev subdivision, the closed-form segment-pair and rectangle-pair integrals, layered Green's functions by image series, Galerkin assembly in 2D and 3D, Cholesky solve, even and odd excitations |
 | `src/fdm` | finite-volume Laplace solver on a graded tensor mesh |
-| `src/formula` | closed-form self-capacitance formulas, the coupling form of parallel lines and its Levenberg-Marquardt fit |
+| `src/formula` | closed-form self-capacitance formulas, the coupling forms of parallel lines and of the cross-over, their Levenberg-Marquardt fits |
 | `src/spice` | the libngspice session, deck templates and the playback of a ladder built from a per-length table |
 | `src/app` | the `blocknetcap` command and its benches (`cap2d`, `stack-bench`, `cap3d`) |
 | `decks/` | SPICE deck templates |
