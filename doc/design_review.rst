@@ -2,7 +2,10 @@ Design review
 =============
 
 Findings R1 to R10 were raised against the architecture before any part was built. R11 was found by the
-``stack`` bench, and R12 to R15 by a review, on concrete cases, of the change that R11 led to. Each row
+``stack`` bench, and R12 to R15 by a review, on concrete cases, of the change that R11 led to. T1 to T5
+were raised against the plan of the nets, driver tables and timing before those parts were built. R16
+came from a second reading of the plan and the specification; three further cases of that reading were
+already answered by the plan and are carried by the rows of ``signoff/pending`` for their parts. Each row
 gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover the
 finding, and that part stands in ``signoff/pending``.
@@ -150,3 +153,42 @@ finding, and that part stands in ``signoff/pending``.
      - No fix: such a stack is rejected with a message naming the layers, since the Green's functions take
        one half-space above the middle region.
      - ``StackReduction.MiddleRegionNeedsExactlyOneLayerAbove``.
+   * - T1
+     - sg13g2_dfrbp_1 Q into a second dfrbp_1's D pin, clock slew 0.0966 ns, slow corner, 1 µm wire:
+       OpenSTA with the kit's Liberty gives 0.3198 ns and ngspice 0.2894 ns, +10.5%, because the kit's
+       ``cell_fall`` is 8.8% slower than ngspice at 0.0966 ns and 0.001 pF.
+     - serious
+     - The 10% path bound is held with the project's own Liberty. OpenSTA with the kit's Liberty is a
+       second class bounded at 20%, whose reason is the table offset that ``kit_tables`` measures. The
+       SPEF-scale fault is caught on a net of 1 mm or more.
+     - Not built (``plan:bench:sta``, ``plan:fault:spef-scale``).
+   * - T2
+     - Each planted fault rebuilt the whole project in its copy: the swapped-permittivity fault took 329 s
+       in CI, and five faults with a second characterisation come to about 30 minutes.
+     - serious
+     - Fault builds reuse compiled objects through ccache with ``CCACHE_BASEDIR`` at the tree's root, and
+       reference runs are cached outside the CMake tree.
+     - Not built (``plan:spice:runs``); the fault time is given in each closing note.
+   * - T3
+     - The kit's delay tables are slower than ngspice at 188 of 196 grid points of the CI cells, by up to
+       +8.8%, which leaves little of the kit class's 10% for method error.
+     - moderate
+     - The kit class's reason is the offset that ``kit_tables`` measures over the whole grid. An arc or
+       corner whose kit-class prediction misses is left out of the class and listed by name.
+     - Not built (``plan:bench:net``).
+   * - T4
+     - With the ``net`` rows held at 1 as a fraction of the class bound, the 5%, 2 ps, 10% and 4 ps bounds
+       would live in bench code, where a patch could change them past every check.
+     - moderate
+     - The class bounds are ``[vars]`` of the locked limits file, passed to the bench as arguments.
+     - The lock (``net_own_pct``, ``net_own_ps``, ``net_kit_pct``, ``net_kit_ps``); the bench test that a
+       bound just past the error fails comes with ``plan:bench:net``.
+   * - T5
+     - ``mos_tt`` and ``mos_ss`` are sections of one model file and the transistor code is an OSDI library
+       loaded by ``.spiceinit``, so a cache key over model files alone lets a slow point reuse a typical
+       result.
+     - moderate
+     - The cache key covers the rendered deck text, ``.spiceinit``, every OSDI file, the netlist, the
+       measurement source, the thresholds, and the ngspice version and library.
+     - Not built (``plan:spice:runs``).
+
