@@ -637,6 +637,7 @@ std::vector<Outcome> run_fits(const kit::Stack& stack, int jobs, const std::file
         outcome.start_training = evaluate_cases(job.form, job.start, training);
         outcome.fit = fit(job.form, training, job.start, options);
         outcome.heldout = evaluate_cases(job.form, outcome.fit.coefficients, solve_points(stack, heldout, jobs));
+        outcome.training = training;
         outcomes.push_back(outcome);
     }
     return outcomes;
@@ -672,6 +673,43 @@ std::string thesis_check(const std::vector<Case>& start_training)
         out << (i == 0 ? " " : i + 1 == table_3_3_row.size() ? " and " : ", ") << number(table_3_3_row[i].second, 2)
             << "%";
     out << ". The reading of Eq. (3.12) is taken from this agreement.\n\n";
+    return out.str();
+}
+
+// Table 3.4 of the thesis at s/t = 0.5 and 1, the two columns that the scan keeps whole; its unit is
+// not legible, so the report gives the ratio to the table of the moment method
+struct Table34Row {
+    double width;
+    double height;
+    double at_half;
+    double at_one;
+};
+const std::vector<Table34Row> table_3_4{
+    {1, 0.5, 39.323, 27.732},   {1, 1, 41.811, 29.811},     {1, 2, 44.749, 32.364},     {1, 5, 48.032, 35.659},
+    {2, 0.5, 78.091, 60.677},   {2, 1, 84.008, 65.220},     {2, 2, 89.104, 70.923},     {2, 5, 98.345, 79.420},
+    {5, 0.5, 204.420, 168.070}, {5, 1, 209.290, 174.930},   {5, 2, 207.090, 179.510},   {5, 5, 224.790, 199.590},
+    {10, 0.5, 500.330, 412.840}, {10, 1, 480.290, 407.360}, {10, 2, 436.340, 386.570}, {10, 5, 419.600, 387.050}};
+
+std::string table_3_4_check(const std::vector<Sample>& training)
+{
+    auto value = [&](double width, double height, double gap) {
+        const auto found = std::find_if(training.begin(), training.end(), [&](const Sample& sample) {
+            return std::abs(sample.point.width_um - width) < 1e-9 && std::abs(sample.point.height_um - height) < 1e-9
+                   && std::abs(sample.point.spacing_um - gap) < 1e-9;
+        });
+        if (found == training.end())
+            throw FitError("cross-over fit: the training grid lacks w/t " + short_number(width) + ", h/t "
+                           + short_number(height) + ", s/t " + short_number(gap));
+        return found->coupling;
+    };
+    std::ostringstream out;
+    out << "Table 3.4 of the thesis over C12/(eps0 t) of the moment method, at the two gaps whose columns the scan "
+           "keeps whole (its unit is not legible):\n\n| w/t | h/t | s/t = 0.5 | s/t = 1 |\n|---|---|---|---|\n";
+    for (const auto& row : table_3_4)
+        out << "| " << short_number(row.width) << " | " << short_number(row.height) << " | "
+            << number(row.at_half / value(row.width, row.height, 0.5), 3) << " | "
+            << number(row.at_one / value(row.width, row.height, 1.0), 3) << " |\n";
+    out << "\n";
     return out.str();
 }
 
@@ -715,6 +753,8 @@ std::string fit_report(const std::vector<Outcome>& outcomes, const std::string& 
 
         if (fit.form == Form::homogeneous)
             out << thesis_check(outcome.start_training);
+        if (fit.form == Form::crossover_homogeneous)
+            out << table_3_4_check(outcome.training);
 
         out << "```\n" << histogram_text(counts) << "```\n\n";
         const std::string svg_name = "fit_" + label + ".svg";

@@ -134,6 +134,7 @@ struct Outcome {
     Fit fit;
     std::vector<Case> heldout;
     std::vector<Case> start_training;   // the start coefficients on the training points
+    std::vector<Sample> training;
 };
 
 // every routing metal and the homogeneous case; the validation file is read, never fitted

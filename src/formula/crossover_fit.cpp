@@ -363,6 +363,7 @@ std::vector<Outcome> run_crossover_fits(const kit::Stack& stack, const std::file
         outcome.fit = fit(job.form, training, job.start, options);
         outcome.heldout = evaluate_cases(job.form, outcome.fit.coefficients,
                                          matched_samples(rows, validation_set, heldout, table_file));
+        outcome.training = training;
         outcomes.push_back(outcome);
     }
     return outcomes;

@@ -384,3 +384,30 @@ TEST(CrossoverFit, FiguresPerPairAndForm)
     EXPECT_DOUBLE_EQ(figure("eq3_13_pair_Metal1_Metal2_worst_heldout_pct"), 11.0);
     EXPECT_DOUBLE_EQ(figure("eq3_13_pair_TopMetal1_TopMetal2_worst_heldout_pct"), 4.0);
 }
+
+TEST(CrossoverFit, ReportGivesTable34OverTheMomentMethod)
+{
+    formula::Outcome homogeneous;
+    homogeneous.fit.form = formula::Form::crossover_homogeneous;
+    homogeneous.fit.layer = formula::homogeneous_layer;
+    homogeneous.fit.coefficients = formula::crossover_homogeneous_start();
+    homogeneous.heldout = {{"homogeneous_a", -12.5}};
+    for (const auto& point : formula::crossover_homogeneous_training())
+        homogeneous.training.push_back({point, 10.0});
+
+    const auto folder = std::filesystem::temp_directory_path() / "formula_crossover_report_test";
+    std::filesystem::create_directories(folder);
+    const auto report = formula::fit_report({homogeneous}, folder.string());
+    const bool svg_written = std::filesystem::exists(folder / "fit_eq3_13_homogeneous.svg");
+    std::filesystem::remove_all(folder);
+
+    EXPECT_TRUE(svg_written);
+    // 39.323 / 10 and 27.732 / 10 at w/t = 1, h/t = 0.5
+    expect_contains(report, "| 1 | 0.5 | 3.932 | 2.773 |");
+    expect_contains(report, "| 10 | 5 | 41.960 | 38.705 |");
+    expect_contains(report, "| homogeneous_a | -12.50 |");
+
+    homogeneous.training.erase(homogeneous.training.begin());
+    expect_contains(fit_error([&] { formula::fit_report({homogeneous}, folder.string()); }),
+                    "training grid lacks w/t 1, h/t 0.5, s/t 0.5");
+}
