@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <limits>
+#include <sstream>
 #include <stdexcept>
 
 #include "geometry/stack_reduction.hpp"
@@ -84,6 +85,65 @@ mom::Structure crossover_structure(const Crossover& crossover)
         block(-side, side, -half, half, crossover.upper_bottom_um,
               crossover.upper_bottom_um + crossover.upper_thickness_um)};
     return structure;
+}
+
+// built from the description, not from the moment method's blocks, so an error in either shows
+fdm::Structure3d crossover_blocks(const Crossover& crossover)
+{
+    const double half = 0.5 * crossover.length_um;
+    const double side = 0.5 * crossover.width_um;
+    fdm::Structure3d result;
+    result.name = crossover.name;
+    result.medium = crossover.medium;
+    result.conductors = {
+        {"lower", {-half, -side, crossover.lower_bottom_um},
+         {half, side, crossover.lower_bottom_um + crossover.lower_thickness_um}},
+        {"upper", {-side, -half, crossover.upper_bottom_um},
+         {side, half, crossover.upper_bottom_um + crossover.upper_thickness_um}}};
+    return result;
+}
+
+double coupling_error_pct(const geometry::Capacitance& mom, const geometry::Capacitance& reference)
+{
+    if (mom.size() != 2 || reference.size() != 2)
+        throw std::invalid_argument("coupling_error_pct: a cross-over has two conductors, not "
+                                    + std::to_string(mom.size()) + " and " + std::to_string(reference.size()));
+    const double value = mom.coupling(0, 1);
+    const double expected = reference.coupling(0, 1);
+    const double error = 100.0 * std::abs(value - expected) / std::abs(expected);
+    return std::isfinite(value) && std::isfinite(expected) && std::isfinite(error)
+               ? error
+               : std::numeric_limits<double>::quiet_NaN();
+}
+
+CrossoverComparison compare_crossover(const std::string& name, const geometry::Capacitance& mom,
+                                      const fdm::Result3d& reference, double bound_pct)
+{
+    CrossoverComparison result;
+    result.error_pct = coupling_error_pct(mom, reference.capacitance);
+    auto text = [](double value) {
+        std::ostringstream out;
+        out.precision(4);
+        out << value;
+        return out.str();
+    };
+
+    const double coupling = reference.capacitance.coupling(0, 1);
+    const double estimate = reference.coupling_error.size() == 4 ? reference.coupling_error(0, 1)
+                                                                  : std::numeric_limits<double>::quiet_NaN();
+    const double estimate_pct = 100.0 * estimate / std::abs(coupling);
+    if (!std::isfinite(result.error_pct))
+        result.failures.push_back(name + ": the coupling difference is not finite (moment method "
+                                  + text(mom.coupling(0, 1)) + " aF, reference " + text(coupling) + " aF)");
+    if (!std::isfinite(estimate_pct))
+        result.failures.push_back(name + ": the reference's estimate is not finite");
+    else if (!(estimate_pct <= bound_pct / 5))
+        result.failures.push_back(name + ": the reference's estimate is " + text(estimate_pct)
+                                  + "% of the coupling, above a fifth of the " + text(bound_pct) + "% bound");
+    if (!reference.converged)
+        result.failures.push_back(name + ": the reference did not converge: "
+                                  + (reference.shortfall.empty() ? std::string("no reason given") : reference.shortfall));
+    return result;
 }
 
 std::vector<Crossover> kit_crossovers(const kit::Stack& stack)

@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "fdm/fdm3d.hpp"
 #include "kit/itf.hpp"
 #include "mom/solver3d.hpp"
 
@@ -41,6 +42,21 @@ struct Crossover {
     double upper_thickness_um = 0;
 };
 mom::Structure crossover_structure(const Crossover& crossover);
+
+// the same cross-over as boxes for the finite-difference reference
+fdm::Structure3d crossover_blocks(const Crossover& crossover);
+
+// the moment method's coupling against the reference's, |mom - reference| / reference in percent;
+// NaN when either is not finite or the reference is zero
+double coupling_error_pct(const geometry::Capacitance& mom, const geometry::Capacitance& reference);
+
+struct CrossoverComparison {
+    double error_pct = 0;
+    // an unconverged reference, an estimate above a fifth of the bound, or a figure that is not finite
+    std::vector<std::string> failures;
+};
+CrossoverComparison compare_crossover(const std::string& name, const geometry::Capacitance& mom,
+                                      const fdm::Result3d& reference, double bound_pct = 5);
 
 // the cross-over on every pair of adjacent kit metals at minimum width, length five times it
 std::vector<Crossover> kit_crossovers(const kit::Stack& stack);

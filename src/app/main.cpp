@@ -118,7 +118,7 @@ int main(int argc, char** argv)
         ->check(CLI::NonNegativeNumber);
     matrix->add_flag("--reference", with_reference, "also run the finite-difference reference");
 
-    auto* cap3d = app.add_subcommand("cap3d", "3D moment method against the unit cube, the 2D solver and two cross-overs");
+    auto* cap3d = app.add_subcommand("cap3d", "3D moment method against the unit cube, the 2D solver, two cross-overs and the 3D reference");
     add_kit_options(cap3d, kit_choice);
 
     auto* study = app.add_subcommand("crossover-study", "cross-overs of adjacent kit metals and of the thesis");
@@ -247,8 +247,11 @@ int main(int argc, char** argv)
             const auto [thin, thin_seconds] = timed([&] { return mom::solve_3d(app::crossover_structure(thesis)); });
             const auto kit_pair = app::kit_crossovers(loaded).front();
             const auto [metal, metal_seconds] = timed([&] { return mom::solve_3d(app::crossover_structure(kit_pair)); });
+            const auto [reference, reference_seconds] = timed([&] { return fdm::solve(app::crossover_blocks(kit_pair)); });
+            const auto comparison = app::compare_crossover(kit_pair.name, metal.capacitance, reference);
 
             const double thesis_unit = geometry::vacuum_permittivity_af_per_um * thesis.medium.front().relative_permittivity;
+            const std::string pair = "crossover_" + kit_pair.name;
             std::cout << "cube_ratio = " << figure(cube.ratio) << "\n";
             std::cout << "cube_panels = " << cube.result.panels << "\n";
             std::cout << "cube_last_change_pct = " << figure(100 * cube.result.last_change) << "\n";
@@ -256,16 +259,25 @@ int main(int argc, char** argv)
             std::cout << "long_wire_per_length_af_per_um = " << figure(wire.per_length_3d) << "\n";
             std::cout << "crossover_thesis_l2_coupling_eps_h = " << figure(thin.capacitance.coupling(0, 1) / thesis_unit)
                       << "\n";
-            std::cout << "crossover_" << kit_pair.name << "_coupling_af = " << figure(metal.capacitance.coupling(0, 1))
-                      << "\n";
-            std::cout << "crossover_" << kit_pair.name << "_panels = " << metal.panels << "\n";
-            std::cout << "crossover_" << kit_pair.name << "_seconds = " << figure(metal_seconds) << "\n";
+            std::cout << pair << "_coupling_af = " << figure(metal.capacitance.coupling(0, 1)) << "\n";
+            std::cout << pair << "_panels = " << metal.panels << "\n";
+            std::cout << pair << "_seconds = " << figure(metal_seconds) << "\n";
+            std::cout << "crossover_coupling_error_pct = " << figure(comparison.error_pct) << "\n";
+            std::cout << pair << "_fd_coupling_af = " << figure(reference.capacitance.coupling(0, 1)) << "\n";
+            std::cout << pair << "_fd_error_af = " << figure(reference.coupling_error(0, 1)) << "\n";
+            std::cout << pair << "_fd_nodes = " << reference.nodes << "\n";
+            std::cout << pair << "_fd_seconds = " << figure(reference_seconds) << "\n";
             std::cerr << "cube " << cube_seconds << " s, long wire " << wire_seconds << " s, thesis cross-over "
                       << thin_seconds << " s\n";
+            std::cerr << kit_pair.name << " reference: " << reference.mesh_levels << " mesh levels, " << reference.box_steps
+                      << " box steps, walls " << reference.box_distance_um << " um out, " << reference.mirrors
+                      << " mirror planes, at most " << reference.iterations << " iterations\n";
+            for (const auto& failure : comparison.failures)
+                std::cerr << "blocknetcap: cap3d: " << failure << "\n";
             const bool finite = std::isfinite(cube.ratio) && std::isfinite(wire.ratio)
                                 && std::isfinite(thin.capacitance.coupling(0, 1))
-                                && std::isfinite(metal.capacitance.coupling(0, 1));
-            return finish_output() == 0 && finite ? 0 : 1;
+                                && std::isfinite(metal.capacitance.coupling(0, 1)) && std::isfinite(comparison.error_pct);
+            return finish_output() == 0 && finite && comparison.failures.empty() ? 0 : 1;
         }
 
         if (study->parsed()) {

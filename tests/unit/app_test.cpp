@@ -4,6 +4,7 @@
 #include <limits>
 
 #include "app/cap2d.hpp"
+#include "app/cap3d.hpp"
 #include "app/compare.hpp"
 
 using namespace bnc;
@@ -36,6 +37,118 @@ geometry::Section two_traces(const std::string& name, double gap)
     return section;
 }
 
+}
+
+namespace {
+
+// a cross-over with unequal heights and thicknesses on a two-region medium
+app::Crossover crossover()
+{
+    app::Crossover result;
+    result.name = "lower_upper";
+    result.medium = {{0.0, 0.84, 5.5}, {0.84, std::numeric_limits<double>::infinity(), 4.1}};
+    result.width_um = 0.2;
+    result.length_um = 1.0;
+    result.lower_bottom_um = 1.48;
+    result.lower_thickness_um = 0.42;
+    result.upper_bottom_um = 2.4;
+    result.upper_thickness_um = 0.49;
+    return result;
+}
+
+fdm::Result3d converged_reference(double coupling, double estimate)
+{
+    fdm::Result3d result;
+    result.capacitance = pair(80, 90, coupling);
+    result.ground_error = Eigen::Vector2d(0.5, 0.5);
+    result.coupling_error = Eigen::Matrix2d::Constant(estimate);
+    result.converged = true;
+    return result;
+}
+
+}
+
+TEST(Cap3d, CrossoverBlocksFollowTheDescription)
+{
+    const auto blocks = app::crossover_blocks(crossover());
+    EXPECT_EQ(blocks.name, "lower_upper");
+    ASSERT_EQ(blocks.medium.size(), 2u);
+    EXPECT_EQ(blocks.medium[0].top_um, 0.84);
+    EXPECT_EQ(blocks.medium[1].relative_permittivity, 4.1);
+    ASSERT_EQ(blocks.conductors.size(), 2u);
+
+    // the lower wire runs along x, the upper along y, both centred on the origin
+    const auto& lower = blocks.conductors[0];
+    const auto& upper = blocks.conductors[1];
+    const double expected_lower[2][3] = {{-0.5, -0.1, 1.48}, {0.5, 0.1, 1.9}};
+    const double expected_upper[2][3] = {{-0.1, -0.5, 2.4}, {0.1, 0.5, 2.89}};
+    for (int axis = 0; axis < 3; ++axis) {
+        EXPECT_DOUBLE_EQ(lower.low_um[axis], expected_lower[0][axis]) << axis;
+        EXPECT_DOUBLE_EQ(lower.high_um[axis], expected_lower[1][axis]) << axis;
+        EXPECT_DOUBLE_EQ(upper.low_um[axis], expected_upper[0][axis]) << axis;
+        EXPECT_DOUBLE_EQ(upper.high_um[axis], expected_upper[1][axis]) << axis;
+    }
+
+    // the moment method's blocks, built on their own, are the same boxes
+    const auto structure = app::crossover_structure(crossover());
+    ASSERT_EQ(structure.conductors.size(), 2u);
+    for (int k = 0; k < 2; ++k)
+        for (int axis = 0; axis < 3; ++axis) {
+            EXPECT_EQ(blocks.conductors[k].low_um[axis], structure.conductors[k].low[axis]) << k << ", " << axis;
+            EXPECT_EQ(blocks.conductors[k].high_um[axis], structure.conductors[k].high[axis]) << k << ", " << axis;
+        }
+}
+
+TEST(Cap3d, CouplingErrorPicksTheCouplingInBothOrders)
+{
+    // ground values differ by far more than the couplings, which must not matter
+    EXPECT_NEAR(app::coupling_error_pct(pair(10, 200, 50), pair(80, 90, 40)), 25.0, 1e-12);
+    EXPECT_NEAR(app::coupling_error_pct(pair(80, 90, 40), pair(10, 200, 50)), 20.0, 1e-12);
+    EXPECT_EQ(app::coupling_error_pct(pair(10, 200, 48), pair(80, 90, 48)), 0.0);
+}
+
+TEST(Cap3d, CouplingErrorOfANonFiniteValueIsNotANumber)
+{
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    const double infinity = std::numeric_limits<double>::infinity();
+    EXPECT_TRUE(std::isnan(app::coupling_error_pct(pair(80, 90, nan), pair(80, 90, 40))));
+    EXPECT_TRUE(std::isnan(app::coupling_error_pct(pair(80, 90, 40), pair(80, 90, nan))));
+    EXPECT_TRUE(std::isnan(app::coupling_error_pct(pair(80, 90, infinity), pair(80, 90, 40))));
+    EXPECT_TRUE(std::isnan(app::coupling_error_pct(pair(80, 90, 40), pair(80, 90, infinity))));
+    EXPECT_TRUE(std::isnan(app::coupling_error_pct(pair(80, 90, 40), pair(80, 90, 0))));
+
+    const auto comparison = app::compare_crossover("x", pair(80, 90, nan), converged_reference(40, 0.1));
+    EXPECT_TRUE(std::isnan(comparison.error_pct));
+    ASSERT_EQ(comparison.failures.size(), 1u);
+    EXPECT_NE(comparison.failures[0].find("not finite"), std::string::npos);
+
+    const auto three = geometry::from_maxwell(Eigen::Matrix3d::Identity());
+    EXPECT_THROW(app::coupling_error_pct(three, pair(80, 90, 40)), std::invalid_argument);
+}
+
+TEST(Cap3d, ComparisonFailsOnAnUnconvergedOrLooseReference)
+{
+    // a fifth of the 5% bound is 1% of the coupling, 0.4 aF on 40 aF
+    const auto inside = app::compare_crossover("x", pair(80, 90, 41), converged_reference(40, 0.3999));
+    EXPECT_NEAR(inside.error_pct, 2.5, 1e-12);
+    EXPECT_TRUE(inside.failures.empty());
+
+    const auto past = app::compare_crossover("x", pair(80, 90, 41), converged_reference(40, 0.4001));
+    ASSERT_EQ(past.failures.size(), 1u);
+    EXPECT_NE(past.failures[0].find("above a fifth"), std::string::npos);
+
+    auto unconverged = converged_reference(40, 0.1);
+    unconverged.converged = false;
+    unconverged.shortfall = "mesh level 3 needs 9 nodes";
+    const auto flagged = app::compare_crossover("x", pair(80, 90, 41), unconverged);
+    ASSERT_EQ(flagged.failures.size(), 1u);
+    EXPECT_NE(flagged.failures[0].find("mesh level 3 needs 9 nodes"), std::string::npos);
+
+    auto no_estimate = converged_reference(40, 0.1);
+    no_estimate.coupling_error(0, 1) = std::numeric_limits<double>::quiet_NaN();
+    const auto broken = app::compare_crossover("x", pair(80, 90, 41), no_estimate);
+    ASSERT_EQ(broken.failures.size(), 1u);
+    EXPECT_NE(broken.failures[0].find("estimate is not finite"), std::string::npos);
 }
 
 TEST(Compare, ErrorsAgainstTheReference)
