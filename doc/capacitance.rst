@@ -542,6 +542,70 @@ l/h = 2 and of the Metal1 and Metal2 cross-over on the reduced stack.
      - 48.74 aF (482 panels, 6.3 s)
      -
 
+Three-dimensional finite-difference reference
+---------------------------------------------
+
+The 3D reference solves Laplace's equation by vertex-centred finite volumes and shares no code with the
+moment method. Conductors are axis-aligned boxes over the ground plane z = 0, in the same layered medium as
+a cross-section, and a box of zero size along any axis is rejected. The tensor mesh has lines on every
+conductor face, every dielectric interface and each wall. On level 0 the cells start at 0.05 of the
+structure's smallest dimension (the smallest size of a conductor along any axis, its height over ground,
+or the gap between two conductors, taken as the largest of their gaps along the axes) and grow by a
+factor of 2 away from the faces. Each further level bisects every cell. The permittivity is constant
+within each layer of cells, and the coupling of two neighbouring nodes is the flux through the dual face
+between them, so interfaces on mesh lines are exact. The side walls and the top are grounded. A vertical
+plane through the middle that maps every conductor onto itself makes every unit excitation symmetric, so
+only the side above the plane is solved, with a zero-flux wall on it, and every charge is doubled. The
+cross-over has two such planes and is solved as a quarter. A conductor face on a zero-flux wall is no edge,
+so no cells crowd at it.
+
+The free-node matrix is solved for each conductor at 1 V by Eigen's conjugate gradients on one thread,
+preconditioned by a modified incomplete Cholesky factor with no fill (the dropped fill is added to the
+diagonal, which keeps the row sums). Every solve must reach a relative residual of 1e-8 within 2000
+iterations, and a solve that does not is an error. A conductor's charge is the residual of the full
+equations summed over its nodes, which is exact for the discrete problem. Two plates that fill a box of
+zero-flux walls over two dielectric layers give the series capacitor to 1e-12, and a wire that runs
+between two zero-flux walls gives the 2D reference on the same mesh lines to 1e-10.
+
+The walls start two extents of the structure away (the larger of its spans in x and y and its top) and
+move out by doubling on mesh level 1 until every coupling changes by less than a quarter of the target,
+within four steps. On the widest box, levels are added until the last mesh change plus the last box
+change is below a fifth of the comparison bound for every coupling (for a lone conductor, its ground
+capacitance), which is 1% for the 5% bound. That sum is the reference's error estimate. It assumes that
+each bisection at least halves the error, and no extrapolation is used. On the Metal1 and Metal2
+cross-over the coupling fell from 49.776 aF on level 0 to 49.083 and 48.887 aF, changes in a ratio of
+3.5, and the box change fell by a factor of 4.0 per doubling. The level count is three, and a level whose
+mesh exceeds 2.5 million solved nodes is not solved. Reaching either limit leaves the result flagged as
+not converged, with the reason.
+
+The ``cap3d`` bench solves the cross-over of Metal1 over Metal2 at the minimum width on the reduced
+three-region medium by both methods and prints ``crossover_coupling_error_pct``, the difference of the
+moment method's coupling from the reference's in percent of the reference. It also prints the
+reference's coupling, its estimate, the solved nodes and the time. A reference that did not converge, an
+estimate above a fifth of the 5% bound, and any figure that is not finite make the bench exit non-zero.
+
+.. list-table:: ``blocknetcap cap3d``, Metal1 and Metal2 cross-over
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``crossover_coupling_error_pct``
+     - 0.295 (bound 5)
+   * - Moment method coupling
+     - 48.743 aF (482 panels, 7.1 s)
+   * - Reference coupling
+     - 48.887 aF, estimate 0.281 aF (0.57%)
+   * - Reference mesh
+     - 2,050,401 nodes on the quarter, 3 levels, walls 23.1 µm out
+   * - Reference time
+     - 25.9 s, at most 80 iterations per solve
+   * - Whole bench
+     - 35 s on one core
+
+The comparison covers the coupling of conductors in the middle region of a three-region medium. An error
+that moves only the far images of that stack, or only the images of a homogeneous medium, can stay below
+the bound.
+
 Cross-over study
 ----------------
 
