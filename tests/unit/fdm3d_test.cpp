@@ -306,6 +306,24 @@ TEST(Fdm3dConvergence, MeshLevelLimit)
     EXPECT_NE(short_of.shortfall.find("after 2 of 2 mesh levels"), std::string::npos) << short_of.shortfall;
 }
 
+TEST(Fdm3dConvergence, BoxStepLimit)
+{
+    // walls that start a quarter of the extent away need three doublings
+    auto options = quick();
+    options.first_box_distance = 0.25;
+    options.max_box_steps = 3;
+    const auto enough = fdm::solve(lone(), options);
+    ASSERT_TRUE(enough.converged) << enough.shortfall;
+    EXPECT_EQ(enough.box_steps, 3);
+
+    options.max_box_steps = 2;
+    const auto short_of = fdm::solve(lone(), options);
+    EXPECT_FALSE(short_of.converged);
+    EXPECT_EQ(short_of.box_steps, 2);
+    EXPECT_GT(short_of.ground_error(0), 0.04 * short_of.capacitance.ground(0));
+    EXPECT_NE(short_of.shortfall.find("2 of 2 box steps"), std::string::npos) << short_of.shortfall;
+}
+
 TEST(Fdm3dConvergence, NodeCap)
 {
     auto options = quick();
