@@ -1,5 +1,7 @@
 #include "fdm/fdm.hpp"
 
+#include "fdm/grading.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <limits>
@@ -14,12 +16,15 @@ namespace bnc::fdm {
 
 namespace {
 
+using grading::Grading;
+using grading::graded_lines;
+using grading::line_index;
+using grading::merge_um;
+using grading::number;
+
 using geometry::Capacitance;
 using geometry::Section;
 using geometry::Trace;
-
-// required lines closer than this are one line
-constexpr double merge_um = 1e-9;
 
 // share of the error budget that the box loop may use, the rest is left to the mesh
 constexpr double box_share = 0.25;
@@ -30,14 +35,6 @@ constexpr double vertical_run_share = 1e-4;
 
 constexpr int free_node = -1;
 constexpr int ground_node = -2;
-
-std::string number(double value)
-{
-    std::ostringstream text;
-    text.precision(12);
-    text << value;
-    return text.str();
-}
 
 [[noreturn]] void fail(const Section& section, const std::string& what)
 {
@@ -175,120 +172,6 @@ void cut_cell(const Mesh& mesh, const Outline& shape, int conductor, Side side, 
     cuts.push_back(std::move(cut));
 }
 
-// cell counts of a graded mesh: cells grow geometrically from the smallest size at the
-// nearest singular line, so the size grows linearly with the distance d from it and the
-// count of cells from that line is log(1 + (ratio - 1) d / smallest) / log(ratio)
-class Grading {
-public:
-    Grading(std::vector<double> singular, double smallest, double growth_ratio)
-        : singular_(std::move(singular)), smallest_(smallest), slope_(growth_ratio - 1),
-          log_ratio_(std::log(growth_ratio))
-    {
-        std::sort(singular_.begin(), singular_.end());
-        singular_.erase(std::unique(singular_.begin(), singular_.end()), singular_.end());
-        breaks_ = singular_;
-        for (std::size_t k = 0; k + 1 < singular_.size(); ++k)
-            breaks_.push_back(0.5 * (singular_[k] + singular_[k + 1]));
-        std::sort(breaks_.begin(), breaks_.end());
-    }
-
-    double count(double from, double to) const
-    {
-        double total = 0;
-        double start = from;
-        auto next = std::upper_bound(breaks_.begin(), breaks_.end(), from);
-        while (start < to) {
-            const double end = (next == breaks_.end()) ? to : std::min(*next, to);
-            total += piece(start, end);
-            start = end;
-            if (next != breaks_.end())
-                ++next;
-        }
-        return total;
-    }
-
-    // the point between from and to with the given count from `from`
-    double locate(double from, double to, double target) const
-    {
-        double low = from;
-        double high = to;
-        for (int step = 0; step < 200; ++step) {
-            const double middle = 0.5 * (low + high);
-            if (middle <= low || middle >= high)
-                break;
-            if (count(from, middle) < target)
-                low = middle;
-            else
-                high = middle;
-        }
-        return 0.5 * (low + high);
-    }
-
-private:
-    // a piece lies on one side of its nearest singular line
-    double piece(double start, double end) const
-    {
-        if (end <= start)
-            return 0;
-        const double middle = 0.5 * (start + end);
-        auto above = std::lower_bound(singular_.begin(), singular_.end(), middle);
-        double nearest;
-        if (above == singular_.end())
-            nearest = singular_.back();
-        else if (above == singular_.begin())
-            nearest = *above;
-        else
-            nearest = (*above - middle < middle - *(above - 1)) ? *above : *(above - 1);
-
-        const double near_distance = std::min(std::abs(start - nearest), std::abs(end - nearest));
-        return std::log1p(slope_ * (end - start) / (smallest_ + slope_ * near_distance)) / log_ratio_;
-    }
-
-    std::vector<double> singular_;
-    std::vector<double> breaks_;
-    double smallest_;
-    double slope_;
-    double log_ratio_;
-};
-
-std::vector<double> graded_lines(std::vector<double> required, const Grading& grading, int level)
-{
-    std::sort(required.begin(), required.end());
-    std::vector<double> kept;
-    for (double value : required)
-        if (kept.empty() || value - kept.back() > merge_um)
-            kept.push_back(value);
-
-    std::vector<double> coarse{kept.front()};
-    for (std::size_t k = 0; k + 1 < kept.size(); ++k) {
-        const double from = kept[k];
-        const double to = kept[k + 1];
-        const double cells = grading.count(from, to);
-        const int count = std::max(1, static_cast<int>(std::ceil(cells - 1e-9)));
-        for (int m = 1; m < count; ++m)
-            coarse.push_back(grading.locate(from, to, cells * m / count));
-        coarse.push_back(to);
-    }
-
-    const int parts = 1 << level;
-    std::vector<double> lines{coarse.front()};
-    for (std::size_t k = 0; k + 1 < coarse.size(); ++k) {
-        const double from = coarse[k];
-        const double width = coarse[k + 1] - from;
-        for (int m = 1; m < parts; ++m)
-            lines.push_back(from + width * m / parts);
-        lines.push_back(coarse[k + 1]);
-    }
-    return lines;
-}
-
-int line_index(const std::vector<double>& lines, double value)
-{
-    auto above = std::lower_bound(lines.begin(), lines.end(), value - merge_um);
-    if (above == lines.end() || std::abs(*above - value) > merge_um)
-        throw Error("fdm: no mesh line at " + number(value) + " um");
-    return static_cast<int>(above - lines.begin());
-}
 
 double permittivity_at(const Section& section, double y)
 {
@@ -484,15 +367,15 @@ Capacitance solve_mesh(const Section& section, const Box& box, const Mesh& mesh)
     std::vector<Cut> cuts;
     for (int k = 0; k < conductors; ++k) {
         const Outline& shape = shapes[k];
-        const int left = line_index(mesh.x_um, shape.left);
-        const int right = line_index(mesh.x_um, shape.right);
-        const int bottom = line_index(mesh.y_um, shape.bottom);
-        const int top = line_index(mesh.y_um, shape.top);
+        const int left = line_index(mesh.x_um, shape.left, "");
+        const int right = line_index(mesh.x_um, shape.right, "");
+        const int bottom = line_index(mesh.y_um, shape.bottom, "");
+        const int top = line_index(mesh.y_um, shape.top, "");
         int top_left = left;
         int top_right = right;
         if (shape.slanted()) {
-            top_left = line_index(mesh.x_um, shape.left + shape.run);
-            top_right = line_index(mesh.x_um, shape.right - shape.run);
+            top_left = line_index(mesh.x_um, shape.left + shape.run, "");
+            top_right = line_index(mesh.x_um, shape.right - shape.run, "");
         }
 
         for (int j = bottom; j <= top; ++j) {

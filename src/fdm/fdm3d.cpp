@@ -1,5 +1,7 @@
 #include "fdm/fdm3d.hpp"
 
+#include "fdm/grading.hpp"
+
 #include <algorithm>
 #include <climits>
 #include <cmath>
@@ -15,8 +17,11 @@ namespace bnc::fdm {
 
 namespace {
 
-// required lines closer than this are one line
-constexpr double merge_um = 1e-9;
+using grading::Grading;
+using grading::graded_lines;
+using grading::line_index;
+using grading::merge_um;
+using grading::number;
 
 // share of the error budget that the box loop may use, the rest is left to the mesh
 constexpr double box_share = 0.25;
@@ -29,14 +34,6 @@ constexpr int ground_node = -2;
 
 const char* const axis_name[3] = {"x", "y", "z"};
 
-std::string number(double value)
-{
-    std::ostringstream text;
-    text.precision(12);
-    text << value;
-    return text.str();
-}
-
 [[noreturn]] void fail(const Structure3d& structure, const std::string& what)
 {
     throw Error("fdm3d: structure '" + structure.name + "': " + what);
@@ -48,113 +45,6 @@ std::string conductor_name(const Structure3d& structure, std::size_t index)
     return "conductor " + std::to_string(index) + (name.empty() ? "" : " (" + name + ")");
 }
 
-// cells grow geometrically from the smallest size at the nearest edge line, so the size grows
-// linearly with the distance d from it and the count of cells from that line is
-// log(1 + (ratio - 1) d / smallest) / log(ratio). without edge lines every cell is the smallest
-class Grading {
-public:
-    Grading(std::vector<double> edges, double smallest, double growth_ratio)
-        : edges_(std::move(edges)), smallest_(smallest), slope_(growth_ratio - 1), log_ratio_(std::log(growth_ratio))
-    {
-        std::sort(edges_.begin(), edges_.end());
-        edges_.erase(std::unique(edges_.begin(), edges_.end()), edges_.end());
-        breaks_ = edges_;
-        for (std::size_t k = 0; k + 1 < edges_.size(); ++k)
-            breaks_.push_back(0.5 * (edges_[k] + edges_[k + 1]));
-        std::sort(breaks_.begin(), breaks_.end());
-    }
-
-    double count(double from, double to) const
-    {
-        if (edges_.empty())
-            return (to - from) / smallest_;
-        double total = 0;
-        double start = from;
-        auto next = std::upper_bound(breaks_.begin(), breaks_.end(), from);
-        while (start < to) {
-            const double end = (next == breaks_.end()) ? to : std::min(*next, to);
-            total += piece(start, end);
-            start = end;
-            if (next != breaks_.end())
-                ++next;
-        }
-        return total;
-    }
-
-    // the point between from and to with the given count from `from`
-    double locate(double from, double to, double target) const
-    {
-        double low = from;
-        double high = to;
-        for (int step = 0; step < 200; ++step) {
-            const double middle = 0.5 * (low + high);
-            if (middle <= low || middle >= high)
-                break;
-            if (count(from, middle) < target)
-                low = middle;
-            else
-                high = middle;
-        }
-        return 0.5 * (low + high);
-    }
-
-private:
-    // a piece lies on one side of its nearest edge line
-    double piece(double start, double end) const
-    {
-        if (end <= start)
-            return 0;
-        const double middle = 0.5 * (start + end);
-        auto above = std::lower_bound(edges_.begin(), edges_.end(), middle);
-        double nearest;
-        if (above == edges_.end())
-            nearest = edges_.back();
-        else if (above == edges_.begin())
-            nearest = *above;
-        else
-            nearest = (*above - middle < middle - *(above - 1)) ? *above : *(above - 1);
-
-        const double near_distance = std::min(std::abs(start - nearest), std::abs(end - nearest));
-        return std::log1p(slope_ * (end - start) / (smallest_ + slope_ * near_distance)) / log_ratio_;
-    }
-
-    std::vector<double> edges_;
-    std::vector<double> breaks_;
-    double smallest_;
-    double slope_;
-    double log_ratio_;
-};
-
-std::vector<double> graded_lines(std::vector<double> required, const Grading& grading, int level)
-{
-    std::sort(required.begin(), required.end());
-    std::vector<double> kept;
-    for (double value : required)
-        if (kept.empty() || value - kept.back() > merge_um)
-            kept.push_back(value);
-
-    std::vector<double> coarse{kept.front()};
-    for (std::size_t k = 0; k + 1 < kept.size(); ++k) {
-        const double from = kept[k];
-        const double to = kept[k + 1];
-        const double cells = grading.count(from, to);
-        const int count = std::max(1, static_cast<int>(std::ceil(cells - 1e-9)));
-        for (int m = 1; m < count; ++m)
-            coarse.push_back(grading.locate(from, to, cells * m / count));
-        coarse.push_back(to);
-    }
-
-    const int parts = 1 << level;
-    std::vector<double> lines{coarse.front()};
-    for (std::size_t k = 0; k + 1 < coarse.size(); ++k) {
-        const double from = coarse[k];
-        const double width = coarse[k + 1] - from;
-        for (int m = 1; m < parts; ++m)
-            lines.push_back(from + width * m / parts);
-        lines.push_back(coarse[k + 1]);
-    }
-    return lines;
-}
 
 // modified incomplete Cholesky with no fill, M = (D + L) D^-1 (D + L^T) with L the strict lower
 // triangle of A. on a seven-point stencil in node order the fill falls outside the pattern, so
@@ -266,14 +156,6 @@ private:
     std::vector<double> pivot_;
     Eigen::ComputationInfo info_ = Eigen::Success;
 };
-
-int line_index(const std::vector<double>& lines, double value, int axis)
-{
-    auto above = std::lower_bound(lines.begin(), lines.end(), value - merge_um);
-    if (above == lines.end() || std::abs(*above - value) > merge_um)
-        throw Error("fdm3d: no mesh line at " + std::string(axis_name[axis]) + " = " + number(value) + " um");
-    return static_cast<int>(above - lines.begin());
-}
 
 double permittivity_at(const Structure3d& structure, double z)
 {
@@ -499,8 +381,8 @@ MeshSolve3d solve_mesh(const Structure3d& structure, const Box3d& box, const Mes
         const Block3d& block = structure.conductors[c];
         Range& range = ranges[c];
         for (int axis = 0; axis < 3; ++axis) {
-            range.first[axis] = line_index(mesh.lines_um[axis], block.low_um[axis], axis);
-            range.last[axis] = line_index(mesh.lines_um[axis], block.high_um[axis], axis);
+            range.first[axis] = line_index(mesh.lines_um[axis], block.low_um[axis], std::string(axis_name[axis]) + " = ");
+            range.last[axis] = line_index(mesh.lines_um[axis], block.high_um[axis], std::string(axis_name[axis]) + " = ");
         }
         for (int k = range.first[2]; k <= range.last[2]; ++k)
             for (int j = range.first[1]; j <= range.last[1]; ++j)
