@@ -167,6 +167,20 @@ std::vector<Crossover> kit_crossovers(const kit::Stack& stack)
     return result;
 }
 
+Crossover thick_crossover()
+{
+    Crossover crossover;
+    crossover.name = "thesis_w2_h1_s1";
+    crossover.medium = {{0.0, infinity, 1.0}};
+    crossover.width_um = 2.0;
+    crossover.length_um = 10.0;
+    crossover.lower_bottom_um = 1.0;
+    crossover.lower_thickness_um = 1.0;
+    crossover.upper_bottom_um = 3.0;
+    crossover.upper_thickness_um = 1.0;
+    return crossover;
+}
+
 std::vector<Crossover> thesis_crossovers()
 {
     std::vector<Crossover> result;

@@ -61,6 +61,10 @@ CrossoverComparison compare_crossover(const std::string& name, const geometry::C
 // the cross-over on every pair of adjacent kit metals at minimum width, length five times it
 std::vector<Crossover> kit_crossovers(const kit::Stack& stack);
 
+// a cross-over of the thesis's Table 3.4 in one medium of unit permittivity: w/t = 2, h/t = 1 and
+// s/t = 1 with t = 1 um, both lines 10 um long, so the ground plane's own image enters its coupling
+Crossover thick_crossover();
+
 // the thin cross-overs of the thesis on interconnect capacitance, Table 2.4 (w/h1 = 1, h2/h1 = 2)
 std::vector<Crossover> thesis_crossovers();
 

@@ -264,6 +264,11 @@ int main(int argc, char** argv)
             const auto [metal, metal_seconds] = timed([&] { return mom::solve_3d(app::crossover_structure(kit_pair)); });
             const auto [reference, reference_seconds] = timed([&] { return fdm::solve(app::crossover_blocks(kit_pair)); });
             const auto comparison = app::compare_crossover(kit_pair.name, metal.capacitance, reference);
+            const auto thick = app::thick_crossover();
+            const auto [thick_mom, thick_mom_seconds] = timed([&] { return mom::solve_3d(app::crossover_structure(thick)); });
+            const auto [thick_reference, thick_reference_seconds] =
+                timed([&] { return fdm::solve(app::crossover_blocks(thick)); });
+            const auto thick_comparison = app::compare_crossover(thick.name, thick_mom.capacitance, thick_reference);
 
             const double thesis_unit = geometry::vacuum_permittivity_af_per_um * thesis.medium.front().relative_permittivity;
             const std::string pair = "crossover_" + kit_pair.name;
@@ -282,17 +287,30 @@ int main(int argc, char** argv)
             std::cout << pair << "_fd_error_af = " << figure(reference.coupling_error(0, 1)) << "\n";
             std::cout << pair << "_fd_nodes = " << reference.nodes << "\n";
             std::cout << pair << "_fd_seconds = " << figure(reference_seconds) << "\n";
+            std::cout << "crossover_homogeneous_coupling_error_pct = " << figure(thick_comparison.error_pct) << "\n";
+            std::cout << "crossover_" << thick.name << "_coupling_af = " << figure(thick_mom.capacitance.coupling(0, 1))
+                      << "\n";
+            std::cout << "crossover_" << thick.name << "_fd_coupling_af = "
+                      << figure(thick_reference.capacitance.coupling(0, 1)) << "\n";
+            std::cout << "crossover_" << thick.name << "_fd_error_af = " << figure(thick_reference.coupling_error(0, 1))
+                      << "\n";
+            std::cout << "crossover_" << thick.name << "_seconds = " << figure(thick_mom_seconds) << "\n";
+            std::cout << "crossover_" << thick.name << "_fd_seconds = " << figure(thick_reference_seconds) << "\n";
             std::cerr << "cube " << cube_seconds << " s, long wire " << wire_seconds << " s, thesis cross-over "
                       << thin_seconds << " s\n";
             std::cerr << kit_pair.name << " reference: " << reference.mesh_levels << " mesh levels, " << reference.box_steps
                       << " box steps, walls " << reference.box_distance_um << " um out, " << reference.mirrors
                       << " mirror planes, at most " << reference.iterations << " iterations\n";
-            for (const auto& failure : comparison.failures)
-                std::cerr << "blocknetcap: cap3d: " << failure << "\n";
+            for (const auto* one : {&comparison, &thick_comparison})
+                for (const auto& failure : one->failures)
+                    std::cerr << "blocknetcap: cap3d: " << failure << "\n";
             const bool finite = std::isfinite(cube.ratio) && std::isfinite(wire.ratio)
                                 && std::isfinite(thin.capacitance.coupling(0, 1))
-                                && std::isfinite(metal.capacitance.coupling(0, 1)) && std::isfinite(comparison.error_pct);
-            return finish_output() == 0 && finite && comparison.failures.empty() ? 0 : 1;
+                                && std::isfinite(metal.capacitance.coupling(0, 1)) && std::isfinite(comparison.error_pct)
+                                && std::isfinite(thick_comparison.error_pct);
+            return finish_output() == 0 && finite && comparison.failures.empty() && thick_comparison.failures.empty()
+                       ? 0
+                       : 1;
         }
 
         if (study->parsed()) {

@@ -99,6 +99,19 @@ TEST(Cap3d, CrossoverBlocksFollowTheDescription)
         }
 }
 
+TEST(Cap3d, ThickCrossoverIsTable34InOneMedium)
+{
+    // w/t = 2, h/t = 1, s/t = 1 with t = 1 um: the gap runs from the lower top at 2 um to 3 um
+    const auto thick = app::thick_crossover();
+    ASSERT_EQ(thick.medium.size(), 1u);
+    EXPECT_EQ(thick.medium[0].relative_permittivity, 1.0);
+    EXPECT_EQ(thick.width_um / thick.lower_thickness_um, 2.0);
+    EXPECT_EQ(thick.lower_bottom_um / thick.lower_thickness_um, 1.0);
+    EXPECT_EQ(thick.upper_bottom_um - thick.lower_bottom_um - thick.lower_thickness_um, 1.0);
+    EXPECT_EQ(thick.upper_thickness_um, thick.lower_thickness_um);
+    EXPECT_EQ(thick.length_um, 5 * thick.width_um);
+}
+
 TEST(Cap3d, CouplingErrorPicksTheCouplingInBothOrders)
 {
     // ground values differ by far more than the couplings, which must not matter
