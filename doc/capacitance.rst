@@ -515,7 +515,8 @@ Refinement stops when every coupling capacitance (or the ground capacitance of a
 by less than 0.5% between levels. Six levels without that, or a level needing more than 6000 panels, are
 an error.
 
-The ``cap3d`` bench holds two figures to the specification's rows. The capacitance of a free unit cube is
+The ``cap3d`` bench holds two figures to the specification's locked rows, and two cross-over couplings to
+the project's rows against the 3D reference below. The capacitance of a free unit cube is
 0.66068 times :math:`4\pi\varepsilon_0` times its edge. Since the moment method gives a lower bound,
 ``cube_ratio`` may not exceed 1. The refinement converges geometrically from below and stops once a level
 changes the value by less than 0.5%, which leaves about one last change below the limit, so the row's lower
@@ -578,13 +579,17 @@ cross-over the coupling fell from 49.776 aF on level 0 to 49.083 and 48.887 aF, 
 mesh exceeds 2.5 million solved nodes is not solved. Reaching either limit leaves the result flagged as
 not converged, with the reason.
 
-The ``cap3d`` bench solves the cross-over of Metal1 over Metal2 at the minimum width on the reduced
-three-region medium by both methods and prints ``crossover_coupling_error_pct``, the difference of the
-moment method's coupling from the reference's in percent of the reference. It also prints the
+The ``cap3d`` bench solves two cross-overs by both methods. The first is Metal1 over Metal2 at the
+minimum width on the reduced three-region medium (``crossover_coupling_error_pct``). The second is a
+thick cross-over of the thesis's Table 3.4 in one medium of unit permittivity, w/t = 2, h/t = 1 and
+s/t = 1 with t = 1 µm and lines 10 µm long (``crossover_homogeneous_coupling_error_pct``), whose coupling
+takes the ground plane's own image, which the first cross-over never sees because its conductors lie in
+the middle region. Each figure is the difference of the moment method's coupling from the reference's in
+percent of the reference, held to 5% by a row of ``signoff/blocknetcap.toml``. The bench also prints each
 reference's coupling, its estimate, the solved nodes and the time. A reference that did not converge, an
 estimate above a fifth of the 5% bound, and any figure that is not finite make the bench exit non-zero.
 
-.. list-table:: ``blocknetcap cap3d``, Metal1 and Metal2 cross-over
+.. list-table:: ``blocknetcap cap3d``, 2026-12-20, both cross-overs against the 3D reference
    :header-rows: 1
 
    * - Figure
@@ -599,12 +604,20 @@ estimate above a fifth of the 5% bound, and any figure that is not finite make t
      - 2,050,401 nodes on the quarter, 3 levels, walls 23.1 µm out
    * - Reference time
      - 25.9 s, at most 80 iterations per solve
+   * - ``crossover_homogeneous_coupling_error_pct``
+     - 0.452 (bound 5)
+   * - Moment method coupling, thick cross-over
+     - 153.82 aF (3.0 s)
+   * - Reference coupling, thick cross-over
+     - 154.52 aF, estimate 1.24 aF (0.80%), 12.9 s
    * - Whole bench
-     - 35 s on one core
+     - 49 s on one core
 
-The comparison covers the coupling of conductors in the middle region of a three-region medium. An error
-that moves only the far images of that stack, or only the images of a homogeneous medium, can stay below
-the bound.
+With the ground plane's generation-0 image left out of the moment method's near kernel, a trial edit
+that was not kept, the thick cross-over's figure went to 37.1% and ``long_wire_ratio`` to 0.522. An error
+that moves only the far images of the three-region stack can stay below the bound: dropping or doubling
+the tabulated far images moved the Metal1 and Metal2 figure to 2.08% and 1.44% only, because on that
+stack they carry about 1.8% of the coupling.
 
 Cross-over study
 ----------------

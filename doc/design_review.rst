@@ -153,6 +153,21 @@ finding, and that part stands in ``signoff/pending``.
      - No fix: such a stack is rejected with a message naming the layers, since the Green's functions take
        one half-space above the middle region.
      - ``StackReduction.MiddleRegionNeedsExactlyOneLayerAbove``.
+   * - R16
+     - Nothing independent held the 3D coupling of two crossing wires. A wrong image term for unequal
+       source and field heights could double it: the unit cube has one conductor and no layers, the
+       long-wire limit has source and field on one wire, and the fit of Eq. 3.13 is measured against the
+       same moment-method data.
+     - serious
+     - A 3D finite-volume reference that shares no code with the moment method. ``cap3d`` holds the
+       coupling of the Metal1 over Metal2 cross-over on the reduced stack and of a thick homogeneous
+       cross-over over the ground plane to it at 5%, and fails when the reference does not converge.
+     - ``crossover_coupling_error`` (0.29%) and ``crossover_homogeneous_coupling_error`` (0.45%) in
+       ``signoff/blocknetcap.toml``; ``Fdm3dPlates.SeriesLayersGiveTheOneDimensionalCapacitor``,
+       ``Fdm3dWire.LongWireAgainstTheSectionPerLength``,
+       ``Cap3d.ComparisonFailsOnAnUnconvergedOrLooseReference``. A kernel of pairs on different
+       conductors scaled by 1.1 gave 11.6%, and the ground image left out gave 37.1%. Errors in the far
+       images of the three-region stack alone stay below the bound (2.1% when dropped).
    * - T1
      - sg13g2_dfrbp_1 Q into a second dfrbp_1's D pin, clock slew 0.0966 ns, slow corner, 1 µm wire:
        OpenSTA with the kit's Liberty gives 0.3198 ns and ngspice 0.2894 ns, +10.5%, because the kit's
