@@ -2,7 +2,9 @@
 
 #include <cmath>
 #include <iostream>
+#include <fstream>
 #include <limits>
+#include <mutex>
 #include <sstream>
 #include <stdexcept>
 
@@ -59,7 +61,8 @@ Crossover crossover_of_point(const kit::Stack& stack, const formula::Point& poin
 
 std::vector<formula::CrossoverRow> solve_crossover_rows(const kit::Stack& stack,
                                                         const std::vector<formula::Point>& training,
-                                                        const std::vector<formula::Point>& validation, int jobs)
+                                                        const std::vector<formula::Point>& validation, int jobs,
+                                                        const std::filesystem::path& journal)
 {
     std::vector<formula::CrossoverRow> rows;
     for (const auto& point : training)
@@ -67,8 +70,37 @@ std::vector<formula::CrossoverRow> solve_crossover_rows(const kit::Stack& stack,
     for (const auto& point : validation)
         rows.push_back({"validation", point});
 
+    // a journal cut off before its first row holds only its two head lines
+    std::vector<formula::CrossoverRow> journalled;
+    if (std::filesystem::exists(journal)) {
+        std::ifstream in(journal);
+        std::string line;
+        int lines = 0;
+        while (std::getline(in, line))
+            ++lines;
+        if (lines > 2)
+            journalled = formula::read_crossover_table(journal);
+    }
+    std::vector<bool> done(rows.size(), false);
+    for (std::size_t i = 0; i < rows.size(); ++i)
+        for (const auto& old : journalled)
+            if (old.set == rows[i].set && formula::shared_points({old.point}, {rows[i].point}).size() == 1
+                && old.point.name == rows[i].point.name) {
+                rows[i] = old;
+                done[i] = true;
+            }
+    if (journalled.empty()) {
+        std::ofstream start(journal, std::ios::trunc);
+        start << formula::crossover_table_csv({}, "blocknetcap crossover-table (journal)");
+        if (!start)
+            throw std::runtime_error("cross-over table: cannot write the journal " + journal.string());
+    }
+
+    std::mutex guard;
     const auto failures = geometry::for_each_index(rows.size(), jobs, [&](std::size_t i) {
-        formula::CrossoverRow& row = rows[i];
+        if (done[i])
+            return;
+        formula::CrossoverRow row = rows[i];
         const Crossover crossover = crossover_of_point(stack, row.point);
         const auto result = mom::solve_3d(crossover_structure(crossover));
         row.upper_thickness_um = crossover.upper_thickness_um;
@@ -80,11 +112,24 @@ std::vector<formula::CrossoverRow> solve_crossover_rows(const kit::Stack& stack,
         row.last_change_pct = 100.0 * result.last_change;
         if (!std::isfinite(row.coupling) || !(row.coupling > 0))
             throw std::runtime_error("coupling " + shortest(row.coupling_af) + " aF");
+
+        const std::lock_guard<std::mutex> lock(guard);
+        rows[i] = row;
+        const std::string text = formula::crossover_table_csv({row}, "");
+        std::ofstream out(journal, std::ios::app);
+        out << text.substr(text.find('\n', text.find('\n') + 1) + 1);
+        if (!out)
+            throw std::runtime_error("cannot append to the journal " + journal.string());
         std::cerr << row.point.name << ": " << shortest(row.coupling_af) << " aF, " << row.panels << " panels\n";
     });
+
+    std::string failed;
     for (std::size_t i = 0; i < failures.size(); ++i)
         if (!failures[i].empty())
-            throw std::runtime_error("cross-over table: " + rows[i].point.name + ": " + failures[i]);
+            failed += "\n  " + rows[i].point.name + ": " + failures[i];
+    if (!failed.empty())
+        throw std::runtime_error("cross-over table: these points failed, and the solved ones are kept in "
+                                 + journal.string() + ":" + failed);
     return rows;
 }
 

@@ -380,13 +380,15 @@ int main(int argc, char** argv)
         if (crossover_table->parsed()) {
             const auto loaded = kit_choice.load();
             const auto validation = formula::read_points(formula::default_crossover_heldout_file());
+            const std::filesystem::path journal = crossover_table_output + ".journal";
             const auto rows = app::solve_crossover_rows(loaded, formula::crossover_training_points(loaded), validation,
-                                                        jobs);
+                                                        jobs, journal);
             std::ofstream file(crossover_table_output);
             file << formula::crossover_table_csv(rows, "blocknetcap crossover-table --output " + crossover_table_output);
             file.close();
             if (!file)
                 throw std::runtime_error("cannot write " + crossover_table_output);
+            std::filesystem::remove(journal);
             std::cout << crossover_table_output << "\n";
             return finish_output();
         }

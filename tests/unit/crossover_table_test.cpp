@@ -1,10 +1,13 @@
 #include <gtest/gtest.h>
 
+#include <filesystem>
+#include <fstream>
 #include <limits>
 #include <stdexcept>
 #include <string>
 
 #include "app/crossover_table.hpp"
+#include "geometry/capacitance.hpp"
 #include "kit/itf.hpp"
 
 using namespace bnc;
@@ -56,4 +59,42 @@ TEST(CrossoverTable, PointOffTheStackFails)
     } catch (const std::runtime_error& error) {
         EXPECT_NE(std::string(error.what()).find("but the stack gives"), std::string::npos) << error.what();
     }
+}
+
+TEST(CrossoverTable, JournalledRowIsTakenAndNotSolvedAgain)
+{
+    const auto& stack = kit_stack();
+    const auto point = formula::crossover_training(stack, "TopMetal1_TopMetal2").back();
+    formula::CrossoverRow row{"training", point, 3.0, 5 * point.width_um, 1234.5, 0, 10, 2, 0.25};
+    row.coupling = row.coupling_af / (geometry::vacuum_permittivity_af_per_um * point.thickness_um);
+
+    // a solve of this point takes minutes, so a result within the test's time is the journal's
+    const auto journal = std::filesystem::temp_directory_path() / "crossover_table_journal_test.csv";
+    {
+        std::ofstream out(journal);
+        out << formula::crossover_table_csv({row}, "crossover_table_tests");
+    }
+    const auto rows = app::solve_crossover_rows(stack, {point}, {}, 1, journal);
+    std::filesystem::remove(journal);
+    ASSERT_EQ(rows.size(), 1u);
+    EXPECT_EQ(rows.front().coupling_af, 1234.5);
+    EXPECT_EQ(rows.front().panels, 10);
+}
+
+TEST(CrossoverTable, GarbledJournalFails)
+{
+    const auto& stack = kit_stack();
+    const auto point = formula::crossover_training(stack, "Metal2_Metal3").front();
+    const auto journal = std::filesystem::temp_directory_path() / "crossover_table_garbled_journal.csv";
+    {
+        std::ofstream out(journal);
+        out << formula::crossover_table_csv({}, "crossover_table_tests") << "training,x,y\n";
+    }
+    try {
+        app::solve_crossover_rows(stack, {point}, {}, 1, journal);
+        ADD_FAILURE() << "a garbled journal was read";
+    } catch (const formula::FitError& error) {
+        EXPECT_NE(std::string(error.what()).find("expected 14 fields"), std::string::npos) << error.what();
+    }
+    std::filesystem::remove(journal);
 }
