@@ -80,6 +80,7 @@ public:
         const int* rows = rows_;
         const double* values = values_;
         pivot_.assign(n, 0);
+        m_isInitialized = false;
         // the coupling of each node to the nodes after it, summed
         std::vector<double> upper_sum(n, 0);
         for (int column = 0; column < n; ++column)
@@ -114,6 +115,8 @@ public:
             }
             pivot_[column] = pivot;
         }
+        // the base class's solve asserts this flag, which only a build without NDEBUG checks
+        m_isInitialized = true;
         return *this;
     }
 
