@@ -1,9 +1,10 @@
 BUILD ?= build
+CHECK_BUILD ?= build-check
 JOBS ?= $(shell nproc)
 PACKAGES = cmake g++ make patch libeigen3-dev libgtest-dev libtomlplusplus-dev libcli11-dev
 BLOCKNETCAP = $(BUILD)/src/app/blocknetcap
 
-.PHONY: all deps build run test unit signoff clean
+.PHONY: all deps build check run test unit signoff clean
 
 all: build
 
@@ -19,12 +20,29 @@ deps:
 	fi
 
 # a build folder copied along with the tree belongs to the old path and is made again
-build:
-	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(BUILD)/CMakeCache.txt; then \
-		echo "$(BUILD) was configured for another tree, so it is made again"; rm -rf $(BUILD); \
+define fresh_folder
+	@if [ -f $(1)/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(1)/CMakeCache.txt; then \
+		echo "$(1) was configured for another tree, so it is made again"; rm -rf $(1); \
 	fi
+endef
+
+build:
+	$(call fresh_folder,$(BUILD))
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
+
+# the unit tests again with assertions on, under AddressSanitizer and UndefinedBehaviorSanitizer;
+# every report ends its process with an error, and -O1 keeps the run short
+SANITIZE = -fsanitize=address,undefined -fno-sanitize-recover=all -fno-omit-frame-pointer
+SANITIZER_OPTIONS = ASAN_OPTIONS=detect_leaks=1:check_initialization_order=1:strict_init_order=1 \
+	UBSAN_OPTIONS=print_stacktrace=1 LSAN_OPTIONS=suppressions=$(CURDIR)/tests/sanitizer/lsan.supp
+
+check:
+	$(call fresh_folder,$(CHECK_BUILD))
+	cmake -S . -B $(CHECK_BUILD) -DCMAKE_BUILD_TYPE=Debug -DCMAKE_CXX_FLAGS_DEBUG="-O1 -g" \
+		-DCMAKE_CXX_FLAGS="$(SANITIZE)" -DCMAKE_EXE_LINKER_FLAGS="$(SANITIZE)"
+	cmake --build $(CHECK_BUILD) -j $(JOBS)
+	$(SANITIZER_OPTIONS) ctest --test-dir $(CHECK_BUILD) -j $(JOBS) --output-on-failure
 
 run: deps build
 	$(BLOCKNETCAP) table
@@ -35,7 +53,7 @@ unit: build
 signoff: build
 	signoff run signoff/blocknetcap.toml
 
-test: unit signoff
+test: unit check signoff
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(CHECK_BUILD)
