@@ -633,6 +633,22 @@ TEST(Generator, QuotesLayerNames)
     EXPECT_EQ(sections[0].name, "s01_Metal\"2\\b_n1");
 }
 
+TEST(Generator, EscapesControlCharactersInNames)
+{
+    // 0x10 has a low nibble of 0, and 0x1f and 0x7f one of 15
+    const std::string layer = std::string("Metal\x01\x09\x10\x1f\x7f") + "2";
+    kit::Stack stack = test_stack();
+    layer_named(stack, "Metal2").name = layer;
+    const std::string text = geometry::generate_sections(stack, options_for({layer}, 2), "g");
+    EXPECT_NE(text.find("name = \"s01_Metal\\u0001\\u0009\\u0010\\u001F\\u007F2_n1\""), std::string::npos) << text;
+
+    const auto sections = geometry::read_sections(write_temporary("sections_control.toml", text), stack);
+    ASSERT_EQ(sections.size(), 2u);
+    EXPECT_EQ(sections[0].name, "s01_" + layer + "_n1");
+    EXPECT_EQ(sections[1].name, "s02_" + layer + "_n2");
+    EXPECT_EQ(sections[0].traces.at(0).layer, layer);
+}
+
 TEST(Generator, KitStackTextReadsBack)
 {
     const kit::Stack stack = kit::read_itf(kit::itf_path(std::string(kit::default_kit)));

@@ -228,6 +228,17 @@ TEST(Excitation, TwoConductorsUseOppositePotentials)
     EXPECT_NEAR(result.ground(1), 13.0, 1e-12);
 }
 
+TEST(Excitation, PatternsHaveOneRowPerConductor)
+{
+    for (int n = 1; n <= 10; ++n)
+        EXPECT_EQ(mom::even_odd_patterns(n).rows(), n) << "n = " << n;
+
+    const Eigen::MatrixXd two = mom::even_odd_patterns(2);
+    ASSERT_EQ(two.rows(), 2);
+    ASSERT_EQ(two.cols(), 2);
+    EXPECT_EQ(two, (Eigen::Matrix2d() << 1, 1, 1, -1).finished());
+}
+
 TEST(Excitation, FourConductorsUseSeparateEquations)
 {
     // the summed equations of the general rule are dependent for four conductors
@@ -519,6 +530,20 @@ TEST(GreenFunction, KernelOfThreeLayersReducesToTwo)
     auto two_panels = mom::make_panels(section, 3.0);
     const Eigen::MatrixXd two = mom::kernel_matrix(two_panels, mom::Layers::of(section), {});
     EXPECT_LT((three - two).cwiseAbs().maxCoeff(), 1e-8 * two.cwiseAbs().maxCoeff());
+}
+
+TEST(ImageSeries, RemainingAmplitudeOfTheFirstGenerations)
+{
+    // Going up, both interfaces reflect 1/3 and transmit 4/3, and coming down to 1 um a wave is
+    // reflected by -1/3 and transmitted by 2/3. The source and its ground image start the same
+    // waves with opposite signs, and the waves that enter the air make no later generation.
+    //   g = 0: 2 (1/3 + 4/3) at 1 um
+    //   g = 1: 2 (1/9 + 4/9) back from the ground at 1 um, 2 (4/9 + 16/9) at 2 um
+    //   g = 2: 2 (1/27 + 4/27) at 1 um, 2 (4/27 + 16/27) at 2 um, 2 (4/27 + 8/27) down at 1 um
+    mom::ImageSeries series(mom::Layers{{1.0, 2.0}, {4.0, 2.0, 1.0}}, 0);
+    EXPECT_NEAR(series.remaining_amplitude(0), 10.0 / 3, 1e-13);
+    EXPECT_NEAR(series.remaining_amplitude(1), 50.0 / 9, 1e-13);
+    EXPECT_NEAR(series.remaining_amplitude(2), 74.0 / 27, 1e-13);
 }
 
 TEST(GreenFunction, GenerationCountJustPastItsLimitFails)
