@@ -62,7 +62,8 @@ Crossover crossover_of_point(const kit::Stack& stack, const formula::Point& poin
 std::vector<formula::CrossoverRow> solve_crossover_rows(const kit::Stack& stack,
                                                         const std::vector<formula::Point>& training,
                                                         const std::vector<formula::Point>& validation, int jobs,
-                                                        const std::filesystem::path& journal)
+                                                        const std::filesystem::path& journal,
+                                                        const mom::Options3d& options)
 {
     std::vector<formula::CrossoverRow> rows;
     for (const auto& point : training)
@@ -102,7 +103,7 @@ std::vector<formula::CrossoverRow> solve_crossover_rows(const kit::Stack& stack,
             return;
         formula::CrossoverRow row = rows[i];
         const Crossover crossover = crossover_of_point(stack, row.point);
-        const auto result = mom::solve_3d(crossover_structure(crossover));
+        const auto result = mom::solve_3d(crossover_structure(crossover), options);
         row.upper_thickness_um = crossover.upper_thickness_um;
         row.length_um = crossover.length_um;
         row.coupling_af = result.capacitance.coupling(0, 1);

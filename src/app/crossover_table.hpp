@@ -20,6 +20,7 @@ Crossover crossover_of_point(const kit::Stack& stack, const formula::Point& poin
 std::vector<formula::CrossoverRow> solve_crossover_rows(const kit::Stack& stack,
                                                         const std::vector<formula::Point>& training,
                                                         const std::vector<formula::Point>& validation, int jobs,
-                                                        const std::filesystem::path& journal);
+                                                        const std::filesystem::path& journal,
+                                                        const mom::Options3d& options = {});
 
 }

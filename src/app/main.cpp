@@ -150,6 +150,11 @@ int main(int argc, char** argv)
     std::string crossover_table_output = "tests/cases/crossover_fit_table.csv";
     crossover_table->add_option("--output", crossover_table_output)->capture_default_str();
     crossover_table->add_option("--jobs", jobs, "cross-overs solved at once")->check(CLI::PositiveNumber);
+    mom::Options3d table_options;
+    crossover_table->add_option("--max-panels", table_options.max_panels,
+                                "panel cap of one solve; its matrix takes 16 bytes per panel squared")
+        ->check(CLI::PositiveNumber)
+        ->capture_default_str();
 
     auto* fit = app.add_subcommand("fit", "fit the coupling formulas of parallel lines and of the cross-over and report "
                                           "them on the validation points");
@@ -382,9 +387,11 @@ int main(int argc, char** argv)
             const auto validation = formula::read_points(formula::default_crossover_heldout_file());
             const std::filesystem::path journal = crossover_table_output + ".journal";
             const auto rows = app::solve_crossover_rows(loaded, formula::crossover_training_points(loaded), validation,
-                                                        jobs, journal);
+                                                        jobs, journal, table_options);
             std::ofstream file(crossover_table_output);
-            file << formula::crossover_table_csv(rows, "blocknetcap crossover-table --output " + crossover_table_output);
+            file << formula::crossover_table_csv(rows, "blocknetcap crossover-table --max-panels "
+                                                           + std::to_string(table_options.max_panels) + " --output "
+                                                           + crossover_table_output);
             file.close();
             if (!file)
                 throw std::runtime_error("cannot write " + crossover_table_output);

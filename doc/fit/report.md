@@ -1,6 +1,13 @@
 # Coupling formula fits (`blocknetcap fit`)
 
-Each fit minimises the relative error of the thesis on interconnect capacitance, Eq. (3.12), against mom::solve on its training grid by Levenberg-Marquardt. The validation points lie between and beyond the grid lines, were written before any fit ran and enter no fit. The form for one kit layer is `C12/eps0 = c0 (w/t)^c1 + c2 + (s/t)^c3 (c4 (w/t)^c5 + c6)` and the homogeneous form is `C12/eps = k0 (w/t)^k1 + k2 (h/t)^k3 + (s/t)^k4 (k5 (w/t)^k6 + k7 (h/t)^k8)`.
+Each fit minimises the relative error of a form of the thesis on interconnect capacitance by Levenberg-Marquardt on its training grid. The validation points lie between and beyond the grid lines, were written before any fit ran and enter no fit.
+
+| form | data | fitted expression |
+|---|---|---|
+| eq3_12_layer | mom::solve per unit length, two parallel lines of one kit metal | `C12/eps0 = c0 (w/t)^c1 + c2 + (s/t)^c3 (c4 (w/t)^c5 + c6)` |
+| eq3_12_homogeneous | mom::solve per unit length, one medium | `C12/eps = k0 (w/t)^k1 + k2 (h/t)^k3 + (s/t)^k4 (k5 (w/t)^k6 + k7 (h/t)^k8)` |
+| eq3_13_pair | mom::solve_3d from tests/cases/crossover_fit_table.csv, equal lines of length 5w crossing on two adjacent kit metals, t of the lower one | `C12/(eps0 t) = c0 (w/t)^c1 + c2 + c3 (w/t)^c4` |
+| eq3_13_homogeneous | the same table, one medium, s the vertical gap and h the lower line's height | `C12/(eps t) = k0 (w/t)^k1 + k2 (h/t)^k3 + (s/t)^k4 (k5 (w/t)^k6 + k7 (h/t)^k8)` |
 
 ## eq3_12_layer, Metal1
 
@@ -301,6 +308,246 @@ Validation cases at 10% or more:
 | homogeneous_w14_h3.5_s0.75 | 10.32 |
 | homogeneous_w14_h3.5_s7 | 26.43 |
 
-## Cross-over
+## eq3_13_pair, Metal1_Metal2
 
-Eq. (3.13) of the thesis is not fitted. Its exponents cannot be read from the scan, and its form, which has the structure of Eq. (3.11), takes about nine coefficients in w/t, h/t and s/t. The five thin cross-overs of Table 2.4 have no thickness to normalise by and vary only l/h1, which Eq. (3.13) fixes at l = 5w. Fits per pair of kit metals need a larger 3D study than the one point per pair in tests/cases/crossover_study.csv.
+| coefficient | value |
+|---|---|
+| c0 | 18.1846554023 |
+| c1 | 1.17875965961 |
+| c2 | -1.22831105298 |
+| c3 | 16.1653628125 |
+| c4 | 1.17875987295 |
+
+Training error is 0.09% rms and 0.15% at worst (32 evaluations). Worst validation case of 5: Metal1_Metal2_w0.700 at 0.26%.
+
+```
+0-1%      5 #####
+1-2%      0 
+2-3%      0 
+3-4%      0 
+4-5%      0 
+5-6%      0 
+6-7%      0 
+7-8%      0 
+8-9%      0 
+9-10%     0 
+>=10%     0 
+```
+
+![validation error of eq3_13_pair_Metal1_Metal2](fit_eq3_13_pair_Metal1_Metal2.svg)
+
+No validation case reaches 10%.
+
+## eq3_13_pair, Metal2_Metal3
+
+| coefficient | value |
+|---|---|
+| c0 | 27.1929253023 |
+| c1 | 1.19576570855 |
+| c2 | -0.873312222483 |
+| c3 | 9.12635617488 |
+| c4 | 1.1957657011 |
+
+Training error is 0.09% rms and -0.16% at worst (31 evaluations). Worst validation case of 5: Metal2_Metal3_w0.280 at 0.11%.
+
+```
+0-1%      5 #####
+1-2%      0 
+2-3%      0 
+3-4%      0 
+4-5%      0 
+5-6%      0 
+6-7%      0 
+7-8%      0 
+8-9%      0 
+9-10%     0 
+>=10%     0 
+```
+
+![validation error of eq3_13_pair_Metal2_Metal3](fit_eq3_13_pair_Metal2_Metal3.svg)
+
+No validation case reaches 10%.
+
+## eq3_13_pair, Metal3_Metal4
+
+| coefficient | value |
+|---|---|
+| c0 | 13.382888614 |
+| c1 | 1.21333515679 |
+| c2 | -0.62765866023 |
+| c3 | 23.8877487693 |
+| c4 | 1.21333515911 |
+
+Training error is 0.08% rms and 0.13% at worst (33 evaluations). Worst validation case of 5: Metal3_Metal4_w0.550 at 0.18%.
+
+```
+0-1%      5 #####
+1-2%      0 
+2-3%      0 
+3-4%      0 
+4-5%      0 
+5-6%      0 
+6-7%      0 
+7-8%      0 
+8-9%      0 
+9-10%     0 
+>=10%     0 
+```
+
+![validation error of eq3_13_pair_Metal3_Metal4](fit_eq3_13_pair_Metal3_Metal4.svg)
+
+No validation case reaches 10%.
+
+## eq3_13_pair, Metal4_Metal5
+
+| coefficient | value |
+|---|---|
+| c0 | 11.5539392643 |
+| c1 | 1.22064114455 |
+| c2 | -0.527863260779 |
+| c3 | 26.3298527566 |
+| c4 | 1.22064114876 |
+
+Training error is 0.08% rms and 0.13% at worst (32 evaluations). Worst validation case of 5: Metal4_Metal5_w0.550 at 0.18%.
+
+```
+0-1%      5 #####
+1-2%      0 
+2-3%      0 
+3-4%      0 
+4-5%      0 
+5-6%      0 
+6-7%      0 
+7-8%      0 
+8-9%      0 
+9-10%     0 
+>=10%     0 
+```
+
+![validation error of eq3_13_pair_Metal4_Metal5](fit_eq3_13_pair_Metal4_Metal5.svg)
+
+No validation case reaches 10%.
+
+## eq3_13_pair, Metal5_TopMetal1
+
+| coefficient | value |
+|---|---|
+| c0 | 37.7959061147 |
+| c1 | 1.13074003329 |
+| c2 | -2.16147467093 |
+| c3 | 0.378323909947 |
+| c4 | 2.38817444103 |
+
+Training error is 0.08% rms and 0.15% at worst (266 evaluations). Worst validation case of 5: Metal5_TopMetal1_w5.250 at -0.33%.
+
+```
+0-1%      5 #####
+1-2%      0 
+2-3%      0 
+3-4%      0 
+4-5%      0 
+5-6%      0 
+6-7%      0 
+7-8%      0 
+8-9%      0 
+9-10%     0 
+>=10%     0 
+```
+
+![validation error of eq3_13_pair_Metal5_TopMetal1](fit_eq3_13_pair_Metal5_TopMetal1.svg)
+
+No validation case reaches 10%.
+
+## eq3_13_pair, TopMetal1_TopMetal2
+
+| coefficient | value |
+|---|---|
+| c0 | 37.2223545577 |
+| c1 | 1.08052576218 |
+| c2 | -4.34416699379 |
+| c3 | 3.69878405706e-05 |
+| c4 | 8.04860932382 |
+
+Training error is 0.08% rms and 0.13% at worst (287 evaluations). Worst validation case of 5: TopMetal1_TopMetal2_w2.200 at 0.19%.
+
+```
+0-1%      5 #####
+1-2%      0 
+2-3%      0 
+3-4%      0 
+4-5%      0 
+5-6%      0 
+6-7%      0 
+7-8%      0 
+8-9%      0 
+9-10%     0 
+>=10%     0 
+```
+
+![validation error of eq3_13_pair_TopMetal1_TopMetal2](fit_eq3_13_pair_TopMetal1_TopMetal2.svg)
+
+No validation case reaches 10%.
+
+## eq3_13_homogeneous, homogeneous
+
+| coefficient | value |
+|---|---|
+| k0 | 30769.8660685 |
+| k1 | 3.61499222136e-05 |
+| k2 | -30770.7927998 |
+| k3 | -1.04620086232e-05 |
+| k4 | -0.651653184936 |
+| k5 | 4.95013564956 |
+| k6 | 1.49881819035 |
+| k7 | 3.25248967317 |
+| k8 | 0.215430128799 |
+
+Training error is 7.95% rms and -17.59% at worst (485 evaluations). Worst validation case of 33: homogeneous_w3.5_h7_s1.5 at -16.34%.
+
+Table 3.4 of the thesis over C12/(eps0 t) of the moment method, at the two gaps whose columns the scan keeps whole (its unit is not legible):
+
+| w/t | h/t | s/t = 0.5 | s/t = 1 |
+|---|---|---|---|
+| 1 | 0.5 | 3.778 | 3.875 |
+| 1 | 1 | 3.780 | 3.870 |
+| 1 | 2 | 3.781 | 3.864 |
+| 1 | 5 | 3.775 | 3.875 |
+| 2 | 0.5 | 3.277 | 3.738 |
+| 2 | 1 | 3.342 | 3.754 |
+| 2 | 2 | 3.312 | 3.746 |
+| 2 | 5 | 3.351 | 3.754 |
+| 5 | 0.5 | 2.373 | 3.124 |
+| 5 | 1 | 2.359 | 3.130 |
+| 5 | 2 | 2.238 | 3.022 |
+| 5 | 5 | 2.262 | 3.031 |
+| 10 | 0.5 | 1.876 | 2.645 |
+| 10 | 1 | 1.773 | 2.546 |
+| 10 | 2 | 1.575 | 2.332 |
+| 10 | 5 | 1.452 | 2.187 |
+
+```
+0-1%      2 ##
+1-2%      4 ####
+2-3%      3 ###
+3-4%      8 ########
+4-5%      3 ###
+5-6%      1 #
+6-7%      1 #
+7-8%      2 ##
+8-9%      3 ###
+9-10%     1 #
+>=10%     5 #####
+```
+
+![validation error of eq3_13_homogeneous](fit_eq3_13_homogeneous.svg)
+
+Validation cases at 10% or more:
+
+| case | error % |
+|---|---|
+| homogeneous_w1.5_h3.5_s1.5 | -12.78 |
+| homogeneous_w1.5_h3.5_s3.5 | -10.01 |
+| homogeneous_w3.5_h3.5_s1.5 | -10.40 |
+| homogeneous_w3.5_h3.5_s3.5 | -15.04 |
+| homogeneous_w3.5_h7_s1.5 | -16.34 |
+
