@@ -19,8 +19,9 @@ commands named in their first lines.
        every kit metal
    * - ``blocknetcap fit``
      - ``doc/fit/report.md`` with one SVG histogram per fit
-     - Levenberg-Marquardt fits of the parallel-line coupling form (Eq. 3.12) per kit metal and in the
-       thesis's homogeneous setting, with their errors on validation points
+     - Levenberg-Marquardt fits of the parallel-line coupling form (Eq. 3.12) per kit metal and of the
+       cross-over form (Eq. 3.13) per pair of adjacent kit metals, each also in the thesis's homogeneous
+       setting, with their errors on validation points
 
 Self capacitance
 ----------------
@@ -114,7 +115,90 @@ agreement.
 
 The TopMetal1 fit runs its width exponent to 13.5 with a vanishing factor, which fits the training grid
 and fails beyond it. The homogeneous form has one power law in s/t, and three starting points reach the
-same minimum. Both misses stand in ``signoff/pending``. The cross-over form (Eq. 3.13) is not fitted,
-because its exponents cannot be read and the committed 3D table has one point per metal pair. The ``fit``
-bench prints the worst validation error and the count at 10% or more, held by rows marked as stretch,
-since the specification asks for a report and not a bound.
+same minimum. Both misses stand in ``signoff/pending``. The ``fit`` bench prints the worst validation
+error and the count at 10% or more, held by rows marked as stretch, since the specification asks for a
+report and not a bound.
+
+Cross-over fits
+---------------
+
+Eq. 3.13 gives the total coupling of two equal lines, each five widths long, crossing at their centres,
+with the lower line at h over the ground plane and a vertical gap s between the two. Its printed form has
+the structure of Eq. 3.11 and Eq. 3.12, C12/(ε t) = k0 (w/t)^k1 + k2 (h/t)^k3 + (s/t)^k4 (k5 (w/t)^k6 +
+k7 (h/t)^k8). The exponents are illegible in the scan, and all nine coefficients are fitted, so only the
+structure is taken from it. On one pair of adjacent kit metals, h/t and s/t are fixed by the stack and the
+form keeps C12/(ε0 t) = c0 (w/t)^c1 + c2 + c3 (w/t)^c4, with t the lower line's thickness and both lines
+of one width on the pair's reduced medium. The thesis's equal widths are kept, so a pair is fitted over
+the larger of its two minimum widths.
+
+The data come from the 3D moment method, converged to 0.5% in the coupling, and are committed as
+``tests/cases/crossover_fit_table.csv``. ``blocknetcap crossover-points`` wrote the validation points to
+``tests/cases/fit_heldout_crossover.csv`` before the table was solved or any cross-over fit ran, and
+``blocknetcap crossover-table --max-panels 10000`` solved the training grid and those points outside CI
+(169 cross-overs, 84 minutes on six threads, and another 10 minutes for the three validation points at
+w/t = 7 and s/t = 0.75, which need 7860 panels where the default cap is 6000). ``blocknetcap fit`` reads
+the table, checks that its training rows are exactly the training grid and its validation rows exactly
+the points of the validation file, fits on the training rows and evaluates the validation rows.
+
+.. list-table:: Cross-over point sets
+   :header-rows: 1
+
+   * - Fit
+     - Training grid
+     - Validation points
+   * - per pair of adjacent kit metals
+     - 1, 1.25, 1.5, 1.75, 2, 2.5 and 3 times the pair's minimum width
+     - 1.1, 1.4, 2.25, 2.75 and 3.5 times it
+   * - homogeneous (thesis setting)
+     - Table 3.4: w/t of 1, 2, 5, 10, h/t and s/t of 0.5, 1, 2, 5 (64 points)
+     - w/t of 1.5, 3.5, 7, h/t and s/t of 0.75, 1.5, 3.5 (27 points), and 6 points beyond the grid
+       (w/t of 0.7 and 12, h/t and s/t of 7)
+
+The grid ends at three times the minimum width because a wide top-metal cross-over is slow in the 3D
+moment method: the two top-metal points at 3.5 times the minimum were the last of the run to finish, a
+TopMetal1 and TopMetal2 cross-over at four times the minimum had not converged after 55 minutes in a trial
+run, and the lower pairs take seconds. The pair fits hold only on that range. The TopMetal1 and TopMetal2 fit takes its
+second width exponent to 8.0 with a factor of 3.7e-5, which is harmless up to 3.5 times the minimum and
+grows without bound past it.
+
+.. list-table:: ``blocknetcap fit --jobs 6 --report doc/fit/report.md --svg doc/fit``, 2026-12-20
+   :header-rows: 1
+
+   * - Fit
+     - Training error, rms
+     - Worst validation error
+     - Cases at 10% or more
+   * - Metal1 and Metal2
+     - 0.09%
+     - 0.26%
+     - 0 of 5
+   * - Metal2 and Metal3, Metal3 and Metal4, Metal4 and Metal5
+     - 0.08% to 0.09%
+     - 0.11% to 0.18%
+     - 0 of 5 each
+   * - Metal5 and TopMetal1
+     - 0.08%
+     - 0.33%
+     - 0 of 5
+   * - TopMetal1 and TopMetal2
+     - 0.08%
+     - 0.19%
+     - 0 of 5
+   * - homogeneous (thesis setting)
+     - 7.95%
+     - -16.34% (w/t 3.5, h/t 7, s/t 1.5)
+     - 5 of 33
+
+On one pair the form has a single variable and fits within a third of a percent. In the thesis's setting
+it misses by up to 16% on the validation points, all five misses lying at h/t of 3.5 or 7, and by up to
+17.6% on its own training grid. The thesis reports errors from +120% to -18% for its own coefficients on
+its own data (Table 3.5), so the form is the limit rather than the fit. These misses stand in
+``signoff/pending``.
+
+The report also divides the thesis's Table 3.4 by the table of the moment method, for the gaps of 0.5 and 1
+whose columns the scan keeps whole. The unit of Table 3.4 is not legible. At w/t = 1 the ratio is 3.78 to
+3.88 at every height, close to the relative permittivity 3.9 that the thesis gives its oxide in Table 3.1,
+with the printed values a few percent under the converged ones as for Table 2.4. The ratio falls with the
+width, to 1.45 to 2.65 at w/t = 10. This is not explained by the printed text and is not a pass mark.
+The coupling of the moment method itself is held by ``cap3d`` against the 3D finite-difference reference
+(see the chapter on per-length capacitance).
