@@ -32,7 +32,7 @@ make test    # builds, runs the unit tests, then signoff run signoff/blocknetcap
 | `blocknetcap crossover-study --output FILE` | cross-overs of every pair of adjacent kit metals and of the thesis's cases, outside CI (about 2 minutes); wrote `tests/cases/crossover_study.csv` |
 | `blocknetcap self-formulas [--output FILE] [--jobs N]` | the self-capacitance formulas (parallel plate, thin plate, Chang's and the cylindrical approximation) against the moment method; wrote `doc/self_formulas_report.md` |
 | `blocknetcap fit-points` and `blocknetcap crossover-points` | the validation points of the parallel-line and cross-over fits, written to `tests/cases` before any fit |
-| `blocknetcap crossover-table [--jobs N]` | the 3D moment method on the cross-over fit's training grid and validation points, outside CI; wrote `tests/cases/crossover_fit_table.csv` |
+| `blocknetcap crossover-table [--jobs N] [--max-panels N]` | the 3D moment method on the cross-over fit's training grid and validation points, outside CI, keeping solved rows in a journal beside the output so that a stopped run goes on; `--max-panels 10000` wrote `tests/cases/crossover_fit_table.csv` |
 | `blocknetcap fit [--report FILE] [--svg DIR] [--jobs N]` | the fits of Eq. 3.12 and Eq. 3.13 with their validation histograms; the committed report is `doc/fit/report.md` |
 | `blocknetcap sections --seed N --count N --layers A,B [--medium M] [--slanted-every N] --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
 
