@@ -248,25 +248,9 @@ void validate(const Section& section)
                 fail(section, trace_name(section, a) + " and " + trace_name(section, b) + " overlap or touch");
         }
 
-    if (section.medium.empty() || section.medium.front().bottom_um != 0)
-        fail(section, "no medium region starts at the ground plane");
-    for (std::size_t k = 0; k < section.medium.size(); ++k) {
-        const auto& region = section.medium[k];
-        const std::string name = "medium region " + std::to_string(k);
-        const bool last = k + 1 == section.medium.size();
-        if (!std::isfinite(region.relative_permittivity) || !(region.relative_permittivity > 0))
-            fail(section, name + " has relative permittivity " + number(region.relative_permittivity)
-                              + ", which is not positive");
-        if (!std::isfinite(region.bottom_um) || std::isnan(region.top_um) || (!last && std::isinf(region.top_um)))
-            fail(section, name + " has a non-finite bound");
-        if (!(region.top_um > region.bottom_um))
-            fail(section, name + " has its top at or below its bottom");
-        if (last && region.top_um != std::numeric_limits<double>::infinity())
-            fail(section, "the last medium region ends at " + number(region.top_um)
-                              + " um instead of filling the half-space above");
-        if (!last && section.medium[k + 1].bottom_um != region.top_um)
-            fail(section, name + " and the next do not meet");
-    }
+    const std::string problem = grading::medium_problem(section.medium);
+    if (!problem.empty())
+        fail(section, problem);
 }
 
 double smallest_dimension(const Section& section)

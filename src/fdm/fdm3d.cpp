@@ -229,30 +229,9 @@ void validate(const Structure3d& structure)
                 fail(structure, conductor_name(structure, a) + " and " + conductor_name(structure, b) + " overlap or touch");
         }
 
-    if (structure.medium.empty())
-        fail(structure, "the medium has no regions");
-    if (structure.medium.front().bottom_um != 0)
-        fail(structure, "the first medium region starts at " + number(structure.medium.front().bottom_um)
-                            + " um instead of the ground plane");
-    for (std::size_t k = 0; k < structure.medium.size(); ++k) {
-        const auto& region = structure.medium[k];
-        const std::string name = "medium region " + std::to_string(k);
-        const bool last = k + 1 == structure.medium.size();
-        if (!std::isfinite(region.relative_permittivity) || !(region.relative_permittivity > 0))
-            fail(structure, name + " has relative permittivity " + number(region.relative_permittivity)
-                                + ", which is not positive");
-        if (!std::isfinite(region.bottom_um) || std::isnan(region.top_um) || (!last && std::isinf(region.top_um)))
-            fail(structure, name + " has a non-finite bound");
-        if (!(region.top_um > region.bottom_um))
-            fail(structure, name + " has its top at or below its bottom, so the regions do not ascend");
-        if (last && region.top_um != std::numeric_limits<double>::infinity())
-            fail(structure, "the last medium region ends at " + number(region.top_um)
-                                + " um instead of filling the half-space above");
-        if (!last && structure.medium[k + 1].bottom_um != region.top_um)
-            fail(structure, name + " ends at " + number(region.top_um) + " um and the next starts at "
-                                + number(structure.medium[k + 1].bottom_um)
-                                + " um, so the regions do not ascend without a gap");
-    }
+    const std::string problem = grading::medium_problem(structure.medium);
+    if (!problem.empty())
+        fail(structure, problem);
 }
 
 double smallest_dimension(const Structure3d& structure)

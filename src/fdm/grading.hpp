@@ -2,13 +2,15 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <sstream>
 #include <string>
 #include <vector>
 
 #include "fdm/fdm.hpp"
+#include "geometry/section.hpp"
 
-// mesh grading shared by the 2D and 3D finite-volume solvers
+// mesh grading and input checks shared by the 2D and 3D finite-volume solvers
 namespace bnc::fdm::grading {
 
 // required lines closer than this are one line
@@ -137,6 +139,36 @@ inline int line_index(const std::vector<double>& lines, double value, const std:
     if (above == lines.end() || std::abs(*above - value) > merge_um)
         throw Error("fdm: no mesh line at " + where + number(value) + " um");
     return static_cast<int>(above - lines.begin());
+}
+
+// what is wrong with a medium, or nothing: its regions must ascend from the ground plane without a
+// gap, each with a positive permittivity, the last filling the half-space above
+inline std::string medium_problem(const std::vector<geometry::Region>& medium)
+{
+    if (medium.empty())
+        return "the medium has no regions";
+    if (medium.front().bottom_um != 0)
+        return "the first medium region starts at " + number(medium.front().bottom_um)
+               + " um instead of the ground plane";
+    for (std::size_t k = 0; k < medium.size(); ++k) {
+        const auto& region = medium[k];
+        const std::string name = "medium region " + std::to_string(k);
+        const bool last = k + 1 == medium.size();
+        if (!std::isfinite(region.relative_permittivity) || !(region.relative_permittivity > 0))
+            return name + " has relative permittivity " + number(region.relative_permittivity)
+                   + ", which is not positive";
+        if (!std::isfinite(region.bottom_um) || std::isnan(region.top_um) || (!last && std::isinf(region.top_um)))
+            return name + " has a non-finite bound";
+        if (!(region.top_um > region.bottom_um))
+            return name + " has its top at or below its bottom, so the regions do not ascend";
+        if (last && region.top_um != std::numeric_limits<double>::infinity())
+            return "the last medium region ends at " + number(region.top_um)
+                   + " um instead of filling the half-space above";
+        if (!last && medium[k + 1].bottom_um != region.top_um)
+            return name + " ends at " + number(region.top_um) + " um and the next starts at "
+                   + number(medium[k + 1].bottom_um) + " um, so the regions do not meet";
+    }
+    return {};
 }
 
 }

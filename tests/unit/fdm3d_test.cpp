@@ -467,8 +467,8 @@ TEST(Fdm3dInput, MalformedStructuresThrow)
 
     expect(structure({good}, {}), "no regions");
     expect(structure({good}, {{0.2, infinity, 4.1}}), "instead of the ground plane");
-    expect(structure({good}, {{0, 1, 4.1}, {1.2, infinity, 4.1}}), "do not ascend");
-    expect(structure({good}, {{0, 1, 4.1}, {0.8, infinity, 4.1}}), "do not ascend");
+    expect(structure({good}, {{0, 1, 4.1}, {1.2, infinity, 4.1}}), "do not meet");
+    expect(structure({good}, {{0, 1, 4.1}, {0.8, infinity, 4.1}}), "do not meet");
     expect(structure({good}, {{0, 1, 4.1}, {1, 1, 3.0}, {1, infinity, 4.1}}), "do not ascend");
     expect(structure({good}, {{0, 2, 4.1}, {2, 1, 3.0}, {1, infinity, 4.1}}), "do not ascend");
     expect(structure({good}, {{0, 1, 4.1}, {1, 5, 4.1}}), "half-space");

@@ -344,7 +344,7 @@ TEST(FdmInput, MalformedSectionsThrow)
     expect(section({good}, {{0, infinity, 0}}), "not positive");
     expect(section({good}, {{0, infinity, -2}}), "not positive");
     expect(section({good}, {{0, infinity, NAN}}), "not positive");
-    expect(section({good}, {}), "ground plane");
+    expect(section({good}, {}), "no regions");
     expect(section({good}, {{0.5, infinity, 4.1}}), "ground plane");
     expect(section({good}, {{0, 1, 4.1}, {1.2, infinity, 4.1}}), "do not meet");
     expect(section({good}, {{0, 1, 4.1}, {1, 5, 4.1}}), "half-space");
