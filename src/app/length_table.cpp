@@ -6,6 +6,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "geometry/csv.hpp"
 #include "geometry/parallel.hpp"
 #include "geometry/section.hpp"
 #include "geometry/stack_reduction.hpp"
@@ -101,62 +102,35 @@ std::string length_table_csv(const std::vector<LengthRow>& rows, const std::stri
 
 std::vector<LengthRow> read_length_table(const std::string& file)
 {
-    std::ifstream in(file);
-    if (!in)
-        throw std::runtime_error("cannot read the per-length table " + file);
-
     std::vector<LengthRow> rows;
-    std::string line;
-    int number_of_line = 0;
-    bool header_seen = false;
-    while (std::getline(in, line)) {
-        ++number_of_line;
-        if (line.empty() || line[0] == '#')
-            continue;
-        if (!header_seen) {
-            if (line != header)
-                throw std::runtime_error(file + ":" + std::to_string(number_of_line) + ": unexpected header");
-            header_seen = true;
-            continue;
-        }
-
-        std::vector<std::string> fields;
-        std::stringstream split(line);
-        std::string field;
-        while (std::getline(split, field, ','))
-            fields.push_back(field);
-        if (!line.empty() && line.back() == ',')
-            fields.emplace_back();
-        if (fields.size() != 9)
-            throw std::runtime_error(file + ":" + std::to_string(number_of_line) + ": expected 9 fields, found "
-                                     + std::to_string(fields.size()));
-        try {
-            auto value = [&](const std::string& text) {
-                std::size_t used = 0;
-                const double parsed = std::stod(text, &used);
-                if (used != text.size() || !std::isfinite(parsed))
-                    throw std::invalid_argument(text);
-                return parsed;
-            };
-            LengthRow row;
-            row.layer = fields[0];
-            row.width_um = value(fields[1]);
-            row.neighbours = static_cast<int>(value(fields[3]));
-            row.spacing_um = row.neighbours == 0 ? 0.0 : value(fields[2]);
-            row.resistance_ohm_per_um = value(fields[4]);
-            row.ground_af_per_um = value(fields[5]);
-            row.coupling_af_per_um = value(fields[6]);
-            row.last_change_pct = value(fields[8]);
-            if (std::abs(value(fields[7]) - row.total_af_per_um()) > 1e-3)
-                throw std::invalid_argument("total does not equal ground plus coupling");
-            rows.push_back(row);
-        } catch (const std::exception& error) {
-            throw std::runtime_error(file + ":" + std::to_string(number_of_line) + ": cannot read the row ("
-                                     + error.what() + ")");
-        }
-    }
-    if (!header_seen || rows.empty())
-        throw std::runtime_error(file + ": no table rows");
+    geometry::read_csv_rows<std::runtime_error>(
+        file, header, "", "the per-length table", [&](const std::vector<std::string>& fields, const std::string& where) {
+            if (fields.size() != 9)
+                throw std::runtime_error(where + ": expected 9 fields, found " + std::to_string(fields.size()));
+            try {
+                auto value = [&](const std::string& text) {
+                    std::size_t used = 0;
+                    const double parsed = std::stod(text, &used);
+                    if (used != text.size() || !std::isfinite(parsed))
+                        throw std::invalid_argument(text);
+                    return parsed;
+                };
+                LengthRow row;
+                row.layer = fields[0];
+                row.width_um = value(fields[1]);
+                row.neighbours = static_cast<int>(value(fields[3]));
+                row.spacing_um = row.neighbours == 0 ? 0.0 : value(fields[2]);
+                row.resistance_ohm_per_um = value(fields[4]);
+                row.ground_af_per_um = value(fields[5]);
+                row.coupling_af_per_um = value(fields[6]);
+                row.last_change_pct = value(fields[8]);
+                if (std::abs(value(fields[7]) - row.total_af_per_um()) > 1e-3)
+                    throw std::invalid_argument("total does not equal ground plus coupling");
+                rows.push_back(row);
+            } catch (const std::exception& error) {
+                throw std::runtime_error(where + ": cannot read the row (" + error.what() + ")");
+            }
+        });
     return rows;
 }
 

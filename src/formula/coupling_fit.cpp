@@ -12,6 +12,7 @@
 #include <unsupported/Eigen/NonLinearOptimization>
 
 #include "geometry/capacitance.hpp"
+#include "geometry/csv.hpp"
 #include "geometry/parallel.hpp"
 #include "geometry/section.hpp"
 #include "geometry/stack_reduction.hpp"
@@ -388,18 +389,6 @@ std::vector<std::string> shared_points(const std::vector<Point>& first, const st
     return shared;
 }
 
-std::vector<std::string> csv_fields(const std::string& line)
-{
-    std::vector<std::string> fields;
-    std::stringstream split(line);
-    std::string field;
-    while (std::getline(split, field, ','))
-        fields.push_back(field);
-    if (!line.empty() && line.back() == ',')
-        fields.emplace_back();
-    return fields;
-}
-
 double positive_number(const std::string& text, const std::string& where)
 {
     std::size_t used = 0;
@@ -429,43 +418,20 @@ std::string points_csv(const std::vector<Point>& points, const std::string& comm
 
 std::vector<Point> read_points(const std::filesystem::path& file)
 {
-    std::ifstream in(file);
-    if (!in)
-        throw FitError("coupling fit: cannot read the point file " + file.string());
-
     std::vector<Point> points;
     std::set<std::string> names;
-    std::string line;
-    int line_number = 0;
-    bool header_seen = false;
-    while (std::getline(in, line)) {
-        ++line_number;
-        const std::string where = file.string() + ":" + std::to_string(line_number);
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        if (line.empty() || line[0] == '#')
-            continue;
-        if (!header_seen) {
-            if (line != points_header)
-                throw FitError(where + ": expected the header '" + points_header + "'");
-            header_seen = true;
-            continue;
-        }
-
-        const auto fields = csv_fields(line);
-        if (fields.size() != 6)
-            throw FitError(where + ": expected 6 fields, found " + std::to_string(fields.size()));
-        if (fields[0].empty() || fields[1].empty())
-            throw FitError(where + ": empty name or layer");
-        if (!names.insert(fields[0]).second)
-            throw FitError(where + ": point " + fields[0] + " is listed twice");
-        points.push_back({fields[0], fields[1], positive_number(fields[2], where), positive_number(fields[3], where),
-                          positive_number(fields[4], where), positive_number(fields[5], where)});
-    }
-    if (!header_seen)
-        throw FitError("coupling fit: the point file " + file.string() + " has no header");
-    if (points.empty())
-        throw FitError("coupling fit: the point file " + file.string() + " lists no point");
+    geometry::read_csv_rows<FitError>(
+        file, points_header, "coupling fit: ", "the point file",
+        [&](const std::vector<std::string>& fields, const std::string& where) {
+            if (fields.size() != 6)
+                throw FitError(where + ": expected 6 fields, found " + std::to_string(fields.size()));
+            if (fields[0].empty() || fields[1].empty())
+                throw FitError(where + ": empty name or layer");
+            if (!names.insert(fields[0]).second)
+                throw FitError(where + ": point " + fields[0] + " is listed twice");
+            points.push_back({fields[0], fields[1], positive_number(fields[2], where), positive_number(fields[3], where),
+                              positive_number(fields[4], where), positive_number(fields[5], where)});
+        });
     return points;
 }
 

@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "geometry/capacitance.hpp"
+#include "geometry/csv.hpp"
 
 namespace bnc::formula {
 
@@ -240,64 +241,41 @@ std::string crossover_table_csv(const std::vector<CrossoverRow>& rows, const std
 
 std::vector<CrossoverRow> read_crossover_table(const std::filesystem::path& file)
 {
-    std::ifstream in(file);
-    if (!in)
-        throw FitError("cross-over fit: cannot read the table " + file.string());
-
     std::vector<CrossoverRow> rows;
     std::set<std::string> names;
-    std::string line;
-    int line_number = 0;
-    bool header_seen = false;
-    while (std::getline(in, line)) {
-        ++line_number;
-        const std::string where = file.string() + ":" + std::to_string(line_number);
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        if (line.empty() || line[0] == '#')
-            continue;
-        if (!header_seen) {
-            if (line != table_header)
-                throw FitError(where + ": expected the header '" + std::string(table_header) + "'");
-            header_seen = true;
-            continue;
-        }
+    geometry::read_csv_rows<FitError>(
+        file, table_header, "cross-over fit: ", "the table",
+        [&](const std::vector<std::string>& fields, const std::string& where) {
+            if (fields.size() != 14)
+                throw FitError(where + ": expected 14 fields, found " + std::to_string(fields.size()));
+            CrossoverRow row;
+            row.set = fields[0];
+            if (row.set != training_set && row.set != validation_set)
+                throw FitError(where + ": set '" + row.set + "' is neither training nor validation");
+            if (fields[1].empty() || fields[2].empty())
+                throw FitError(where + ": empty name or layer");
+            if (!names.insert(fields[1]).second)
+                throw FitError(where + ": point " + fields[1] + " is listed twice");
+            row.point = {fields[1],
+                         fields[2],
+                         positive_number(fields[3], where),
+                         positive_number(fields[4], where),
+                         positive_number(fields[5], where),
+                         positive_number(fields[6], where)};
+            row.upper_thickness_um = positive_number(fields[7], where);
+            row.length_um = positive_number(fields[8], where);
+            row.coupling_af = positive_number(fields[9], where);
+            row.coupling = positive_number(fields[10], where);
+            row.panels = count(fields[11], where);
+            row.levels = count(fields[12], where);
+            row.last_change_pct = fields[13] == "0.0000" ? 0.0 : positive_number(fields[13], where);
 
-        const auto fields = csv_fields(line);
-        if (fields.size() != 14)
-            throw FitError(where + ": expected 14 fields, found " + std::to_string(fields.size()));
-        CrossoverRow row;
-        row.set = fields[0];
-        if (row.set != training_set && row.set != validation_set)
-            throw FitError(where + ": set '" + row.set + "' is neither training nor validation");
-        if (fields[1].empty() || fields[2].empty())
-            throw FitError(where + ": empty name or layer");
-        if (!names.insert(fields[1]).second)
-            throw FitError(where + ": point " + fields[1] + " is listed twice");
-        row.point = {fields[1],
-                     fields[2],
-                     positive_number(fields[3], where),
-                     positive_number(fields[4], where),
-                     positive_number(fields[5], where),
-                     positive_number(fields[6], where)};
-        row.upper_thickness_um = positive_number(fields[7], where);
-        row.length_um = positive_number(fields[8], where);
-        row.coupling_af = positive_number(fields[9], where);
-        row.coupling = positive_number(fields[10], where);
-        row.panels = count(fields[11], where);
-        row.levels = count(fields[12], where);
-        row.last_change_pct = fields[13] == "0.0000" ? 0.0 : positive_number(fields[13], where);
-
-        const double expected = row.coupling_af / (geometry::vacuum_permittivity_af_per_um * row.point.thickness_um);
-        if (std::abs(row.coupling / expected - 1.0) > 1e-6)
-            throw FitError(where + ": c12_over_eps0_t " + fields[10] + " is not c12_af over eps0 t ("
-                           + shortest(expected) + ")");
-        rows.push_back(row);
-    }
-    if (!header_seen)
-        throw FitError("cross-over fit: the table " + file.string() + " has no header");
-    if (rows.empty())
-        throw FitError("cross-over fit: the table " + file.string() + " lists no cross-over");
+            const double expected = row.coupling_af / (geometry::vacuum_permittivity_af_per_um * row.point.thickness_um);
+            if (std::abs(row.coupling / expected - 1.0) > 1e-6)
+                throw FitError(where + ": c12_over_eps0_t " + fields[10] + " is not c12_af over eps0 t ("
+                               + shortest(expected) + ")");
+            rows.push_back(row);
+        });
     return rows;
 }
 

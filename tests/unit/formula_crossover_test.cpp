@@ -355,7 +355,7 @@ TEST(CrossoverFit, NanCouplingFails)
 
 TEST(CrossoverFit, TableWithoutRowsFails)
 {
-    expect_contains(table_error("crossover_table_empty_rows.csv"), "lists no cross-over");
+    expect_contains(table_error("crossover_table_empty_rows.csv"), "has no row");
 }
 
 // report and bench figures

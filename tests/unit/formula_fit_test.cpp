@@ -306,7 +306,7 @@ TEST(FormulaFit, PointListedTwiceFails)
 
 TEST(FormulaFit, EmptyPointFileFails)
 {
-    expect_contains(read_error("fit_points_empty.csv"), "lists no point");
+    expect_contains(read_error("fit_points_empty.csv"), "has no row");
 }
 
 TEST(FormulaFit, UnknownLayerFails)
