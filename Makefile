@@ -1,8 +1,17 @@
 BUILD ?= build
 CHECK_BUILD ?= build-check
 JOBS ?= $(shell nproc)
-PACKAGES = cmake g++ make patch libeigen3-dev libgtest-dev libtomlplusplus-dev libcli11-dev
+PACKAGES = cmake g++ make patch ccache libeigen3-dev libgtest-dev libtomlplusplus-dev libcli11-dev
 BLOCKNETCAP = $(BUILD)/src/app/blocknetcap
+
+# ccache with its base folder at the tree's root hashes paths relative to it, so a copy of the tree
+# (each planted fault of signoff builds one) compiles only the files its patch touches
+CCACHE := $(shell command -v ccache 2>/dev/null)
+ifneq ($(CCACHE),)
+LAUNCHER = -DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)
+export CCACHE_BASEDIR = $(CURDIR)
+export CCACHE_NOHASHDIR = 1
+endif
 
 .PHONY: all deps build check run test unit signoff clean
 
@@ -28,7 +37,7 @@ endef
 
 build:
 	$(call fresh_folder,$(BUILD))
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release $(LAUNCHER)
 	cmake --build $(BUILD) -j $(JOBS)
 
 # the unit tests again with assertions on, under AddressSanitizer and UndefinedBehaviorSanitizer;
@@ -39,7 +48,7 @@ SANITIZER_OPTIONS = ASAN_OPTIONS=detect_leaks=1:check_initialization_order=1:str
 
 check:
 	$(call fresh_folder,$(CHECK_BUILD))
-	cmake -S . -B $(CHECK_BUILD) -DCMAKE_BUILD_TYPE=Debug -DCMAKE_CXX_FLAGS_DEBUG="-O1 -g" \
+	cmake -S . -B $(CHECK_BUILD) $(LAUNCHER) -DCMAKE_BUILD_TYPE=Debug -DCMAKE_CXX_FLAGS_DEBUG="-O1 -g" \
 		-DCMAKE_CXX_FLAGS="$(SANITIZE)" -DCMAKE_EXE_LINKER_FLAGS="$(SANITIZE)"
 	cmake --build $(CHECK_BUILD) -j $(JOBS)
 	$(SANITIZER_OPTIONS) ctest --test-dir $(CHECK_BUILD) -j $(JOBS) --output-on-failure

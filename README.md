@@ -18,6 +18,7 @@ The checking build in `build-check/` compiles the unit tests a second time with 
 | gcc 12, CMake 3.20 or newer | C++17 build |
 | gcc's `libasan8` and `libubsan1` (installed with `g++`) | the checking build |
 | Debian packages `libeigen3-dev libgtest-dev libtomlplusplus-dev libcli11-dev` | linear algebra, unit tests, input files, command line |
+| `ccache` (optional outside CI) | with its base folder at the tree's root, a copy of the tree that signoff builds for a planted fault compiles only the files its patch touches |
 | `signoff` on `PATH` | the project's sign-off; its last line must read `SIGNOFF PASS` for the work to be signed off, and `SIGNOFF OPEN`, `FAIL` or `ERROR` is not |
 
 `make deps` installs the missing packages with `apt-get` when run as root, and names them otherwise. The build never uses `-march=native`, because gcc 12.2 miscompiles under it on some hosts.
