@@ -1,0 +1,3 @@
+.lib mos_tt
+.include absent.lib
+.endl mos_tt

@@ -1,0 +1,2 @@
+* mismatch parameters of the project's cache tests
+.param mismatch = 0
