@@ -1,0 +1,2 @@
+* no subcircuit at all
+r1 a b 1k

@@ -1,0 +1,3 @@
+* a .subckt line without a name
+.subckt
+.ends

@@ -1,0 +1,4 @@
+* a port listed twice
+.subckt inv Y A
++ a VDD VSS
+.ends
