@@ -1,0 +1,22 @@
+library (bad) {
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2");
+    index_2 ("0.01, 0.02");
+  }
+  cell (dff) {
+    pin (Q) {
+      direction : output;
+      timing () {
+        related_pin : "CK";
+        cell_rise (delay_2x2) {
+          values ( \
+            "1.0, 1.5, 1.7", \
+            "1.2, 1.9" \
+          );
+        }
+      }
+    }
+  }
+}
