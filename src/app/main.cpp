@@ -9,6 +9,7 @@
 
 #include "app/cap2d.hpp"
 #include "app/cap3d.hpp"
+#include "app/cells.hpp"
 #include "app/crossover_table.hpp"
 #include "app/length_table.hpp"
 #include "formula/coupling_fit.hpp"
@@ -20,6 +21,8 @@
 #include "geometry/section.hpp"
 #include "kit/itf.hpp"
 #include "kit/magic.hpp"
+#include "kit/netlist.hpp"
+#include "liberty/library.hpp"
 
 using namespace bnc;
 
@@ -190,9 +193,46 @@ int main(int argc, char** argv)
     stack_bench->add_option("--report", stack_report)->capture_default_str();
     stack_bench->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
 
+    auto* cells = app.add_subcommand("cells", "sequential cells of the kit's Liberty, the timing arcs of their outputs "
+                                              "and their subcircuits in the kit's SPICE netlist");
+    cells->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
+    std::string corner{kit::default_corner};
+    std::vector<std::string> cell_names;
+    std::string liberty_file;
+    std::string netlist_file;
+    bool show_tables = false;
+    cells->add_option("--corner", corner, "corner of the kit's standard-cell Liberty")->capture_default_str();
+    cells->add_option("--cell", cell_names, "cell to list, each of which must be in both views (default: every "
+                                            "cell with an ff or latch group)");
+    cells->add_option("--liberty", liberty_file, "Liberty file in place of the kit's of the corner");
+    cells->add_option("--netlist", netlist_file, "SPICE netlist in place of the kit's");
+    cells->add_flag("--tables", show_tables, "also print the template and grid of each table of an arc");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
+        if (cells->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            const auto liberty_path = liberty_file.empty() ? kit::stdcell_liberty_path(kit_choice.kit, corner)
+                                                           : std::filesystem::path(liberty_file);
+            const auto netlist_path = netlist_file.empty() ? kit::stdcell_netlist_path(kit_choice.kit)
+                                                           : std::filesystem::path(netlist_file);
+            const auto start = std::chrono::steady_clock::now();
+            const auto library = liberty::read_liberty_file(liberty_path);
+            const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            const auto netlist = kit::read_subcircuits(netlist_path);
+            const auto listing = app::list_cells(library, netlist, cell_names);
+
+            std::cout << "liberty: " << liberty_path.string() << "\n";
+            std::cout << "netlist: " << netlist_path.string() << "\n";
+            std::cout << app::cell_listing_text(listing, show_tables);
+            std::cerr << "read " << liberty_path.filename().string() << " (" << library.cells.size() << " cells) in "
+                      << figure(seconds) << " s\n";
+            for (const auto& failure : listing.failures)
+                std::cerr << "blocknetcap: cells: " << failure << "\n";
+            return finish_output() == 0 && listing.failures.empty() ? 0 : 1;
+        }
+
         if (stack->parsed()) {
             const auto loaded = kit_choice.load();
             const auto magic =
