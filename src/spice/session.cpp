@@ -54,9 +54,13 @@ std::string trim(std::string_view text)
     return std::string(text.substr(first, last - first + 1));
 }
 
+// ngspice prints its notes on the standard error too, such as the one on gmin stepping
+// towards a flip-flop's operating point, and they are no errors
 bool is_error_line(bool on_stderr, const std::string& text)
 {
     const std::string folded = lower(text);
+    if (starts_with(folded, "note:"))
+        return false;
     return on_stderr || starts_with(folded, "error") || folded.find("error:") != std::string::npos;
 }
 
@@ -149,11 +153,6 @@ bool is_name_character(char character)
 {
     return std::isalnum(static_cast<unsigned char>(character)) || character == '_' || character == '-' || character == '.';
 }
-
-struct Measure {
-    std::string name;
-    std::string command;
-};
 
 std::vector<std::string> words_of(const std::string& text)
 {
@@ -266,18 +265,24 @@ void Session::check(const std::string& subject, const std::string& step)
         throw Error(subject + ": ngspice reported errors " + step + ": " + quote(output_->errors));
 }
 
+void Session::clear_output()
+{
+    std::lock_guard guard(output_->lock);
+    output_->lines.clear();
+    output_->errors.clear();
+}
+
 void Session::clear_up()
 {
     if (closed_)
         return;
     command("destroy all");
     command("remcirc");
-    std::lock_guard guard(output_->lock);
-    output_->lines.clear();
-    output_->errors.clear();
+    loaded_ = {};
+    clear_output();
 }
 
-Run Session::tran(const Deck& deck, const std::vector<std::string>& vectors)
+Session::Prepared Session::prepare(const Deck& deck)
 {
     const std::string& name = deck.name;
     if (name.empty() || !std::all_of(name.begin(), name.end(), is_name_character))
@@ -292,23 +297,23 @@ Run Session::tran(const Deck& deck, const std::vector<std::string>& vectors)
         throw Error("deck " + name + ": a title line and a last line .end are needed");
 
     // .meas cards become meas commands, because only the command leaves its result as a vector
-    std::vector<std::string> circuit;
-    std::vector<Measure> measures;
+    Prepared prepared;
+    prepared.name = name;
     bool in_measure = false;
-    for (std::size_t index = 0; index < last; ++index) {
+    for (std::size_t index = 0; index + 1 < last; ++index) {
         const std::string card = trim(deck.lines[index]);
         if (in_measure && starts_with(card, "+")) {
-            measures.back().command += " " + card.substr(1);
+            prepared.measures.back().command += " " + card.substr(1);
             continue;
         }
         in_measure = index > 0 && is_measure_card(card);
         if (in_measure)
-            measures.push_back({"", card.substr(1)});
+            prepared.measures.push_back({"", card.substr(1)});
         else
-            circuit.push_back(deck.lines[index]);
+            prepared.circuit.push_back(deck.lines[index]);
     }
     std::set<std::string> measure_names;
-    for (auto& measure : measures) {
+    for (auto& measure : prepared.measures) {
         const auto words = words_of(measure.command);
         if (words.size() < 3)
             throw Error("deck " + name + ": the card ." + measure.command + " names no measurement");
@@ -316,26 +321,20 @@ Run Session::tran(const Deck& deck, const std::vector<std::string>& vectors)
         if (!measure_names.insert(measure.name).second)
             throw Error("deck " + name + ": the measurement " + measure.name + " is given twice");
     }
+    prepared.circuit.push_back(".end");
 
     std::string copy;
     for (std::size_t index = 0; index < last; ++index)
         copy += deck.lines[index] + "\n";
     write_whole(run_folder_ / (name + ".sp"), copy);
-    const std::string label = "deck " + name + " (" + (run_folder_ / (name + ".sp")).string() + ")";
+    prepared.label = "deck " + name + " (" + (run_folder_ / (name + ".sp")).string() + ")";
+    return prepared;
+}
 
-    struct ClearUp {
-        Session& session;
-        ~ClearUp() { session.clear_up(); }
-    } clear_up_guard{*this};
-    {
-        std::lock_guard guard(output_->lock);
-        output_->lines.clear();
-        output_->errors.clear();
-    }
-
-    // load
-    std::vector<std::string> lines = circuit;
-    lines.push_back(".end");
+void Session::load_circuit(const Prepared& prepared)
+{
+    clear_output();
+    std::vector<std::string> lines = prepared.circuit;
     std::vector<char*> pointers;
     for (auto& line : lines)
         pointers.push_back(line.data());
@@ -345,11 +344,11 @@ Run Session::tran(const Deck& deck, const std::vector<std::string>& vectors)
         std::lock_guard guard(output_->lock);
         output_->errors.push_back("ngSpice_Circ returned " + std::to_string(loaded));
     }
-    check(label, "while loading the circuit");
+    check(prepared.label, "while loading the circuit");
+}
 
-    // analysis
-    command("run");
-    check(label, "in the run");
+Run Session::collect(const std::string& label, const std::vector<Measure>& measures, const std::vector<std::string>& vectors)
+{
     const char* plot = ngSpice_CurPlot();
     Run run;
     run.plot = plot != nullptr ? plot : "";
@@ -397,6 +396,86 @@ Run Session::tran(const Deck& deck, const std::vector<std::string>& vectors)
     }
     check(label, "while reading the results");
     return run;
+}
+
+Run Session::tran(const Deck& deck, const std::vector<std::string>& vectors)
+{
+    unload();
+    const Prepared prepared = prepare(deck);
+
+    struct ClearUp {
+        Session& session;
+        ~ClearUp() { session.clear_up(); }
+    } clear_up_guard{*this};
+
+    load_circuit(prepared);
+    command("run");
+    check(prepared.label, "in the run");
+    return collect(prepared.label, prepared.measures, vectors);
+}
+
+void Session::load(const Deck& deck)
+{
+    unload();
+    Prepared prepared = prepare(deck);
+    try {
+        load_circuit(prepared);
+    } catch (...) {
+        clear_up();
+        throw;
+    }
+    loaded_ = std::move(prepared);
+}
+
+void Session::unload()
+{
+    if (!loaded_.name.empty())
+        clear_up();
+}
+
+Run Session::run_loaded(const std::vector<std::string>& commands, const std::string& analysis,
+                        const std::vector<std::string>& vectors, const std::vector<std::string>& measures,
+                        const std::string& point)
+{
+    if (closed_)
+        throw Error("point " + point + ": the session was closed by a controlled exit of ngspice, so no deck can run in this process");
+    if (loaded_.name.empty())
+        throw Error("point " + point + ": no deck is loaded");
+    const std::string label = loaded_.label + ", point " + point;
+
+    std::vector<Measure> all = loaded_.measures;
+    std::set<std::string> names;
+    for (const auto& measure : all)
+        names.insert(measure.name);
+    for (const auto& text : measures) {
+        const auto words = words_of(text);
+        if (words.size() < 3 || lower(words[0]) != "meas")
+            throw Error(label + ": '" + text + "' is not a meas command with a name");
+        const std::string name = lower(words[2]);
+        if (!names.insert(name).second)
+            throw Error(label + ": the measurement " + name + " is given twice");
+        all.push_back({name, text});
+    }
+
+    // the plot goes after every run, and the circuit stays
+    struct DestroyPlots {
+        Session& session;
+        ~DestroyPlots()
+        {
+            if (!session.closed_)
+                session.command("destroy all");
+            session.clear_output();
+        }
+    } destroy_guard{*this};
+
+    clear_output();
+    for (const auto& text : commands) {
+        command(text);
+        check(label, "in '" + text + "'");
+    }
+    command(analysis);
+    check(label, "in '" + analysis + "'");
+    return collect(label, all, vectors);
 }
 
 }

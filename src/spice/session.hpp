@@ -41,8 +41,22 @@ public:
 
     // loads the deck, runs its .tran card in the foreground, takes the .meas cards out
     // and runs them as meas commands after the analysis, then removes circuit and plots.
-    // includes in a deck must be absolute or on the kit's sourcepath
+    // includes in a deck must be absolute or on the kit's sourcepath. a loaded deck is unloaded first
     Run tran(const Deck& deck, const std::vector<std::string>& vectors = {});
+
+    // loads the deck and keeps it for run_loaded until the next load, tran or unload
+    void load(const Deck& deck);
+
+    // runs the commands (alter, alterparam, reset) and then the analysis command (tran ...) on the
+    // loaded circuit, then the deck's .meas cards and the meas commands given, and removes the
+    // plot. a failed command, analysis or measurement throws Error naming the deck and the point
+    Run run_loaded(const std::vector<std::string>& commands, const std::string& analysis,
+                   const std::vector<std::string>& vectors, const std::vector<std::string>& measures,
+                   const std::string& point);
+
+    void unload();
+    // the name of the loaded deck, empty when none is
+    const std::string& loaded() const { return loaded_.name; }
 
     bool closed() const { return closed_; }
     const std::filesystem::path& run_folder() const { return run_folder_; }
@@ -50,12 +64,29 @@ public:
     struct Output;
 
 private:
+    struct Measure {
+        std::string name;
+        std::string command;
+    };
+
+    struct Prepared {
+        std::string name;
+        std::string label;
+        std::vector<std::string> circuit;
+        std::vector<Measure> measures;
+    };
+
+    Prepared prepare(const Deck& deck);
+    void load_circuit(const Prepared& prepared);
+    Run collect(const std::string& label, const std::vector<Measure>& measures, const std::vector<std::string>& vectors);
     void command(const std::string& text);
     void check(const std::string& subject, const std::string& step);
+    void clear_output();
     void clear_up();
 
     std::unique_ptr<Output> output_;
     std::filesystem::path run_folder_;
+    Prepared loaded_;
     bool closed_ = false;
 };
 
