@@ -1,9 +1,11 @@
 #include <chrono>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <sstream>
 #include <thread>
+#include <unistd.h>
 
 #include <CLI/CLI.hpp>
 
@@ -11,6 +13,7 @@
 #include "app/cap3d.hpp"
 #include "app/crossover_table.hpp"
 #include "app/length_table.hpp"
+#include "app/reference_runs.hpp"
 #include "formula/coupling_fit.hpp"
 #include "formula/crossover_fit.hpp"
 #include "formula/self_report.hpp"
@@ -67,6 +70,78 @@ std::string figure(double value)
     text.precision(6);
     text << value;
     return text.str();
+}
+
+struct ThresholdOptions {
+    spice::Thresholds values = app::kit_header_thresholds();
+    double input_pct = values.input_rise_pct;
+    double output_pct = values.output_rise_pct;
+    double lower_pct = values.slew_lower_rise_pct;
+    double upper_pct = values.slew_upper_rise_pct;
+
+    spice::Thresholds thresholds() const
+    {
+        spice::Thresholds result{input_pct, input_pct, output_pct, output_pct,
+                                 lower_pct, upper_pct, lower_pct, upper_pct, values.slew_derate};
+        spice::check_thresholds(result);
+        return result;
+    }
+};
+
+void add_threshold_options(CLI::App* command, ThresholdOptions& options)
+{
+    command->add_option("--input-threshold-pct", options.input_pct, "related pin's delay threshold, rise and fall")
+        ->capture_default_str();
+    command->add_option("--output-threshold-pct", options.output_pct, "output's delay threshold, rise and fall")
+        ->capture_default_str();
+    command->add_option("--slew-lower-pct", options.lower_pct, "lower slew threshold")->capture_default_str();
+    command->add_option("--slew-upper-pct", options.upper_pct, "upper slew threshold")->capture_default_str();
+    command->add_option("--slew-derate", options.values.slew_derate, "slew derate of the library")->capture_default_str();
+}
+
+// writes the file in one step, so that a failed run leaves no partial result
+void write_file(const std::string& file, const std::string& text)
+{
+    const std::string partial = file + "." + std::to_string(::getpid()) + ".partial";
+    {
+        std::ofstream out(partial);
+        out << text;
+        out.close();
+        if (!out)
+            throw std::runtime_error("cannot write " + partial);
+    }
+    std::error_code status;
+    std::filesystem::rename(partial, file, status);
+    if (status)
+        throw std::runtime_error("cannot replace " + file + ": " + status.message());
+}
+
+std::string command_line(int argc, char** argv)
+{
+    std::vector<std::string> words{"blocknetcap"};
+    for (int k = 1; k < argc; ++k)
+        words.emplace_back(argv[k]);
+    return join(words, " ");
+}
+
+std::filesystem::path session_folder(const std::string& chosen)
+{
+    if (!chosen.empty())
+        return chosen;
+    return std::filesystem::temp_directory_path() / ("blocknetcap-spice-" + std::to_string(::getpid()));
+}
+
+std::string exact(double value)
+{
+    std::ostringstream text;
+    text.precision(17);
+    text << value;
+    return text.str();
+}
+
+double seconds_since(std::chrono::steady_clock::time_point start)
+{
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
 }
@@ -190,9 +265,175 @@ int main(int argc, char** argv)
     stack_bench->add_option("--report", stack_report)->capture_default_str();
     stack_bench->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
 
+    ThresholdOptions threshold_options;
+    std::string run_folder;
+    std::string study_file = spice::default_study_file().string();
+
+    auto* timestep_study = app.add_subcommand("timestep-study", "halve the largest time step of the reference runs "
+                                                                "until delay and slew settle, per cell and corner");
+    add_kit_options(timestep_study, kit_choice);
+    add_threshold_options(timestep_study, threshold_options);
+    std::string timestep_output;
+    timestep_study->add_option("--output", timestep_output, "CSV file to write")->required();
+    timestep_study->add_option("--run-folder", run_folder, "ngspice run folder (default: a new one in the temporary folder)");
+
+    auto* reference_points = app.add_subcommand("reference-points", "delay and slew of the points of a points file "
+                                                                    "by libngspice, in one session");
+    add_kit_options(reference_points, kit_choice);
+    add_threshold_options(reference_points, threshold_options);
+    std::string points_file;
+    std::string reference_output;
+    double step_ps = 0;
+    reference_points->add_option("--points", points_file, "points file")->required();
+    reference_points->add_option("--output", reference_output, "CSV file to write")->required();
+    reference_points->add_option("--steps", study_file, "time-step study")->capture_default_str();
+    reference_points->add_option("--step-ps", step_ps, "a fixed step in place of the study's")
+        ->check(CLI::PositiveNumber);
+    reference_points->add_option("--run-folder", run_folder, "ngspice run folder (default: a new one in the temporary folder)");
+
+    auto* reference_speed = app.add_subcommand("reference-speed", "time per point with the deck loaded once, "
+                                                                  "loaded afresh and in a fresh process");
+    add_kit_options(reference_speed, kit_choice);
+    std::string speed_points = "tests/cases/reference_speed_points.csv";
+    reference_speed->add_option("--points", speed_points, "points file")->capture_default_str();
+    reference_speed->add_option("--steps", study_file, "time-step study")->capture_default_str();
+    reference_speed->add_option("--step-ps", step_ps, "a fixed step in place of the study's")->check(CLI::PositiveNumber);
+    reference_speed->add_option("--run-folder", run_folder, "ngspice run folder (default: a new one in the temporary folder)");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
+        if (timestep_study->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            const auto thresholds = threshold_options.thresholds();
+            spice::Session session({session_folder(run_folder), kit_choice.kit});
+            const auto options = app::study_options();
+            std::vector<spice::StudyRecord> records;
+            bool settled = true;
+            for (const auto& one : app::study_cases()) {
+                const auto start = std::chrono::steady_clock::now();
+                const auto result = spice::cell_step_study(session, kit_choice.kit, one, thresholds, options,
+                                                           spice::default_arc_template());
+                records.push_back({one, result});
+                const double step = result.levels[result.chosen].step_seconds;
+                std::cerr << one.cell << " at " << one.corner << ": " << figure(step * 1e12) << " ps after "
+                          << result.levels.size() - 1 << " halvings, " << figure(seconds_since(start)) << " s\n";
+                const std::string name = one.cell + "_" + one.corner;
+                std::cout << name << "_step_ps = " << figure(step * 1e12) << "\n";
+
+                // the window of the slowest point must hold its output's whole edge at the chosen step
+                for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+                    spice::ArcBench bench(session, {kit_choice.kit, one.cell, {one.related_pin, one.output, edge},
+                                                    one.corner, thresholds, step},
+                                          spice::default_arc_template());
+                    try {
+                        const auto run = bench.run(app::largest_point());
+                        const std::string prefix = name + "_largest_" + spice::edge_name(edge);
+                        std::cout << prefix << "_delay_ns = " << figure(run.timing.delay * 1e9) << "\n";
+                        std::cout << prefix << "_transition_ns = " << figure(run.timing.slew * 1e9) << "\n";
+                        std::cout << prefix << "_window_ns = " << figure(run.schedule.stop * 1e9) << "\n";
+                    } catch (const spice::Error& error) {
+                        std::cerr << "blocknetcap: timestep-study: " << error.what() << "\n";
+                        settled = false;
+                    }
+                }
+            }
+            write_file(timestep_output, spice::study_csv(records, command_line(argc, argv)));
+            if (run_folder.empty())
+                std::filesystem::remove_all(session.run_folder());
+            return finish_output() == 0 && settled ? 0 : 1;
+        }
+
+        if (reference_points->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            const auto thresholds = threshold_options.thresholds();
+            const auto rows = app::read_reference_points(points_file);
+            spice::Session session({session_folder(run_folder), kit_choice.kit});
+            const auto values = app::run_reference_points(session, kit_choice.kit, rows, thresholds, study_file,
+                                                          spice::default_arc_template(), step_ps);
+            write_file(reference_output, app::reference_points_csv(values, command_line(argc, argv)));
+            if (run_folder.empty())
+                std::filesystem::remove_all(session.run_folder());
+            return finish_output();
+        }
+
+        if (reference_speed->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            const auto thresholds = app::kit_header_thresholds();
+            const auto rows = app::read_reference_points(speed_points);
+            const auto folder = session_folder(run_folder);
+            spice::Session session({folder, kit_choice.kit});
+            const auto self = std::filesystem::read_symlink("/proc/self/exe");
+
+            // each point in turn loaded once, from a fresh load of its own deck and in a fresh process,
+            // so that a change in the machine's load weighs on the three alike
+            double load_seconds = 0;
+            double loaded_seconds = 0;
+            double fresh_seconds = 0;
+            double process_seconds = 0;
+            double largest_difference = 0;
+            for (std::size_t index = 0; index < rows.size(); ++index) {
+                const auto& row = rows[index];
+                const double step =
+                    step_ps > 0 ? step_ps * 1e-12 : spice::study_step_seconds(study_file, row.cell, row.corner);
+                spice::ArcBench bench(session, {kit_choice.kit, row.cell, row.arc, row.corner, thresholds, step},
+                                      spice::default_arc_template());
+
+                auto start = std::chrono::steady_clock::now();
+                bench.load();
+                load_seconds += seconds_since(start);
+                start = std::chrono::steady_clock::now();
+                const auto loaded = bench.run(row.point);
+                loaded_seconds += seconds_since(start);
+
+                start = std::chrono::steady_clock::now();
+                const auto fresh = bench.run_fresh(row.point);
+                fresh_seconds += seconds_since(start);
+
+                const auto one_point = folder / ("speed_point_" + std::to_string(index) + ".csv");
+                const auto one_result = folder / ("speed_result_" + std::to_string(index) + ".csv");
+                write_file(one_point.string(), "cell,related_pin,output,edge,corner,slew_ns,load_pf\n" + row.cell + ","
+                                                   + row.arc.related_pin + "," + row.arc.output + ","
+                                                   + spice::edge_name(row.arc.output_edge) + "," + row.corner + ","
+                                                   + figure(row.point.slew_ns) + "," + figure(row.point.load_pf) + "\n");
+                std::string call = "'" + self.string() + "' reference-points --kit '" + kit_choice.kit + "' --points '"
+                                   + one_point.string() + "' --output '" + one_result.string() + "' --step-ps "
+                                   + exact(step * 1e12) + " --run-folder '" + (folder / "process").string() + "'";
+                start = std::chrono::steady_clock::now();
+                if (std::system(call.c_str()) != 0)
+                    throw std::runtime_error("the fresh process for point " + std::to_string(index + 1) + " failed: " + call);
+                process_seconds += seconds_since(start);
+                const auto process = app::read_reference_values(one_result);
+
+                // the three ways must give the same figures, or alter did not reach the circuit
+                for (const auto& [value, reference] :
+                     {std::pair{fresh.timing.delay, loaded.timing.delay}, std::pair{fresh.timing.slew, loaded.timing.slew},
+                      std::pair{process.front().delay_ns * 1e-9, loaded.timing.delay},
+                      std::pair{process.front().transition_ns * 1e-9, loaded.timing.slew}})
+                    largest_difference = std::max(largest_difference, std::abs(value - reference) / reference);
+            }
+            const auto count = static_cast<double>(rows.size());
+            // one load serves every point of an arc in a worker
+            const double loaded_per_point = (loaded_seconds + load_seconds / count) / count;
+            const double fresh_per_point = fresh_seconds / count;
+            const double process_per_point = process_seconds / count;
+
+            std::cout << "points = " << rows.size() << "\n";
+            std::cout << "load_seconds = " << figure(load_seconds / count) << "\n";
+            std::cout << "loaded_seconds_per_point = " << figure(loaded_per_point) << "\n";
+            std::cout << "fresh_load_seconds_per_point = " << figure(fresh_per_point) << "\n";
+            std::cout << "fresh_process_seconds_per_point = " << figure(process_per_point) << "\n";
+            std::cout << "fresh_load_to_loaded_ratio = " << figure(fresh_per_point / loaded_per_point) << "\n";
+            std::cout << "fresh_process_to_loaded_ratio = " << figure(process_per_point / loaded_per_point) << "\n";
+            std::cout << "largest_relative_difference = " << figure(largest_difference) << "\n";
+            if (run_folder.empty())
+                std::filesystem::remove_all(folder);
+            const bool same = std::isfinite(largest_difference) && largest_difference < 1e-5;
+            if (!same)
+                std::cerr << "blocknetcap: reference-speed: the three ways differ by " << largest_difference << "\n";
+            return finish_output() == 0 && same ? 0 : 1;
+        }
+
         if (stack->parsed()) {
             const auto loaded = kit_choice.load();
             const auto magic =

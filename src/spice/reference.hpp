@@ -1,0 +1,151 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "spice/corner.hpp"
+#include "spice/measure.hpp"
+#include "spice/session.hpp"
+
+namespace bnc::spice {
+
+// one delay arc of a cell, with pins named as the kit's Liberty names them
+struct Arc {
+    std::string related_pin;
+    std::string output;
+    Edge output_edge;
+};
+
+// time left after each edge of a point for its outputs to settle: after the preparing clock edge
+// of a flip-flop and after the end of the measured ramp. at the slow corner the kit's 0.3 pF load
+// gives an output time constant near 4.5 ns/pF, and the window leaves more than three of them
+struct Window {
+    double settle_seconds = 0.6e-9;
+    double settle_seconds_per_pf = 16e-9;
+};
+
+struct ArcSetup {
+    std::string kit;
+    std::string cell;
+    Arc arc;
+    std::string corner;
+    Thresholds thresholds;
+    // largest time step of the transient, from the time-step study
+    double step_seconds;
+    Window window = {};
+};
+
+struct Point {
+    double slew_ns;
+    double load_pf;
+};
+
+struct PointResult {
+    Point point;
+    double delay_ns;
+    double transition_ns;
+};
+
+// times of one point's waveforms in seconds
+struct Schedule {
+    // start of the measured ramp of the related pin
+    double edge_start;
+    double ramp;
+    double stop;
+};
+
+struct PointRun {
+    Schedule schedule;
+    // in seconds
+    Timing timing;
+    Run run;
+};
+
+// full length of the ramps that prepare the state ahead of the measured edge
+inline constexpr double preparation_ramp_seconds = 50e-12;
+// the output must sit within this share of the swing from its starting rail when the measured edge begins
+inline constexpr double start_rail_share = 0.05;
+
+// the deck of one arc at one corner, loaded once into a session; each point then changes the
+// related pin's ramp, the load and the window by alter and runs tran. an unknown cell or arc,
+// a cell whose ports differ from the fixture's, or a garbled setup throws Error
+class ArcBench {
+public:
+    ArcBench(Session& session, const ArcSetup& setup, const std::filesystem::path& deck_template);
+    ~ArcBench();
+
+    ArcBench(const ArcBench&) = delete;
+    ArcBench& operator=(const ArcBench&) = delete;
+
+    // loads the deck unless it is loaded; run does it when needed
+    void load();
+
+    // a failed run or measurement, or an output that is not at its starting rail when the
+    // measured edge begins, throws Error naming the deck and the point
+    PointRun run(const Point& point, const std::vector<std::string>& measures = {});
+    // the same point from its own rendered deck, loaded afresh and removed after the run;
+    // the arc's deck is loaded again for the next run
+    PointRun run_fresh(const Point& point);
+
+    // the time step of the following runs
+    void set_step(double seconds);
+
+    Schedule schedule(const Point& point) const;
+    Deck deck(const Point& point) const;
+    const std::string& deck_name() const { return name_; }
+    Swing swing() const { return {0, corner_.volts}; }
+    // node names of the related pin and the output in the deck
+    std::string related_node() const;
+    std::string output_node() const;
+
+    struct Fixture;
+
+private:
+    struct Times {
+        Schedule schedule;
+        double clock_rise = 0;
+        double clock_fall = 0;
+        double data_change = 0;
+    };
+
+    struct Source {
+        std::string name;
+        std::string node;
+        std::vector<double> pwl;
+    };
+
+    Times times(const Point& point) const;
+    std::vector<Source> sources(const Point& point) const;
+    PointRun measure(const Point& point, const Schedule& schedule, Run run) const;
+    std::string point_label(const Point& point) const;
+    void check_point(const Point& point) const;
+    // a point whose deck stands for every point until they alter it
+    static constexpr Point loading_point{0.1, 0.01};
+    double settle(double load_pf) const;
+    // settling time after the preparing clock edge, which moves the output only ahead of a fall
+    double preparation_settle(double load_pf) const;
+
+    Session& session_;
+    ArcSetup setup_;
+    Corner corner_;
+    const Fixture* fixture_;
+    std::filesystem::path template_;
+    std::filesystem::path models_;
+    std::filesystem::path netlist_;
+    std::vector<std::string> ports_;
+    std::string name_;
+};
+
+// delay and slew of every point of one arc, run in one load of its deck; the first failed
+// point throws Error naming the deck and the point
+std::vector<PointResult> reference_points(Session& session, const ArcSetup& setup, const std::vector<Point>& points,
+                                          const std::filesystem::path& deck_template);
+
+// the kit's low-voltage MOS corner library; an unknown kit or a missing file throws Error
+std::filesystem::path mos_corner_library(const std::string& kit);
+
+// decks/cell_arc.sp under $BLOCKNETCAP_ROOT, or relative to the working folder
+std::filesystem::path default_arc_template();
+
+}
