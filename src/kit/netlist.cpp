@@ -186,4 +186,13 @@ std::filesystem::path stdcell_netlist_path(const std::string& kit)
     return stdcell_file(kit, std::filesystem::path("spice") / "sg13g2_stdcell.spice", "standard-cell SPICE netlist");
 }
 
+std::vector<std::string> subcircuit_ports(const std::filesystem::path& file, std::string_view cell)
+{
+    const Netlist netlist = read_subcircuits(file);
+    const Subcircuit* subcircuit = netlist.find(cell);
+    if (subcircuit == nullptr)
+        throw Error("the cell " + std::string(cell) + " has no .subckt in " + file.string());
+    return subcircuit->ports;
+}
+
 }

@@ -36,6 +36,9 @@ struct PortComparison {
     bool agree() const { return missing.empty() && extra.empty(); }
 };
 
+// the ports of a cell's subcircuit in the file's order; a cell that is not there throws Error
+std::vector<std::string> subcircuit_ports(const std::filesystem::path& file, std::string_view cell);
+
 PortComparison compare_ports(const Subcircuit& subcircuit, const std::vector<std::string>& expected);
 
 // the six corners for which the kit ships a standard-cell Liberty

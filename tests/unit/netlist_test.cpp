@@ -113,3 +113,12 @@ TEST(KitNetlist, KitCell)
     ASSERT_NE(cell, nullptr);
     EXPECT_EQ(cell->ports, (std::vector<std::string>{"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"}));
 }
+
+TEST(KitNetlist, PortsOfOneCellInTheirOrder)
+{
+    const auto netlist = kit::stdcell_netlist_path(std::string(kit::default_kit));
+    EXPECT_EQ(kit::subcircuit_ports(netlist, "sg13g2_dfrbp_1"),
+              (std::vector<std::string>{"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"}));
+    EXPECT_EQ(kit::subcircuit_ports(netlist, "sg13g2_dlhq_1"), (std::vector<std::string>{"Q", "D", "GATE", "VDD", "VSS"}));
+    EXPECT_THROW(kit::subcircuit_ports(netlist, "sg13g2_nosuch_1"), kit::Error);
+}
