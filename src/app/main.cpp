@@ -3,6 +3,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <sstream>
 #include <thread>
 #include <unistd.h>
@@ -307,6 +308,9 @@ int main(int argc, char** argv)
     reference_points->add_option("--step-ps", step_ps, "a fixed step in place of the study's")
         ->check(CLI::PositiveNumber);
     reference_points->add_option("--run-folder", run_folder, "ngspice run folder (default: a new one in the temporary folder)");
+    std::string cache_folder;
+    reference_points->add_option("--cache", cache_folder, "folder of cached results, which this run reads and fills "
+                                                          "(default: none)");
 
     auto* reference_speed = app.add_subcommand("reference-speed", "time per point with the deck loaded once, "
                                                                   "loaded afresh and in a fresh process");
@@ -388,9 +392,16 @@ int main(int argc, char** argv)
             const auto thresholds = threshold_options.thresholds();
             const auto rows = app::read_reference_points(points_file);
             spice::Session session({session_folder(run_folder), kit_choice.kit});
+            std::optional<spice::ReferenceCache> cache;
+            if (!cache_folder.empty())
+                cache.emplace(cache_folder);
+            int hits = 0;
             const auto values = app::run_reference_points(session, kit_choice.kit, rows, thresholds, study_file,
-                                                          spice::default_arc_template(), step_ps);
+                                                          spice::default_arc_template(), step_ps,
+                                                          cache ? &*cache : nullptr, &hits);
             write_file(reference_output, app::reference_points_csv(values, command_line(argc, argv)));
+            if (cache)
+                std::cerr << hits << " of " << values.size() << " points from the cache in " << cache_folder << "\n";
             if (run_folder.empty())
                 std::filesystem::remove_all(session.run_folder());
             return finish_output();

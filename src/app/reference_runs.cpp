@@ -2,18 +2,27 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <map>
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
 
 #include "geometry/csv.hpp"
+#include "kit/netlist.hpp"
 
 namespace bnc::app {
 
 namespace {
 
 const std::string points_header = "cell,related_pin,output,edge,corner,slew_ns,load_pf";
+
+std::string exact(double value)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, "%.17g", value);
+    return text;
+}
 
 std::string figure(double value)
 {
@@ -64,12 +73,40 @@ std::vector<ReferenceRow> read_reference_points(const std::filesystem::path& fil
     return rows;
 }
 
+spice::KeyParts reference_key_parts(spice::Session& session, const std::string& kit, const spice::ArcBench& bench,
+                                    const ReferenceRow& row, const spice::Thresholds& thresholds, double step_seconds)
+{
+    spice::KeyParts parts;
+    for (const auto& line : bench.deck(row.point).lines)
+        parts.deck += line + "\n";
+    parts.point = row.cell + " " + row.arc.related_pin + " " + row.arc.output + " "
+                  + spice::edge_name(row.arc.output_edge) + " " + row.corner + " slew " + exact(row.point.slew_ns)
+                  + " load " + exact(row.point.load_pf) + " step " + exact(step_seconds);
+    for (double value : {thresholds.input_rise_pct, thresholds.input_fall_pct, thresholds.output_rise_pct,
+                         thresholds.output_fall_pct, thresholds.slew_lower_rise_pct, thresholds.slew_upper_rise_pct,
+                         thresholds.slew_lower_fall_pct, thresholds.slew_upper_fall_pct, thresholds.slew_derate})
+        parts.thresholds += exact(value) + " ";
+    parts.measurement_source = spice::measurement_source_hash();
+    parts.netlist = kit::stdcell_netlist_path(kit);
+    parts.models = spice::mos_corner_library(kit);
+    parts.spiceinit = spice::kit_spiceinit(kit);
+    const char* root = std::getenv("PDK_ROOT");
+    parts.pdk_root = root != nullptr ? root : "";
+    parts.pdk = kit;
+    parts.ngspice_version = session.version();
+    parts.ngspice_library = spice::Session::library_file();
+    return parts;
+}
+
 std::vector<ReferenceValue> run_reference_points(spice::Session& session, const std::string& kit,
                                                  const std::vector<ReferenceRow>& rows,
                                                  const spice::Thresholds& thresholds,
                                                  const std::filesystem::path& study_file,
-                                                 const std::filesystem::path& deck_template, double step_ps)
+                                                 const std::filesystem::path& deck_template, double step_ps,
+                                                 const spice::ReferenceCache* cache, int* hits)
 {
+    if (hits != nullptr)
+        *hits = 0;
     // rows of one arc and corner share a load of their deck, and keep their order in the result
     using Key = std::tuple<std::string, std::string, std::string, int, std::string>;
     std::map<Key, std::vector<std::size_t>> groups;
@@ -87,13 +124,29 @@ std::vector<ReferenceValue> run_reference_points(spice::Session& session, const 
         const auto& members = groups[key];
         const ReferenceRow& first = rows[members.front()];
         const double step = step_ps > 0 ? step_ps * 1e-12 : spice::study_step_seconds(study_file, first.cell, first.corner);
-        std::vector<spice::Point> points;
-        for (const auto index : members)
-            points.push_back(rows[index].point);
-        const auto results = spice::reference_points(
-            session, {kit, first.cell, first.arc, first.corner, thresholds, step}, points, deck_template);
-        for (std::size_t k = 0; k < members.size(); ++k)
-            values[members[k]] = {rows[members[k]], step * 1e12, results[k].delay_ns, results[k].transition_ns};
+        spice::ArcBench bench(session, {kit, first.cell, first.arc, first.corner, thresholds, step}, deck_template);
+        for (const auto index : members) {
+            const ReferenceRow& row = rows[index];
+            std::string key;
+            if (cache != nullptr) {
+                key = spice::reference_key(reference_key_parts(session, kit, bench, row, thresholds, step));
+                if (const auto stored = cache->find(key)) {
+                    std::istringstream text(*stored);
+                    double delay_ns = 0;
+                    double transition_ns = 0;
+                    if (!(text >> delay_ns >> transition_ns) || !std::isfinite(delay_ns) || !std::isfinite(transition_ns))
+                        throw std::runtime_error("the cached result " + key + " is garbled");
+                    values[index] = {row, step * 1e12, delay_ns, transition_ns};
+                    if (hits != nullptr)
+                        ++*hits;
+                    continue;
+                }
+            }
+            const spice::PointRun run = bench.run(row.point);
+            values[index] = {row, step * 1e12, run.timing.delay * 1e9, run.timing.slew * 1e9};
+            if (cache != nullptr)
+                cache->store(key, exact(values[index].delay_ns) + " " + exact(values[index].transition_ns) + "\n");
+        }
     }
     return values;
 }

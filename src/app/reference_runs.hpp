@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/cache.hpp"
+#include "spice/reference.hpp"
 #include "spice/timestep.hpp"
 
 namespace bnc::app {
@@ -32,12 +34,19 @@ spice::Thresholds kit_header_thresholds();
 std::vector<ReferenceRow> read_reference_points(const std::filesystem::path& file);
 
 // every row in one session, one load of its deck per arc and corner, each with the step that the
-// study chose for its cell and corner; the first failed point throws
+// study chose for its cell and corner; the first failed point throws. With a cache, a point whose
+// key is there is taken from it and every point run is stored, and `hits` counts the points taken.
 std::vector<ReferenceValue> run_reference_points(spice::Session& session, const std::string& kit,
                                                  const std::vector<ReferenceRow>& rows,
                                                  const spice::Thresholds& thresholds,
                                                  const std::filesystem::path& study_file,
-                                                 const std::filesystem::path& deck_template, double step_ps = 0);
+                                                 const std::filesystem::path& deck_template, double step_ps = 0,
+                                                 const spice::ReferenceCache* cache = nullptr, int* hits = nullptr);
+
+// the cache key of one point: its rendered deck, the point, the thresholds, the measurement code,
+// and the content of the kit's netlist, models, .spiceinit, OSDI libraries and libngspice
+spice::KeyParts reference_key_parts(spice::Session& session, const std::string& kit, const spice::ArcBench& bench,
+                                    const ReferenceRow& row, const spice::Thresholds& thresholds, double step_seconds);
 
 std::string reference_points_csv(const std::vector<ReferenceValue>& values, const std::string& command_line);
 

@@ -6,9 +6,12 @@
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
+#include <map>
+#include <mutex>
 #include <regex>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include <unistd.h>
 
@@ -112,6 +115,8 @@ std::string sha256_hex(std::string_view bytes)
     return out.str();
 }
 
+std::string measurement_source_hash() { return BLOCKNETCAP_MEASUREMENT_SOURCE; }
+
 std::string file_bytes(const std::filesystem::path& file)
 {
     std::ifstream in(file, std::ios::binary);
@@ -174,6 +179,34 @@ std::vector<std::filesystem::path> model_files(const std::filesystem::path& libr
     return files;
 }
 
+namespace {
+
+// a file's hash, kept for the process by path, size and modification time, since every point of a
+// bench hashes the same large model and library files
+std::string file_hash(const std::filesystem::path& file)
+{
+    static std::mutex guard;
+    static std::map<std::tuple<std::string, std::uintmax_t, std::int64_t>, std::string> known;
+    std::error_code error;
+    const auto size = std::filesystem::file_size(file, error);
+    const auto time = std::filesystem::last_write_time(file, error);
+    if (error)
+        throw Error("reference cache: cannot read " + file.string());
+    const auto entry = std::make_tuple(std::filesystem::absolute(file).string(), size,
+                                       static_cast<std::int64_t>(time.time_since_epoch().count()));
+    {
+        std::lock_guard lock(guard);
+        if (const auto found = known.find(entry); found != known.end())
+            return found->second;
+    }
+    const std::string hash = sha256_hex(file_bytes(file));
+    std::lock_guard lock(guard);
+    known[entry] = hash;
+    return hash;
+}
+
+}
+
 std::string reference_key(const KeyParts& parts)
 {
     // each part is hashed apart and named, so no two different sets of parts join into the same text
@@ -181,18 +214,21 @@ std::string reference_key(const KeyParts& parts)
     auto part = [&](const std::string& name, const std::string& bytes) {
         all << name << " " << sha256_hex(bytes) << "\n";
     };
+    auto file = [&](const std::string& name, const std::filesystem::path& path) {
+        all << name << " " << file_hash(path) << "\n";
+    };
     part("deck", parts.deck);
     part("point", parts.point);
     part("thresholds", parts.thresholds);
     part("measurement", parts.measurement_source);
-    part("netlist", file_bytes(parts.netlist));
-    for (const auto& file : model_files(parts.models))
-        part("model " + file.filename().string(), file_bytes(file));
-    part("spiceinit", file_bytes(parts.spiceinit));
+    file("netlist", parts.netlist);
+    for (const auto& model : model_files(parts.models))
+        file("model " + model.filename().string(), model);
+    file("spiceinit", parts.spiceinit);
     for (const auto& library : osdi_libraries(parts.spiceinit, parts.pdk_root, parts.pdk))
-        part("osdi " + library.filename().string(), file_bytes(library));
+        file("osdi " + library.filename().string(), library);
     part("ngspice", parts.ngspice_version);
-    part("libngspice", file_bytes(parts.ngspice_library));
+    file("libngspice", parts.ngspice_library);
     return sha256_hex(all.str());
 }
 

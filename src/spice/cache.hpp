@@ -11,6 +11,10 @@ namespace bnc::spice {
 // SHA-256 of the bytes, as 64 lower-case hex digits (FIPS 180-4)
 std::string sha256_hex(std::string_view bytes);
 
+// SHA-256 over the source files of the delay and slew measurement and of the arc runs, taken when
+// the build was configured
+std::string measurement_source_hash();
+
 // the bytes of a file; a missing or unreadable file throws Error
 std::string file_bytes(const std::filesystem::path& file);
 

@@ -11,6 +11,7 @@
 #include <mutex>
 #include <set>
 #include <string_view>
+#include <dlfcn.h>
 #include <unistd.h>
 
 #include "kit/itf.hpp"
@@ -132,22 +133,6 @@ void write_whole(const std::filesystem::path& file, const std::string& text)
         throw Error("cannot replace " + file.string() + ": " + status.message());
 }
 
-std::filesystem::path kit_spiceinit(const std::string& kit)
-{
-    try {
-        kit::check_kit(kit);
-    } catch (const kit::Error& error) {
-        throw Error(error.what());
-    }
-    const char* root = std::getenv("PDK_ROOT");
-    if (root == nullptr || *root == '\0')
-        throw Error("PDK_ROOT is not set, so the ngspice setup of " + kit + " cannot be found");
-    const auto file = std::filesystem::path(root) / kit / "libs.tech" / "ngspice" / ".spiceinit";
-    std::error_code status;
-    if (!std::filesystem::is_regular_file(file, status))
-        throw Error("ngspice setup of " + kit + " not found: " + file.string());
-    return file;
-}
 
 bool is_name_character(char character)
 {
@@ -180,6 +165,23 @@ bool is_measure_card(const std::string& line)
     return keyword == ".meas" || keyword == ".measure";
 }
 
+}
+
+std::filesystem::path kit_spiceinit(const std::string& kit)
+{
+    try {
+        kit::check_kit(kit);
+    } catch (const kit::Error& error) {
+        throw Error(error.what());
+    }
+    const char* root = std::getenv("PDK_ROOT");
+    if (root == nullptr || *root == '\0')
+        throw Error("PDK_ROOT is not set, so the ngspice setup of " + kit + " cannot be found");
+    const auto file = std::filesystem::path(root) / kit / "libs.tech" / "ngspice" / ".spiceinit";
+    std::error_code status;
+    if (!std::filesystem::is_regular_file(file, status))
+        throw Error("ngspice setup of " + kit + " not found: " + file.string());
+    return file;
 }
 
 Session::Session(const SessionOptions& options) : output_(std::make_unique<Output>())
@@ -476,6 +478,26 @@ Run Session::run_loaded(const std::vector<std::string>& commands, const std::str
     command(analysis);
     check(label, "in '" + analysis + "'");
     return collect(label, all, vectors);
+}
+
+std::string Session::version()
+{
+    clear_output();
+    command("version -s");
+    check("version", "while printing its version");
+    std::lock_guard guard(output_->lock);
+    for (const auto& line : output_->lines)
+        if (line.find("ngspice") != std::string::npos)
+            return trim(line);
+    throw Error("version: libngspice printed no line naming ngspice for \"version -s\"");
+}
+
+std::filesystem::path Session::library_file()
+{
+    Dl_info info{};
+    if (dladdr(reinterpret_cast<void*>(&ngSpice_Init), &info) == 0 || info.dli_fname == nullptr)
+        throw Error("the file of the loaded libngspice cannot be found");
+    return std::filesystem::canonical(info.dli_fname);
 }
 
 }

@@ -30,6 +30,9 @@ struct Run {
 // controlled exit, a missing vector, a measurement without a value or a non-finite number
 // throws Error naming the deck. after a controlled exit the session is closed for good,
 // because libngspice crashes on the next circuit even after ngSpice_Reset
+// the kit's .spiceinit under $PDK_ROOT; an unknown kit or a missing file throws Error
+std::filesystem::path kit_spiceinit(const std::string& kit);
+
 class Session {
 public:
     // a second Session in the same process throws Error, even after the first is gone
@@ -60,6 +63,11 @@ public:
 
     bool closed() const { return closed_; }
     const std::filesystem::path& run_folder() const { return run_folder_; }
+
+    // the version line that libngspice prints for "version -s", and the library file loaded in this
+    // process; either missing throws Error
+    std::string version();
+    static std::filesystem::path library_file();
 
     struct Output;
 

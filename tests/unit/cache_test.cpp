@@ -181,3 +181,14 @@ TEST(ReferenceCache, DefaultFolderFollowsTheEnvironment)
     else
         ::unsetenv("BLOCKNETCAP_CACHE");
 }
+
+TEST(ReferenceCache, MeasurementHashIsTheBuiltSource)
+{
+    // the same construction as src/spice/CMakeLists.txt over the sources as they stand now
+    std::string text;
+    for (const std::string source : {"measure.hpp", "measure.cpp", "reference.hpp", "reference.cpp"})
+        text += source + " " + spice::sha256_hex(spice::file_bytes(cases().parent_path().parent_path() / "src" / "spice"
+                                                                   / source))
+                + "\n";
+    EXPECT_EQ(spice::measurement_source_hash(), spice::sha256_hex(text));
+}

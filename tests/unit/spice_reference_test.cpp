@@ -305,3 +305,44 @@ TEST(SpiceReference, PointsFileReader)
     expect_contains(read("reference_points_empty_cell.csv"), "field 1 is empty");
     expect_contains(read("reference_points_absent.csv"), "cannot read");
 }
+
+TEST(SpiceReference, SecondRunOfUnchangedPointsIsACacheHit)
+{
+    const auto folder = std::filesystem::temp_directory_path() / "blocknetcap_reference_cache_test";
+    std::filesystem::remove_all(folder);
+    const spice::ReferenceCache cache(folder);
+    const auto rows = bnc::app::read_reference_points(case_path("reference_points_good.csv"));
+
+    int hits = -1;
+    const auto first = bnc::app::run_reference_points(session(), kit, rows, kit_thresholds, spice::default_study_file(),
+                                                      spice::default_arc_template(), 10, &cache, &hits);
+    EXPECT_EQ(hits, 0);
+    const auto second = bnc::app::run_reference_points(session(), kit, rows, kit_thresholds,
+                                                       spice::default_study_file(), spice::default_arc_template(), 10,
+                                                       &cache, &hits);
+    EXPECT_EQ(hits, 2);
+    ASSERT_EQ(second.size(), first.size());
+    for (std::size_t k = 0; k < first.size(); ++k) {
+        EXPECT_DOUBLE_EQ(second[k].delay_ns, first[k].delay_ns);
+        EXPECT_DOUBLE_EQ(second[k].transition_ns, first[k].transition_ns);
+    }
+
+    // another step, and other thresholds, make other points
+    bnc::app::run_reference_points(session(), kit, rows, kit_thresholds, spice::default_study_file(),
+                                   spice::default_arc_template(), 20, &cache, &hits);
+    EXPECT_EQ(hits, 0);
+    auto wider = kit_thresholds;
+    wider.slew_lower_rise_pct = wider.slew_lower_fall_pct = 10;
+    wider.slew_upper_rise_pct = wider.slew_upper_fall_pct = 90;
+    bnc::app::run_reference_points(session(), kit, rows, wider, spice::default_study_file(),
+                                   spice::default_arc_template(), 10, &cache, &hits);
+    EXPECT_EQ(hits, 0);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SpiceReference, VersionAndLibraryOfTheSession)
+{
+    EXPECT_NE(session().version().find("ngspice"), std::string::npos);
+    EXPECT_TRUE(std::filesystem::exists(spice::Session::library_file()));
+    EXPECT_NE(spice::Session::library_file().filename().string().find("libngspice"), std::string::npos);
+}
