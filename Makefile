@@ -13,7 +13,7 @@ export CCACHE_BASEDIR = $(CURDIR)
 export CCACHE_NOHASHDIR = 1
 endif
 
-.PHONY: all deps build check run test unit signoff clean
+.PHONY: all deps build check run test unit signoff release clean
 
 all: build
 
@@ -63,6 +63,13 @@ signoff: build
 	signoff run signoff/blocknetcap.toml
 
 test: unit check signoff
+
+# the release set from an empty cache: every rising-edge arc of every sequential cell at every corner
+# the kit ships; what cannot run yet is listed in the report and fails the target
+release: build
+	rm -rf $(BUILD)/release
+	BLOCKNETCAP_CACHE=$(CURDIR)/$(BUILD)/release/cache $(BLOCKNETCAP) kit-tables --release \
+		--report $(BUILD)/release/kit_tables.md --work $(BUILD)/release/work
 
 clean:
 	rm -rf $(BUILD) $(CHECK_BUILD)

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdlib>
@@ -15,6 +16,7 @@
 #include "app/cells.hpp"
 #include "app/crossover_table.hpp"
 #include "app/length_table.hpp"
+#include "app/kit_tables.hpp"
 #include "app/reference_runs.hpp"
 #include "formula/coupling_fit.hpp"
 #include "formula/crossover_fit.hpp"
@@ -312,6 +314,26 @@ int main(int argc, char** argv)
     reference_points->add_option("--cache", cache_folder, "folder of cached results, which this run reads and fills "
                                                           "(default: none)");
 
+    auto* kit_tables = app.add_subcommand("kit-tables", "the kit's delay and transition tables of the CI arcs against "
+                                                        "reference runs in libngspice at every grid point");
+    kit_tables->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
+    std::vector<std::string> table_corners;
+    std::string tables_report = "build/kit_tables/report.md";
+    std::string tables_work = "build/kit_tables/work";
+    int table_jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    kit_tables->add_option("--corner", table_corners, "corner of the kit's Liberty (default: $SIGNOFF_CORNER)");
+    kit_tables->add_option("--jobs", table_jobs, "worker processes, one libngspice each")
+        ->check(CLI::PositiveNumber)
+        ->capture_default_str();
+    kit_tables->add_option("--report", tables_report, "Markdown report of every point")->capture_default_str();
+    kit_tables->add_option("--work", tables_work, "folder of the workers' points, values and run folders")
+        ->capture_default_str();
+    kit_tables->add_option("--cache", cache_folder, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
+                                                    "else the user's cache folder)");
+    bool release_set = false;
+    kit_tables->add_flag("--release", release_set, "every rising-edge arc of every sequential cell at every corner "
+                                                   "the kit ships; what cannot run yet is listed, and fails the run");
+
     auto* reference_speed = app.add_subcommand("reference-speed", "time per point with the deck loaded once, "
                                                                   "loaded afresh and in a fresh process");
     add_kit_options(reference_speed, kit_choice);
@@ -405,6 +427,96 @@ int main(int argc, char** argv)
             if (run_folder.empty())
                 std::filesystem::remove_all(session.run_folder());
             return finish_output();
+        }
+
+        if (kit_tables->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            if (release_set && !table_corners.empty())
+                throw std::runtime_error("kit-tables: --release takes every corner, so it takes no --corner");
+            if (release_set)
+                for (const auto& shipped : kit::stdcell_corners)
+                    table_corners.emplace_back(shipped);
+            if (table_corners.empty()) {
+                const char* signoff_corner = std::getenv("SIGNOFF_CORNER");
+                if (signoff_corner == nullptr || *signoff_corner == '\0')
+                    throw std::runtime_error("kit-tables: give --corner, or run it under signoff, which sets SIGNOFF_CORNER");
+                table_corners.push_back(signoff_corner);
+            }
+            const std::filesystem::path cache_path =
+                cache_folder.empty() ? spice::ReferenceCache::default_folder() : std::filesystem::path(cache_folder);
+            spice::ReferenceCache cache(cache_path);
+            const auto program = std::filesystem::canonical("/proc/self/exe");
+            const auto start = std::chrono::steady_clock::now();
+
+            std::vector<std::pair<std::string, std::vector<app::TablePoint>>> compared;
+            std::vector<std::string> not_run;
+            std::vector<app::TablePoint> all;
+            int points = 0;
+            int hits = 0;
+            for (const auto& table_corner : table_corners) {
+                const auto library = liberty::read_liberty_file(kit::stdcell_liberty_path(kit_choice.kit, table_corner));
+                const auto thresholds = app::header_thresholds(library);
+                std::vector<app::ReferenceRow> rows;
+                const auto arcs = release_set ? app::sequential_arcs(library) : app::ci_table_arcs();
+                for (const auto& arc : arcs) {
+                    const std::string why = app::why_not_runnable(arc, table_corner, spice::default_study_file());
+                    if (!why.empty()) {
+                        not_run.push_back(table_corner + ": " + arc.cell + " " + arc.related_pin + " to " + arc.output
+                                          + " (" + why + ")");
+                        continue;
+                    }
+                    const auto arc_rows = app::table_rows(library, arc, table_corner);
+                    rows.insert(rows.end(), arc_rows.begin(), arc_rows.end());
+                }
+                if (rows.empty())
+                    continue;
+                int corner_hits = 0;
+                const auto values = app::run_in_workers(program, kit_choice.kit, rows, thresholds, table_jobs,
+                                                        cache.folder(), std::filesystem::path(tables_work) / table_corner,
+                                                        &corner_hits);
+                auto corner_points = app::compare_tables(library, values);
+                all.insert(all.end(), corner_points.begin(), corner_points.end());
+                compared.emplace_back(table_corner, std::move(corner_points));
+                points += static_cast<int>(rows.size());
+                hits += corner_hits;
+            }
+            const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+            std::string command = "blocknetcap kit-tables";
+            if (!release_set)
+                for (const auto& table_corner : table_corners)
+                    command += " --corner " + table_corner;
+            if (std::filesystem::path(tables_report).has_parent_path())
+                std::filesystem::create_directories(std::filesystem::path(tables_report).parent_path());
+            if (release_set)
+                command += " --release";
+            write_file(tables_report, app::kit_tables_report(compared, command, not_run));
+
+            const auto summary = app::summarise(all);
+            std::cout << "median_error_pct = " << figure(summary.median_pct) << "\n";
+            std::cout << "worst_error_pct = " << figure(summary.worst_pct) << "\n";
+            for (const auto& arc : app::ci_table_arcs()) {
+                std::vector<app::TablePoint> of_arc;
+                for (const auto& point : all)
+                    if (point.reference.row.cell == arc.cell && point.reference.row.arc.related_pin == arc.related_pin
+                        && point.reference.row.arc.output == arc.output)
+                        of_arc.push_back(point);
+                if (of_arc.empty())
+                    continue;
+                const auto arc_summary = app::summarise(of_arc);
+                std::string name = arc.cell + "_" + arc.related_pin + "_" + arc.output;
+                std::transform(name.begin(), name.end(), name.begin(),
+                               [](unsigned char character) { return static_cast<char>(std::tolower(character)); });
+                std::cout << name << "_median_error_pct = " << figure(arc_summary.median_pct) << "\n";
+                std::cout << name << "_worst_error_pct = " << figure(arc_summary.worst_pct) << "\n";
+            }
+            std::cout << "points = " << points << "\n";
+            std::cout << "cache_hits = " << hits << "\n";
+            std::cout << "seconds = " << figure(seconds) << "\n";
+            std::cerr << "worst point: " << summary.worst_where << "\n";
+            for (const auto& one : not_run)
+                std::cerr << "blocknetcap: kit-tables: not run: " << one << "\n";
+            return finish_output() == 0 && not_run.empty() ? 0 : 1;
         }
 
         if (reference_speed->parsed()) {

@@ -93,6 +93,14 @@ const std::string ground_pin = "VSS";
 
 }
 
+bool has_fixture(const std::string& cell, const std::string& related_pin, const std::string& output)
+{
+    for (const auto& fixture : fixtures())
+        if (fixture.cell == cell && fixture.related_pin == related_pin && fixture.output == output)
+            return true;
+    return false;
+}
+
 std::filesystem::path mos_corner_library(const std::string& kit)
 {
     return kit_file(kit, std::filesystem::path("libs.tech") / "ngspice" / "models" / "cornerMOSlv.lib",

@@ -142,6 +142,9 @@ private:
 std::vector<PointResult> reference_points(Session& session, const ArcSetup& setup, const std::vector<Point>& points,
                                           const std::filesystem::path& deck_template);
 
+// whether a deck fixture sets up this arc of this cell
+bool has_fixture(const std::string& cell, const std::string& related_pin, const std::string& output);
+
 // the kit's low-voltage MOS corner library; an unknown kit or a missing file throws Error
 std::filesystem::path mos_corner_library(const std::string& kit);
 
