@@ -28,9 +28,9 @@ finding, and that part stands in ``signoff/pending``.
        characterised on the same netlist, waveform and thresholds as the reference runs, with added
        loads below 0.0234 pF. Predictions from the shipped tables form a second class bounded at
        max(10%, 4 ps).
-     - Not built. The ``net`` bench with both classes and a unit test that reproduces the offset from a
-       recorded reference run come with the driver and net parts (``plan:liberty:own``,
-       ``plan:bench:net``).
+     - ``KitTables.ReviewFindingR1OnARecordedRun`` reproduces the offset on the recorded run of
+       ``tests/cases/r1_recorded_run.csv`` (0.2616 against 0.2487 ns, 12.9 ps, 5.2%). The ``net`` bench with
+       both classes comes with ``plan:bench:net``.
    * - R2
      - Merging every layer below the lowest trace into one series region gives εr 4.79 under Metal1:
        self +3.2% and coupling at 3 µm +7.2% against FD on the full stack. For TopMetal2 nitTop became
@@ -60,8 +60,10 @@ finding, and that part stands in ``signoff/pending``.
      - CI characterises a fixed sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 Q arcs at typ and slow), the
        full set runs in the release job, time steps come from a recorded study, and reference results
        are cached by content.
-     - Not built (``plan:spice:runs``, ``plan:release``). The present CI time is recorded in the
-       closing note of each change.
+     - The time-step study (``tests/cases/timestep_study.csv``), the cache
+       (``ReferenceCache.EveryPartChangesTheKey``, ``SpiceReference.SecondRunOfUnchangedPointsIsACacheHit``)
+       and the ``kit_tables`` bench at both CI corners, 196 runs each. The release set runs only the arcs with
+       a deck fixture (``plan:release``). The CI time is recorded in each closing note.
    * - R5
      - A 3D cross-over converged to 0.05% needs about 6,000 panels per trace, 2.7e9 kernel integrals
        and a 1.2 GB matrix.
@@ -111,9 +113,9 @@ finding, and that part stands in ``signoff/pending``.
      - The 0.5 s per reference point target is below the measured 0.6 s of the bare cell.
      - minor
      - Targets are the measured figures, taken as ratios in one run.
-     - ``cap2d`` prints the MoM and FD times of one run and their ratio
-       (``reference_to_mom_time_ratio``). The reference-run ratio comes with
-       ``plan:spice:runs`` and ``plan:performance``.
+     - ``blocknetcap reference-speed``: at the study's 0.5 ps step 11.17 s per point loaded once
+       against 11.20 s loaded afresh and 11.02 s in a fresh process, at 10 ps 0.72 s against 1.00 and 1.08 s
+       (``plan:performance:reference-runs``).
    * - R11
      - With the oxide as the half-space over Metal1 to Metal5, the ``stack`` bench gave 2.05% (Metal4) and
        2.94% (Metal5) on the ground capacitance of a wide trace, over the 2% bound, because the air 8.65 µm
@@ -183,14 +185,18 @@ finding, and that part stands in ``signoff/pending``.
      - serious
      - Fault builds reuse compiled objects through ccache with ``CCACHE_BASEDIR`` at the tree's root, and
        reference runs are cached outside the CMake tree.
-     - Not built (``plan:spice:runs``); the fault time is given in each closing note.
+     - Builds go through ccache with ``CCACHE_BASEDIR`` at the tree's root (``Makefile``,
+       ``.ci/run``). A copy of the tree with the swapped-permittivity patch built in 15 s against 99 s cold on
+       eight cores. The fault time in CI is given in the closing note.
    * - T3
      - The kit's delay tables are slower than ngspice at 188 of 196 grid points of the CI cells, by up to
        +8.8%, which leaves little of the kit class's 10% for method error.
      - moderate
      - The kit class's reason is the offset that ``kit_tables`` measures over the whole grid. An arc or
        corner whose kit-class prediction misses is left out of the class and listed by name.
-     - Not built (``plan:bench:net``).
+     - The ``kit_tables`` bench and ``doc/kit_tables_report.md`` over every grid point: the
+       largest delay offset is +8.4% at typ and +8.8% at slow (sg13g2_dfrbp_1, fall, 0.0966 ns, 0.001 pF). The
+       kit class itself comes with ``plan:bench:net``.
    * - T4
      - With the ``net`` rows held at 1 as a fraction of the class bound, the 5%, 2 ps, 10% and 4 ps bounds
        would live in bench code, where a patch could change them past every check.
@@ -205,5 +211,7 @@ finding, and that part stands in ``signoff/pending``.
      - moderate
      - The cache key covers the rendered deck text, ``.spiceinit``, every OSDI file, the netlist, the
        measurement source, the thresholds, and the ngspice version and library.
-     - Not built (``plan:spice:runs``).
-
+     - ``ReferenceCache.EveryPartChangesTheKey`` (corner, temperature, netlist, an included model
+       file, ``.spiceinit``, an OSDI library, thresholds, measurement source, ngspice version and library),
+       ``ReferenceCache.MeasurementHashIsTheBuiltSource``. The same key answers the second reading's case of a
+       fixed measurement that would return old delays from the cache.

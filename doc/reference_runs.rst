@@ -136,8 +136,37 @@ delay and transition errors together, and the same per arc, at the corner that s
 models would break. ``kit_tables_worst`` is printed as a stretch row. ``doc/kit_tables_report.md`` lists
 every point.
 
-The kit's delay tables are slower than ngspice on the kit's netlist at most points, by up to 8.4% at
-sg13g2_dfrbp_1, typ, fall, 0.0966 ns and 0.001 pF. At the point of review finding R1 (0.0966 ns,
+.. list-table:: ``blocknetcap kit-tables --corner typ_1p20V_25C --corner slow_1p08V_125C``, 2026-12-20, 392 runs in 279 s on eight workers
+   :header-rows: 1
+
+   * - Corner
+     - Arc
+     - Median error
+     - Worst error
+     - Worst point
+   * - typ_1p20V_25C
+     - sg13g2_dfrbp_1 CLK to Q
+     - 1.10%
+     - 9.66%
+     - transition, rise, 2.5074 ns, 0.001 pF
+   * - typ_1p20V_25C
+     - sg13g2_dlhq_1 GATE to Q
+     - 0.84%
+     - 7.15%
+     - delay, fall, 0.0186 ns, 0.001 pF
+   * - slow_1p08V_125C
+     - sg13g2_dfrbp_1 CLK to Q
+     - 0.96%
+     - 8.78%
+     - delay, fall, 0.0966 ns, 0.001 pF
+   * - slow_1p08V_125C
+     - sg13g2_dlhq_1 GATE to Q
+     - 0.81%
+     - 7.67%
+     - delay, fall, 0.0966 ns, 0.001 pF
+
+The kit's delay tables are slower than ngspice on the kit's netlist at 375 of the 392 points, by up to
+8.4% at typ and 8.8% at slow (sg13g2_dfrbp_1, fall, 0.0966 ns, 0.001 pF). At the point of review finding R1 (0.0966 ns,
 0.0234 pF) the recorded run gives 0.2487 ns against the table's 0.2616 ns, 12.9 ps and 5.2% slow, past
 the specification's max(5%, 2 ps) before any wire is added (``KitTables.ReviewFindingR1OnARecordedRun``
 on ``tests/cases/r1_recorded_run.csv``). This offset is the measured reason for the kit class's wider
