@@ -51,6 +51,10 @@ Reference results of `kit-tables` are cached by content in `$BLOCKNETCAP_CACHE`,
 
 Every command takes `--kit` (only `ihp-sg13g2` is served), and every command but `cells` takes `--itf FILE` to read another ITF (`cells` takes `--liberty FILE` and `--netlist FILE` instead). Lengths are in um and capacitance per unit length in aF/um.
 
+## Cells
+
+`blocknetcap cells` confirms that each cell of the brief's list is a flip-flop or latch of the kit's Liberty and a subcircuit of the kit's SPICE netlist with the same ports, at every corner the kit ships: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1. The CI sample is sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ_1p20V_25C and slow_1p08V_125C.
+
 ## Layout
 
 | path | contents |
