@@ -80,7 +80,10 @@ std::vector<TableArc> sequential_arcs(const liberty::Library& library)
             continue;
         for (const auto& pin : cell.pins)
             for (const auto& timing : pin.timings)
-                if (timing.timing_type == "rising_edge")
+                if (timing.timing_type == "rising_edge"
+                    && std::none_of(arcs.begin(), arcs.end(), [&](const TableArc& arc) {
+                           return arc.cell == cell.name && arc.related_pin == timing.related_pin && arc.output == pin.name;
+                       }))
                     arcs.push_back({cell.name, timing.related_pin, pin.name});
     }
     return arcs;

@@ -19,7 +19,8 @@ struct TableArc {
 // clock to Q of sg13g2_dfrbp_1 and gate to Q of sg13g2_dlhq_1, the arcs of the CI sample
 const std::vector<TableArc>& ci_table_arcs();
 
-// every rising_edge arc of every output of every sequential cell of the Liberty
+// every rising_edge arc of every output of every sequential cell of the Liberty, each once however many
+// timing groups (with their when conditions) give it
 std::vector<TableArc> sequential_arcs(const liberty::Library& library);
 
 // why the arc cannot be run at the corner yet (no deck fixture, a corner without model data, no

@@ -176,6 +176,10 @@ TEST(KitTables, SequentialArcsOfTheKit)
     EXPECT_TRUE(has("sg13g2_dlhq_1", "GATE", "Q"));
     EXPECT_FALSE(has("sg13g2_dfrbp_1", "RESET_B", "Q"));
     EXPECT_FALSE(has("sg13g2_dlhq_1", "D", "Q"));
+    int scan_arcs = 0;
+    for (const auto& arc : arcs)
+        scan_arcs += arc.cell == "sg13g2_sdfrbpq_1" && arc.related_pin == "CLK" && arc.output == "Q";
+    EXPECT_EQ(scan_arcs, 1);
 }
 
 TEST(KitTables, WhatCannotRunYetSaysWhy)
