@@ -45,22 +45,6 @@ std::string lower(std::string text)
     return text;
 }
 
-std::filesystem::path kit_file(const std::string& kit, const std::filesystem::path& relative, const std::string& what)
-{
-    try {
-        kit::check_kit(kit);
-    } catch (const kit::Error& error) {
-        throw Error(error.what());
-    }
-    const char* root = std::getenv("PDK_ROOT");
-    if (root == nullptr || *root == '\0')
-        throw Error("PDK_ROOT is not set, so the " + what + " of " + kit + " cannot be found");
-    const auto path = std::filesystem::path(root) / kit / relative;
-    std::error_code status;
-    if (!std::filesystem::is_regular_file(path, status))
-        throw Error(what + " of " + kit + " not found: " + path.string());
-    return path;
-}
 
 }
 

@@ -167,7 +167,7 @@ bool is_measure_card(const std::string& line)
 
 }
 
-std::filesystem::path kit_spiceinit(const std::string& kit)
+std::filesystem::path kit_file(const std::string& kit, const std::filesystem::path& relative, const std::string& what)
 {
     try {
         kit::check_kit(kit);
@@ -176,12 +176,17 @@ std::filesystem::path kit_spiceinit(const std::string& kit)
     }
     const char* root = std::getenv("PDK_ROOT");
     if (root == nullptr || *root == '\0')
-        throw Error("PDK_ROOT is not set, so the ngspice setup of " + kit + " cannot be found");
-    const auto file = std::filesystem::path(root) / kit / "libs.tech" / "ngspice" / ".spiceinit";
+        throw Error("PDK_ROOT is not set, so the " + what + " of " + kit + " cannot be found");
+    const auto path = std::filesystem::path(root) / kit / relative;
     std::error_code status;
-    if (!std::filesystem::is_regular_file(file, status))
-        throw Error("ngspice setup of " + kit + " not found: " + file.string());
-    return file;
+    if (!std::filesystem::is_regular_file(path, status))
+        throw Error(what + " of " + kit + " not found: " + path.string());
+    return path;
+}
+
+std::filesystem::path kit_spiceinit(const std::string& kit)
+{
+    return kit_file(kit, std::filesystem::path("libs.tech") / "ngspice" / ".spiceinit", "ngspice setup");
 }
 
 Session::Session(const SessionOptions& options) : output_(std::make_unique<Output>())

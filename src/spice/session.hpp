@@ -30,6 +30,10 @@ struct Run {
 // controlled exit, a missing vector, a measurement without a value or a non-finite number
 // throws Error naming the deck. after a controlled exit the session is closed for good,
 // because libngspice crashes on the next circuit even after ngSpice_Reset
+// a file of the kit under $PDK_ROOT; an unknown kit, an unset PDK_ROOT or a missing file throws Error
+// naming `what`
+std::filesystem::path kit_file(const std::string& kit, const std::filesystem::path& relative, const std::string& what);
+
 // the kit's .spiceinit under $PDK_ROOT; an unknown kit or a missing file throws Error
 std::filesystem::path kit_spiceinit(const std::string& kit);
 
