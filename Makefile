@@ -11,6 +11,8 @@ ifneq ($(CCACHE),)
 LAUNCHER = -DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)
 export CCACHE_BASEDIR = $(CURDIR)
 export CCACHE_NOHASHDIR = 1
+# one cache folder for the tree and its copies, which may run with another HOME
+export CCACHE_DIR ?= /var/tmp/blocknetcap-ccache-$(shell id -u)
 endif
 
 .PHONY: all deps build check run test unit signoff release clean
