@@ -53,6 +53,8 @@ struct LogicalLine {
     int line = 0;
 };
 
+}
+
 std::filesystem::path stdcell_file(const std::string& kit, const std::filesystem::path& relative,
                                    const std::string& what)
 {
@@ -67,8 +69,6 @@ std::filesystem::path stdcell_file(const std::string& kit, const std::filesystem
     if (!std::filesystem::is_regular_file(path, status))
         throw Error(what + " of " + kit + " not found: " + path.string());
     return path;
-}
-
 }
 
 const Subcircuit* Netlist::find(std::string_view name) const

@@ -54,4 +54,9 @@ std::filesystem::path stdcell_liberty_path(const std::string& kit, const std::st
 // the standard-cell SPICE netlist under $PDK_ROOT; an unknown kit or a missing file throws Error
 std::filesystem::path stdcell_netlist_path(const std::string& kit);
 
+// a file under the kit's sg13g2_stdcell folder of $PDK_ROOT, WHAT naming it in the errors; an unknown
+// kit, an unset PDK_ROOT or a missing file throws Error
+std::filesystem::path stdcell_file(const std::string& kit, const std::filesystem::path& relative,
+                                   const std::string& what);
+
 }

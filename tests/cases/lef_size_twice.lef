@@ -1,0 +1,10 @@
+# two SIZE lines in one MACRO
+VERSION 5.7 ;
+
+MACRO inv_1
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+  SIZE 1.92 BY 3.78 ;
+END inv_1
+
+END LIBRARY
