@@ -64,6 +64,19 @@ struct LibraryView {
 // Liberty text of the library; a table with a missing or extra row or column, a value that is
 // not finite, a cell without a characterised arc or an input without a capacitance throws Error
 // naming the cell, pin and table
+//
+// numbers are written with %.6g, widened a digit at a time until the text reads back as the same
+// double. The tables and capacitances are in ns and pF, so a time unit other than 1ns or a
+// capacitive_load_unit other than (1,pf) throws Error, as do a missing time, capacitance, voltage
+// or current unit, an axis that is not strictly increasing or lies below zero, a transition that is
+// not positive, a delay table without the transition table of its edge or the other way round, an
+// output without max_capacitance, a related pin that is not an input of the cell and a library
+// without cells
 std::string write_liberty(const LibraryView& library);
+
+// a view holding the units, thresholds and nominal process, voltage and temperature of a read
+// library (the kit's), where a missing one throws Error; name, comments, operating conditions and
+// cells are left to the caller
+LibraryView library_header(const Library& library);
 
 }
