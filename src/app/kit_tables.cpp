@@ -258,12 +258,12 @@ std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program,
         std::filesystem::remove_all(folder);
         std::filesystem::create_directories(folder);
         std::ofstream points(folder / "points.csv");
-        points << "cell,related_pin,output,edge,corner,slew_ns,load_pf\n";
+        points << "cell,related_pin,output,edge,corner,slew_ns,load_pf,side\n";
         for (const auto index : shares[worker]) {
             const auto& row = rows[index];
             points << row.cell << "," << row.arc.related_pin << "," << row.arc.output << ","
                    << spice::edge_name(row.arc.output_edge) << "," << row.corner << "," << exact(row.point.slew_ns)
-                   << "," << exact(row.point.load_pf) << "\n";
+                   << "," << exact(row.point.load_pf) << "," << row.arc.side << "\n";
         }
         points.close();
         if (!points)

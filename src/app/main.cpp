@@ -23,12 +23,14 @@
 #include "formula/self_report.hpp"
 #include "app/stack_bench.hpp"
 #include "app/stack_report.hpp"
+#include "characterise/characterise.hpp"
 #include "geometry/generator.hpp"
 #include "geometry/section.hpp"
 #include "kit/itf.hpp"
 #include "kit/magic.hpp"
 #include "kit/netlist.hpp"
 #include "liberty/library.hpp"
+#include "liberty/writer.hpp"
 
 using namespace bnc;
 
@@ -334,6 +336,32 @@ int main(int argc, char** argv)
     kit_tables->add_flag("--release", release_set, "every rising-edge arc of every sequential cell at every corner "
                                                    "the kit ships; what cannot run yet is listed, and fails the run");
 
+    auto* characterise = app.add_subcommand("characterise", "the project's own Liberty of sequential cells at one "
+                                                            "corner, from libngspice runs on the kit's netlist");
+    characterise->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
+    std::vector<std::string> characterise_cells;
+    std::string characterise_corner;
+    std::string liberty_output;
+    std::string characterise_work;
+    std::vector<double> added_loads = {0.005, 0.012};
+    std::vector<double> added_slews;
+    int characterise_jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    characterise->add_option("--cells", characterise_cells, "cells, by the kit's names")->delimiter(',')->required();
+    characterise->add_option("--corner", characterise_corner, "corner of the kit's Liberty")->required();
+    characterise->add_option("--jobs", characterise_jobs, "worker processes, one libngspice each")
+        ->check(CLI::PositiveNumber)
+        ->capture_default_str();
+    characterise->add_option("--output", liberty_output, "Liberty file to write")->required();
+    characterise->add_option("--work", characterise_work, "folder of the workers' points, values and run folders "
+                                                          "(default: beside the output)");
+    characterise->add_option("--add-loads", added_loads, "loads in pF added to the kit's grid of every arc")
+        ->delimiter(',')
+        ->capture_default_str();
+    characterise->add_option("--add-slews", added_slews, "input slews in ns added to the kit's grid of every arc")
+        ->delimiter(',');
+    characterise->add_option("--cache", cache_folder, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
+                                                      "else the user's cache folder)");
+
     auto* reference_speed = app.add_subcommand("reference-speed", "time per point with the deck loaded once, "
                                                                   "loaded afresh and in a fresh process");
     add_kit_options(reference_speed, kit_choice);
@@ -517,6 +545,46 @@ int main(int argc, char** argv)
             for (const auto& one : not_run)
                 std::cerr << "blocknetcap: kit-tables: not run: " << one << "\n";
             return finish_output() == 0 && not_run.empty() ? 0 : 1;
+        }
+
+        if (characterise->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            characterise::Options options;
+            options.kit = kit_choice.kit;
+            options.cells = characterise_cells;
+            options.corner = characterise_corner;
+            options.jobs = characterise_jobs;
+            options.program = std::filesystem::canonical("/proc/self/exe");
+            options.cache_folder =
+                cache_folder.empty() ? spice::ReferenceCache::default_folder() : std::filesystem::path(cache_folder);
+            const std::filesystem::path output_path(liberty_output);
+            options.work_folder = characterise_work.empty()
+                                      ? output_path.parent_path() / ("work_" + characterise_corner)
+                                      : std::filesystem::path(characterise_work);
+            options.study_file = study_file;
+            options.added_loads_pf = added_loads;
+            options.added_slews_ns = added_slews;
+            std::string command = "blocknetcap characterise --cells ";
+            for (std::size_t index = 0; index < characterise_cells.size(); ++index)
+                command += (index == 0 ? "" : ",") + characterise_cells[index];
+            command += " --corner " + characterise_corner + " --output " + liberty_output;
+            options.command_line = command;
+
+            const auto start = std::chrono::steady_clock::now();
+            const auto outcome = characterise::characterise(
+                options, [](const std::string& line) { std::cerr << "characterise: " << line << std::endl; });
+            for (const auto& failure : outcome.failed)
+                std::cerr << "blocknetcap: characterise: " << failure << "\n";
+            if (!outcome.library.cells.empty()) {
+                if (output_path.has_parent_path())
+                    std::filesystem::create_directories(output_path.parent_path());
+                write_file(liberty_output, liberty::write_liberty(outcome.library));
+            }
+            std::cerr << "characterise: " << outcome.library.cells.size() << " of " << characterise_cells.size()
+                      << " cells written to " << liberty_output << " in "
+                      << figure(std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count())
+                      << " s\n";
+            return finish_output() == 0 && outcome.failed.empty() ? 0 : 1;
         }
 
         if (reference_speed->parsed()) {

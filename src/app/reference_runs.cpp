@@ -1,8 +1,10 @@
 #include "app/reference_runs.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <map>
 #include <sstream>
 #include <stdexcept>
@@ -16,6 +18,23 @@ namespace bnc::app {
 namespace {
 
 const std::string points_header = "cell,related_pin,output,edge,corner,slew_ns,load_pf";
+// the same with the levels of the side pins, for arcs that leave some free
+const std::string side_points_header = points_header + ",side";
+const std::string value_fields = ",step_ps,delay_ns,transition_ns";
+
+// the first line that is not empty or a comment
+std::string header_of(const std::filesystem::path& file)
+{
+    std::ifstream in(file);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (!line.empty() && line[0] != '#')
+            return line;
+    }
+    return {};
+}
 
 std::string exact(double value)
 {
@@ -52,10 +71,14 @@ spice::Thresholds kit_header_thresholds() { return {50, 50, 50, 50, 20, 80, 20, 
 std::vector<ReferenceRow> read_reference_points(const std::filesystem::path& file)
 {
     std::vector<ReferenceRow> rows;
+    const bool sided = header_of(file) == side_points_header;
+    const std::size_t count = sided ? 8 : 7;
     geometry::read_csv_rows<std::runtime_error>(
-        file, points_header, "", "the points file", [&](const std::vector<std::string>& fields, const std::string& where) {
-            if (fields.size() != 7)
-                throw std::runtime_error(where + ": expected 7 fields, found " + std::to_string(fields.size()));
+        file, sided ? side_points_header : points_header, "", "the points file",
+        [&](const std::vector<std::string>& fields, const std::string& where) {
+            if (fields.size() != count)
+                throw std::runtime_error(where + ": expected " + std::to_string(count) + " fields, found "
+                                         + std::to_string(fields.size()));
             try {
                 for (std::size_t index = 0; index < 5; ++index)
                     if (fields[index].empty())
@@ -65,6 +88,8 @@ std::vector<ReferenceRow> read_reference_points(const std::filesystem::path& fil
                 row.arc = {fields[1], fields[2], spice::parse_edge(fields[3])};
                 row.corner = fields[4];
                 row.point = {positive(fields[5], "the slew"), positive(fields[6], "the load")};
+                if (sided)
+                    row.arc.side = fields[7];
                 rows.push_back(row);
             } catch (const std::exception& error) {
                 throw std::runtime_error(where + ": cannot read the row (" + error.what() + ")");
@@ -80,7 +105,8 @@ spice::KeyParts reference_key_parts(spice::Session& session, const std::string& 
     for (const auto& line : bench.deck(row.point).lines)
         parts.deck += line + "\n";
     parts.point = row.cell + " " + row.arc.related_pin + " " + row.arc.output + " "
-                  + spice::edge_name(row.arc.output_edge) + " " + row.corner + " slew " + exact(row.point.slew_ns)
+                  + spice::edge_name(row.arc.output_edge) + (row.arc.side.empty() ? "" : " [" + row.arc.side + "]") + " "
+                  + row.corner + " slew " + exact(row.point.slew_ns)
                   + " load " + exact(row.point.load_pf) + " step " + exact(step_seconds);
     for (double value : {thresholds.input_rise_pct, thresholds.input_fall_pct, thresholds.output_rise_pct,
                          thresholds.output_fall_pct, thresholds.slew_lower_rise_pct, thresholds.slew_upper_rise_pct,
@@ -108,12 +134,13 @@ std::vector<ReferenceValue> run_reference_points(spice::Session& session, const 
     if (hits != nullptr)
         *hits = 0;
     // rows of one arc and corner share a load of their deck, and keep their order in the result
-    using Key = std::tuple<std::string, std::string, std::string, int, std::string>;
+    using Key = std::tuple<std::string, std::string, std::string, int, std::string, std::string>;
     std::map<Key, std::vector<std::size_t>> groups;
     std::vector<Key> order;
     for (std::size_t index = 0; index < rows.size(); ++index) {
         const auto& row = rows[index];
-        const Key key{row.cell, row.arc.related_pin, row.arc.output, static_cast<int>(row.arc.output_edge), row.corner};
+        const Key key{row.cell, row.arc.related_pin, row.arc.output, static_cast<int>(row.arc.output_edge), row.corner,
+                      row.arc.side};
         if (groups.count(key) == 0)
             order.push_back(key);
         groups[key].push_back(index);
@@ -153,15 +180,17 @@ std::vector<ReferenceValue> run_reference_points(spice::Session& session, const 
 
 std::string reference_points_csv(const std::vector<ReferenceValue>& values, const std::string& command_line)
 {
+    const bool sided = std::any_of(values.begin(), values.end(),
+                                   [](const ReferenceValue& value) { return !value.row.arc.side.empty(); });
     std::ostringstream text;
     text << "# generated by: " << command_line << "\n"
-         << points_header << ",step_ps,delay_ns,transition_ns\n";
+         << (sided ? side_points_header : points_header) << value_fields << "\n";
     for (const auto& value : values) {
         const auto& row = value.row;
         text << row.cell << "," << row.arc.related_pin << "," << row.arc.output << ","
              << spice::edge_name(row.arc.output_edge) << "," << row.corner << "," << figure(row.point.slew_ns) << ","
-             << figure(row.point.load_pf) << "," << figure(value.step_ps) << "," << figure(value.delay_ns) << ","
-             << figure(value.transition_ns) << "\n";
+             << figure(row.point.load_pf) << (sided ? "," + row.arc.side : "") << "," << figure(value.step_ps) << ","
+             << figure(value.delay_ns) << "," << figure(value.transition_ns) << "\n";
     }
     return text.str();
 }
@@ -169,20 +198,25 @@ std::string reference_points_csv(const std::vector<ReferenceValue>& values, cons
 std::vector<ReferenceValue> read_reference_values(const std::filesystem::path& file)
 {
     std::vector<ReferenceValue> values;
+    const bool sided = header_of(file) == side_points_header + value_fields;
+    const std::size_t first_value = sided ? 8 : 7;
     geometry::read_csv_rows<std::runtime_error>(
-        file, points_header + ",step_ps,delay_ns,transition_ns", "", "the reference values",
+        file, (sided ? side_points_header : points_header) + value_fields, "", "the reference values",
         [&](const std::vector<std::string>& fields, const std::string& where) {
-            if (fields.size() != 10)
-                throw std::runtime_error(where + ": expected 10 fields, found " + std::to_string(fields.size()));
+            if (fields.size() != first_value + 3)
+                throw std::runtime_error(where + ": expected " + std::to_string(first_value + 3) + " fields, found "
+                                         + std::to_string(fields.size()));
             try {
                 ReferenceValue value;
                 value.row.cell = fields[0];
                 value.row.arc = {fields[1], fields[2], spice::parse_edge(fields[3])};
                 value.row.corner = fields[4];
                 value.row.point = {positive(fields[5], "the slew"), positive(fields[6], "the load")};
-                value.step_ps = positive(fields[7], "the step");
-                value.delay_ns = positive(fields[8], "the delay");
-                value.transition_ns = positive(fields[9], "the transition");
+                if (sided)
+                    value.row.arc.side = fields[7];
+                value.step_ps = positive(fields[first_value], "the step");
+                value.delay_ns = positive(fields[first_value + 1], "the delay");
+                value.transition_ns = positive(fields[first_value + 2], "the transition");
                 values.push_back(value);
             } catch (const std::exception& error) {
                 throw std::runtime_error(where + ": cannot read the row (" + error.what() + ")");

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <set>
+#include <sstream>
 
 #include "kit/itf.hpp"
 #include "kit/netlist.hpp"
@@ -50,15 +51,14 @@ std::string lower(std::string text)
 
 struct ArcBench::Fixture {
     std::string cell;
-    std::string related_pin;
-    std::string output;
     Sequence sequence;
-    // the output follows this pin without inversion
+    // the clock of a flip-flop or the gate of a latch, both active high
+    std::string clock_pin;
     std::string data_pin;
     // active low, empty where the cell has none
     std::string reset_pin;
-    // outputs that carry no added load
-    std::vector<std::string> free_outputs;
+    // each output with whether it inverts the stored state
+    std::vector<std::pair<std::string, bool>> outputs;
 };
 
 namespace {
@@ -66,8 +66,8 @@ namespace {
 const std::vector<ArcBench::Fixture>& fixtures()
 {
     static const std::vector<ArcBench::Fixture> list = {
-        {"sg13g2_dfrbp_1", "CLK", "Q", Sequence::flip_flop, "D", "RESET_B", {"Q_N"}},
-        {"sg13g2_dlhq_1", "GATE", "Q", Sequence::latch, "D", "", {}},
+        {"sg13g2_dfrbp_1", Sequence::flip_flop, "CLK", "D", "RESET_B", {{"Q", false}, {"Q_N", true}}},
+        {"sg13g2_dlhq_1", Sequence::latch, "GATE", "D", "", {{"Q", false}}},
     };
     return list;
 }
@@ -75,14 +75,135 @@ const std::vector<ArcBench::Fixture>& fixtures()
 const std::string supply_pin = "VDD";
 const std::string ground_pin = "VSS";
 
+const ArcBench::Fixture* find_fixture(const std::string& cell)
+{
+    for (const auto& fixture : fixtures())
+        if (fixture.cell == cell)
+            return &fixture;
+    return nullptr;
+}
+
+// the fixture, the kind of arc and whether the output inverts the stored state; an arc that no
+// fixture sets up throws Error
+struct Resolved {
+    const ArcBench::Fixture* fixture;
+    ArcBench::Kind kind;
+    bool inverted;
+};
+
+Resolved resolve(const std::string& cell, const std::string& related_pin, const std::string& output)
+{
+    const auto* fixture = find_fixture(cell);
+    const std::string label = "no fixture for the arc " + related_pin + " to " + output + " of the cell '" + cell + "'";
+    if (fixture == nullptr)
+        throw Error(label);
+    const auto found = std::find_if(fixture->outputs.begin(), fixture->outputs.end(),
+                                    [&](const auto& one) { return one.first == output; });
+    if (found == fixture->outputs.end())
+        throw Error(label);
+    if (related_pin == fixture->clock_pin)
+        return {fixture, ArcBench::Kind::clock, found->second};
+    if (!fixture->reset_pin.empty() && related_pin == fixture->reset_pin)
+        return {fixture, ArcBench::Kind::reset, found->second};
+    if (fixture->sequence == Sequence::latch && related_pin == fixture->data_pin)
+        return {fixture, ArcBench::Kind::data, found->second};
+    throw Error(label);
+}
+
+// a reset clears the stored state, so it can only make a following output fall and an inverting one rise
+void check_edge(const Resolved& resolved, const std::string& cell, const std::string& related_pin,
+                const std::string& output, Edge output_edge)
+{
+    const Edge cleared = resolved.inverted ? Edge::rise : Edge::fall;
+    if (resolved.kind == ArcBench::Kind::reset && output_edge != cleared)
+        throw Error("the reset " + related_pin + " of " + cell + " cannot make " + output + " " + edge_name(output_edge));
+}
+
+std::string side_text(const std::vector<std::pair<std::string, bool>>& levels)
+{
+    std::string text;
+    for (const auto& [pin, high] : levels)
+        text += (text.empty() ? "" : " ") + pin + "=" + (high ? "1" : "0");
+    return text;
+}
+
+std::vector<std::pair<std::string, bool>> parse_side(const std::string& text, const std::string& label)
+{
+    std::vector<std::pair<std::string, bool>> levels;
+    std::istringstream words(text);
+    std::string word;
+    while (words >> word) {
+        const auto equals = word.find('=');
+        if (equals == std::string::npos || equals == 0 || word.size() != equals + 2
+            || (word[equals + 1] != '0' && word[equals + 1] != '1'))
+            throw Error(label + ": the side state '" + text + "' is not a list of PIN=0 or PIN=1");
+        levels.emplace_back(word.substr(0, equals), word[equals + 1] == '1');
+    }
+    return levels;
+}
+
 }
 
 bool has_fixture(const std::string& cell, const std::string& related_pin, const std::string& output)
 {
-    for (const auto& fixture : fixtures())
-        if (fixture.cell == cell && fixture.related_pin == related_pin && fixture.output == output)
-            return true;
-    return false;
+    try {
+        resolve(cell, related_pin, output);
+        return true;
+    } catch (const Error&) {
+        return false;
+    }
+}
+
+std::vector<std::string> side_states(const std::string& cell, const std::string& related_pin,
+                                     const std::string& output, Edge output_edge)
+{
+    const Resolved resolved = resolve(cell, related_pin, output);
+    check_edge(resolved, cell, related_pin, output, output_edge);
+    if (resolved.kind != ArcBench::Kind::reset)
+        return {""};
+
+    // the clock and the data are free while a reset acts
+    std::vector<std::string> states;
+    for (const bool clock : {false, true})
+        for (const bool data : {false, true})
+            states.push_back(side_text({{resolved.fixture->clock_pin, clock}, {resolved.fixture->data_pin, data}}));
+    return states;
+}
+
+Edge related_edge(const std::string& cell, const Arc& arc)
+{
+    const Resolved resolved = resolve(cell, arc.related_pin, arc.output);
+    check_edge(resolved, cell, arc.related_pin, arc.output, arc.output_edge);
+    switch (resolved.kind) {
+    case ArcBench::Kind::clock:
+        return Edge::rise;
+    case ArcBench::Kind::reset:
+        return Edge::fall;
+    case ArcBench::Kind::data:
+        break;
+    }
+    const bool output_rises = arc.output_edge == Edge::rise;
+    return output_rises != resolved.inverted ? Edge::rise : Edge::fall;
+}
+
+std::vector<std::string> fixture_inputs(const std::string& cell)
+{
+    const auto* fixture = find_fixture(cell);
+    if (fixture == nullptr)
+        throw Error("no fixture for the cell '" + cell + "'");
+    std::vector<std::string> inputs = {fixture->clock_pin, fixture->data_pin};
+    if (!fixture->reset_pin.empty())
+        inputs.push_back(fixture->reset_pin);
+    return inputs;
+}
+
+CellRoles cell_roles(const std::string& cell)
+{
+    const auto* fixture = find_fixture(cell);
+    if (fixture == nullptr)
+        throw Error("no fixture for the cell '" + cell + "'");
+    return {fixture->sequence == Sequence::flip_flop, fixture->clock_pin, fixture->data_pin, fixture->reset_pin,
+            fixture->outputs};
 }
 
 std::filesystem::path mos_corner_library(const std::string& kit)
@@ -99,14 +220,26 @@ std::filesystem::path default_arc_template()
 }
 
 ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesystem::path& deck_template)
-    : session_(session), setup_(setup), corner_(corner(setup.corner)), fixture_(nullptr), template_(deck_template)
+    : session_(session), setup_(setup), corner_(corner(setup.corner)), fixture_(nullptr), kind_(Kind::clock),
+      inverted_(false), input_edge_(Edge::rise), template_(deck_template)
 {
-    for (const auto& fixture : fixtures())
-        if (fixture.cell == setup.cell && fixture.related_pin == setup.arc.related_pin && fixture.output == setup.arc.output)
-            fixture_ = &fixture;
-    if (fixture_ == nullptr)
-        throw Error("no fixture for the arc " + setup.arc.related_pin + " to " + setup.arc.output + " of the cell '"
-                    + setup.cell + "'");
+    const Resolved resolved = resolve(setup.cell, setup.arc.related_pin, setup.arc.output);
+    fixture_ = resolved.fixture;
+    kind_ = resolved.kind;
+    inverted_ = resolved.inverted;
+    input_edge_ = related_edge(setup.cell, setup.arc);
+
+    // the side state must be one that the fixture runs, pins in its order
+    const std::string label = "the arc " + setup.arc.related_pin + " to " + setup.arc.output + " of " + setup.cell;
+    side_ = parse_side(setup.arc.side, label);
+    const auto allowed = side_states(setup.cell, setup.arc.related_pin, setup.arc.output, setup.arc.output_edge);
+    if (std::find(allowed.begin(), allowed.end(), side_text(side_)) == allowed.end()) {
+        std::string list;
+        for (const auto& one : allowed)
+            list += (list.empty() ? "" : ", ") + ("'" + one + "'");
+        throw Error(label + " runs under the side states " + list + ", not '" + setup.arc.side + "'");
+    }
+
     check_thresholds(setup.thresholds);
     set_step(setup.step_seconds);
     if (!std::isfinite(setup.window.settle_seconds) || setup.window.settle_seconds <= 0
@@ -122,10 +255,11 @@ ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesyste
     models_ = mos_corner_library(setup.kit);
 
     // every port must have its part in the fixture
-    std::set<std::string> known = {supply_pin, ground_pin, fixture_->related_pin, fixture_->output, fixture_->data_pin};
+    std::set<std::string> known = {supply_pin, ground_pin, fixture_->clock_pin, fixture_->data_pin};
     if (!fixture_->reset_pin.empty())
         known.insert(fixture_->reset_pin);
-    known.insert(fixture_->free_outputs.begin(), fixture_->free_outputs.end());
+    for (const auto& output : fixture_->outputs)
+        known.insert(output.first);
     const std::set<std::string> present(ports_.begin(), ports_.end());
     for (const auto& port : ports_)
         if (known.count(port) == 0)
@@ -134,8 +268,11 @@ ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesyste
         if (present.count(pin) == 0)
             throw Error("the cell " + setup.cell + " has no port " + pin + " in " + netlist_.string());
 
+    std::string side_name;
+    for (const auto& [pin, high] : side_)
+        side_name += "_" + pin + (high ? "1" : "0");
     name_ = lower(setup.cell + "_" + setup.arc.related_pin + "_" + setup.arc.output + "_"
-                  + edge_name(setup.arc.output_edge)) + "_" + setup.corner;
+                  + edge_name(setup.arc.output_edge) + side_name) + "_" + setup.corner;
     // the deck text is checked once, before any point runs
     deck(loading_point);
 }
@@ -158,14 +295,31 @@ double ArcBench::settle(double load_pf) const
     return setup_.window.settle_seconds + setup_.window.settle_seconds_per_pf * load_pf;
 }
 
-double ArcBench::preparation_settle(double load_pf) const
+bool ArcBench::stores_high_after() const
 {
-    return settle(setup_.arc.output_edge == Edge::fall ? load_pf : 0);
+    if (kind_ == Kind::reset)
+        return false;
+    return (setup_.arc.output_edge == Edge::rise) != inverted_;
 }
 
-std::string ArcBench::related_node() const { return lower(fixture_->related_pin); }
+bool ArcBench::side_level(const std::string& pin) const
+{
+    for (const auto& [name, high] : side_)
+        if (name == pin)
+            return high;
+    throw Error("deck " + name_ + ": the side state gives no level to " + pin);
+}
 
-std::string ArcBench::output_node() const { return lower(fixture_->output); }
+double ArcBench::preparation_settle(double load_pf) const
+{
+    // the reset leaves a 0 stored, so a preparing edge that stores a 1 moves every output
+    const bool stores_high = kind_ == Kind::reset || !stores_high_after();
+    return settle(stores_high ? load_pf : 0);
+}
+
+std::string ArcBench::related_node() const { return lower(setup_.arc.related_pin); }
+
+std::string ArcBench::output_node() const { return lower(setup_.arc.output); }
 
 std::string ArcBench::point_label(const Point& point) const
 {
@@ -190,11 +344,15 @@ ArcBench::Times ArcBench::times(const Point& point) const
         times.clock_rise = reset_release + step + recovery_margin;
         times.clock_fall = times.clock_rise + step + preparation_settle(point.load_pf);
         times.data_change = times.clock_fall + step + data_margin;
+        if (kind_ == Kind::reset && side_level(fixture_->clock_pin)) {
+            times.clock_rise_again = times.data_change;
+            times.data_change = times.clock_rise_again + step + data_margin;
+        }
     } else {
         times.data_change = close_start + step + data_margin;
     }
     times.schedule.edge_start = times.data_change + step + setup_margin;
-    times.schedule.ramp = ramp_length(point.slew_ns * 1e-9, Edge::rise, setup_.thresholds);
+    times.schedule.ramp = ramp_length(point.slew_ns * 1e-9, input_edge_, setup_.thresholds);
     times.schedule.stop = times.schedule.edge_start + times.schedule.ramp + settle(point.load_pf);
     return times;
 }
@@ -206,25 +364,46 @@ std::vector<ArcBench::Source> ArcBench::sources(const Point& point) const
     const Times at = times(point);
     const double high = corner_.volts;
     const double step = preparation_ramp_seconds;
-    const bool rises = setup_.arc.output_edge == Edge::rise;
-    const double data_before = rises ? 0 : high;
-    const double data_after = rises ? high : 0;
     const double edge_start = at.schedule.edge_start;
     const double edge_end = edge_start + at.schedule.ramp;
+    const auto level = [&](bool is_high) { return is_high ? high : 0.0; };
 
     std::vector<Source> list;
     const auto add = [&](const std::string& pin, std::vector<double> pwl) {
         list.push_back({"v" + lower(pin), lower(pin), std::move(pwl)});
     };
+
+    if (kind_ == Kind::reset) {
+        // reset, a clock edge that stores a 1, the side levels, then the reset edge
+        const double data_after = level(side_level(fixture_->data_pin));
+        add(fixture_->data_pin, {0, high, at.data_change, high, at.data_change + step, data_after});
+        add(fixture_->reset_pin, {0, 0, reset_release, 0, reset_release + step, high, edge_start, high, edge_end, 0});
+        std::vector<double> clock = {0, 0, at.clock_rise, 0, at.clock_rise + step, high, at.clock_fall, high,
+                                     at.clock_fall + step, 0};
+        if (side_level(fixture_->clock_pin))
+            clock.insert(clock.end(), {at.clock_rise_again, 0, at.clock_rise_again + step, high});
+        add(fixture_->clock_pin, clock);
+        return list;
+    }
+
+    const double data_after = level(stores_high_after());
+    const double data_before = level(!stores_high_after());
+    if (kind_ == Kind::data) {
+        // the open latch follows the data from the operating point on
+        add(fixture_->data_pin, {0, data_before, edge_start, data_before, edge_end, data_after});
+        add(fixture_->clock_pin, {0, high, edge_end, high});
+        return list;
+    }
+
     add(fixture_->data_pin, {0, data_before, at.data_change, data_before, at.data_change + step, data_after});
     if (fixture_->sequence == Sequence::flip_flop) {
-        // reset sets the output low, and an earlier clock edge stores the opposite of the data
+        // reset clears the state, and an earlier clock edge stores the opposite of the data
         add(fixture_->reset_pin, {0, 0, reset_release, 0, reset_release + step, high});
-        add(fixture_->related_pin, {0, 0, at.clock_rise, 0, at.clock_rise + step, high, at.clock_fall, high,
-                                    at.clock_fall + step, 0, edge_start, 0, edge_end, high});
+        add(fixture_->clock_pin, {0, 0, at.clock_rise, 0, at.clock_rise + step, high, at.clock_fall, high,
+                                  at.clock_fall + step, 0, edge_start, 0, edge_end, high});
     } else {
         // the open latch holds the opposite of the data from the operating point on
-        add(fixture_->related_pin, {0, high, close_start, high, close_start + step, 0, edge_start, 0, edge_end, high});
+        add(fixture_->clock_pin, {0, high, close_start, high, close_start + step, 0, edge_start, 0, edge_end, high});
     }
     return list;
 }
@@ -281,7 +460,7 @@ PointRun ArcBench::measure(const Point& point, const Schedule& times, Run run) c
 
     PointRun result;
     result.schedule = times;
-    result.timing = measure_timing(time, input, output, swing(), Edge::rise, setup_.arc.output_edge, setup_.thresholds,
+    result.timing = measure_timing(time, input, output, swing(), input_edge_, setup_.arc.output_edge, setup_.thresholds,
                                    times.edge_start, label);
     result.run = std::move(run);
     return result;

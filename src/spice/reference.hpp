@@ -15,6 +15,8 @@ struct Arc {
     std::string related_pin;
     std::string output;
     Edge output_edge;
+    // levels of the side pins during the measured edge, as "CLK=1 D=0"; empty where the arc leaves none free
+    std::string side = {};
 };
 
 // time left after each edge of a point for its outputs to settle: after the preparing clock edge
@@ -100,12 +102,15 @@ public:
     std::string output_node() const;
 
     struct Fixture;
+    enum class Kind { clock, reset, data };
 
 private:
     struct Times {
         Schedule schedule;
         double clock_rise = 0;
         double clock_fall = 0;
+        // a flip-flop's clock raised again ahead of a reset edge taken with the clock high
+        double clock_rise_again = 0;
         double data_change = 0;
     };
 
@@ -123,13 +128,22 @@ private:
     // a point whose deck stands for every point until they alter it
     static constexpr Point loading_point{0.1, 0.01};
     double settle(double load_pf) const;
-    // settling time after the preparing clock edge, which moves the output only ahead of a fall
+    // settling time after the preparing clock edge, which moves the measured output only where it
+    // stores a 1
     double preparation_settle(double load_pf) const;
+    // the stored state after the measured edge
+    bool stores_high_after() const;
+    // the level that the side state gives the pin
+    bool side_level(const std::string& pin) const;
 
     Session& session_;
     ArcSetup setup_;
     Corner corner_;
     const Fixture* fixture_;
+    Kind kind_;
+    bool inverted_;
+    Edge input_edge_;
+    std::vector<std::pair<std::string, bool>> side_;
     std::filesystem::path template_;
     std::filesystem::path models_;
     std::filesystem::path netlist_;
@@ -144,6 +158,33 @@ std::vector<PointResult> reference_points(Session& session, const ArcSetup& setu
 
 // whether a deck fixture sets up this arc of this cell
 bool has_fixture(const std::string& cell, const std::string& related_pin, const std::string& output);
+
+// the side states under which the fixture can run the arc's output edge: one empty state where the
+// arc leaves no side pin free, else every level of every free pin. An arc without a fixture, or an
+// edge that the related pin cannot cause, throws Error
+std::vector<std::string> side_states(const std::string& cell, const std::string& related_pin,
+                                     const std::string& output, Edge output_edge);
+
+// the edge of the related pin that makes the arc's output edge
+Edge related_edge(const std::string& cell, const Arc& arc);
+
+// the input pins of a cell with a fixture, in the fixture's order
+std::vector<std::string> fixture_inputs(const std::string& cell);
+
+// the part each pin plays in a cell's fixture
+struct CellRoles {
+    bool flip_flop = false;
+    // the clock of a flip-flop or the gate of a latch, both active high
+    std::string clock_pin;
+    std::string data_pin;
+    // active low, empty where the cell has none
+    std::string reset_pin;
+    // each output with whether it inverts the stored state
+    std::vector<std::pair<std::string, bool>> outputs;
+};
+
+// a cell without a fixture throws Error
+CellRoles cell_roles(const std::string& cell);
 
 // the kit's low-voltage MOS corner library; an unknown kit or a missing file throws Error
 std::filesystem::path mos_corner_library(const std::string& kit);

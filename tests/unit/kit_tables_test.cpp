@@ -187,7 +187,8 @@ TEST(KitTables, WhatCannotRunYetSaysWhy)
     const auto study = case_path("timestep_study.csv");
     EXPECT_EQ(app::why_not_runnable({"sg13g2_dfrbp_1", "CLK", "Q"}, "typ_1p20V_25C", study), "");
     EXPECT_EQ(app::why_not_runnable({"sg13g2_dlhq_1", "GATE", "Q"}, "slow_1p08V_125C", study), "");
-    EXPECT_NE(app::why_not_runnable({"sg13g2_dfrbp_1", "CLK", "Q_N"}, "typ_1p20V_25C", study).find("no deck fixture"),
+    EXPECT_EQ(app::why_not_runnable({"sg13g2_dfrbp_1", "CLK", "Q_N"}, "typ_1p20V_25C", study), "");
+    EXPECT_NE(app::why_not_runnable({"sg13g2_dfrbp_2", "CLK", "Q"}, "typ_1p20V_25C", study).find("no deck fixture"),
               std::string::npos);
     EXPECT_NE(app::why_not_runnable({"sg13g2_dfrbp_1", "CLK", "Q"}, "fast_1p32V_m40C", study).find("no model section"),
               std::string::npos);

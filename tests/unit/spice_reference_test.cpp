@@ -193,6 +193,68 @@ TEST(SpiceReference, LatchArcsAtTheKitPoint)
     }
 }
 
+TEST(SpiceReference, SideStatesAndRelatedEdgesOfEachKindOfArc)
+{
+    EXPECT_EQ(spice::side_states("sg13g2_dfrbp_1", "CLK", "Q_N", spice::Edge::rise), std::vector<std::string>{""});
+    EXPECT_EQ(spice::side_states("sg13g2_dfrbp_1", "RESET_B", "Q_N", spice::Edge::rise).size(), 4u);
+    EXPECT_EQ(spice::side_states("sg13g2_dlhq_1", "D", "Q", spice::Edge::fall), std::vector<std::string>{""});
+    EXPECT_THROW(spice::side_states("sg13g2_dfrbp_1", "RESET_B", "Q_N", spice::Edge::fall), spice::Error);
+    EXPECT_THROW(spice::side_states("sg13g2_dlhq_1", "RESET_B", "Q", spice::Edge::fall), spice::Error);
+
+    EXPECT_EQ(spice::related_edge("sg13g2_dfrbp_1", {"CLK", "Q_N", spice::Edge::fall}), spice::Edge::rise);
+    EXPECT_EQ(spice::related_edge("sg13g2_dfrbp_1", {"RESET_B", "Q", spice::Edge::fall}), spice::Edge::fall);
+    EXPECT_EQ(spice::related_edge("sg13g2_dfrbp_1", {"RESET_B", "Q_N", spice::Edge::rise}), spice::Edge::fall);
+    EXPECT_EQ(spice::related_edge("sg13g2_dlhq_1", {"D", "Q", spice::Edge::rise}), spice::Edge::rise);
+    EXPECT_EQ(spice::related_edge("sg13g2_dlhq_1", {"D", "Q", spice::Edge::fall}), spice::Edge::fall);
+    EXPECT_EQ(spice::fixture_inputs("sg13g2_dfrbp_1"), (std::vector<std::string>{"CLK", "D", "RESET_B"}));
+    EXPECT_EQ(spice::fixture_inputs("sg13g2_dlhq_1"), (std::vector<std::string>{"GATE", "D"}));
+}
+
+TEST(SpiceReference, InvertedOutputResetAndDataArcsAtTheKitPoint)
+{
+    const spice::Point point{0.0966, 0.0234};
+    const auto run = [&](const std::string& cell, spice::Arc arc) {
+        spice::ArcBench bench(session(), {kit, cell, arc, typical, kit_thresholds, quick_step},
+                              spice::default_arc_template());
+        const auto result = bench.run(point);
+        std::cout << cell << " " << arc.related_pin << " to " << arc.output << " " << spice::edge_name(arc.output_edge)
+                  << (arc.side.empty() ? "" : " [" + arc.side + "]") << ": delay " << result.timing.delay * 1e9
+                  << " ns, slew " << result.timing.slew * 1e9 << " ns\n";
+        EXPECT_GT(result.timing.delay, 0.02e-9);
+        EXPECT_LT(result.timing.delay, 0.5e-9);
+        return result.timing.delay;
+    };
+    for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+        run("sg13g2_dfrbp_1", {"CLK", "Q_N", edge});
+        run("sg13g2_dlhq_1", {"D", "Q", edge});
+    }
+    for (const auto& side : spice::side_states("sg13g2_dfrbp_1", "RESET_B", "Q", spice::Edge::fall)) {
+        run("sg13g2_dfrbp_1", {"RESET_B", "Q", spice::Edge::fall, side});
+        run("sg13g2_dfrbp_1", {"RESET_B", "Q_N", spice::Edge::rise, side});
+    }
+}
+
+TEST(SpiceReference, ResetArcWithTheClockHighAgainstMeas)
+{
+    // the measured edge falls at the related pin, so a swapped input edge moves the trigger by a whole ramp
+    spice::ArcBench bench(session(), {kit, "sg13g2_dfrbp_1", {"RESET_B", "Q", spice::Edge::fall, "CLK=1 D=0"}, typical,
+                                      kit_thresholds, quick_step},
+                          spice::default_arc_template());
+    const spice::Point point{0.6408, 0.0234};
+    const auto times = bench.schedule(point);
+    char start[32];
+    std::snprintf(start, sizeof start, "%.12g", times.edge_start);
+    const std::string from = std::string(" td=") + start;
+    const auto run = bench.run(point, {
+        "meas tran meas_delay trig v(reset_b) val=0.6" + from + " fall=1 targ v(q) val=0.6" + from + " fall=1",
+        "meas tran meas_slew trig v(q) val=0.96" + from + " fall=1 targ v(q) val=0.24" + from + " fall=1",
+    });
+    EXPECT_LT(relative(run.timing.delay, run.run.measures.at("meas_delay")), 0.005);
+    EXPECT_LT(relative(run.timing.slew, run.run.measures.at("meas_slew")), 0.005);
+    // the ramp of 0.6408 ns between 20% and 80% takes 0.534 ns to its midpoint
+    EXPECT_NEAR(run.timing.input_time - times.edge_start, 0.6408e-9 / 0.6 / 2, 1e-13);
+}
+
 TEST(SpiceReference, ShortWindowFailsInsteadOfTruncating)
 {
     // Q rises through 0.3 pF in about 1.2 ns and passes 50% about 1.1 ns after the clock, so a
@@ -241,8 +303,19 @@ TEST(SpiceReference, UnknownCellsArcsCornersAndKitsFail)
     };
     expect_contains(bench_error(setup("sg13g2_nothing_1", "CLK", spice::Edge::rise, typical)), "no fixture");
     auto other_output = flip_flop(spice::Edge::rise);
-    other_output.arc.output = "Q_N";
-    expect_contains(bench_error(other_output), "no fixture for the arc CLK to Q_N");
+    other_output.arc.output = "QX";
+    expect_contains(bench_error(other_output), "no fixture for the arc CLK to QX");
+    expect_contains(bench_error(setup("sg13g2_dfrbp_1", "D", spice::Edge::rise, typical)), "no fixture for the arc D to Q");
+    expect_contains(bench_error(setup("sg13g2_dfrbp_1", "RESET_B", spice::Edge::rise, typical)),
+                    "cannot make Q rise");
+    expect_contains(bench_error(setup("sg13g2_dfrbp_1", "RESET_B", spice::Edge::fall, typical)),
+                    "runs under the side states 'CLK=0 D=0', 'CLK=0 D=1', 'CLK=1 D=0', 'CLK=1 D=1', not ''");
+    auto garbled_side = setup("sg13g2_dfrbp_1", "RESET_B", spice::Edge::fall, typical);
+    garbled_side.arc.side = "CLK=2 D=0";
+    expect_contains(bench_error(garbled_side), "is not a list of PIN=0 or PIN=1");
+    auto clock_side = flip_flop(spice::Edge::rise);
+    clock_side.arc.side = "D=1";
+    expect_contains(bench_error(clock_side), "runs under the side states '', not 'D=1'");
     expect_contains(bench_error(flip_flop(spice::Edge::rise, "fast")), "unknown corner 'fast'");
     auto wrong_kit = flip_flop(spice::Edge::rise);
     wrong_kit.kit = "nokit";

@@ -1,0 +1,313 @@
+#include "characterise/characterise.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <tuple>
+
+#include "app/kit_tables.hpp"
+#include "kit/lef.hpp"
+#include "kit/netlist.hpp"
+#include "spice/corner.hpp"
+#include "spice/pin_capacitance.hpp"
+#include "spice/reference.hpp"
+#include "spice/timestep.hpp"
+
+namespace bnc::characterise {
+
+namespace {
+
+const std::vector<std::string> delay_arc_types = {"rising_edge", "falling_edge", "clear", "preset", "combinational"};
+const std::vector<std::string> table_types = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+std::string figure(double value, int digits = 4)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.*g", digits, value);
+    return text;
+}
+
+std::string arc_name(const ArcPlan& arc)
+{
+    return arc.cell + " " + arc.related_pin + " to " + arc.output + " (" + arc.timing_type + ")";
+}
+
+// the grid values with the added ones merged in, each once
+std::vector<double> merged(std::vector<double> grid, const std::vector<double>& added, const std::string& what)
+{
+    for (const double value : added) {
+        if (!std::isfinite(value) || value <= 0)
+            throw std::runtime_error("an added " + what + " must be finite and positive, not " + figure(value));
+        grid.push_back(value);
+    }
+    std::sort(grid.begin(), grid.end());
+    std::vector<double> unique;
+    for (const double value : grid)
+        if (unique.empty() || std::abs(value - unique.back()) > 1e-12 * std::abs(value))
+            unique.push_back(value);
+    return unique;
+}
+
+const liberty::Axis& axis_named(const liberty::Table& table, const std::string& variable, const std::string& label)
+{
+    for (const auto& axis : table.axes)
+        if (axis.variable == variable)
+            return axis;
+    throw std::runtime_error(label + ": the " + table.type + " table at " + table.where + " has no " + variable + " axis");
+}
+
+void check_units(const liberty::Library& library)
+{
+    const auto& units = library.units;
+    if (!units.time || std::abs(units.time->si - 1e-9) > 1e-21)
+        throw std::runtime_error(library.source.string() + ": the characteriser writes ns, and the time unit is "
+                                 + (units.time ? units.time->text : std::string("missing")));
+    if (!units.capacitance || std::abs(units.capacitance->si - 1e-12) > 1e-24)
+        throw std::runtime_error(library.source.string() + ": the characteriser writes pF, and the capacitance unit is "
+                                 + (units.capacitance ? units.capacitance->text : std::string("missing")));
+}
+
+bool is_clock(const liberty::Pin& pin)
+{
+    const auto found = pin.attributes.find("clock");
+    return found != pin.attributes.end() && found->second == "true";
+}
+
+}
+
+bool is_delay_arc(const std::string& timing_type)
+{
+    return std::find(delay_arc_types.begin(), delay_arc_types.end(), timing_type) != delay_arc_types.end();
+}
+
+std::vector<ArcPlan> plan_arcs(const liberty::Library& kit_library, const std::string& cell,
+                               const std::vector<double>& added_slews_ns, const std::vector<double>& added_loads_pf)
+{
+    check_units(kit_library);
+    const liberty::Cell* found = kit_library.cell(cell);
+    if (found == nullptr)
+        throw std::runtime_error(kit_library.source.string() + " has no cell " + cell);
+    if (!found->sequential())
+        throw std::runtime_error(cell + " has no ff or latch group in " + kit_library.source.string());
+
+    std::vector<ArcPlan> arcs;
+    for (const auto& pin : found->pins) {
+        if (pin.direction != "output")
+            continue;
+        for (const auto& timing : pin.timings) {
+            if (!is_delay_arc(timing.timing_type))
+                continue;
+            ArcPlan arc{cell, timing.related_pin, pin.name, timing.timing_type, timing.timing_sense, timing.when, {}, {}, {}};
+            const std::string label = arc_name(arc);
+            if (!timing.when.empty())
+                throw std::runtime_error(label + ": the deck fixtures hold no when condition ('" + timing.when + "')");
+
+            // every table of the group on one grid
+            std::vector<double> slews;
+            std::vector<double> loads;
+            bool first = true;
+            for (const auto& type : table_types) {
+                const liberty::Table* table = timing.table(type);
+                if (table == nullptr)
+                    continue;
+                if (table->axes.size() != 2)
+                    throw std::runtime_error(label + ": the " + type + " table at " + table->where + " has "
+                                             + std::to_string(table->axes.size()) + " axes, not input slew and load");
+                const auto& table_slews = axis_named(*table, "input_net_transition", label).values;
+                const auto& table_loads = axis_named(*table, "total_output_net_capacitance", label).values;
+                if (first) {
+                    slews = table_slews;
+                    loads = table_loads;
+                    first = false;
+                } else if (table_slews != slews || table_loads != loads) {
+                    throw std::runtime_error(label + ": the " + type + " table at " + table->where
+                                             + " has another grid than the arc's first table");
+                }
+            }
+            if (timing.table("cell_rise") != nullptr)
+                arc.edges.push_back(spice::Edge::rise);
+            if (timing.table("cell_fall") != nullptr)
+                arc.edges.push_back(spice::Edge::fall);
+            if (arc.edges.empty())
+                throw std::runtime_error(label + ": the timing group at line " + std::to_string(timing.line)
+                                         + " has neither cell_rise nor cell_fall");
+            arc.slews_ns = merged(slews, added_slews_ns, "slew");
+            arc.loads_pf = merged(loads, added_loads_pf, "load");
+            arcs.push_back(arc);
+        }
+    }
+    if (arcs.empty())
+        throw std::runtime_error(cell + " has no delay arc on its outputs in " + kit_library.source.string());
+    return arcs;
+}
+
+std::vector<app::ReferenceRow> arc_rows(const ArcPlan& arc, const std::string& corner)
+{
+    std::vector<app::ReferenceRow> rows;
+    for (const auto edge : arc.edges)
+        for (const auto& side : spice::side_states(arc.cell, arc.related_pin, arc.output, edge))
+            for (const double slew : arc.slews_ns)
+                for (const double load : arc.loads_pf)
+                    rows.push_back({arc.cell, {arc.related_pin, arc.output, edge, side}, corner, {slew, load}});
+    return rows;
+}
+
+liberty::ArcTables reduce_arc(const ArcPlan& arc, const std::vector<app::ReferenceValue>& values)
+{
+    const std::string label = arc_name(arc);
+    // the slowest state of every edge and grid point
+    using Key = std::tuple<int, std::size_t, std::size_t>;
+    std::map<Key, const app::ReferenceValue*> slowest;
+    const auto index_of = [&](const std::vector<double>& axis, double value, const std::string& what) {
+        for (std::size_t index = 0; index < axis.size(); ++index)
+            if (std::abs(axis[index] - value) <= 1e-9 * std::abs(value))
+                return index;
+        throw std::runtime_error(label + ": a value at the " + what + " " + figure(value) + ", which is off the grid");
+    };
+    for (const auto& value : values) {
+        const auto& row = value.row;
+        if (row.cell != arc.cell || row.arc.related_pin != arc.related_pin || row.arc.output != arc.output)
+            throw std::runtime_error(label + ": a value of " + row.cell + " " + row.arc.related_pin + " to "
+                                     + row.arc.output + " is among its values");
+        if (!std::isfinite(value.delay_ns) || value.delay_ns <= 0 || !std::isfinite(value.transition_ns)
+            || value.transition_ns <= 0)
+            throw std::runtime_error(label + ": the point at slew " + figure(row.point.slew_ns) + " ns, load "
+                                     + figure(row.point.load_pf) + " pF has no finite positive delay and transition");
+        const Key key{static_cast<int>(row.arc.output_edge), index_of(arc.slews_ns, row.point.slew_ns, "slew"),
+                      index_of(arc.loads_pf, row.point.load_pf, "load")};
+        auto& best = slowest[key];
+        if (best == nullptr || value.delay_ns > best->delay_ns)
+            best = &value;
+    }
+
+    liberty::ArcTables tables{arc.related_pin, arc.timing_type, arc.timing_sense, arc.when, {}, {}, {}, {}};
+    for (const auto edge : arc.edges) {
+        liberty::GridTable delay{arc.slews_ns, arc.loads_pf, {}};
+        liberty::GridTable transition{arc.slews_ns, arc.loads_pf, {}};
+        for (std::size_t slew = 0; slew < arc.slews_ns.size(); ++slew) {
+            delay.values.emplace_back();
+            transition.values.emplace_back();
+            for (std::size_t load = 0; load < arc.loads_pf.size(); ++load) {
+                const auto found = slowest.find({static_cast<int>(edge), slew, load});
+                if (found == slowest.end())
+                    throw std::runtime_error(label + ": no value for the " + spice::edge_name(edge) + " at slew "
+                                             + figure(arc.slews_ns[slew]) + " ns, load " + figure(arc.loads_pf[load])
+                                             + " pF");
+                delay.values.back().push_back(found->second->delay_ns);
+                transition.values.back().push_back(found->second->transition_ns);
+            }
+        }
+        if (edge == spice::Edge::rise) {
+            tables.cell_rise = delay;
+            tables.rise_transition = transition;
+        } else {
+            tables.cell_fall = delay;
+            tables.fall_transition = transition;
+        }
+    }
+    return tables;
+}
+
+Outcome characterise(const Options& options, const std::function<void(const std::string&)>& progress)
+{
+    using Clock = std::chrono::steady_clock;
+    const auto seconds_since = [](Clock::time_point start) {
+        return std::chrono::duration<double>(Clock::now() - start).count();
+    };
+
+    const auto kit_library = liberty::read_liberty_file(kit::stdcell_liberty_path(options.kit, options.corner));
+    check_units(kit_library);
+    const auto thresholds = app::header_thresholds(kit_library);
+    const spice::Corner& corner = spice::corner(options.corner);
+
+    Outcome outcome;
+    auto& library = outcome.library;
+    library.name = "blocknetcap_" + options.corner;
+    library.comments = {"generated by: " + options.command_line,
+                        "characterised with libngspice on the kit's netlist of each cell; every number comes from "
+                        "these runs"};
+    library.units = kit_library.units;
+    library.thresholds = kit_library.thresholds();
+    library.nom_process = 1;
+    library.nom_voltage = corner.volts;
+    library.nom_temperature = corner.celsius;
+    library.operating_conditions = options.corner;
+
+    std::filesystem::create_directories(options.work_folder);
+    spice::Session session({options.work_folder / "capacitance", options.kit});
+
+    for (const auto& cell : options.cells) {
+        const auto cell_start = Clock::now();
+        try {
+            const liberty::Cell* kit_cell = kit_library.cell(cell);
+            const auto plans = plan_arcs(kit_library, cell, options.added_slews_ns, options.added_loads_pf);
+            const double step = spice::study_step_seconds(options.study_file, cell, options.corner);
+
+            liberty::CellView view;
+            view.name = cell;
+            view.area_um2 = kit::cell_area_um2(options.kit, cell);
+            view.state_groups = kit_cell->state_groups;
+            for (const auto& pin : kit_cell->pins) {
+                liberty::PinView pin_view;
+                pin_view.name = pin.name;
+                pin_view.direction = pin.direction;
+                pin_view.clock = is_clock(pin);
+                if (pin.direction == "output")
+                    pin_view.function = pin.function;
+                view.pins.push_back(pin_view);
+            }
+            const auto pin_of = [&](const std::string& name) -> liberty::PinView& {
+                for (auto& pin : view.pins)
+                    if (pin.name == name)
+                        return pin;
+                throw std::runtime_error(cell + " has no pin " + name);
+            };
+
+            // arcs by the workers, one batch each
+            for (const auto& plan : plans) {
+                const auto start = Clock::now();
+                const auto rows = arc_rows(plan, options.corner);
+                int hits = 0;
+                const auto values = app::run_in_workers(options.program, options.kit, rows, thresholds, options.jobs,
+                                                        options.cache_folder, options.work_folder / "workers", &hits);
+                auto& output = pin_of(plan.output);
+                output.arcs.push_back(reduce_arc(plan, values));
+                const double largest = *std::max_element(plan.loads_pf.begin(), plan.loads_pf.end());
+                output.max_capacitance_pf = std::max(output.max_capacitance_pf.value_or(0), largest);
+                progress(arc_name(plan) + " at " + options.corner + ": " + std::to_string(plan.edges.size())
+                         + " edges, " + std::to_string(rows.size() / plan.edges.size() / plan.slews_ns.size()
+                                                       / plan.loads_pf.size())
+                         + " side states, " + std::to_string(plan.slews_ns.size()) + " x "
+                         + std::to_string(plan.loads_pf.size()) + " points: " + std::to_string(rows.size()) + " runs, "
+                         + std::to_string(hits) + " from the cache, " + figure(seconds_since(start), 4) + " s");
+            }
+
+            // inputs by charge over swing in this process
+            for (auto& pin : view.pins) {
+                if (pin.direction != "input")
+                    continue;
+                const auto start = Clock::now();
+                const auto measured = spice::measure_pin_capacitance(
+                    session, {options.kit, cell, pin.name, options.corner, thresholds, options.capacitance_slew_ns, step},
+                    spice::default_pin_template());
+                pin.rise_capacitance_pf = measured.rise_pf;
+                pin.fall_capacitance_pf = measured.fall_pf;
+                pin.capacitance_pf = measured.mean_pf();
+                progress(cell + " " + pin.name + " capacitance at " + options.corner + ": " + figure(measured.mean_pf(), 5)
+                         + " pF, " + figure(seconds_since(start), 4) + " s");
+            }
+            library.cells.push_back(view);
+            progress(cell + " at " + options.corner + ": characterised in " + figure(seconds_since(cell_start), 5) + " s");
+        } catch (const std::exception& error) {
+            outcome.failed.push_back(cell + " at " + options.corner + ": " + error.what());
+            progress(cell + " at " + options.corner + " failed: " + error.what());
+        }
+    }
+    return outcome;
+}
+
+}

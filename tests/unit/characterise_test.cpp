@@ -1,0 +1,168 @@
+#include "characterise/characterise.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <limits>
+#include <stdexcept>
+#include <string>
+
+#include "kit/netlist.hpp"
+
+namespace characterise = bnc::characterise;
+namespace spice = bnc::spice;
+
+namespace {
+
+std::filesystem::path case_path(const std::string& name)
+{
+    const char* root = std::getenv("BLOCKNETCAP_ROOT");
+    return std::filesystem::path(root != nullptr ? root : ".") / "tests" / "cases" / name;
+}
+
+const bnc::liberty::Library& plans_library()
+{
+    static const auto library = bnc::liberty::read_liberty_file(case_path("characterise_plans.lib"));
+    return library;
+}
+
+template <typename Call>
+std::string error_of(Call&& call)
+{
+    try {
+        call();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no error was thrown";
+    return {};
+}
+
+void expect_contains(const std::string& message, const std::string& part)
+{
+    EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' is not in: " << message;
+}
+
+bnc::app::ReferenceValue value_of(const std::string& related, spice::Edge edge, const std::string& side, double slew,
+                                  double load, double delay, double transition)
+{
+    return {{"sg13g2_dfrbp_1", {related, "Q", edge, side}, "typ_1p20V_25C", {slew, load}}, 0.5, delay, transition};
+}
+
+characterise::ArcPlan reset_plan()
+{
+    return {"sg13g2_dfrbp_1", "RESET_B", "Q", "clear", "positive_unate", "", {spice::Edge::fall}, {0.1, 0.4}, {0.001, 0.3}};
+}
+
+}
+
+TEST(Characterise, DelayArcTypes)
+{
+    for (const std::string type : {"rising_edge", "falling_edge", "clear", "preset", "combinational"})
+        EXPECT_TRUE(characterise::is_delay_arc(type)) << type;
+    for (const std::string type : {"setup_rising", "hold_falling", "min_pulse_width", "recovery_rising", ""})
+        EXPECT_FALSE(characterise::is_delay_arc(type)) << type;
+}
+
+TEST(Characterise, ArcsOfAFlipFlopWithTheAddedLoadsMerged)
+{
+    const auto arcs = characterise::plan_arcs(plans_library(), "flop", {}, {0.005, 0.02, 0.012});
+    ASSERT_EQ(arcs.size(), 2u);
+    EXPECT_EQ(arcs[0].related_pin, "CLK");
+    EXPECT_EQ(arcs[0].timing_type, "rising_edge");
+    EXPECT_EQ(arcs[0].edges, (std::vector<spice::Edge>{spice::Edge::rise, spice::Edge::fall}));
+    EXPECT_EQ(arcs[0].slews_ns, (std::vector<double>{0.1, 0.4}));
+    // 0.02 is on the grid already
+    EXPECT_EQ(arcs[0].loads_pf, (std::vector<double>{0.001, 0.005, 0.012, 0.02, 0.3}));
+    EXPECT_EQ(arcs[1].related_pin, "RESET_B");
+    EXPECT_EQ(arcs[1].timing_type, "clear");
+    EXPECT_EQ(arcs[1].timing_sense, "positive_unate");
+    EXPECT_EQ(arcs[1].edges, std::vector<spice::Edge>{spice::Edge::fall});
+    EXPECT_EQ(arcs[1].loads_pf, (std::vector<double>{0.001, 0.005, 0.012, 0.02, 0.05, 0.3}));
+
+    const auto latch = characterise::plan_arcs(plans_library(), "latch", {0.2}, {});
+    ASSERT_EQ(latch.size(), 1u);
+    EXPECT_EQ(latch[0].timing_type, "combinational");
+    EXPECT_EQ(latch[0].slews_ns, (std::vector<double>{0.1, 0.2, 0.4}));
+}
+
+TEST(Characterise, ArcsThatCannotBePlannedFail)
+{
+    expect_contains(error_of([] { characterise::plan_arcs(plans_library(), "mixed_grid", {}, {}); }), "another grid");
+    expect_contains(error_of([] { characterise::plan_arcs(plans_library(), "with_when", {}, {}); }), "no when condition");
+    expect_contains(error_of([] { characterise::plan_arcs(plans_library(), "inverter", {}, {}); }), "no ff or latch group");
+    expect_contains(error_of([] { characterise::plan_arcs(plans_library(), "absent", {}, {}); }), "has no cell absent");
+    expect_contains(error_of([] { characterise::plan_arcs(plans_library(), "flop", {}, {0}); }),
+                    "must be finite and positive");
+    expect_contains(error_of([] {
+                        characterise::plan_arcs(plans_library(), "flop", {std::numeric_limits<double>::infinity()}, {});
+                    }),
+                    "must be finite and positive");
+}
+
+TEST(Characterise, KitArcsOfTheSampleCells)
+{
+    const auto library = bnc::liberty::read_liberty_file(bnc::kit::stdcell_liberty_path("ihp-sg13g2", "typ_1p20V_25C"));
+    const auto flop = characterise::plan_arcs(library, "sg13g2_dfrbp_1", {}, {0.005, 0.012});
+    ASSERT_EQ(flop.size(), 4u);
+    std::vector<std::string> names;
+    for (const auto& arc : flop)
+        names.push_back(arc.related_pin + ">" + arc.output + ":" + arc.timing_type);
+    EXPECT_EQ(names, (std::vector<std::string>{"CLK>Q:rising_edge", "RESET_B>Q:clear", "CLK>Q_N:rising_edge",
+                                               "RESET_B>Q_N:preset"}));
+    EXPECT_EQ(flop[0].slews_ns.size(), 7u);
+    EXPECT_EQ(flop[0].loads_pf.size(), 9u);
+    // four side states of the reset, one edge, 7 slews and 9 loads
+    EXPECT_EQ(characterise::arc_rows(flop[1], "typ_1p20V_25C").size(), 252u);
+    EXPECT_EQ(characterise::arc_rows(flop[0], "typ_1p20V_25C").size(), 126u);
+
+    const auto latch = characterise::plan_arcs(library, "sg13g2_dlhq_1", {}, {0.005, 0.012});
+    ASSERT_EQ(latch.size(), 2u);
+    EXPECT_EQ(latch[0].related_pin + ":" + latch[0].timing_type, "D:combinational");
+    EXPECT_EQ(latch[1].related_pin + ":" + latch[1].timing_type, "GATE:rising_edge");
+}
+
+TEST(Characterise, SlowestSideStateInBothOrders)
+{
+    const auto plan = reset_plan();
+    std::vector<bnc::app::ReferenceValue> values;
+    for (const double slew : plan.slews_ns)
+        for (const double load : plan.loads_pf) {
+            values.push_back(value_of("RESET_B", spice::Edge::fall, "CLK=0 D=0", slew, load, 0.30, 0.07));
+            values.push_back(value_of("RESET_B", spice::Edge::fall, "CLK=1 D=0", slew, load, 0.20, 0.09));
+        }
+    // the slower state first at one point and last at another
+    values[0].delay_ns = 0.10;
+    const auto tables = characterise::reduce_arc(plan, values);
+    ASSERT_TRUE(tables.cell_fall);
+    EXPECT_FALSE(tables.cell_rise);
+    EXPECT_DOUBLE_EQ(tables.cell_fall->values[0][0], 0.20);
+    EXPECT_DOUBLE_EQ(tables.fall_transition->values[0][0], 0.09);
+    EXPECT_DOUBLE_EQ(tables.cell_fall->values[1][1], 0.30);
+    EXPECT_DOUBLE_EQ(tables.fall_transition->values[1][1], 0.07);
+    EXPECT_EQ(tables.timing_type, "clear");
+}
+
+TEST(Characterise, MissingOffGridAndGarbledValuesFail)
+{
+    const auto plan = reset_plan();
+    std::vector<bnc::app::ReferenceValue> values;
+    for (const double slew : plan.slews_ns)
+        for (const double load : plan.loads_pf)
+            values.push_back(value_of("RESET_B", spice::Edge::fall, "CLK=0 D=0", slew, load, 0.3, 0.07));
+    EXPECT_NO_THROW(characterise::reduce_arc(plan, values));
+
+    auto missing = values;
+    missing.pop_back();
+    expect_contains(error_of([&] { characterise::reduce_arc(plan, missing); }), "no value for the fall at slew 0.4 ns, load 0.3 pF");
+    auto off_grid = values;
+    off_grid[1].row.point.load_pf = 0.2;
+    expect_contains(error_of([&] { characterise::reduce_arc(plan, off_grid); }), "off the grid");
+    auto not_finite = values;
+    not_finite[2].delay_ns = std::numeric_limits<double>::quiet_NaN();
+    expect_contains(error_of([&] { characterise::reduce_arc(plan, not_finite); }), "no finite positive delay");
+    auto other_arc = values;
+    other_arc[3].row.arc.related_pin = "CLK";
+    expect_contains(error_of([&] { characterise::reduce_arc(plan, other_arc); }), "is among its values");
+}
