@@ -15,7 +15,13 @@ export CCACHE_NOHASHDIR = 1
 export CCACHE_DIR ?= /var/tmp/blocknetcap-ccache-$(shell id -u)
 endif
 
-.PHONY: all deps build check run test unit signoff release clean
+# the CI sample of the own driver Liberty; reference results are cached outside the tree, in one
+# folder for the tree and the copies that signoff builds
+LIBERTY_CELLS = sg13g2_dfrbp_1,sg13g2_dlhq_1
+LIBERTY_CORNERS = typ_1p20V_25C slow_1p08V_125C
+export BLOCKNETCAP_CACHE ?= /var/tmp/blocknetcap-reference-$(shell id -u)
+
+.PHONY: all deps build check run test unit liberty signoff release clean
 
 all: build
 
@@ -61,7 +67,13 @@ run: deps build
 unit: build
 	ctest --test-dir $(BUILD) -j $(JOBS) --output-on-failure
 
-signoff: build
+liberty: build
+	@for corner in $(LIBERTY_CORNERS); do \
+		$(BLOCKNETCAP) characterise --cells $(LIBERTY_CELLS) --corner $$corner --jobs $(JOBS) \
+			--output $(BUILD)/liberty/blocknetcap_$$corner.lib || exit 1; \
+	done
+
+signoff: build liberty
 	signoff run signoff/blocknetcap.toml
 
 test: unit check signoff

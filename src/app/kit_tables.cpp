@@ -237,7 +237,8 @@ ErrorSummary summarise(const std::vector<TablePoint>& points)
 std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program, const std::string& kit,
                                            const std::vector<ReferenceRow>& rows, const spice::Thresholds& thresholds,
                                            int jobs, const std::filesystem::path& cache_folder,
-                                           const std::filesystem::path& work_folder, int* hits)
+                                           const std::filesystem::path& work_folder, int* hits,
+                                           const std::filesystem::path& netlist)
 {
     if (jobs < 1)
         throw std::runtime_error("the worker count must be at least 1");
@@ -271,6 +272,7 @@ std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program,
         commands[worker] = "'" + program.string() + "' reference-points --kit '" + kit + "' --points '"
                            + (folder / "points.csv").string() + "' --output '" + (folder / "values.csv").string()
                            + "' --run-folder '" + (folder / "run").string() + "' --cache '" + cache_folder.string()
+                           + (netlist.empty() ? std::string() : "' --netlist '" + netlist.string())
                            + "' --input-threshold-pct " + exact(thresholds.input_rise_pct)
                            + " --output-threshold-pct " + exact(thresholds.output_rise_pct) + " --slew-lower-pct "
                            + exact(thresholds.slew_lower_rise_pct) + " --slew-upper-pct "

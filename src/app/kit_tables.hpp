@@ -65,7 +65,8 @@ ErrorSummary summarise(const std::vector<TablePoint>& points);
 std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program, const std::string& kit,
                                            const std::vector<ReferenceRow>& rows, const spice::Thresholds& thresholds,
                                            int jobs, const std::filesystem::path& cache_folder,
-                                           const std::filesystem::path& work_folder, int* hits = nullptr);
+                                           const std::filesystem::path& work_folder, int* hits = nullptr,
+                                           const std::filesystem::path& netlist = {});
 
 // Markdown of every point of every arc and corner, with the command that made it in its first line
 std::string kit_tables_report(const std::vector<std::pair<std::string, std::vector<TablePoint>>>& corners,

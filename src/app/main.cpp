@@ -312,6 +312,9 @@ int main(int argc, char** argv)
     reference_points->add_option("--step-ps", step_ps, "a fixed step in place of the study's")
         ->check(CLI::PositiveNumber);
     reference_points->add_option("--run-folder", run_folder, "ngspice run folder (default: a new one in the temporary folder)");
+    std::string points_netlist;
+    reference_points->add_option("--netlist", points_netlist, "netlist that holds the cells' subcircuits "
+                                                              "(default: the kit's)");
     std::string cache_folder;
     reference_points->add_option("--cache", cache_folder, "folder of cached results, which this run reads and fills "
                                                           "(default: none)");
@@ -448,7 +451,7 @@ int main(int argc, char** argv)
             int hits = 0;
             const auto values = app::run_reference_points(session, kit_choice.kit, rows, thresholds, study_file,
                                                           spice::default_arc_template(), step_ps,
-                                                          cache ? &*cache : nullptr, &hits);
+                                                          cache ? &*cache : nullptr, &hits, points_netlist);
             write_file(reference_output, app::reference_points_csv(values, command_line(argc, argv)));
             if (cache)
                 std::cerr << hits << " of " << values.size() << " points from the cache in " << cache_folder << "\n";

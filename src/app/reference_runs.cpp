@@ -113,7 +113,7 @@ spice::KeyParts reference_key_parts(spice::Session& session, const std::string& 
                          thresholds.slew_lower_fall_pct, thresholds.slew_upper_fall_pct, thresholds.slew_derate})
         parts.thresholds += exact(value) + " ";
     parts.measurement_source = spice::measurement_source_hash();
-    parts.netlist = kit::stdcell_netlist_path(kit);
+    parts.netlist = bench.netlist();
     parts.models = spice::mos_corner_library(kit);
     parts.spiceinit = spice::kit_spiceinit(kit);
     const char* root = std::getenv("PDK_ROOT");
@@ -129,7 +129,8 @@ std::vector<ReferenceValue> run_reference_points(spice::Session& session, const 
                                                  const spice::Thresholds& thresholds,
                                                  const std::filesystem::path& study_file,
                                                  const std::filesystem::path& deck_template, double step_ps,
-                                                 const spice::ReferenceCache* cache, int* hits)
+                                                 const spice::ReferenceCache* cache, int* hits,
+                                                 const std::filesystem::path& netlist)
 {
     if (hits != nullptr)
         *hits = 0;
@@ -151,7 +152,8 @@ std::vector<ReferenceValue> run_reference_points(spice::Session& session, const 
         const auto& members = groups[key];
         const ReferenceRow& first = rows[members.front()];
         const double step = step_ps > 0 ? step_ps * 1e-12 : spice::study_step_seconds(study_file, first.cell, first.corner);
-        spice::ArcBench bench(session, {kit, first.cell, first.arc, first.corner, thresholds, step}, deck_template);
+        spice::ArcBench bench(session, {kit, first.cell, first.arc, first.corner, thresholds, step, {}, netlist},
+                              deck_template);
         for (const auto index : members) {
             const ReferenceRow& row = rows[index];
             std::string key;

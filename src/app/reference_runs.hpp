@@ -41,7 +41,8 @@ std::vector<ReferenceValue> run_reference_points(spice::Session& session, const 
                                                  const spice::Thresholds& thresholds,
                                                  const std::filesystem::path& study_file,
                                                  const std::filesystem::path& deck_template, double step_ps = 0,
-                                                 const spice::ReferenceCache* cache = nullptr, int* hits = nullptr);
+                                                 const spice::ReferenceCache* cache = nullptr, int* hits = nullptr,
+                                                 const std::filesystem::path& netlist = {});
 
 // the cache key of one point: its rendered deck, the point, the thresholds, the measurement code,
 // and the content of the kit's netlist, models, .spiceinit, OSDI libraries and libngspice

@@ -4,6 +4,7 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <map>
 #include <set>
 #include <stdexcept>
@@ -156,6 +157,50 @@ std::vector<app::ReferenceRow> arc_rows(const ArcPlan& arc, const std::string& c
     return rows;
 }
 
+bool at_grid_corner(const ArcPlan& arc, const spice::Point& point)
+{
+    const auto at_end = [](const std::vector<double>& axis, double value) {
+        return !axis.empty() && (value == axis.front() || value == axis.back());
+    };
+    return at_end(arc.slews_ns, point.slew_ns) && at_end(arc.loads_pf, point.load_pf);
+}
+
+std::map<spice::Edge, std::string> slowest_side_states(const ArcPlan& arc,
+                                                       const std::vector<app::ReferenceValue>& corner_values)
+{
+    const std::string label = arc_name(arc);
+    std::map<spice::Edge, std::string> chosen;
+    for (const auto edge : arc.edges) {
+        const auto states = spice::side_states(arc.cell, arc.related_pin, arc.output, edge);
+        std::string agreed;
+        bool first = true;
+        bool differ = false;
+        for (const double slew : {arc.slews_ns.front(), arc.slews_ns.back()})
+            for (const double load : {arc.loads_pf.front(), arc.loads_pf.back()}) {
+                const app::ReferenceValue* slowest = nullptr;
+                std::size_t found = 0;
+                for (const auto& value : corner_values) {
+                    const auto& row = value.row;
+                    if (row.arc.output_edge != edge || row.point.slew_ns != slew || row.point.load_pf != load)
+                        continue;
+                    ++found;
+                    if (slowest == nullptr || value.delay_ns > slowest->delay_ns)
+                        slowest = &value;
+                }
+                if (found != states.size())
+                    throw std::runtime_error(label + ": the " + spice::edge_name(edge) + " at slew " + figure(slew)
+                                             + " ns, load " + figure(load) + " pF has " + std::to_string(found)
+                                             + " values for " + std::to_string(states.size()) + " side states");
+                if (first)
+                    agreed = slowest->row.arc.side;
+                differ = differ || slowest->row.arc.side != agreed;
+                first = false;
+            }
+        chosen[edge] = differ ? std::string() : agreed;
+    }
+    return chosen;
+}
+
 liberty::ArcTables reduce_arc(const ArcPlan& arc, const std::vector<app::ReferenceValue>& values)
 {
     const std::string label = arc_name(arc);
@@ -212,6 +257,22 @@ liberty::ArcTables reduce_arc(const ArcPlan& arc, const std::vector<app::Referen
     return tables;
 }
 
+std::filesystem::path prepare_netlist(const std::string& kit, const std::string& cell,
+                                      const std::filesystem::path& folder)
+{
+    const auto source = kit::stdcell_netlist_path(kit);
+    const std::string text = "* " + cell + " from " + source.string() + "\n" + kit::subcircuit_text(source, cell);
+
+    std::filesystem::create_directories(folder);
+    const auto path = folder / (cell + ".spice");
+    std::ofstream out(path);
+    out << text;
+    out.close();
+    if (!out)
+        throw std::runtime_error("cannot write " + path.string());
+    return path;
+}
+
 Outcome characterise(const Options& options, const std::function<void(const std::string&)>& progress)
 {
     using Clock = std::chrono::steady_clock;
@@ -246,6 +307,7 @@ Outcome characterise(const Options& options, const std::function<void(const std:
             const liberty::Cell* kit_cell = kit_library.cell(cell);
             const auto plans = plan_arcs(kit_library, cell, options.added_slews_ns, options.added_loads_pf);
             const double step = spice::study_step_seconds(options.study_file, cell, options.corner);
+            const auto netlist = prepare_netlist(options.kit, cell, options.work_folder / "netlist");
 
             liberty::CellView view;
             view.name = cell;
@@ -270,20 +332,52 @@ Outcome characterise(const Options& options, const std::function<void(const std:
             // arcs by the workers, one batch each
             for (const auto& plan : plans) {
                 const auto start = Clock::now();
-                const auto rows = arc_rows(plan, options.corner);
+                const auto all_rows = arc_rows(plan, options.corner);
+                const auto run = [&](const std::vector<app::ReferenceRow>& rows, int& hits) {
+                    int taken = 0;
+                    auto values = app::run_in_workers(options.program, options.kit, rows, thresholds, options.jobs,
+                                                      options.cache_folder, options.work_folder / "workers", &taken,
+                                                      netlist);
+                    hits += taken;
+                    return values;
+                };
+
+                // where side pins are free, every state runs at the grid's corners first, and the rest of the
+                // grid takes the state that is slowest at all four, or every state where they differ
                 int hits = 0;
-                const auto values = app::run_in_workers(options.program, options.kit, rows, thresholds, options.jobs,
-                                                        options.cache_folder, options.work_folder / "workers", &hits);
+                std::vector<app::ReferenceValue> values;
+                std::string states_note;
+                const bool free_sides = all_rows.size() > plan.edges.size() * plan.slews_ns.size() * plan.loads_pf.size();
+                if (free_sides) {
+                    std::vector<app::ReferenceRow> corner_rows;
+                    for (const auto& row : all_rows)
+                        if (at_grid_corner(plan, row.point))
+                            corner_rows.push_back(row);
+                    values = run(corner_rows, hits);
+                    const auto chosen = slowest_side_states(plan, values);
+                    std::vector<app::ReferenceRow> rest;
+                    for (const auto& row : all_rows) {
+                        const auto& state = chosen.at(row.arc.output_edge);
+                        if (!at_grid_corner(plan, row.point) && (state.empty() || state == row.arc.side))
+                            rest.push_back(row);
+                    }
+                    const auto more = run(rest, hits);
+                    values.insert(values.end(), more.begin(), more.end());
+                    for (const auto& [edge, state] : chosen)
+                        states_note += ", " + spice::edge_name(edge) + " slowest "
+                                       + (state.empty() ? std::string("in differing states, all run") : "at " + state);
+                } else {
+                    values = run(all_rows, hits);
+                }
+
                 auto& output = pin_of(plan.output);
                 output.arcs.push_back(reduce_arc(plan, values));
                 const double largest = *std::max_element(plan.loads_pf.begin(), plan.loads_pf.end());
                 output.max_capacitance_pf = std::max(output.max_capacitance_pf.value_or(0), largest);
-                progress(arc_name(plan) + " at " + options.corner + ": " + std::to_string(plan.edges.size())
-                         + " edges, " + std::to_string(rows.size() / plan.edges.size() / plan.slews_ns.size()
-                                                       / plan.loads_pf.size())
-                         + " side states, " + std::to_string(plan.slews_ns.size()) + " x "
-                         + std::to_string(plan.loads_pf.size()) + " points: " + std::to_string(rows.size()) + " runs, "
-                         + std::to_string(hits) + " from the cache, " + figure(seconds_since(start), 4) + " s");
+                progress(arc_name(plan) + " at " + options.corner + ": " + std::to_string(plan.slews_ns.size()) + " x "
+                         + std::to_string(plan.loads_pf.size()) + " points" + states_note + ": "
+                         + std::to_string(values.size()) + " runs, " + std::to_string(hits) + " from the cache, "
+                         + figure(seconds_since(start), 4) + " s");
             }
 
             // inputs by charge over swing in this process
@@ -292,7 +386,8 @@ Outcome characterise(const Options& options, const std::function<void(const std:
                     continue;
                 const auto start = Clock::now();
                 const auto measured = spice::measure_pin_capacitance(
-                    session, {options.kit, cell, pin.name, options.corner, thresholds, options.capacitance_slew_ns, step},
+                    session,
+                    {options.kit, cell, pin.name, options.corner, thresholds, options.capacitance_slew_ns, step, netlist},
                     spice::default_pin_template());
                 pin.rise_capacitance_pf = measured.rise_pf;
                 pin.fall_capacitance_pf = measured.fall_pf;

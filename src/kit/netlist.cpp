@@ -149,6 +149,34 @@ Netlist read_subcircuits(const std::filesystem::path& file)
     return netlist;
 }
 
+std::string subcircuit_text(const std::filesystem::path& file, std::string_view cell)
+{
+    const Netlist netlist = read_subcircuits(file);
+    const Subcircuit* subcircuit = netlist.find(cell);
+    if (subcircuit == nullptr)
+        throw Error("the cell " + std::string(cell) + " has no .subckt in " + file.string());
+
+    std::ifstream in(file);
+    std::string raw;
+    std::string text;
+    int number = 0;
+    while (std::getline(in, raw)) {
+        ++number;
+        if (number < subcircuit->line)
+            continue;
+        const auto tokens = words(strip_comment(raw));
+        const std::string first = tokens.empty() ? "" : lower(tokens.front());
+        if (number > subcircuit->line && first == ".subckt")
+            throw Error(file.string() + ":" + std::to_string(number) + ": the subcircuit " + subcircuit->name
+                        + " from line " + std::to_string(subcircuit->line) + " has no .ends before the next .subckt");
+        text += raw + "\n";
+        if (first == ".ends")
+            return text;
+    }
+    throw Error(file.string() + ": the subcircuit " + subcircuit->name + " from line "
+                + std::to_string(subcircuit->line) + " has no .ends");
+}
+
 PortComparison compare_ports(const Subcircuit& subcircuit, const std::vector<std::string>& expected)
 {
     std::set<std::string> ports;

@@ -39,6 +39,11 @@ struct PortComparison {
 // the ports of a cell's subcircuit in the file's order; a cell that is not there throws Error
 std::vector<std::string> subcircuit_ports(const std::filesystem::path& file, std::string_view cell);
 
+// the lines of a cell's subcircuit as the file gives them, from its .subckt line to its .ends; a
+// cell that is not there, or a subcircuit that does not end before the next one or the file's end,
+// throws Error naming the file and line
+std::string subcircuit_text(const std::filesystem::path& file, std::string_view cell);
+
 PortComparison compare_ports(const Subcircuit& subcircuit, const std::vector<std::string>& expected);
 
 // the six corners for which the kit ships a standard-cell Liberty

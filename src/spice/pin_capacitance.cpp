@@ -43,6 +43,7 @@ struct Drive {
 
 struct Plan {
     std::vector<Drive> drives;
+    std::filesystem::path netlist;
     std::vector<std::string> ports;
     std::vector<std::string> outputs;
     // the level the measured pin starts at
@@ -89,7 +90,8 @@ Plan plan_of(const PinSetup& setup)
         plan.outputs.push_back(output.first);
 
     try {
-        plan.ports = kit::subcircuit_ports(kit::stdcell_netlist_path(setup.kit), setup.cell);
+        plan.netlist = setup.netlist.empty() ? kit::stdcell_netlist_path(setup.kit) : setup.netlist;
+        plan.ports = kit::subcircuit_ports(plan.netlist, setup.cell);
     } catch (const kit::Error& error) {
         throw Error(error.what());
     }
@@ -153,7 +155,7 @@ Deck pin_capacitance_deck(const PinSetup& setup, const std::filesystem::path& de
         {"corner", at.name},
         {"models", mos_corner_library(setup.kit).string()},
         {"section", at.model_section},
-        {"netlist", kit::stdcell_netlist_path(setup.kit).string()},
+        {"netlist", plan.netlist.string()},
         {"celsius", number(at.celsius)},
         {"volts", number(at.volts)},
         {"sources", sources},

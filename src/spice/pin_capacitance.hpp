@@ -26,6 +26,8 @@ struct PinSetup {
     // 20-80% time of both edges of the pin
     double slew_ns;
     double step_seconds;
+    // a netlist that holds the cell's subcircuit, in place of the kit's whole netlist where given
+    std::filesystem::path netlist = {};
 };
 
 // the charge delivered into `pin` between `from` and `to` by the trapezoid rule, from the current

@@ -247,7 +247,7 @@ ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesyste
         throw Error("the settling window of " + setup.cell + " needs a positive time and a per-load time of at least 0");
 
     try {
-        netlist_ = kit::stdcell_netlist_path(setup.kit);
+        netlist_ = setup.netlist.empty() ? kit::stdcell_netlist_path(setup.kit) : setup.netlist;
         ports_ = kit::subcircuit_ports(netlist_, setup.cell);
     } catch (const kit::Error& error) {
         throw Error(error.what());

@@ -36,6 +36,8 @@ struct ArcSetup {
     // largest time step of the transient, from the time-step study
     double step_seconds;
     Window window = {};
+    // a netlist that holds the cell's subcircuit, in place of the kit's whole netlist where given
+    std::filesystem::path netlist = {};
 };
 
 struct Point {
@@ -96,6 +98,7 @@ public:
     Schedule schedule(const Point& point) const;
     Deck deck(const Point& point) const;
     const std::string& deck_name() const { return name_; }
+    const std::filesystem::path& netlist() const { return netlist_; }
     Swing swing() const { return {0, corner_.volts}; }
     // node names of the related pin and the output in the deck
     std::string related_node() const;

@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <limits>
@@ -165,4 +166,58 @@ TEST(Characterise, MissingOffGridAndGarbledValuesFail)
     auto other_arc = values;
     other_arc[3].row.arc.related_pin = "CLK";
     expect_contains(error_of([&] { characterise::reduce_arc(plan, other_arc); }), "is among its values");
+}
+
+TEST(Characterise, PreparedNetlistHoldsTheKitsSubcircuits)
+{
+    const auto folder = std::filesystem::temp_directory_path() / "blocknetcap_characterise_netlist";
+    std::filesystem::remove_all(folder);
+    const auto kit_netlist = bnc::kit::stdcell_netlist_path("ihp-sg13g2");
+    for (const std::string cell : {"sg13g2_dfrbp_1", "sg13g2_dlhq_1"}) {
+        const auto path = characterise::prepare_netlist("ihp-sg13g2", cell, folder);
+        EXPECT_EQ(path.filename(), cell + ".spice");
+        EXPECT_EQ(bnc::kit::subcircuit_text(path, cell), bnc::kit::subcircuit_text(kit_netlist, cell));
+        EXPECT_EQ(bnc::kit::subcircuit_ports(path, cell), bnc::kit::subcircuit_ports(kit_netlist, cell));
+        EXPECT_EQ(bnc::kit::read_subcircuits(path).subcircuits.size(), 1u);
+    }
+    EXPECT_THROW(characterise::prepare_netlist("ihp-sg13g2", "sg13g2_nothing_1", folder), std::exception);
+    EXPECT_THROW(characterise::prepare_netlist("nokit", "sg13g2_dlhq_1", folder), std::exception);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(Characterise, GridCorners)
+{
+    const auto plan = reset_plan();
+    EXPECT_TRUE(characterise::at_grid_corner(plan, {0.1, 0.001}));
+    EXPECT_TRUE(characterise::at_grid_corner(plan, {0.4, 0.3}));
+    EXPECT_FALSE(characterise::at_grid_corner(plan, {0.2, 0.3}));
+    EXPECT_FALSE(characterise::at_grid_corner(plan, {0.4, 0.01}));
+}
+
+TEST(Characterise, SlowestSideStateAtTheGridCorners)
+{
+    auto plan = reset_plan();
+    plan.slews_ns = {0.1, 0.2, 0.4};
+    const auto states = spice::side_states("sg13g2_dfrbp_1", "RESET_B", "Q", spice::Edge::fall);
+    ASSERT_EQ(states.size(), 4u);
+    // the third state is slowest everywhere, listed before and after the others
+    std::vector<bnc::app::ReferenceValue> values;
+    for (const double slew : {0.1, 0.4})
+        for (const double load : {0.001, 0.3})
+            for (std::size_t state = 0; state < states.size(); ++state)
+                values.push_back(value_of("RESET_B", spice::Edge::fall, states[state], slew, load,
+                                          state == 2 ? 0.5 : 0.3 + 0.01 * state, 0.07));
+    EXPECT_EQ(characterise::slowest_side_states(plan, values).at(spice::Edge::fall), states[2]);
+    std::reverse(values.begin(), values.end());
+    EXPECT_EQ(characterise::slowest_side_states(plan, values).at(spice::Edge::fall), states[2]);
+
+    // one corner where the last state is slowest leaves every state to run
+    for (auto& value : values)
+        if (value.row.point.slew_ns == 0.4 && value.row.point.load_pf == 0.3 && value.row.arc.side == states[3])
+            value.delay_ns = 0.6;
+    EXPECT_EQ(characterise::slowest_side_states(plan, values).at(spice::Edge::fall), "");
+
+    // a corner without every state cannot decide
+    values.pop_back();
+    expect_contains(error_of([&] { characterise::slowest_side_states(plan, values); }), "3 values for 4 side states");
 }

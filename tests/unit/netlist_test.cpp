@@ -122,3 +122,19 @@ TEST(KitNetlist, PortsOfOneCellInTheirOrder)
     EXPECT_EQ(kit::subcircuit_ports(netlist, "sg13g2_dlhq_1"), (std::vector<std::string>{"Q", "D", "GATE", "VDD", "VSS"}));
     EXPECT_THROW(kit::subcircuit_ports(netlist, "sg13g2_nosuch_1"), kit::Error);
 }
+
+TEST(KitNetlist, SubcircuitTextAsTheFileGivesIt)
+{
+    EXPECT_EQ(kit::subcircuit_text(case_path("netlist_small.sp"), "DLATCH"),
+              ".SUBCKT dlatch Q D EN VDD VSS\nXN0 Q D VSS VSS nmos_model w=1u l=0.13u\n.ENDS\n");
+    EXPECT_EQ(kit::subcircuit_text(case_path("netlist_small.sp"), "dff"),
+              ".subckt dff Q QN CK D\n* the supplies follow\n+ RN VDD VSS\nXN0 Q D VSS VSS nmos_model w=1u l=0.13u\n.ends\n");
+    EXPECT_THROW(kit::subcircuit_text(case_path("netlist_small.sp"), "dffn"), kit::Error);
+    try {
+        kit::subcircuit_text(case_path("netlist_no_ends.sp"), "open");
+        ADD_FAILURE() << "a subcircuit without .ends was read";
+    } catch (const kit::Error& error) {
+        expect_contains(error.what(), "netlist_no_ends.sp:4");
+        expect_contains(error.what(), "no .ends");
+    }
+}
