@@ -1,6 +1,7 @@
 BUILD ?= build
 CHECK_BUILD ?= build-check
-JOBS ?= $(shell nproc)
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1 for the copies that it builds for faults
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 PACKAGES = cmake g++ make patch ccache libeigen3-dev libgtest-dev libtomlplusplus-dev libcli11-dev
 BLOCKNETCAP = $(BUILD)/src/app/blocknetcap
 

@@ -32,11 +32,33 @@ a capacitor, and other outputs carry no added load.
      - 1.08 V
      - 125 °C
 
-A fixture per arc sets up the state ahead of the measured edge. For sg13g2_dfrbp_1 the reset is held and
-released, a first clock edge stores the opposite of the final D, and D then switches 0.5 ns before the
-measured clock edge. For sg13g2_dlhq_1 the latch starts transparent at the opposite value, the gate
-closes, and D switches before the gate opens. The output must lie within 5% of its starting rail when
-the measured edge begins, and a point whose output has not crossed the far slew threshold by the end of
+A fixture per cell names the part each pin plays (clock or gate, data, active-low reset, and each
+output with whether it inverts the stored state) and sets up the state ahead of the measured edge.
+
+.. list-table:: Arcs of the fixtures
+   :header-rows: 1
+
+   * - Arc
+     - Preparation
+     - Measured edge
+   * - sg13g2_dfrbp_1 CLK to Q and Q_N
+     - reset held and released, a first clock edge stores the opposite of the final state, and D switches
+       0.5 ns before the measured edge
+     - CLK rises
+   * - sg13g2_dfrbp_1 RESET_B to Q (fall) and Q_N (rise)
+     - reset released, a clock edge stores a 1, then CLK and D are set to the side state (CLK raised
+       again with D still high where the state holds CLK at 1)
+     - RESET_B falls
+   * - sg13g2_dlhq_1 GATE to Q
+     - the latch starts transparent at the opposite value, the gate closes and D switches
+     - GATE rises
+   * - sg13g2_dlhq_1 D to Q
+     - the gate is held open from the operating point on, D at the opposite value
+     - D rises or falls with Q
+
+The reset arcs leave CLK and D free. Each of their four levels is a side state of its own, named as
+``CLK=0 D=1`` in the points files and the cache key. The output must lie within 5% of its starting rail
+when the measured edge begins, and a point whose output has not crossed the far slew threshold by the end of
 its window, or crosses back over it, fails. The window after the edge is 0.6 ns plus 16 ns/pF of load,
 more than three output time constants at the slow corner's largest load.
 

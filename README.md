@@ -1,10 +1,11 @@
 # BlockNetCap
 
-BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments in the kit's layered dielectric stack, checked against a finite-difference reference on the same cross-section, per-length resistance and capacitance tables of every metal, 3D cross-over capacitance, closed-form formulas measured and fitted against the solver, and a libngspice session that plays the tables back. RC ladders, pi models, effective capacitance, SPEF and the reference runs of the cells follow in later parts (see `signoff/pending` for what is not built yet).
+BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments in the kit's layered dielectric stack, checked against a finite-difference reference on the same cross-section, per-length resistance and capacitance tables of every metal, 3D cross-over capacitance, closed-form formulas measured and fitted against the solver, a libngspice session that plays the tables back, reference runs of the cells' transistor-level netlists, and the project's own driver Liberty of the CI cells characterised on them. RC ladders, pi models, effective capacitance and SPEF follow in later parts (see `signoff/pending` for what is not built yet).
 
 ```
 make run     # installs missing Debian packages (as root), builds, writes the per-length tables of every metal to tables/
-make test    # builds, runs the unit tests, runs them again in the checking build, then signoff run signoff/blocknetcap.toml
+make test    # builds, runs the unit tests, runs them again in the checking build, writes the own Liberty, then signoff run signoff/blocknetcap.toml
+make liberty # the own driver Liberty of the CI cells at both CI corners, in build/liberty/
 make check   # the checking build alone
 make release # the release set of the reference runs from an empty cache
 ```
@@ -20,6 +21,7 @@ The checking build in `build-check/` compiles the unit tests a second time with 
 | gcc's `libasan8` and `libubsan1` (installed with `g++`) | the checking build |
 | Debian packages `libeigen3-dev libgtest-dev libtomlplusplus-dev libcli11-dev` | linear algebra, unit tests, input files, command line |
 | `ccache` (optional outside CI) | with its base folder at the tree's root, a copy of the tree that signoff builds for a planted fault compiles only the files its patch touches |
+| `yosys` on `PATH` | the mapping test of the own Liberty (`synth/`) |
 | `signoff` on `PATH` | the project's sign-off; its last line must read `SIGNOFF PASS` for the work to be signed off, and `SIGNOFF OPEN`, `FAIL` or `ERROR` is not |
 
 `make deps` installs the missing packages with `apt-get` when run as root, and names them otherwise. The build never uses `-march=native`, because gcc 12.2 miscompiles under it on some hosts.
@@ -45,9 +47,12 @@ The checking build in `build-check/` compiles the unit tests a second time with 
 | `blocknetcap reference-points --points FILE --output FILE [--cache DIR]` | delay and slew of every point of a points file in one libngspice session, the worker of the benches |
 | `blocknetcap reference-speed` | time per point with the deck loaded once, loaded afresh and in a fresh process |
 | `blocknetcap kit-tables [--corner C]... [--jobs N] [--report FILE] [--release]` | the kit's clock-to-Q and gate-to-Q tables of the CI cells against reference runs at every grid point, one worker process per core, through the cache; prints `median_error_pct` and `worst_error_pct`; wrote `doc/kit_tables_report.md` |
+| `blocknetcap characterise --cells A,B --corner C [--jobs N] --output FILE [--add-loads L,...] [--add-slews S,...]` | the own driver Liberty of the cells at one corner: every delay arc that the kit's Liberty gives their outputs, run by worker processes through the cache on the kit's grid with the added loads (default 0.005 and 0.012 pF), and the capacitance of every input; a line per arc, and a failed cell is left out and fails the command (see `doc/liberty.rst`) |
 | `blocknetcap sections --seed N --count N --layers A,B [--medium M] [--slanted-every N] --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
 
-Reference results of `kit-tables` are cached by content in `$BLOCKNETCAP_CACHE`, else `${XDG_CACHE_HOME:-$HOME/.cache}/blocknetcap/reference`, and `make release` starts from an empty cache of its own (see `doc/reference_runs.rst`).
+Reference results of `kit-tables` and `characterise` are cached by content in `$BLOCKNETCAP_CACHE`, else `${XDG_CACHE_HOME:-$HOME/.cache}/blocknetcap/reference`; the Makefile sets `/var/tmp/blocknetcap-reference-UID`, so the copies that signoff builds for planted faults find the same results, and `make release` starts from an empty cache of its own (see `doc/reference_runs.rst`).
+
+`liberty/blocknetcap_typ_1p20V_25C.lib` is a committed sample of the own Liberty (the CI cells at the typical corner), written by the command in its first comment; signoff's `rebuilt` check holds it to the file that `make liberty` builds. `synth/map.tcl` maps a small design of the project's own (`synth/shift_register.v`) with it in Yosys, flip-flops and latches with the own Liberty and the rest with the kit's, and the ctest `synth_map_own_liberty` runs it.
 
 Every command takes `--kit` (only `ihp-sg13g2` is served), and every command but `cells` takes `--itf FILE` to read another ITF (`cells` takes `--liberty FILE` and `--netlist FILE` instead). Lengths are in um and capacitance per unit length in aF/um.
 
@@ -59,15 +64,18 @@ Every command takes `--kit` (only `ihp-sg13g2` is served), and every command but
 
 | path | contents |
 |---|---|
-| `src/kit` | ITF reader, cell netlist lookup in the kit's SPICE, kit and cell name checks |
-| `src/liberty` | Liberty reader and NLDM table lookup |
+| `src/kit` | ITF reader, cell netlist lookup in the kit's SPICE, cell area from the kit's LEF, kit and cell name checks |
+| `src/liberty` | Liberty reader, NLDM table lookup and the writer of the own Liberty |
+| `src/characterise` | the characteriser of the own driver Liberty |
 | `src/geometry` | cross-sections, their TOML reader and the generator |
 | `src/mom` | Chebyshev subdivision, the closed-form segment-pair and rectangle-pair integrals, layered Green's functions by image series, Galerkin assembly in 2D and 3D, Cholesky solve, even and odd excitations |
 | `src/fdm` | finite-volume Laplace solver on a graded tensor mesh |
 | `src/formula` | closed-form self-capacitance formulas, the coupling forms of parallel lines and of the cross-over, their Levenberg-Marquardt fits |
-| `src/spice` | the libngspice session, deck templates, the reference runs of cell arcs with their measurement, time-step study and cache, and the playback of a ladder built from a per-length table |
+| `src/spice` | the libngspice session, deck templates, the reference runs of cell arcs with their measurement, time-step study and cache, input capacitance by charge over swing, and the playback of a ladder built from a per-length table |
 | `src/app` | the `blocknetcap` command, its benches (`cap2d`, `stack-bench`, `cap3d`, `fit`) and the cell listing (`cells`) |
 | `decks/` | SPICE deck templates |
+| `liberty/` | the committed sample of the own Liberty |
+| `synth/` | the Yosys mapping of a small design with the own Liberty |
 | `tables/` | per-length tables of every metal, generated by `blocknetcap table` |
 | `signoff/` | `blocknetcap.toml`, the locked `blocknetcap.limits.toml` and `pending` |
 | `tests/unit`, `tests/cases` | GoogleTest sources and the inputs the project writes |
