@@ -5,7 +5,9 @@ Findings R1 to R10 were raised against the architecture before any part was buil
 ``stack`` bench, and R12 to R15 by a review, on concrete cases, of the change that R11 led to. T1 to T5
 were raised against the plan of the nets, driver tables and timing before those parts were built. R16
 came from a second reading of the plan and the specification; three further cases of that reading were
-already answered by the plan and are carried by the rows of ``signoff/pending`` for their parts. Each row
+already answered by the plan and are carried by the rows of ``signoff/pending`` for their parts. R17 came
+from a review, on concrete cases, of the characteriser of the own Liberty (side states, fixtures, input
+capacitance and the prepared netlist) before its first library was committed. Each row
 gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover the
 finding, and that part stands in ``signoff/pending``.
@@ -29,8 +31,10 @@ finding, and that part stands in ``signoff/pending``.
        loads below 0.0234 pF. Predictions from the shipped tables form a second class bounded at
        max(10%, 4 ps).
      - ``KitTables.ReviewFindingR1OnARecordedRun`` reproduces the offset on the recorded run of
-       ``tests/cases/r1_recorded_run.csv`` (0.2616 against 0.2487 ns, 12.9 ps, 5.2%). The ``net`` bench with
-       both classes comes with ``plan:bench:net``.
+       ``tests/cases/r1_recorded_run.csv`` (0.2616 against 0.2487 ns, 12.9 ps, 5.2%). The own class's
+       Liberty is written by ``make liberty`` for the CI cells at both CI corners, and signoff's ``arcs``
+       check re-simulates it on the kit's netlist (``doc/liberty.rst``; the figures of each arc are in
+       the closing note of its part). The ``net`` bench with both classes comes with ``plan:bench:net``.
    * - R2
      - Merging every layer below the lowest trace into one series region gives εr 4.79 under Metal1:
        self +3.2% and coupling at 3 µm +7.2% against FD on the full stack. For TopMetal2 nitTop became
@@ -170,6 +174,17 @@ finding, and that part stands in ``signoff/pending``.
        ``Cap3d.ComparisonFailsOnAnUnconvergedOrLooseReference``. A kernel of pairs on different
        conductors scaled by 1.1 gave 11.6%, and the ground image left out gave 37.1%. Errors in the far
        images of the three-region stack alone stay below the bound (2.1% when dropped).
+   * - R17
+     - ``characterise --add-loads 0.0123456789``: the workers write slew and load to seven digits, so the
+       value came back at 0.01234568 pF, off the arc's grid by 8.9e-8 of itself, and the cell failed at
+       every corner (a reset arc with such an end value failed with "0 values for 4 side states").
+     - minor
+     - Each worker value takes the row that was asked for, after a check that its arc, edge, side state and
+       corner are the same and its slew and load lie within 1e-6 of the asked ones.
+     - ``KitTables.WorkerValuesTakeTheRowAskedFor``. The review found no wrong number otherwise: all four
+       side states of both reset arcs at both CI corners, run at the grid corners and nine inner points,
+       gave the table's state as the slowest at every point, and 3 to 4 ns more setup before the measured
+       edge moved no delay by more than 0.25%.
    * - T1
      - sg13g2_dfrbp_1 Q into a second dfrbp_1's D pin, clock slew 0.0966 ns, slow corner, 1 µm wire:
        OpenSTA with the kit's Liberty gives 0.3198 ns and ngspice 0.2894 ns, +10.5%, because the kit's
@@ -185,9 +200,13 @@ finding, and that part stands in ``signoff/pending``.
      - serious
      - Fault builds reuse compiled objects through ccache with ``CCACHE_BASEDIR`` at the tree's root, and
        reference runs are cached outside the CMake tree.
-     - Builds go through ccache with ``CCACHE_BASEDIR`` at the tree's root (``Makefile``,
-       ``.ci/run``). A copy of the tree with the swapped-permittivity patch built in 15 s against 99 s cold on
-       eight cores. The fault time in CI is given in the closing note.
+     - Builds go through ccache with ``CCACHE_BASEDIR`` at the tree's root and one cache folder for the
+       tree and its copies (``Makefile``, ``.ci/run``). A copy of the tree with the swapped-permittivity
+       patch built in 15 s against 99 s cold on eight cores. Signoff sets ``OMP_NUM_THREADS=1``, which
+       ``nproc`` follows, so the copies built with one job until the Makefile took the count without it.
+       The NMOS-length fault characterises sg13g2_dfrbp_1 again at the typical corner, and sg13g2_dlhq_1 is
+       taken from the reference cache, whose prepared netlists are named by content. The fault time in CI
+       is given in the closing notes.
    * - T3
      - The kit's delay tables are slower than ngspice at 188 of 196 grid points of the CI cells, by up to
        +8.8%, which leaves little of the kit class's 10% for method error.

@@ -305,12 +305,12 @@ std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program,
                         + "): " + text.str();
             continue;
         }
-        const auto found = read_reference_values(folder / "values.csv");
+        auto found = read_reference_values(folder / "values.csv");
         if (found.size() != shares[worker].size())
             throw std::runtime_error("worker " + std::to_string(worker) + " gave " + std::to_string(found.size())
                                      + " values for " + std::to_string(shares[worker].size()) + " points");
         for (std::size_t k = 0; k < found.size(); ++k)
-            values[shares[worker][k]] = found[k];
+            values[shares[worker][k]] = adopt_row(rows[shares[worker][k]], found[k]);
         std::string line;
         while (std::getline(text, line)) {
             int worker_hits = 0;
@@ -324,6 +324,23 @@ std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program,
     if (hits != nullptr)
         *hits = taken;
     return values;
+}
+
+ReferenceValue adopt_row(const ReferenceRow& requested, ReferenceValue found)
+{
+    const auto& row = found.row;
+    const auto near = [](double value, double wanted) { return std::abs(value - wanted) <= 1e-6 * std::abs(wanted); };
+    if (row.cell != requested.cell || row.arc.related_pin != requested.arc.related_pin
+        || row.arc.output != requested.arc.output || row.arc.output_edge != requested.arc.output_edge
+        || row.arc.side != requested.arc.side || row.corner != requested.corner
+        || !near(row.point.slew_ns, requested.point.slew_ns) || !near(row.point.load_pf, requested.point.load_pf))
+        throw std::runtime_error("a worker's value of " + row.cell + " " + row.arc.related_pin + " to " + row.arc.output
+                                 + " at slew " + shortest(row.point.slew_ns) + " ns, load " + shortest(row.point.load_pf)
+                                 + " pF stands where " + requested.cell + " " + requested.arc.related_pin + " to "
+                                 + requested.arc.output + " at slew " + shortest(requested.point.slew_ns) + " ns, load "
+                                 + shortest(requested.point.load_pf) + " pF was asked");
+    found.row = requested;
+    return found;
 }
 
 std::string kit_tables_report(const std::vector<std::pair<std::string, std::vector<TablePoint>>>& corners,

@@ -68,6 +68,10 @@ std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program,
                                            const std::filesystem::path& work_folder, int* hits = nullptr,
                                            const std::filesystem::path& netlist = {});
 
+// a worker's value with the row that was asked for, whose slew and load it writes to seven digits; a
+// value of another arc, edge, side state or corner, or more than 1e-6 away in slew or load, throws
+ReferenceValue adopt_row(const ReferenceRow& requested, ReferenceValue found);
+
 // Markdown of every point of every arc and corner, with the command that made it in its first line
 std::string kit_tables_report(const std::vector<std::pair<std::string, std::vector<TablePoint>>>& corners,
                               const std::string& command_line, const std::vector<std::string>& not_run = {});

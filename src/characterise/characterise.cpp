@@ -13,6 +13,7 @@
 #include "app/kit_tables.hpp"
 #include "kit/lef.hpp"
 #include "kit/netlist.hpp"
+#include "spice/cache.hpp"
 #include "spice/corner.hpp"
 #include "spice/pin_capacitance.hpp"
 #include "spice/reference.hpp"
@@ -23,6 +24,9 @@ namespace bnc::characterise {
 namespace {
 
 const std::vector<std::string> delay_arc_types = {"rising_edge", "falling_edge", "clear", "preset", "combinational"};
+// side states whose delays differ by less than this share are one for the choice of the slowest
+constexpr double side_tie = 0.001;
+
 const std::vector<std::string> table_types = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 
 std::string figure(double value, int digits = 4)
@@ -165,38 +169,68 @@ bool at_grid_corner(const ArcPlan& arc, const spice::Point& point)
     return at_end(arc.slews_ns, point.slew_ns) && at_end(arc.loads_pf, point.load_pf);
 }
 
-std::map<spice::Edge, std::string> slowest_side_states(const ArcPlan& arc,
-                                                       const std::vector<app::ReferenceValue>& corner_values)
+std::map<spice::Edge, std::vector<std::string>> slowest_side_states(const ArcPlan& arc,
+                                                                    const std::vector<app::ReferenceValue>& corner_values)
 {
     const std::string label = arc_name(arc);
-    std::map<spice::Edge, std::string> chosen;
+    std::map<spice::Edge, std::vector<std::string>> chosen;
     for (const auto edge : arc.edges) {
         const auto states = spice::side_states(arc.cell, arc.related_pin, arc.output, edge);
-        std::string agreed;
-        bool first = true;
-        bool differ = false;
+
+        // the delay of every state at every grid corner
+        std::vector<std::vector<double>> delays;
         for (const double slew : {arc.slews_ns.front(), arc.slews_ns.back()})
             for (const double load : {arc.loads_pf.front(), arc.loads_pf.back()}) {
-                const app::ReferenceValue* slowest = nullptr;
+                std::vector<double> of_states(states.size(), -1);
                 std::size_t found = 0;
                 for (const auto& value : corner_values) {
                     const auto& row = value.row;
                     if (row.arc.output_edge != edge || row.point.slew_ns != slew || row.point.load_pf != load)
                         continue;
+                    const auto state = std::find(states.begin(), states.end(), row.arc.side);
+                    if (state == states.end())
+                        throw std::runtime_error(label + ": a value in the unknown side state '" + row.arc.side + "'");
+                    of_states[static_cast<std::size_t>(state - states.begin())] = value.delay_ns;
                     ++found;
-                    if (slowest == nullptr || value.delay_ns > slowest->delay_ns)
-                        slowest = &value;
                 }
-                if (found != states.size())
+                if (found != states.size() || *std::min_element(of_states.begin(), of_states.end()) < 0)
                     throw std::runtime_error(label + ": the " + spice::edge_name(edge) + " at slew " + figure(slew)
                                              + " ns, load " + figure(load) + " pF has " + std::to_string(found)
                                              + " values for " + std::to_string(states.size()) + " side states");
-                if (first)
-                    agreed = slowest->row.arc.side;
-                differ = differ || slowest->row.arc.side != agreed;
-                first = false;
+                delays.push_back(of_states);
             }
-        chosen[edge] = differ ? std::string() : agreed;
+
+        // the fewest states that hold, at every corner, one within the step study's 0.1% of the slowest there,
+        // taken greedily by the corners each covers and then by their delays; states that differ by less
+        // than the runs resolve count as one
+        const auto covers = [&](std::size_t state, std::size_t corner) {
+            const auto& of_states = delays[corner];
+            return of_states[state] >= *std::max_element(of_states.begin(), of_states.end()) * (1 - side_tie);
+        };
+        std::vector<bool> covered(delays.size(), false);
+        std::vector<std::string> set;
+        while (std::find(covered.begin(), covered.end(), false) != covered.end()) {
+            std::size_t best = states.size();
+            int best_count = 0;
+            double best_total = 0;
+            for (std::size_t state = 0; state < states.size(); ++state) {
+                int count = 0;
+                double total = 0;
+                for (std::size_t corner = 0; corner < delays.size(); ++corner) {
+                    count += !covered[corner] && covers(state, corner);
+                    total += delays[corner][state];
+                }
+                if (count > best_count || (count == best_count && count > 0 && total > best_total)) {
+                    best = state;
+                    best_count = count;
+                    best_total = total;
+                }
+            }
+            for (std::size_t corner = 0; corner < delays.size(); ++corner)
+                covered[corner] = covered[corner] || covers(best, corner);
+            set.push_back(states[best]);
+        }
+        chosen[edge] = set;
     }
     return chosen;
 }
@@ -263,8 +297,10 @@ std::filesystem::path prepare_netlist(const std::string& kit, const std::string&
     const auto source = kit::stdcell_netlist_path(kit);
     const std::string text = "* " + cell + " from " + source.string() + "\n" + kit::subcircuit_text(source, cell);
 
+    // named by its content, so that every tree that prepares the same text includes the same path, and
+    // the deck text in the cache key stays the same
     std::filesystem::create_directories(folder);
-    const auto path = folder / (cell + ".spice");
+    const auto path = folder / (cell + "_" + spice::sha256_hex(text).substr(0, 16) + ".spice");
     std::ofstream out(path);
     out << text;
     out.close();
@@ -307,11 +343,12 @@ Outcome characterise(const Options& options, const std::function<void(const std:
             const liberty::Cell* kit_cell = kit_library.cell(cell);
             const auto plans = plan_arcs(kit_library, cell, options.added_slews_ns, options.added_loads_pf);
             const double step = spice::study_step_seconds(options.study_file, cell, options.corner);
-            const auto netlist = prepare_netlist(options.kit, cell, options.work_folder / "netlist");
+            const auto netlist = prepare_netlist(options.kit, cell, options.cache_folder / "netlists");
 
             liberty::CellView view;
             view.name = cell;
-            view.area_um2 = kit::cell_area_um2(options.kit, cell);
+            // the LEF's sizes are exact to the nanometre, so the product is kept to 1e-6 um^2
+            view.area_um2 = std::round(kit::cell_area_um2(options.kit, cell) * 1e6) / 1e6;
             view.state_groups = kit_cell->state_groups;
             for (const auto& pin : kit_cell->pins) {
                 liberty::PinView pin_view;
@@ -357,15 +394,17 @@ Outcome characterise(const Options& options, const std::function<void(const std:
                     const auto chosen = slowest_side_states(plan, values);
                     std::vector<app::ReferenceRow> rest;
                     for (const auto& row : all_rows) {
-                        const auto& state = chosen.at(row.arc.output_edge);
-                        if (!at_grid_corner(plan, row.point) && (state.empty() || state == row.arc.side))
+                        const auto& set = chosen.at(row.arc.output_edge);
+                        if (!at_grid_corner(plan, row.point) && std::find(set.begin(), set.end(), row.arc.side) != set.end())
                             rest.push_back(row);
                     }
                     const auto more = run(rest, hits);
                     values.insert(values.end(), more.begin(), more.end());
-                    for (const auto& [edge, state] : chosen)
-                        states_note += ", " + spice::edge_name(edge) + " slowest "
-                                       + (state.empty() ? std::string("in differing states, all run") : "at " + state);
+                    for (const auto& [edge, set] : chosen) {
+                        states_note += ", " + spice::edge_name(edge) + " slowest at";
+                        for (std::size_t index = 0; index < set.size(); ++index)
+                            states_note += (index == 0 ? " " : " or ") + set[index];
+                    }
                 } else {
                     values = run(all_rows, hits);
                 }

@@ -40,18 +40,19 @@ std::vector<app::ReferenceRow> arc_rows(const ArcPlan& arc, const std::string& c
 // whether the point is one of the four corners of the arc's grid
 bool at_grid_corner(const ArcPlan& arc, const spice::Point& point);
 
-// per edge, the side state with the largest delay at each of the four grid corners where they all name the
-// same one, or an empty text where they differ and every state must run at every point. An edge with a
-// grid corner whose states are not all there throws
-std::map<spice::Edge, std::string> slowest_side_states(const ArcPlan& arc,
-                                                       const std::vector<app::ReferenceValue>& corner_values);
+// per edge, the fewest side states that hold, at each of the four grid corners, one whose delay lies
+// within 0.1% of the largest there; they run at the other grid points. An edge with a grid corner whose
+// states are not all there throws
+std::map<spice::Edge, std::vector<std::string>> slowest_side_states(const ArcPlan& arc,
+                                                                    const std::vector<app::ReferenceValue>& corner_values);
 
 // the slowest side state at each point: per edge, the delay and transition of the state with the largest
 // delay. A point without a value, or a value that is not finite and positive, throws
 liberty::ArcTables reduce_arc(const ArcPlan& arc, const std::vector<app::ReferenceValue>& values);
 
-// the cell's subcircuit as the kit's netlist gives it, in a file of its own in `folder`, which every deck
-// of the cell's characterisation includes; a cell that the netlist lacks throws
+// the cell's subcircuit as the kit's netlist gives it, in a file of its own in `folder` named by the cell
+// and its content, which every deck of the cell's characterisation includes; a cell that the netlist
+// lacks throws
 std::filesystem::path prepare_netlist(const std::string& kit, const std::string& cell,
                                       const std::filesystem::path& folder);
 

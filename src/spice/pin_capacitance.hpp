@@ -34,9 +34,9 @@ struct PinSetup {
 // that flows into the circuit; unequal or garbled vectors, or a window outside the samples, throw Error
 double charge(const std::vector<double>& time, const std::vector<double>& current, double from, double to);
 
-// the deck of one input: the other inputs hold the state in which the pin's edges move no output
-// (a flip-flop reset and its clock low, a latch closed, and the data equal to the stored state), and
-// the pin goes to its other level and back. a cell without a fixture, an unknown pin or a garbled
+// the deck of one input: the other inputs hold a state in which the pin's edges move no output (a
+// flip-flop's data or clock low after a reset, a latch's data low under an open gate, or its gate shut
+// on the state of the operating point), and the pin goes to its other level and back. a cell without a fixture, an unknown pin or a garbled
 // setup throws Error
 Deck pin_capacitance_deck(const PinSetup& setup, const std::filesystem::path& deck_template);
 

@@ -175,7 +175,10 @@ TEST(Characterise, PreparedNetlistHoldsTheKitsSubcircuits)
     const auto kit_netlist = bnc::kit::stdcell_netlist_path("ihp-sg13g2");
     for (const std::string cell : {"sg13g2_dfrbp_1", "sg13g2_dlhq_1"}) {
         const auto path = characterise::prepare_netlist("ihp-sg13g2", cell, folder);
-        EXPECT_EQ(path.filename(), cell + ".spice");
+        EXPECT_EQ(path.filename().string().rfind(cell + "_", 0), 0u);
+        EXPECT_EQ(path.extension(), ".spice");
+        // the same text gives the same file
+        EXPECT_EQ(characterise::prepare_netlist("ihp-sg13g2", cell, folder), path);
         EXPECT_EQ(bnc::kit::subcircuit_text(path, cell), bnc::kit::subcircuit_text(kit_netlist, cell));
         EXPECT_EQ(bnc::kit::subcircuit_ports(path, cell), bnc::kit::subcircuit_ports(kit_netlist, cell));
         EXPECT_EQ(bnc::kit::read_subcircuits(path).subcircuits.size(), 1u);
@@ -194,12 +197,16 @@ TEST(Characterise, GridCorners)
     EXPECT_FALSE(characterise::at_grid_corner(plan, {0.4, 0.01}));
 }
 
-TEST(Characterise, SlowestSideStateAtTheGridCorners)
+TEST(Characterise, SlowestSideStatesAtTheGridCorners)
 {
     auto plan = reset_plan();
     plan.slews_ns = {0.1, 0.2, 0.4};
     const auto states = spice::side_states("sg13g2_dfrbp_1", "RESET_B", "Q", spice::Edge::fall);
     ASSERT_EQ(states.size(), 4u);
+    using States = std::vector<std::string>;
+    const auto chosen = [&](const std::vector<bnc::app::ReferenceValue>& values) {
+        return characterise::slowest_side_states(plan, values).at(spice::Edge::fall);
+    };
     // the third state is slowest everywhere, listed before and after the others
     std::vector<bnc::app::ReferenceValue> values;
     for (const double slew : {0.1, 0.4})
@@ -207,15 +214,30 @@ TEST(Characterise, SlowestSideStateAtTheGridCorners)
             for (std::size_t state = 0; state < states.size(); ++state)
                 values.push_back(value_of("RESET_B", spice::Edge::fall, states[state], slew, load,
                                           state == 2 ? 0.5 : 0.3 + 0.01 * state, 0.07));
-    EXPECT_EQ(characterise::slowest_side_states(plan, values).at(spice::Edge::fall), states[2]);
+    EXPECT_EQ(chosen(values), States{states[2]});
     std::reverse(values.begin(), values.end());
-    EXPECT_EQ(characterise::slowest_side_states(plan, values).at(spice::Edge::fall), states[2]);
+    EXPECT_EQ(chosen(values), States{states[2]});
 
-    // one corner where the last state is slowest leaves every state to run
+    // a state slower at one corner by 0.09% leaves the choice, and by 0.11% joins it
+    const auto set_last = [&](double delay) {
+        for (auto& value : values)
+            if (value.row.point.slew_ns == 0.4 && value.row.point.load_pf == 0.3 && value.row.arc.side == states[3])
+                value.delay_ns = delay;
+    };
+    set_last(0.5 * 1.0009);
+    EXPECT_EQ(chosen(values), States{states[2]});
+    set_last(0.5 * 1.0011);
+    EXPECT_EQ(chosen(values), (States{states[2], states[3]}));
+
+    // of two states within 0.1% everywhere, the one with the larger delays, in both orders
     for (auto& value : values)
-        if (value.row.point.slew_ns == 0.4 && value.row.point.load_pf == 0.3 && value.row.arc.side == states[3])
-            value.delay_ns = 0.6;
-    EXPECT_EQ(characterise::slowest_side_states(plan, values).at(spice::Edge::fall), "");
+        if (value.row.arc.side == states[3])
+            value.delay_ns = 0.4996;
+    EXPECT_EQ(chosen(values), States{states[2]});
+    for (auto& value : values)
+        if (value.row.arc.side == states[3])
+            value.delay_ns = 0.5004;
+    EXPECT_EQ(chosen(values), States{states[3]});
 
     // a corner without every state cannot decide
     values.pop_back();

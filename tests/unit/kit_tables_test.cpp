@@ -196,3 +196,25 @@ TEST(KitTables, WhatCannotRunYetSaysWhy)
                   .find("no time step"),
               std::string::npos);
 }
+
+TEST(KitTables, WorkerValuesTakeTheRowAskedFor)
+{
+    // a load of ten digits comes back from a worker's values file at seven
+    const app::ReferenceRow asked{"sg13g2_dfrbp_1", {"RESET_B", "Q", spice::Edge::fall, "CLK=1 D=0"}, "typ_1p20V_25C",
+                                  {0.0186, 0.0123456789}};
+    app::ReferenceValue found{asked, 0.5, 0.25, 0.05};
+    found.row.point.load_pf = 0.01234568;
+    const auto adopted = app::adopt_row(asked, found);
+    EXPECT_EQ(adopted.row.point.load_pf, 0.0123456789);
+    EXPECT_EQ(adopted.delay_ns, 0.25);
+
+    auto far = found;
+    far.row.point.load_pf = 0.01235;
+    EXPECT_THROW(app::adopt_row(asked, far), std::runtime_error);
+    auto other_state = found;
+    other_state.row.arc.side = "CLK=0 D=0";
+    EXPECT_THROW(app::adopt_row(asked, other_state), std::runtime_error);
+    auto other_edge = found;
+    other_edge.row.arc.output_edge = spice::Edge::rise;
+    EXPECT_THROW(app::adopt_row(asked, other_edge), std::runtime_error);
+}
