@@ -123,6 +123,27 @@ double charge(const std::vector<double>& time, const std::vector<double>& curren
     return total;
 }
 
+void check_output_still(const std::vector<double>& time, const std::vector<double>& wave, double from,
+                        double limit_volts, const std::string& label)
+{
+    if (time.size() != wave.size())
+        throw Error(label + ": time and wave must be of one length");
+    double lowest = 0;
+    double highest = 0;
+    bool first = true;
+    for (std::size_t index = 0; index < time.size(); ++index)
+        if (time[index] >= from) {
+            lowest = first ? wave[index] : std::min(lowest, wave[index]);
+            highest = first ? wave[index] : std::max(highest, wave[index]);
+            first = false;
+        }
+    if (first)
+        throw Error(label + " has no sample after " + number(from) + " s");
+    if (!(highest - lowest <= limit_volts))
+        throw Error(label + " moves by " + number(highest - lowest) + " V while the pin switches, more than "
+                    + number(limit_volts) + " V, so the state does not hold it");
+}
+
 std::filesystem::path default_pin_template()
 {
     const char* root = std::getenv("BLOCKNETCAP_ROOT");
@@ -180,21 +201,9 @@ PinCapacitance measure_pin_capacitance(Session& session, const PinSetup& setup,
     const Run run = session.tran(pin_capacitance_deck(setup, deck_template), vectors);
 
     const auto& time = run.vectors.at("time");
-    for (const auto& output : plan.outputs) {
-        const auto& wave = run.vectors.at("v(" + lower(output) + ")");
-        double lowest = 0;
-        double highest = 0;
-        bool first = true;
-        for (std::size_t index = 0; index < time.size(); ++index)
-            if (time[index] >= first_edge) {
-                lowest = first ? wave[index] : std::min(lowest, wave[index]);
-                highest = first ? wave[index] : std::max(highest, wave[index]);
-                first = false;
-            }
-        if (first || highest - lowest > output_share * at.volts)
-            throw Error(label + ": the output " + output + " moves by " + number(highest - lowest)
-                        + " V while the pin switches, so the state does not hold it");
-    }
+    for (const auto& output : plan.outputs)
+        check_output_still(time, run.vectors.at("v(" + lower(output) + ")"), first_edge, output_share * at.volts,
+                           label + ": the output " + output);
 
     // the source's branch current flows out of the pin, so the charge into the pin is its negative
     std::vector<double> into_pin = run.vectors.at(current_vector);

@@ -34,6 +34,11 @@ struct PinSetup {
 // that flows into the circuit; unequal or garbled vectors, or a window outside the samples, throw Error
 double charge(const std::vector<double>& time, const std::vector<double>& current, double from, double to);
 
+// the output's largest and smallest sample from `from` on must lie within `limit_volts` of each other, or
+// Error begins with `label`; no sample from `from` on, or unequal vectors, throw as well
+void check_output_still(const std::vector<double>& time, const std::vector<double>& wave, double from,
+                        double limit_volts, const std::string& label);
+
 // the deck of one input: the other inputs hold a state in which the pin's edges move no output (a
 // flip-flop's data or clock low after a reset, a latch's data low under an open gate, or its gate shut
 // on the state of the operating point), and the pin goes to its other level and back. a cell without a fixture, an unknown pin or a garbled

@@ -208,9 +208,15 @@ TEST(KitTables, WorkerValuesTakeTheRowAskedFor)
     EXPECT_EQ(adopted.row.point.load_pf, 0.0123456789);
     EXPECT_EQ(adopted.delay_ns, 0.25);
 
+    auto inside = found;
+    inside.row.point.load_pf = 0.0123456789 * (1 + 0.9e-6);
+    EXPECT_NO_THROW(app::adopt_row(asked, inside));
     auto far = found;
-    far.row.point.load_pf = 0.01235;
+    far.row.point.load_pf = 0.0123456789 * (1 + 1.1e-6);
     EXPECT_THROW(app::adopt_row(asked, far), std::runtime_error);
+    auto far_slew = found;
+    far_slew.row.point.slew_ns = 0.0186 * (1 - 1.1e-6);
+    EXPECT_THROW(app::adopt_row(asked, far_slew), std::runtime_error);
     auto other_state = found;
     other_state.row.arc.side = "CLK=0 D=0";
     EXPECT_THROW(app::adopt_row(asked, other_state), std::runtime_error);

@@ -63,6 +63,19 @@ TEST(PinCapacitance, GarbledSamplesAndWindowsFail)
     EXPECT_THROW(spice::charge({0, 2, 1}, current, 0, 1), spice::Error);
 }
 
+TEST(PinCapacitance, OutputThatMovesPastItsLimitFails)
+{
+    // the first sample lies before the window and moves by more than the rest
+    const std::vector<double> time{0, 1, 2, 3};
+    const std::vector<double> wave{0.9, 0.0, 0.119, 0.05};
+    EXPECT_NO_THROW(spice::check_output_still(time, wave, 1, 0.12, "Q"));
+    EXPECT_THROW(spice::check_output_still(time, wave, 1, 0.118, "Q"), spice::Error);
+    const std::vector<double> falling{0.0, 0.119, 0.05, 0.0};
+    EXPECT_THROW(spice::check_output_still(time, falling, 0, 0.118, "Q"), spice::Error);
+    EXPECT_THROW(spice::check_output_still(time, wave, 3.5, 0.12, "Q"), spice::Error);
+    EXPECT_THROW(spice::check_output_still(time, {0, 1}, 0, 0.12, "Q"), spice::Error);
+}
+
 TEST(PinCapacitance, PlainCapacitorAgainstHandCalculation)
 {
     const auto run = session().tran(spice::load_deck(project_path("tests/cases/spice_capacitor_charge.sp")),
