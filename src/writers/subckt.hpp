@@ -1,0 +1,17 @@
+#pragma once
+
+#include <string>
+
+#include "rc/ladder.hpp"
+
+namespace bnc::writers {
+
+// SPICE subcircuit of the ladder with the ports NEAR and FAR, behind a title comment that names the
+// net; the receiver pin is not part of it. A ladder without sections or with a non-finite or negative
+// value throws rc::Error
+std::string ladder_subckt(const rc::Ladder& ladder, const std::string& name, const std::string& title);
+
+// the pi model as a subcircuit with the same ports; a zero resistance is written as a short
+std::string pi_subckt(const rc::Pi& pi, const std::string& name, const std::string& title);
+
+}
