@@ -40,4 +40,32 @@ std::filesystem::path stdcell_lef_path(const std::string& kit);
 // the area of a cell from the kit's standard-cell LEF, in um^2
 double cell_area_um2(const std::string& kit, std::string_view cell);
 
+// a LAYER of a technology LEF: its TYPE and its WIDTH at the layer level, in um (0 where none is given)
+struct LefLayer {
+    std::string name;
+    std::string type;
+    double width_um = 0;
+    int line = 0;   // of the LAYER statement
+};
+
+struct TechLef {
+    std::filesystem::path source;
+    std::vector<LefLayer> layers;   // in file order
+
+    // the layer of that name, or null
+    const LefLayer* find(std::string_view name) const;
+};
+
+// the LAYER groups of a technology LEF; VIA, VIARULE, SITE, MACRO and the other groups are passed
+// over. A LAYER given twice, a second WIDTH or TYPE in one layer, a WIDTH other than one positive
+// number, a statement without its semicolon and a group left open throw Error naming the file and line
+TechLef read_tech_lef(const std::filesystem::path& file);
+
+// the WIDTH of a ROUTING layer; a layer that is not in the file, is not a routing layer or has no
+// WIDTH throws Error naming the file
+double routing_width_um(const TechLef& lef, std::string_view layer);
+
+// the technology LEF of the standard cells under $PDK_ROOT; an unknown kit or a missing file throws Error
+std::filesystem::path tech_lef_path(const std::string& kit);
+
 }
