@@ -1,5 +1,6 @@
 #include "app/length_table.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
@@ -55,7 +56,8 @@ void solve_row(LengthRow& row, const kit::Stack& stack, const kit::Layer& metal)
 }
 
 std::vector<LengthRow> length_table(const kit::Stack& stack, const std::string& layer,
-                                    const std::vector<double>& factors, int jobs)
+                                    const std::vector<double>& factors, int jobs,
+                                    const std::vector<double>& added_widths_um)
 {
     const kit::Layer* metal = stack.find(layer);
     if (metal == nullptr || !metal->is_metal())
@@ -63,11 +65,29 @@ std::vector<LengthRow> length_table(const kit::Stack& stack, const std::string& 
     if (factors.empty())
         throw std::runtime_error("per-length table: no width or spacing factor is given");
 
-    std::vector<LengthRow> rows;
+    std::vector<double> widths;
     for (double width_factor : factors) {
         if (!(width_factor >= 1))
             throw std::runtime_error("per-length table: a factor below 1 would go under the kit's minimum");
-        const double width = on_grid(metal->min_width_um * width_factor);
+        widths.push_back(on_grid(metal->min_width_um * width_factor));
+    }
+
+    // added widths
+    for (double width : added_widths_um) {
+        if (!std::isfinite(width) || width < metal->min_width_um)
+            throw std::runtime_error("per-length table: the added width " + number(width, 4) + " um of " + layer
+                                     + " is below the kit's minimum of " + number(metal->min_width_um, 4) + " um");
+        if (std::abs(on_grid(width) - width) > 1e-9)
+            throw std::runtime_error("per-length table: the added width " + number(width, 4) + " um of " + layer
+                                     + " is not on the 0.005 um grid");
+        if (std::find(widths.begin(), widths.end(), on_grid(width)) != widths.end())
+            continue;
+        const auto wider = std::find_if(widths.begin(), widths.end(), [&](double other) { return other > width; });
+        widths.insert(wider, on_grid(width));
+    }
+
+    std::vector<LengthRow> rows;
+    for (double width : widths) {
         LengthRow alone{layer, width, 0.0, 0, metal->sheet_ohm / width};
         rows.push_back(alone);
         for (double spacing_factor : factors) {

@@ -22,9 +22,12 @@ struct LengthRow {
     double total_af_per_um() const { return ground_af_per_um + neighbours * coupling_af_per_um; }
 };
 
-// widths and spacings are the kit's minimum times each factor, on the 0.005 um grid
+// widths and spacings are the kit's minimum times each factor, on the 0.005 um grid. Each added width
+// (a routing width of the technology LEF) is placed among them in width order with the same spacings,
+// and one that is below the kit's minimum or off the grid throws
 std::vector<LengthRow> length_table(const kit::Stack& stack, const std::string& layer,
-                                    const std::vector<double>& factors, int jobs);
+                                    const std::vector<double>& factors, int jobs,
+                                    const std::vector<double>& added_widths_um = {});
 
 // CSV whose first line names the command that made it
 std::string length_table_csv(const std::vector<LengthRow>& rows, const std::string& command_line);

@@ -27,6 +27,7 @@
 #include "geometry/generator.hpp"
 #include "geometry/section.hpp"
 #include "kit/itf.hpp"
+#include "kit/lef.hpp"
 #include "kit/magic.hpp"
 #include "kit/netlist.hpp"
 #include "liberty/library.hpp"
@@ -263,6 +264,12 @@ int main(int argc, char** argv)
         ->capture_default_str();
     table->add_option("--output", table_folder, "folder for one CSV file per metal")->capture_default_str();
     table->add_option("--jobs", jobs, "sections solved at once")->check(CLI::PositiveNumber);
+    bool routing_widths = false;
+    std::string tech_lef;
+    auto* routing_flag = table->add_flag("--routing-widths", routing_widths,
+                                         "also tabulate each metal at the WIDTH of the technology LEF where it "
+                                         "differs from the ITF's minimum");
+    table->add_option("--tech-lef", tech_lef, "technology LEF in place of the kit's")->needs(routing_flag);
 
     auto* stack_bench = app.add_subcommand("stack-bench", "finite differences on the reduced medium against the "
                                                           "full stack, per metal");
@@ -920,11 +927,36 @@ int main(int argc, char** argv)
             std::vector<std::string> factor_text;
             for (double factor : factors)
                 factor_text.push_back(figure(factor));
-            const std::string command = "blocknetcap table --layers " + join(table_layers, ",") + " --factors "
-                                        + join(factor_text, ",") + " --output " + table_folder;
+            std::string command = "blocknetcap table --layers " + join(table_layers, ",") + " --factors "
+                                  + join(factor_text, ",");
+            std::optional<kit::TechLef> lef;
+            if (routing_widths) {
+                command += " --routing-widths";
+                if (!tech_lef.empty())
+                    command += " --tech-lef " + tech_lef;
+                lef = kit::read_tech_lef(tech_lef.empty() ? kit::tech_lef_path(kit_choice.kit)
+                                                          : std::filesystem::path(tech_lef));
+            }
+            command += " --output " + table_folder;
+
+            // routing widths of every layer before the first solve
+            std::vector<std::vector<double>> added(table_layers.size());
+            for (std::size_t i = 0; lef && i < table_layers.size(); ++i) {
+                const double width = kit::routing_width_um(*lef, table_layers[i]);
+                const kit::Layer* metal = loaded.find(table_layers[i]);
+                if (metal == nullptr || !metal->is_metal())
+                    throw std::runtime_error("table: '" + table_layers[i] + "' is not a routing metal of the stack");
+                if (std::abs(width - metal->min_width_um) > 1e-9) {
+                    added[i].push_back(width);
+                    std::cout << table_layers[i] << ": routing width " << figure(width) << " um, minimum "
+                              << figure(metal->min_width_um) << " um\n";
+                }
+            }
+
             std::filesystem::create_directories(table_folder);
-            for (const auto& layer : table_layers) {
-                const auto rows = app::length_table(loaded, layer, factors, jobs);
+            for (std::size_t i = 0; i < table_layers.size(); ++i) {
+                const auto& layer = table_layers[i];
+                const auto rows = app::length_table(loaded, layer, factors, jobs, added[i]);
                 const std::string file = table_folder + "/" + layer + ".csv";
                 std::ofstream out(file);
                 out << app::length_table_csv(rows, command);

@@ -307,6 +307,50 @@ TEST(LengthTable, CommittedMetal2RowsAgreeWithAFreshSolve)
     EXPECT_NEAR(rows[0].resistance_ohm_per_um, 0.088 / 0.2, 1e-12);
 }
 
+TEST(LengthTable, CommittedTopMetal1RoutingWidthRowsAgreeWithAFreshSolve)
+{
+    // the kit's technology LEF routes TopMetal1 at 1.64 um, above the ITF's minimum of 1.5 um
+    const auto rows = app::read_length_table("tables/TopMetal1.csv");
+    ASSERT_EQ(rows.size(), 49u);
+    const auto stack = kit::read_itf(kit::itf_path(std::string(kit::default_kit)));
+    const auto fresh = app::length_table(stack, "TopMetal1", {1}, 2, {1.64});
+    ASSERT_EQ(fresh.size(), 4u);
+    EXPECT_EQ(fresh[0].width_um, 1.5);
+    EXPECT_EQ(fresh[2].width_um, 1.64);
+    EXPECT_EQ(fresh[2].neighbours, 0);
+    EXPECT_EQ(fresh[3].spacing_um, 1.5);
+
+    const auto& alone = rows[7];
+    const auto& packed = rows[8];
+    EXPECT_EQ(alone.width_um, 1.64);
+    EXPECT_EQ(alone.neighbours, 0);
+    EXPECT_NEAR(alone.ground_af_per_um, fresh[2].ground_af_per_um, 1e-4);
+    EXPECT_EQ(packed.width_um, 1.64);
+    EXPECT_EQ(packed.spacing_um, 1.5);
+    EXPECT_NEAR(packed.ground_af_per_um, fresh[3].ground_af_per_um, 1e-4);
+    EXPECT_NEAR(packed.coupling_af_per_um, fresh[3].coupling_af_per_um, 1e-4);
+
+    // sheet resistance over width, 0.018 ohm/sq over 1.64 um
+    EXPECT_NEAR(alone.resistance_ohm_per_um, 0.018 / 1.64, 5e-7);
+}
+
+TEST(LengthTable, AddedWidthBelowTheMinimumOrOffTheGridFails)
+{
+    const auto stack = kit::read_itf(kit::itf_path(std::string(kit::default_kit)));
+    EXPECT_THROW(app::length_table(stack, "TopMetal1", {1}, 1, {1.495}), std::runtime_error);
+    EXPECT_THROW(app::length_table(stack, "TopMetal1", {1}, 1, {1.642}), std::runtime_error);
+    EXPECT_THROW(app::length_table(stack, "TopMetal1", {1}, 1, {std::nan("")}), std::runtime_error);
+}
+
+TEST(LengthTable, AddedWidthAlreadyInTheTableAddsNoRow)
+{
+    const auto stack = kit::read_itf(kit::itf_path(std::string(kit::default_kit)));
+    const auto rows = app::length_table(stack, "Metal2", {1}, 2, {0.2});
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].width_um, 0.2);
+    EXPECT_EQ(rows[1].width_um, 0.2);
+}
+
 TEST(LengthTable, RoundTripAndTotal)
 {
     std::vector<app::LengthRow> rows{{"M", 0.2, 0.0, 0, 0.44, 70.0, 0.0, 0.01},
