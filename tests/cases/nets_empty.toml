@@ -1,0 +1,1 @@
+# net file without a net

@@ -1,0 +1,25 @@
+# net file that gives a name twice
+
+[[net]]
+name = "q1"
+driver = "sg13g2_dfrbp_1/Q"
+layer = "Metal2"
+width_um = 0.2
+length_um = 100.0
+receiver = "sg13g2_dfrbp_1/D"
+
+[[net]]
+name = "q2"
+driver = "sg13g2_dfrbp_1/Q"
+layer = "Metal2"
+width_um = 0.2
+length_um = 100.0
+receiver = "sg13g2_dfrbp_1/D"
+
+[[net]]
+name = "q1"
+driver = "sg13g2_dfrbp_1/Q"
+layer = "Metal2"
+width_um = 0.2
+length_um = 100.0
+receiver = "sg13g2_dfrbp_1/D"

@@ -1,0 +1,10 @@
+# net file whose net has a key the reader does not know
+
+[[net]]
+name = "q1"
+driver = "sg13g2_dfrbp_1/Q"
+layer = "Metal2"
+width_um = 0.2
+length_um = 100.0
+receiver = "sg13g2_dfrbp_1/D"
+spacing = 0.21
