@@ -63,7 +63,7 @@ check:
 	$(SANITIZER_OPTIONS) ctest --test-dir $(CHECK_BUILD) -j $(JOBS) --output-on-failure
 
 run: deps build
-	$(BLOCKNETCAP) table
+	$(BLOCKNETCAP) table --routing-widths
 
 unit: build
 	ctest --test-dir $(BUILD) -j $(JOBS) --output-on-failure

@@ -7,7 +7,8 @@ were raised against the plan of the nets, driver tables and timing before those 
 came from a second reading of the plan and the specification; three further cases of that reading were
 already answered by the plan and are carried by the rows of ``signoff/pending`` for their parts. R17 came
 from a review, on concrete cases, of the characteriser of the own Liberty (side states, fixtures, input
-capacitance and the prepared netlist) before its first library was committed. Each row
+capacitance and the prepared netlist) before its first library was committed. R18 is the second reading's
+case of the wire resistance at the corner's temperature, settled with the ladders. Each row
 gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover the
 finding, and that part stands in ``signoff/pending``.
@@ -95,8 +96,12 @@ finding, and that part stands in ``signoff/pending``.
        point.
      - The folds built so far keep a NaN: ``Worst.NonFiniteWinsInBothOrders``,
        ``Worst.NothingComparedIsNotANumber``, ``Compare.NonFiniteValueIsNeverDropped``, and
-       ``RelativeChange.NonFiniteOrMismatchedIsInfinite`` for the refinement's change. The pi tests at
-       R = 0 come with ``plan:rc:ladder``.
+       ``RelativeChange.NonFiniteOrMismatchedIsInfinite`` for the refinement's change. The pi model is
+       (C, 0, 0) where -y2/y1 lies below 1e-18 s, since y3 y1/y2^2 is 6/5 on every bare line whatever its R:
+       ``PiModel.ZeroResistanceIsLumped``, ``PiModel.NegligibleTimeConstantOnBothSides`` (R at the
+       threshold times 1 - 1e-6 and 1 + 1e-6) and ``PiModel.NonFiniteOrNegativeMomentThrows``. Moments
+       whose y3 y1/y2^2 lies below 1 - 1e-9 would give a negative near capacitance and throw
+       (``PiModel.NegativeNearCapacitanceThrows``).
    * - R8
      - Read literally, the ITF puts Metal1 1.48 µm above the substrate (28.7 aF/µm²), while the kit's
        Magic rules give 35.0 aF/µm² and its KLayout cross-section puts Metal1 at 1.04 µm.
@@ -112,7 +117,11 @@ finding, and that part stands in ``signoff/pending``.
      - minor
      - Pi sections; N doubles until the exact wire-end 50% delay and 20-80% slew change by less than
        0.1%.
-     - Not built (``plan:rc:ladder``).
+     - ``ChooseSections.ConvergesAndStopsAtTheLimit`` and ``ChooseSections.DelayOrSlewAloneDoesNotStop``.
+       The ladder's moments approach the line's as 1/(4N^2) in y2 and 1/(16N^4) in y3
+       (``LadderMoments.TendToLineAtInverseSquareAndFourthPower``), and the step delay and slew of the
+       ladder converge as 1/N^2 to the line's 0.37875 RC and 0.56538 RC
+       (``LadderResponse.StepDelayOfDistributedLine``).
    * - R10
      - The 0.5 s per reference point target is below the measured 0.6 s of the bare cell.
      - minor
@@ -185,6 +194,17 @@ finding, and that part stands in ``signoff/pending``.
        side states of both reset arcs at both CI corners, run at the grid corners and nine inner points,
        gave the table's state as the slowest at every point, and 3 to 4 ns more setup before the measured
        edge moved no delay by more than 0.25%.
+   * - R18
+     - A wire of 1 kOhm at the ITF's nominal resistance is about 1.3 to 1.4 kOhm at 125 °C, so a ladder
+       that takes the ITF's one sheet resistance at the slow corner is too fast by the metal's coefficient.
+     - moderate
+     - The ITF gives no coefficient, and the kit's process specification does (Section 2.13: 3400 ppm/K
+       for Metal1, 3500 for Metal2 to Metal5, 3700 for TopMetal1 and 3800 for TopMetal2, from 27 °C, in the
+       form of its attachment A.af). ``tables/metal_temperature.csv`` holds them with their source, and
+       every corner takes R at its own temperature, the typical one included (25 °C, 0.7% below the ITF's
+       27 °C value on Metal2).
+     - ``RcTemperature.Metal2At125C`` (0.44 Ohm/µm times 1 + 3500e-6 times 98 gives 0.59092 Ohm/µm),
+       ``RcTemperature.JustPastTheRangeFails`` and ``RcTemperature.CommittedCoefficients``.
    * - T1
      - sg13g2_dfrbp_1 Q into a second dfrbp_1's D pin, clock slew 0.0966 ns, slow corner, 1 µm wire:
        OpenSTA with the kit's Liberty gives 0.3198 ns and ngspice 0.2894 ns, +10.5%, because the kit's
