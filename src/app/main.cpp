@@ -16,6 +16,7 @@
 #include "app/cells.hpp"
 #include "app/crossover_table.hpp"
 #include "app/length_table.hpp"
+#include "app/net_list.hpp"
 #include "app/kit_tables.hpp"
 #include "app/reference_runs.hpp"
 #include "formula/coupling_fit.hpp"
@@ -182,6 +183,15 @@ int main(int argc, char** argv)
     sections->add_option("--max-factor", generator.max_factor, "largest multiple of the minimum width and spacing")
         ->capture_default_str();
     sections->add_option("--output", output, "file to write")->required();
+
+    auto* nets = app.add_subcommand("nets", "generate a net list of driver, wire and receiver");
+    add_kit_options(nets, kit_choice);
+    std::uint64_t net_seed = 0;
+    int net_count = 0;
+    std::string nets_output;
+    nets->add_option("--seed", net_seed, "seed of the draw")->required();
+    nets->add_option("--count", net_count, "number of nets")->required();
+    nets->add_option("--output", nets_output, "file to write")->required();
 
     auto* cap2d = app.add_subcommand("cap2d", "moment method against the finite-difference reference");
     add_kit_options(cap2d, kit_choice);
@@ -704,6 +714,13 @@ int main(int argc, char** argv)
                 std::cerr << "blocknetcap: stack-bench: " << failure << "\n";
             const bool passed = result.failures.empty() && !list.empty();
             return finish_output() == 0 && passed ? 0 : 1;
+        }
+
+        if (nets->parsed()) {
+            const std::string command = "blocknetcap nets --seed " + std::to_string(net_seed) + " --count "
+                                        + std::to_string(net_count) + " --output " + nets_output;
+            write_file(nets_output, app::generate_nets(kit_choice.load(), net_seed, net_count, command));
+            return 0;
         }
 
         if (sections->parsed()) {
