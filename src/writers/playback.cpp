@@ -49,9 +49,9 @@ std::filesystem::path default_drive_template()
     return base / "decks" / "rc_drive.sp";
 }
 
-spice::Timing playback_timing(spice::Session& session, const std::string& subckt_text, const std::string& subckt_name,
-                              double receiver_f, const rc::LinearDriver& driver, const spice::Thresholds& thresholds,
-                              const Schedule& schedule, const std::filesystem::path& deck_template)
+Waves playback_waves(spice::Session& session, const std::string& subckt_text, const std::string& subckt_name,
+                     double receiver_f, const rc::LinearDriver& driver, const Schedule& schedule,
+                     const std::filesystem::path& deck_template)
 {
     require_not_negative(receiver_f, "receiver capacitance");
     require_positive(driver.volts, "swing");
@@ -79,10 +79,35 @@ spice::Timing playback_timing(spice::Session& session, const std::string& subckt
     });
     deck.name += "_" + subckt_name;
 
-    const spice::Run run = session.tran(deck, {"time", "v(drive)", "v(far)"});
-    return spice::measure_timing(run.vectors.at("time"), run.vectors.at("v(drive)"), run.vectors.at("v(far)"),
-                                 {0, driver.volts}, spice::Edge::rise, spice::Edge::rise, thresholds, 0,
-                                 "playback of " + subckt_name);
+    spice::Run run = session.tran(deck, {"time", "v(drive)", "v(near)", "v(far)"});
+    Waves waves;
+    waves.time = std::move(run.vectors.at("time"));
+    waves.drive = std::move(run.vectors.at("v(drive)"));
+    waves.near = std::move(run.vectors.at("v(near)"));
+    waves.far = std::move(run.vectors.at("v(far)"));
+    return waves;
+}
+
+spice::Timing near_timing(const Waves& waves, const rc::LinearDriver& driver, const spice::Thresholds& thresholds,
+                          const std::string& label)
+{
+    return spice::measure_timing(waves.time, waves.drive, waves.near, {0, driver.volts}, spice::Edge::rise,
+                                 spice::Edge::rise, thresholds, 0, label);
+}
+
+spice::Timing far_timing(const Waves& waves, const rc::LinearDriver& driver, const spice::Thresholds& thresholds,
+                         const std::string& label)
+{
+    return spice::measure_timing(waves.time, waves.drive, waves.far, {0, driver.volts}, spice::Edge::rise,
+                                 spice::Edge::rise, thresholds, 0, label);
+}
+
+spice::Timing playback_timing(spice::Session& session, const std::string& subckt_text, const std::string& subckt_name,
+                              double receiver_f, const rc::LinearDriver& driver, const spice::Thresholds& thresholds,
+                              const Schedule& schedule, const std::filesystem::path& deck_template)
+{
+    const Waves waves = playback_waves(session, subckt_text, subckt_name, receiver_f, driver, schedule, deck_template);
+    return far_timing(waves, driver, thresholds, "playback of " + subckt_name);
 }
 
 }

@@ -51,9 +51,16 @@ TEST(RcPlayback, ShortedPiAgainstHandCalculation)
 {
     const rc::LinearDriver driver{1.0, 75e-12, 1500};
     const auto schedule = writers::playback_schedule(0, 100e-15, 50e-15, driver);
-    const auto timing = play(writers::pi_subckt({100e-15, 0, 0}, "lumped", "lumped"), "lumped", 50e-15, driver, schedule);
+    const std::string text = writers::pi_subckt({100e-15, 0, 0}, "lumped", "lumped");
+    const auto timing = play(text, "lumped", 50e-15, driver, schedule);
     EXPECT_LT(relative(timing.delay, 156.9988e-12), 1e-3) << timing.delay;
     EXPECT_LT(relative(timing.slew, 311.9162e-12), 1e-3) << timing.slew;
+
+    // both ports are one node
+    const auto waves = writers::playback_waves(session(), text, "lumped", 50e-15, driver, schedule);
+    const auto near = writers::near_timing(waves, driver, thresholds, "lumped");
+    EXPECT_NEAR(near.delay, timing.delay, 1e-9 * timing.delay);
+    EXPECT_NEAR(near.slew, timing.slew, 1e-9 * timing.slew);
 }
 
 // a quarter of the step changes delay and slew by far less than the 0.5% that the playback is held to,
