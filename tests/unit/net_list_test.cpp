@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "kit/itf.hpp"
+#include "rc/net.hpp"
 
 namespace app = bnc::app;
 namespace kit = bnc::kit;
@@ -87,6 +88,19 @@ TEST(NetList, CommittedListIsWhatItsCommandWrites)
             words >> count;
     }
     EXPECT_EQ(app::generate_nets(stack(), seed, count, command), committed);
+}
+
+TEST(NetList, CommittedListReadsAndEveryWireIsInTheTables)
+{
+    const auto nets = bnc::rc::read_nets(project_path("tests/cases/nets_ci.toml"));
+    EXPECT_EQ(nets.size(), 24u);
+    for (const auto& net : nets) {
+        const auto per_length =
+            bnc::rc::per_length(net.wire, project_path("tables"), std::string(kit::default_kit));
+        EXPECT_GT(per_length.r_ohm_per_um, 0) << net.name;
+        EXPECT_GT(per_length.c_f_per_um, 0) << net.name;
+        EXPECT_EQ(per_length.note, "") << net.name;
+    }
 }
 
 TEST(NetList, EveryMetalWithAndWithoutNeighbours)
