@@ -18,6 +18,7 @@
 #include "app/length_table.hpp"
 #include "app/net_list.hpp"
 #include "app/kit_tables.hpp"
+#include "app/ladder_bench.hpp"
 #include "app/reference_runs.hpp"
 #include "formula/coupling_fit.hpp"
 #include "formula/crossover_fit.hpp"
@@ -33,6 +34,7 @@
 #include "kit/netlist.hpp"
 #include "liberty/library.hpp"
 #include "liberty/writer.hpp"
+#include "rc/net.hpp"
 
 using namespace bnc;
 
@@ -382,6 +384,30 @@ int main(int argc, char** argv)
     characterise->add_option("--cache", cache_folder, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
                                                       "else the user's cache folder)");
 
+    auto* ladder = app.add_subcommand("ladder", "ladders and pi models of a net list played back in libngspice "
+                                                "against their closed-form responses");
+    ladder->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
+    std::string ladder_nets = "tests/cases/nets_ci.toml";
+    std::string ladder_liberty = "liberty/blocknetcap_typ_1p20V_25C.lib";
+    std::string ladder_tables = "tables";
+    std::string ladder_report = "build/ladder/report.md";
+    std::string ladder_work = "build/ladder/work";
+    int ladder_jobs = 1;
+    std::vector<std::string> ladder_only;
+    std::string ladder_values;
+    ladder->add_option("--nets", ladder_nets, "net list")->capture_default_str();
+    ladder->add_option("--liberty", ladder_liberty, "Liberty of the drivers and receivers")->capture_default_str();
+    ladder->add_option("--tables", ladder_tables, "folder of the per-length tables")->capture_default_str();
+    ladder->add_option("--jobs", ladder_jobs, "worker processes, one libngspice each")
+        ->check(CLI::PositiveNumber)
+        ->capture_default_str();
+    ladder->add_option("--report", ladder_report, "Markdown report of every net")->capture_default_str();
+    ladder->add_option("--work", ladder_work, "folder of the workers' values and run folders")->capture_default_str();
+    ladder->add_option("--only", ladder_only, "run only these nets (a worker's share)")->delimiter(',');
+    ladder->add_option("--values", ladder_values, "write the outcomes of the nets to this CSV file and no report "
+                                                  "(a worker's output)");
+    ladder->add_option("--run-folder", run_folder, "ngspice run folder (default: a new one in the temporary folder)");
+
     auto* reference_speed = app.add_subcommand("reference-speed", "time per point with the deck loaded once, "
                                                                   "loaded afresh and in a fresh process");
     add_kit_options(reference_speed, kit_choice);
@@ -605,6 +631,86 @@ int main(int argc, char** argv)
                       << figure(std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count())
                       << " s\n";
             return finish_output() == 0 && outcome.failed.empty() ? 0 : 1;
+        }
+
+        if (ladder->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            auto nets_to_run = rc::read_nets(ladder_nets);
+            if (!ladder_only.empty()) {
+                std::vector<rc::Net> chosen;
+                for (const auto& name : ladder_only) {
+                    const auto found = std::find_if(nets_to_run.begin(), nets_to_run.end(),
+                                                    [&](const rc::Net& net) { return net.name == name; });
+                    if (found == nets_to_run.end())
+                        throw std::runtime_error("ladder: net " + name + " is not in " + ladder_nets);
+                    chosen.push_back(*found);
+                }
+                nets_to_run = chosen;
+            }
+            const app::BenchInputs inputs{liberty::read_liberty_file(ladder_liberty), ladder_tables, kit_choice.kit};
+
+            std::vector<app::NetOutcome> outcomes;
+            std::vector<std::string> failures;
+            if (!ladder_values.empty() || ladder_jobs == 1) {
+                spice::Session session({session_folder(run_folder), ""});
+                for (const auto& net : nets_to_run) {
+                    try {
+                        outcomes.push_back(app::run_ladder_net(session, net, inputs));
+                    } catch (const std::exception& error) {
+                        failures.emplace_back(error.what());
+                    }
+                }
+                if (run_folder.empty())
+                    std::filesystem::remove_all(session.run_folder());
+            } else {
+                const std::vector<std::string> arguments{"--nets",   ladder_nets,   "--liberty", ladder_liberty,
+                                                         "--tables", ladder_tables, "--kit",     kit_choice.kit};
+                outcomes = app::run_ladder_workers(std::filesystem::canonical("/proc/self/exe"), nets_to_run, arguments,
+                                                   ladder_jobs, ladder_work, failures);
+            }
+
+            for (const auto& failure : failures)
+                std::cerr << "blocknetcap: ladder: " << failure << "\n";
+            // a worker whose nets all failed writes no values file, since a file without rows is garbled
+            if (!ladder_values.empty()) {
+                if (!outcomes.empty())
+                    write_file(ladder_values, app::outcomes_csv(outcomes));
+                return failures.empty() ? 0 : 1;
+            }
+
+            // a net that failed leaves the worst-case figures out, since they would miss it
+            const bool complete = failures.empty() && outcomes.size() == nets_to_run.size();
+            std::optional<app::LadderSummary> summary;
+            if (complete)
+                summary = app::summarise_ladder(outcomes);
+            else if (failures.empty())
+                std::cerr << "blocknetcap: ladder: " << outcomes.size() << " outcomes for " << nets_to_run.size()
+                          << " nets\n";
+            if (summary) {
+                std::cout << "playback_delay_error_pct = " << figure(summary->delay.pct) << "\n";
+                std::cout << "playback_slew_error_pct = " << figure(summary->slew.pct) << "\n";
+                std::cout << "pi_moment_error_pct = " << figure(summary->pi_moments.pct) << "\n";
+                std::cout << "pi_playback_delay_error_pct = " << figure(summary->pi_delay.pct) << "\n";
+                std::cout << "pi_playback_slew_error_pct = " << figure(summary->pi_slew.pct) << "\n";
+                std::cout << "nets = " << outcomes.size() << "\n";
+            }
+            for (const auto& one : outcomes) {
+                std::cout << one.name << "_sections = " << one.sections << "\n";
+                std::cout << one.name << "_closed_form_seconds = " << figure(one.closed_seconds) << "\n";
+                std::cout << one.name << "_playback_seconds = " << figure(one.playback_seconds) << "\n";
+            }
+            if (summary) {
+                std::cout << "closed_form_seconds = " << figure(summary->closed_seconds) << "\n";
+                std::cout << "playback_seconds = " << figure(summary->playback_seconds) << "\n";
+                std::cout << "playback_to_closed_form_time_ratio = "
+                          << figure(summary->playback_seconds / summary->closed_seconds) << "\n";
+                if (std::filesystem::path(ladder_report).has_parent_path())
+                    std::filesystem::create_directories(std::filesystem::path(ladder_report).parent_path());
+                write_file(ladder_report, app::ladder_report(outcomes, *summary, command_line(argc, argv)));
+                std::cerr << "worst wire-end delay at " << summary->delay.where << ", worst slew at "
+                          << summary->slew.where << "; report in " << ladder_report << "\n";
+            }
+            return finish_output() == 0 && complete ? 0 : 1;
         }
 
         if (reference_speed->parsed()) {
