@@ -194,8 +194,11 @@ NetOutcome run_ladder_net(spice::Session& session, const rc::Net& net, const Ben
         outcome.length_um = net.wire.length_um;
         outcome.spacing_um = net.wire.spacing_um.value_or(0.0);
 
-        // wire, receiver and driver
-        const rc::PerLength per_length = rc::per_length(net.wire, inputs.tables_folder, inputs.kit);
+        // wire at the driver library's temperature, receiver and driver
+        if (!inputs.library.nom_temperature)
+            throw std::runtime_error(inputs.library.source.string() + " gives no nom_temperature for the wire's resistance");
+        const rc::PerLength per_length =
+            rc::per_length_at(net.wire, inputs.tables_folder, inputs.kit, *inputs.library.nom_temperature);
         outcome.r_ohm = per_length.r_ohm_per_um * net.wire.length_um;
         outcome.c_f = per_length.c_f_per_um * net.wire.length_um;
         outcome.receiver_f = pin_capacitance_f(inputs.library, net.receiver_cell, net.receiver_pin);

@@ -112,6 +112,21 @@ std::string generate_nets(const kit::Stack& stack, std::uint64_t seed, int count
             text += "spacing_um = " + grid_text(spacing, width_grid_per_um, 3) + "\n";
         text += std::string("receiver = \"") + receiver + "\"\n";
     }
+
+    // two more nets, without draws, on the longest minimum-width Metal1 between neighbours at the
+    // minimum spacing, where the wire's R times C passes half of the driver's delay
+    for (int extra = 0; extra < 2; ++extra) {
+        std::string number = std::to_string(count + extra + 1);
+        number.insert(0, digits - std::min(digits, number.size()), '0');
+        text += "\n[[net]]\n";
+        text += "name = \"net" + number + "\"\n";
+        text += "driver = \"" + std::string(extra == 0 ? flip_flop : latch) + "\"\n";
+        text += "layer = \"" + metal1->name + "\"\n";
+        text += "width_um = " + grid_text(std::llround(metal1->min_width_um * width_grid_per_um), width_grid_per_um, 3) + "\n";
+        text += "length_um = " + grid_text(std::llround(longest_um * length_grid_per_um), length_grid_per_um, 1) + "\n";
+        text += "spacing_um = " + grid_text(std::llround(metal1->min_spacing_um * width_grid_per_um), width_grid_per_um, 3) + "\n";
+        text += std::string("receiver = \"") + receiver + "\"\n";
+    }
     return text;
 }
 

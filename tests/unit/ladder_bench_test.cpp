@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <limits>
 #include <string>
 
@@ -238,4 +239,30 @@ TEST(LadderNet, UnknownLayerFailsNamingTheNet)
     } catch (const std::runtime_error& error) {
         EXPECT_NE(std::string(error.what()).find("bad_layer"), std::string::npos) << error.what();
     }
+}
+
+TEST(NetList, LongThinMetal1NetsWhoseWireIsMoreThanHalfTheDriversDelay)
+{
+    // the wire's R times C of every long Metal1 net of the CI list against the driver's cell_fall at
+    // the driver slew and the net's whole load, from the own Liberty at typ
+    const auto nets = rc::read_nets(project_path("tests/cases/nets_ci.toml"));
+    int long_thin = 0;
+    for (const auto& net : nets) {
+        if (net.wire.layer != "Metal1" || net.wire.length_um < 1000)
+            continue;
+        const auto per_length = rc::per_length_at(net.wire, project_path("tables"), "ihp-sg13g2", 25);
+        const double r = per_length.r_ohm_per_um * net.wire.length_um;
+        const double c = per_length.c_f_per_um * net.wire.length_um;
+        const double total_pf = (c + app::pin_capacitance_f(own_liberty(), net.receiver_cell, net.receiver_pin)) * 1e12;
+        const auto* timing = own_liberty().cell(net.driver_cell)->pin(net.driver_pin);
+        ASSERT_NE(timing, nullptr);
+        double delay_s = 0;
+        for (const auto& group : timing->timings)
+            if (group.timing_type == "rising_edge")
+                delay_s = group.table("cell_fall")->lookup(app::driver_slew_ns, total_pf) * 1e-9;
+        ASSERT_GT(delay_s, 0);
+        std::cout << net.name << ": wire RC " << r * c * 1e12 << " ps, driver cell_fall " << delay_s * 1e12 << " ps\n";
+        long_thin += r * c > 0.5 * delay_s;
+    }
+    EXPECT_GE(long_thin, 2);
 }

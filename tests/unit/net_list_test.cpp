@@ -93,7 +93,8 @@ TEST(NetList, CommittedListIsWhatItsCommandWrites)
 TEST(NetList, CommittedListReadsAndEveryWireIsInTheTables)
 {
     const auto nets = bnc::rc::read_nets(project_path("tests/cases/nets_ci.toml"));
-    EXPECT_EQ(nets.size(), 24u);
+    // 24 drawn nets and the two long Metal1 nets between neighbours
+    EXPECT_EQ(nets.size(), 26u);
     for (const auto& net : nets) {
         const auto per_length =
             bnc::rc::per_length(net.wire, project_path("tables"), std::string(kit::default_kit));
@@ -107,7 +108,7 @@ TEST(NetList, EveryMetalWithAndWithoutNeighbours)
 {
     const auto metals = stack().metals();
     const auto entries = entries_of(app::generate_nets(stack(), 12, 24, "blocknetcap nets"));
-    ASSERT_EQ(entries.size(), 24u);
+    ASSERT_EQ(entries.size(), 26u);
 
     std::map<std::string, int> with, without, drivers;
     int long_metal1 = 0;

@@ -48,6 +48,8 @@ The checking build in `build-check/` compiles the unit tests a second time with 
 | `blocknetcap reference-speed` | time per point with the deck loaded once, loaded afresh and in a fresh process |
 | `blocknetcap kit-tables [--corner C]... [--jobs N] [--report FILE] [--release]` | the kit's clock-to-Q and gate-to-Q tables of the CI cells against reference runs at every grid point, one worker process per core, through the cache; prints `median_error_pct` and `worst_error_pct`; wrote `doc/kit_tables_report.md` |
 | `blocknetcap characterise --cells A,B --corner C [--jobs N] --output FILE [--add-loads L,...] [--add-slews S,...]` | the own driver Liberty of the cells at one corner: every delay arc that the kit's Liberty gives their outputs, run by worker processes through the cache on the kit's grid with the added loads (default 0.005 and 0.012 pF), and the capacitance of every input; a line per arc, and a failed cell is left out and fails the command (see `doc/liberty.rst`) |
+| `blocknetcap nets --seed N --count N --output FILE` | the seeded generator of the CI net list, which wrote `tests/cases/nets_ci.toml` |
+| `blocknetcap ladder --nets FILE [--liberty FILE] [--jobs N] [--report FILE]` | each net's ladder and pi model, their closed-form response under the driver's linear model, and their playback in libngspice; prints `playback_delay_error_pct`, `playback_slew_error_pct` and `pi_moment_error_pct` (see `doc/nets.rst`) |
 | `blocknetcap sections --seed N --count N --layers A,B [--medium M] [--slanted-every N] --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
 
 Reference results of `kit-tables` and `characterise` are cached by content in `$BLOCKNETCAP_CACHE`, else `${XDG_CACHE_HOME:-$HOME/.cache}/blocknetcap/reference`; the Makefile sets `/var/tmp/blocknetcap-reference-UID`, so the copies that signoff builds for planted faults find the same results, and `make release` starts from an empty cache of its own (see `doc/reference_runs.rst`).
