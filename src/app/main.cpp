@@ -391,7 +391,7 @@ int main(int argc, char** argv)
     std::string ladder_liberty = "liberty/blocknetcap_typ_1p20V_25C.lib";
     std::string ladder_tables = "tables";
     std::string ladder_report = "build/ladder/report.md";
-    std::string ladder_work = "build/ladder/work";
+    std::string ladder_work;
     int ladder_jobs = 1;
     std::vector<std::string> ladder_only;
     std::string ladder_values;
@@ -402,7 +402,8 @@ int main(int argc, char** argv)
         ->check(CLI::PositiveNumber)
         ->capture_default_str();
     ladder->add_option("--report", ladder_report, "Markdown report of every net")->capture_default_str();
-    ladder->add_option("--work", ladder_work, "folder of the workers' values and run folders")->capture_default_str();
+    ladder->add_option("--work", ladder_work, "folder of the workers' values and run folders (default: one of this "
+                                              "process under build/ladder, removed after a run without failures)");
     ladder->add_option("--only", ladder_only, "run only these nets (a worker's share)")->delimiter(',');
     ladder->add_option("--values", ladder_values, "write the outcomes of the nets to this CSV file and no report "
                                                   "(a worker's output)");
@@ -665,8 +666,15 @@ int main(int argc, char** argv)
             } else {
                 const std::vector<std::string> arguments{"--nets",   ladder_nets,   "--liberty", ladder_liberty,
                                                          "--tables", ladder_tables, "--kit",     kit_choice.kit};
+                // signoff runs the bench at each corner at once, so each run takes a folder of its own
+                const bool own_folder = ladder_work.empty();
+                const std::filesystem::path work =
+                    own_folder ? std::filesystem::path("build/ladder") / ("work_" + std::to_string(::getpid()))
+                               : std::filesystem::path(ladder_work);
                 outcomes = app::run_ladder_workers(std::filesystem::canonical("/proc/self/exe"), nets_to_run, arguments,
-                                                   ladder_jobs, ladder_work, failures);
+                                                   ladder_jobs, work, failures);
+                if (own_folder && failures.empty())
+                    std::filesystem::remove_all(work);
             }
 
             for (const auto& failure : failures)
