@@ -225,8 +225,9 @@ finding, and that part stands in ``signoff/pending``.
        patch built in 15 s against 99 s cold on eight cores. Signoff sets ``OMP_NUM_THREADS=1``, which
        ``nproc`` follows, so the copies built with one job until the Makefile took the count without it.
        The NMOS-length fault characterises sg13g2_dfrbp_1 again at the typical corner, and sg13g2_dlhq_1 is
-       taken from the reference cache, whose prepared netlists are named by content. The fault time in CI
-       is given in the closing notes.
+       taken from the reference cache, whose prepared netlists are named by content. In ``.ci/run`` on a
+       clean clone with empty caches both faults took 1599 s (the swapped permittivity and the NMOS
+       length with its characterisation), and 268 s when the caches held an earlier run's results.
    * - T3
      - The kit's delay tables are slower than ngspice at 188 of 196 grid points of the CI cells, by up to
        +8.8%, which leaves little of the kit class's 10% for method error.
