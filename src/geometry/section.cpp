@@ -1,17 +1,13 @@
 #include "geometry/section.hpp"
 #include "geometry/stack_reduction.hpp"
+#include "geometry/toml_list.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <map>
 #include <optional>
 #include <sstream>
 
-#include <toml++/toml.hpp>
-
-// the reader relies on parse_error being thrown, not returned
-static_assert(TOML_EXCEPTIONS, "toml++ must be built with exceptions");
 
 namespace bnc::geometry {
 
@@ -152,80 +148,32 @@ Metal find_metal(const kit::Stack& stack, const std::string& name)
     return result;
 }
 
-std::string type_name(toml::node_type type)
-{
-    switch (type) {
-    case toml::node_type::table: return "a table";
-    case toml::node_type::array: return "an array";
-    case toml::node_type::string: return "a string";
-    case toml::node_type::integer: return "an integer";
-    case toml::node_type::floating_point: return "a floating-point number";
-    case toml::node_type::boolean: return "a boolean";
-    case toml::node_type::date: return "a date";
-    case toml::node_type::time: return "a time";
-    case toml::node_type::date_time: return "a date-time";
-    default: return "nothing";
-    }
-}
-
 // file and line prefix for messages; the section part is added once the name is known
-class Reader {
+class Reader : public TomlReader<Error> {
 public:
-    explicit Reader(const std::filesystem::path& file) : file_(file.string()) {}
-
-    [[noreturn]] void fail(const toml::node& node, const std::string& what) const
-    {
-        throw Error(file_ + ":" + std::to_string(node.source().begin.line) + ": " + where_ + what);
-    }
-
-    [[noreturn]] void fail(const std::string& what) const { throw Error(file_ + ": " + where_ + what); }
-
-    void enter(const std::string& where) { where_ = where + ": "; }
+    using TomlReader::TomlReader;
 
     void check_keys(const toml::table& table, std::initializer_list<std::string_view> allowed,
                     const std::string& owner) const
     {
-        check_keys(table, allowed, {}, owner);
+        TomlReader::check_keys(table, allowed, {}, owner + " has ");
     }
 
     void check_keys(const toml::table& table, std::initializer_list<std::string_view> required,
                     std::initializer_list<std::string_view> optional, const std::string& owner) const
     {
-        for (auto&& [key, node] : table)
-            if (std::find(required.begin(), required.end(), key.str()) == required.end()
-                && std::find(optional.begin(), optional.end(), key.str()) == optional.end())
-                fail(node, owner + " has unknown key '" + std::string(key.str()) + "'");
-        for (std::string_view key : required)
-            if (!table.contains(key))
-                fail(table, owner + " has no key '" + std::string(key) + "'");
+        TomlReader::check_keys(table, required, optional, owner + " has ");
     }
 
     std::string text(const toml::table& table, std::string_view key, const std::string& owner) const
     {
-        const toml::node& node = *table.get(key);
-        if (!node.is_string())
-            fail(node, owner + " key '" + std::string(key) + "' must be a string, not " + type_name(node.type()));
-        return node.as_string()->get();
+        return TomlReader::text(table, key, owner + " ");
     }
 
     double length(const toml::table& table, std::string_view key, const std::string& owner) const
     {
-        const toml::node& node = *table.get(key);
-        double value = 0;
-        if (node.is_floating_point())
-            value = node.as_floating_point()->get();
-        else if (node.is_integer())
-            value = static_cast<double>(node.as_integer()->get());
-        else
-            fail(node, owner + " key '" + std::string(key) + "' must be a number, not " + type_name(node.type()));
-        if (!std::isfinite(value))
-            fail(node, owner + " key '" + std::string(key) + "' is not finite");
-        return value;
+        return number(table, key, owner + " ");
     }
-
-private:
-    std::string file_;
-    std::string where_;
 };
 
 // regions bottom up; each but the last gives its top, and the last is the half-space
@@ -242,7 +190,7 @@ std::vector<Region> read_regions(const Reader& reader, const toml::array& list)
         const bool last = i + 1 == list.size();
         const toml::table* table = node.as_table();
         if (!table)
-            reader.fail(node, owner + " must be a table, not " + type_name(node.type()));
+            reader.fail(node, owner + " must be a table, not " + toml_type_name(node.type()));
         if (last && table->contains("top"))
             reader.fail(node, owner + " is the half-space and cannot have a top");
         if (last)
@@ -296,33 +244,8 @@ void check(const Section& section)
 std::vector<Section> read_sections(const std::filesystem::path& file, const kit::Stack& stack)
 {
     Reader reader(file);
-
-    // whole file
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        reader.fail("cannot open the cross-section file");
-    std::ostringstream content;
-    content << stream.rdbuf();
-    if (stream.bad())
-        reader.fail("cannot read the cross-section file");
-
-    toml::table root;
-    try {
-        root = toml::parse(content.str(), file.string());
-    } catch (const toml::parse_error& error) {
-        throw Error(file.string() + ":" + std::to_string(error.source().begin.line) + ": not valid TOML ("
-                    + std::string(error.description()) + ")");
-    }
-
-    for (auto&& [key, node] : root)
-        if (key.str() != "section")
-            reader.fail(node, "unknown top-level key '" + std::string(key.str()) + "'");
-    const toml::node* list_node = root.get("section");
-    if (!list_node)
-        reader.fail("the file has no [[section]] table");
-    const toml::array* list = list_node->as_array();
-    if (!list || list->empty() || !list->is_array_of_tables())
-        reader.fail(*list_node, "'section' must be a non-empty array of tables ([[section]])");
+    const toml::table root = reader.parse_list("section", "cross-section file");
+    const toml::array* list = root.get("section")->as_array();
 
     std::vector<Section> sections;
     std::map<std::string, int> first_line;
@@ -357,14 +280,14 @@ std::vector<Section> read_sections(const std::filesystem::path& file, const kit:
             section.medium = read_regions(reader, *medium_node.as_array());
         } else {
             reader.fail(medium_node, "the section key 'medium' must be a string or an array of tables, not "
-                                         + type_name(medium_node.type()));
+                                         + toml_type_name(medium_node.type()));
         }
 
         // traces
         const toml::node& traces_node = *table.get("traces");
         const toml::array* traces = traces_node.as_array();
         if (!traces)
-            reader.fail(traces_node, "the section key 'traces' must be an array, not " + type_name(traces_node.type()));
+            reader.fail(traces_node, "the section key 'traces' must be an array, not " + toml_type_name(traces_node.type()));
         if (traces->empty())
             reader.fail(traces_node, "the trace list is empty");
 
@@ -375,7 +298,7 @@ std::vector<Section> read_sections(const std::filesystem::path& file, const kit:
             const std::string owner = "trace " + std::to_string(number_in_list + 1);
             const toml::table* trace_table = trace_node.as_table();
             if (!trace_table)
-                reader.fail(trace_node, owner + " must be a table, not " + type_name(trace_node.type()));
+                reader.fail(trace_node, owner + " must be a table, not " + toml_type_name(trace_node.type()));
             reader.check_keys(*trace_table, {"layer", "left", "width"}, {"wall_angle", "bottom", "thickness"}, owner);
 
             Trace trace;

@@ -8,13 +8,9 @@
 #include <sstream>
 #include <tuple>
 
-#include <toml++/toml.hpp>
-
 #include "geometry/csv.hpp"
+#include "geometry/toml_list.hpp"
 #include "kit/itf.hpp"
-
-// the reader relies on parse_error being thrown, not returned
-static_assert(TOML_EXCEPTIONS, "toml++ must be built with exceptions");
 
 namespace bnc::rc {
 
@@ -34,73 +30,30 @@ std::string number(double value)
     return text.str();
 }
 
-std::string type_name(toml::node_type type)
-{
-    switch (type) {
-    case toml::node_type::table: return "a table";
-    case toml::node_type::array: return "an array";
-    case toml::node_type::string: return "a string";
-    case toml::node_type::integer: return "an integer";
-    case toml::node_type::floating_point: return "a floating-point number";
-    case toml::node_type::boolean: return "a boolean";
-    case toml::node_type::date: return "a date";
-    case toml::node_type::time: return "a time";
-    case toml::node_type::date_time: return "a date-time";
-    default: return "nothing";
-    }
-}
-
 // file and line prefix for messages; the net part is added once the name is known
-class NetReader {
+class NetReader : public geometry::TomlReader<Error> {
 public:
-    explicit NetReader(const std::filesystem::path& file) : file_(file.string()) {}
-
-    [[noreturn]] void fail(const toml::node& node, const std::string& what) const
-    {
-        throw Error(file_ + ":" + std::to_string(node.source().begin.line) + ": " + where_ + what);
-    }
-
-    [[noreturn]] void fail(const std::string& what) const { throw Error(file_ + ": " + where_ + what); }
-
-    void enter(const std::string& where) { where_ = where + ": "; }
+    using TomlReader::TomlReader;
 
     void check_keys(const toml::table& table) const
     {
-        static const std::vector<std::string_view> required{"name", "driver", "layer", "width_um", "length_um",
-                                                            "receiver"};
-        for (auto&& [key, node] : table)
-            if (std::find(required.begin(), required.end(), key.str()) == required.end() && key.str() != "spacing_um")
-                fail(node, "unknown key '" + std::string(key.str()) + "'");
-        for (std::string_view key : required)
-            if (!table.contains(key))
-                fail(table, "no key '" + std::string(key) + "'");
+        TomlReader::check_keys(table, {"name", "driver", "layer", "width_um", "length_um", "receiver"},
+                               {"spacing_um"}, "");
     }
 
     std::string text(const toml::table& table, std::string_view key) const
     {
-        const toml::node& node = *table.get(key);
-        if (!node.is_string())
-            fail(node, "key '" + std::string(key) + "' must be a string, not " + type_name(node.type()));
-        const std::string value = node.as_string()->get();
+        const std::string value = TomlReader::text(table, key, "");
         if (value.empty())
-            fail(node, "key '" + std::string(key) + "' is empty");
+            fail(*table.get(key), "key '" + std::string(key) + "' is empty");
         return value;
     }
 
     double size(const toml::table& table, std::string_view key) const
     {
-        const toml::node& node = *table.get(key);
-        double value = 0;
-        if (node.is_floating_point())
-            value = node.as_floating_point()->get();
-        else if (node.is_integer())
-            value = static_cast<double>(node.as_integer()->get());
-        else
-            fail(node, "key '" + std::string(key) + "' must be a number, not " + type_name(node.type()));
-        if (!std::isfinite(value))
-            fail(node, "key '" + std::string(key) + "' is not finite");
+        const double value = number(table, key, "");
         if (!(value > 0))
-            fail(node, "key '" + std::string(key) + "' is " + number(value) + ", which is not positive");
+            fail(*table.get(key), "key '" + std::string(key) + "' is " + rc::number(value) + ", which is not positive");
         return value;
     }
 
@@ -114,10 +67,6 @@ public:
             fail(*table.get(key), "key '" + std::string(key) + "' is '" + value + "', which must read CELL/PIN");
         return {value.substr(0, slash), value.substr(slash + 1)};
     }
-
-private:
-    std::string file_;
-    std::string where_;
 };
 
 double field_number(const std::string& text, const std::string& column, const std::string& where)
@@ -232,33 +181,8 @@ std::string describe(const Wire& wire)
 std::vector<Net> read_nets(const std::filesystem::path& file)
 {
     NetReader reader(file);
-
-    // whole file
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        reader.fail("cannot open the net file");
-    std::ostringstream content;
-    content << stream.rdbuf();
-    if (stream.bad())
-        reader.fail("cannot read the net file");
-
-    toml::table root;
-    try {
-        root = toml::parse(content.str(), file.string());
-    } catch (const toml::parse_error& error) {
-        throw Error(file.string() + ":" + std::to_string(error.source().begin.line) + ": not valid TOML ("
-                    + std::string(error.description()) + ")");
-    }
-
-    for (auto&& [key, node] : root)
-        if (key.str() != "net")
-            reader.fail(node, "unknown top-level key '" + std::string(key.str()) + "'");
-    const toml::node* list_node = root.get("net");
-    if (!list_node)
-        reader.fail("the file has no [[net]] table");
-    const toml::array* list = list_node->as_array();
-    if (!list || list->empty() || !list->is_array_of_tables())
-        reader.fail(*list_node, "'net' must be a non-empty array of tables ([[net]])");
+    const toml::table root = reader.parse_list("net", "net file");
+    const toml::array* list = root.get("net")->as_array();
 
     std::vector<Net> nets;
     std::map<std::string, int> first_line;
