@@ -8,8 +8,8 @@
 #include <map>
 #include <sstream>
 #include <stdexcept>
-#include <thread>
 
+#include "app/workers.hpp"
 #include "spice/corner.hpp"
 #include "spice/reference.hpp"
 #include "spice/timestep.hpp"
@@ -248,10 +248,8 @@ std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program,
 
     // points dealt out in turn, so that every worker gets small and large slews and loads alike; each
     // worker then loads the deck of every arc once
-    const int workers = static_cast<int>(std::min<std::size_t>(jobs, rows.size()));
-    std::vector<std::vector<std::size_t>> shares(workers);
-    for (std::size_t index = 0; index < rows.size(); ++index)
-        shares[index % workers].push_back(index);
+    const auto shares = deal_out(rows.size(), jobs);
+    const int workers = static_cast<int>(shares.size());
 
     std::vector<std::string> commands(workers);
     for (int worker = 0; worker < workers; ++worker) {
@@ -269,15 +267,16 @@ std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program,
         points.close();
         if (!points)
             throw std::runtime_error("cannot write " + (folder / "points.csv").string());
-        commands[worker] = "'" + program.string() + "' reference-points --kit '" + kit + "' --points '"
-                           + (folder / "points.csv").string() + "' --output '" + (folder / "values.csv").string()
-                           + "' --run-folder '" + (folder / "run").string() + "' --cache '" + cache_folder.string()
-                           + (netlist.empty() ? std::string() : "' --netlist '" + netlist.string())
-                           + "' --input-threshold-pct " + exact(thresholds.input_rise_pct)
+        commands[worker] = shell_quoted(program.string()) + " reference-points --kit " + shell_quoted(kit) + " --points "
+                           + shell_quoted((folder / "points.csv").string()) + " --output "
+                           + shell_quoted((folder / "values.csv").string()) + " --run-folder "
+                           + shell_quoted((folder / "run").string()) + " --cache " + shell_quoted(cache_folder.string())
+                           + (netlist.empty() ? std::string() : " --netlist " + shell_quoted(netlist.string()))
+                           + " --input-threshold-pct " + exact(thresholds.input_rise_pct)
                            + " --output-threshold-pct " + exact(thresholds.output_rise_pct) + " --slew-lower-pct "
                            + exact(thresholds.slew_lower_rise_pct) + " --slew-upper-pct "
                            + exact(thresholds.slew_upper_rise_pct) + " --slew-derate " + exact(thresholds.slew_derate)
-                           + " > '" + (folder / "worker.txt").string() + "' 2>&1";
+                           + " > " + shell_quoted((folder / "worker.txt").string()) + " 2>&1";
         if (thresholds.input_fall_pct != thresholds.input_rise_pct
             || thresholds.output_fall_pct != thresholds.output_rise_pct
             || thresholds.slew_lower_fall_pct != thresholds.slew_lower_rise_pct
@@ -285,12 +284,7 @@ std::vector<ReferenceValue> run_in_workers(const std::filesystem::path& program,
             throw std::runtime_error("the workers take one threshold for rise and fall, and the header gives two");
     }
 
-    std::vector<int> statuses(workers, -1);
-    std::vector<std::thread> threads;
-    for (int worker = 0; worker < workers; ++worker)
-        threads.emplace_back([&, worker] { statuses[worker] = std::system(commands[worker].c_str()); });
-    for (auto& thread : threads)
-        thread.join();
+    const auto statuses = run_at_once(commands);
 
     std::vector<ReferenceValue> values(rows.size());
     std::string failures;

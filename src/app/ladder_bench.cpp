@@ -10,9 +10,9 @@
 #include <optional>
 #include <sstream>
 #include <stdexcept>
-#include <thread>
 
 #include "app/kit_tables.hpp"
+#include "app/workers.hpp"
 #include "geometry/csv.hpp"
 #include "writers/playback.hpp"
 #include "writers/subckt.hpp"
@@ -362,17 +362,8 @@ std::vector<NetOutcome> run_ladder_workers(const std::filesystem::path& program,
     std::filesystem::create_directories(work_folder);
 
     // nets dealt out in turn, so that long and short wires spread over the workers
-    const int workers = static_cast<int>(std::min<std::size_t>(static_cast<std::size_t>(jobs), nets.size()));
-    std::vector<std::vector<std::size_t>> shares(static_cast<std::size_t>(workers));
-    for (std::size_t index = 0; index < nets.size(); ++index)
-        shares[index % static_cast<std::size_t>(workers)].push_back(index);
-
-    const auto quoted = [](const std::string& text) {
-        std::string result = "'";
-        for (const char character : text)
-            result += character == '\'' ? std::string("'\\''") : std::string(1, character);
-        return result + "'";
-    };
+    const auto shares = deal_out(nets.size(), jobs);
+    const int workers = static_cast<int>(shares.size());
     std::vector<std::string> commands(static_cast<std::size_t>(workers));
     for (int worker = 0; worker < workers; ++worker) {
         const auto folder = work_folder / ("worker" + std::to_string(worker));
@@ -381,23 +372,16 @@ std::vector<NetOutcome> run_ladder_workers(const std::filesystem::path& program,
         std::string names;
         for (const auto index : shares[static_cast<std::size_t>(worker)])
             names += (names.empty() ? "" : ",") + nets[index].name;
-        std::string command = quoted(program.string()) + " ladder";
+        std::string command = shell_quoted(program.string()) + " ladder";
         for (const auto& argument : worker_arguments)
-            command += " " + quoted(argument);
-        command += " --only " + quoted(names) + " --values " + quoted((folder / "values.csv").string())
-                   + " --run-folder " + quoted((folder / "run").string()) + " > "
-                   + quoted((folder / "worker.txt").string()) + " 2>&1";
+            command += " " + shell_quoted(argument);
+        command += " --only " + shell_quoted(names) + " --values " + shell_quoted((folder / "values.csv").string())
+                   + " --run-folder " + shell_quoted((folder / "run").string()) + " > "
+                   + shell_quoted((folder / "worker.txt").string()) + " 2>&1";
         commands[static_cast<std::size_t>(worker)] = command;
     }
 
-    std::vector<int> statuses(static_cast<std::size_t>(workers), -1);
-    std::vector<std::thread> threads;
-    for (int worker = 0; worker < workers; ++worker)
-        threads.emplace_back([&, worker] {
-            statuses[static_cast<std::size_t>(worker)] = std::system(commands[static_cast<std::size_t>(worker)].c_str());
-        });
-    for (auto& thread : threads)
-        thread.join();
+    const auto statuses = run_at_once(commands);
 
     std::vector<NetOutcome> found;
     for (int worker = 0; worker < workers; ++worker) {
