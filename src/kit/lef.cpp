@@ -13,22 +13,6 @@ namespace bnc::kit {
 
 namespace {
 
-std::vector<std::string> words(std::string_view text)
-{
-    std::vector<std::string> found;
-    std::size_t position = 0;
-    while (true) {
-        const auto first = text.find_first_not_of(" \t\r\f\v", position);
-        if (first == std::string_view::npos)
-            return found;
-        auto last = text.find_first_of(" \t\r\f\v", first);
-        if (last == std::string_view::npos)
-            last = text.size();
-        found.emplace_back(text.substr(first, last - first));
-        position = last;
-    }
-}
-
 // a group inside a MACRO and the END line that closes it
 struct Open {
     std::string keyword;
@@ -76,7 +60,7 @@ public:
 
         while (std::getline(in, raw)) {
             ++number;
-            const auto tokens = words(std::string_view(raw).substr(0, raw.find('#')));
+            const auto tokens = split_words(std::string_view(raw).substr(0, raw.find('#')));
             if (tokens.empty())
                 continue;
             const auto& keyword = tokens.front();

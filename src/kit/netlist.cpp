@@ -20,21 +20,6 @@ std::string lower(std::string_view text)
     return result;
 }
 
-std::vector<std::string> words(std::string_view text)
-{
-    std::vector<std::string> found;
-    std::size_t position = 0;
-    while (true) {
-        const auto first = text.find_first_not_of(" \t\r\f\v", position);
-        if (first == std::string_view::npos)
-            return found;
-        auto last = text.find_first_of(" \t\r\f\v", first);
-        if (last == std::string_view::npos)
-            last = text.size();
-        found.emplace_back(text.substr(first, last - first));
-        position = last;
-    }
-}
 
 // ngspice ends a line at ';' and at a '$' that follows a blank
 std::string_view strip_comment(std::string_view line)
@@ -53,6 +38,22 @@ struct LogicalLine {
     int line = 0;
 };
 
+}
+
+std::vector<std::string> split_words(std::string_view text)
+{
+    std::vector<std::string> found;
+    std::size_t position = 0;
+    while (true) {
+        const auto first = text.find_first_not_of(" \t\r\f\v", position);
+        if (first == std::string_view::npos)
+            return found;
+        auto last = text.find_first_of(" \t\r\f\v", first);
+        if (last == std::string_view::npos)
+            last = text.size();
+        found.emplace_back(text.substr(first, last - first));
+        position = last;
+    }
 }
 
 std::filesystem::path stdcell_file(const std::string& kit, const std::filesystem::path& relative,
@@ -119,7 +120,7 @@ Netlist read_subcircuits(const std::filesystem::path& file)
     netlist.source = file;
     std::map<std::string, int> seen;
     for (const auto& line : lines) {
-        const auto tokens = words(line.text);
+        const auto tokens = split_words(line.text);
         if (tokens.empty() || lower(tokens.front()) != ".subckt")
             continue;
         if (tokens.size() < 2)
@@ -164,7 +165,7 @@ std::string subcircuit_text(const std::filesystem::path& file, std::string_view 
         ++number;
         if (number < subcircuit->line)
             continue;
-        const auto tokens = words(strip_comment(raw));
+        const auto tokens = split_words(strip_comment(raw));
         const std::string first = tokens.empty() ? "" : lower(tokens.front());
         if (number > subcircuit->line && first == ".subckt")
             throw Error(file.string() + ":" + std::to_string(number) + ": the subcircuit " + subcircuit->name

@@ -24,6 +24,9 @@ struct Netlist {
     const Subcircuit* find(std::string_view name) const;
 };
 
+// the words of a line, split at blanks and tabs
+std::vector<std::string> split_words(std::string_view text);
+
 // the .subckt lines of a SPICE file with their '+' continuation lines, whose errors name the file and
 // the line; parameters (NAME=VALUE and everything after params:) are not ports
 Netlist read_subcircuits(const std::filesystem::path& file);
