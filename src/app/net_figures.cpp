@@ -1,0 +1,115 @@
+#include "app/net_figures.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+
+namespace bnc::app {
+
+namespace {
+
+std::string exact(double value)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, "%.17g", value);
+    return text;
+}
+
+double median_of(std::vector<double> values)
+{
+    std::sort(values.begin(), values.end());
+    const std::size_t middle = values.size() / 2;
+    return values.size() % 2 == 1 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
+}
+
+}
+
+std::string edge_word(spice::Edge edge) { return edge == spice::Edge::rise ? "rise" : "fall"; }
+
+double bound_ratio(double predicted_s, double reference_s, const ClassBound& bound)
+{
+    if (!std::isfinite(bound.pct) || bound.pct <= 0 || !std::isfinite(bound.ps) || bound.ps <= 0)
+        throw std::runtime_error("a class bound of " + exact(bound.pct) + "% and " + exact(bound.ps)
+                                 + " ps is not finite and positive");
+    if (!std::isfinite(predicted_s))
+        throw std::runtime_error("the prediction " + exact(predicted_s) + " s is not finite");
+    if (!std::isfinite(reference_s) || reference_s <= 0)
+        throw std::runtime_error("the reference " + exact(reference_s) + " s is not finite and positive");
+    const double allowed = std::max(bound.pct / 100 * reference_s, bound.ps * 1e-12);
+    return std::abs(predicted_s - reference_s) / allowed;
+}
+
+std::string arc_group(const NetPointOutcome& outcome)
+{
+    return outcome.cell + " " + outcome.related_pin + " to " + outcome.output + " at " + outcome.corner;
+}
+
+std::vector<std::pair<std::string, std::vector<NetPointOutcome>>> by_group(
+    const std::vector<NetPointOutcome>& outcomes)
+{
+    std::vector<std::pair<std::string, std::vector<NetPointOutcome>>> groups;
+    for (const auto& outcome : outcomes) {
+        const std::string label = arc_group(outcome);
+        auto found = std::find_if(groups.begin(), groups.end(), [&](const auto& group) { return group.first == label; });
+        if (found == groups.end()) {
+            groups.push_back({label, {}});
+            found = groups.end() - 1;
+        }
+        found->second.push_back(outcome);
+    }
+    return groups;
+}
+
+ClassFigures class_figures(const std::vector<NetPointOutcome>& outcomes, PredictionClass which,
+                           const ClassBound& bound)
+{
+    if (outcomes.empty())
+        throw std::runtime_error("no net point to take figures of");
+
+    ClassFigures figures;
+    std::vector<double> delay_pct;
+    std::vector<double> slew_pct;
+    std::vector<double> delay_ps;
+    for (const auto& outcome : outcomes) {
+        const bool own = which == PredictionClass::own;
+        const double delay = own ? outcome.own_delay_s : outcome.kit_delay_s;
+        const double slew = own ? outcome.own_slew_s : outcome.kit_slew_s;
+        const std::string where = outcome.point + " " + edge_word(outcome.edge);
+
+        // ratios first, since they refuse every non-finite value
+        const double delay_ratio = bound_ratio(delay, outcome.reference_delay_s, bound);
+        const double slew_ratio = bound_ratio(slew, outcome.reference_slew_s, bound);
+        if (slew <= 0)
+            throw std::runtime_error(where + ": the predicted slew " + exact(slew) + " s is not positive");
+        if (figures.points == 0 || delay_ratio > figures.worst_ratio) {
+            figures.worst_ratio = delay_ratio;
+            figures.worst_where = where + " delay";
+        }
+        if (slew_ratio > figures.worst_ratio) {
+            figures.worst_ratio = slew_ratio;
+            figures.worst_where = where + " slew";
+        }
+
+        const double delay_error_ps = std::abs(delay - outcome.reference_delay_s) * 1e12;
+        const double slew_error_ps = std::abs(slew - outcome.reference_slew_s) * 1e12;
+        delay_pct.push_back(100 * std::abs(delay - outcome.reference_delay_s) / outcome.reference_delay_s);
+        slew_pct.push_back(100 * std::abs(slew - outcome.reference_slew_s) / outcome.reference_slew_s);
+        delay_ps.push_back(delay_error_ps);
+        figures.worst_delay_pct = std::max(figures.worst_delay_pct, delay_pct.back());
+        figures.worst_delay_ps = std::max(figures.worst_delay_ps, delay_error_ps);
+        figures.worst_slew_pct = std::max(figures.worst_slew_pct, slew_pct.back());
+        figures.worst_slew_ps = std::max(figures.worst_slew_ps, slew_error_ps);
+        ++figures.points;
+    }
+
+    std::vector<double> both = delay_pct;
+    both.insert(both.end(), slew_pct.begin(), slew_pct.end());
+    figures.median_delay_pct = median_of(delay_pct);
+    figures.median_slew_pct = median_of(slew_pct);
+    figures.median_pct = median_of(both);
+    figures.median_delay_ps = median_of(delay_ps);
+    return figures;
+}
+
+}
