@@ -1,0 +1,333 @@
+#include "app/net_bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iomanip>
+#include <sstream>
+#include <stdexcept>
+
+#include "app/ladder_bench.hpp"
+#include "app/workers.hpp"
+#include "geometry/csv.hpp"
+#include "kit/netlist.hpp"
+#include "spice/corner.hpp"
+#include "timing/predict.hpp"
+
+namespace bnc::app {
+
+namespace {
+
+const std::string timing_header = "point,edge,delay_s,slew_s,seconds,cached";
+
+std::string exact(double value)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, "%.17g", value);
+    return text;
+}
+
+std::string fixed(double value, int digits)
+{
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(digits) << value;
+    return text.str();
+}
+
+double signed_pct(double predicted, double reference) { return 100 * (predicted - reference) / reference; }
+
+spice::Edge edge_of(const std::string& word, const std::string& where)
+{
+    if (word == "rise")
+        return spice::Edge::rise;
+    if (word == "fall")
+        return spice::Edge::fall;
+    throw std::runtime_error(where + ": the edge '" + word + "' is neither rise nor fall");
+}
+
+}
+
+CornerLibraries corner_libraries(const std::string& kit, const std::string& corner,
+                                 const std::filesystem::path& own_folder)
+{
+    const auto own_file = own_folder / ("blocknetcap_" + corner + ".lib");
+    if (!std::filesystem::exists(own_file))
+        throw std::runtime_error("the own Liberty " + own_file.string() + " is not there; make liberty writes it");
+    return {liberty::read_liberty_file(own_file), liberty::read_liberty_file(kit::stdcell_liberty_path(kit, corner))};
+}
+
+const liberty::Timing& driver_arc(const liberty::Library& library, const NetPoint& point)
+{
+    const std::string label = point.net.name + ": " + point.net.driver_cell + "/" + point.net.driver_pin;
+    const liberty::Cell* cell = library.cell(point.net.driver_cell);
+    if (cell == nullptr)
+        throw std::runtime_error(label + ": the cell is not in " + library.source.string());
+    const liberty::Pin* pin = cell->pin(point.net.driver_pin);
+    if (pin == nullptr)
+        throw std::runtime_error(label + ": no such pin in " + library.source.string());
+    const liberty::Timing* found = nullptr;
+    for (const auto& arc : pin->timings)
+        if (arc.related_pin == point.related_pin && arc.timing_type == "rising_edge") {
+            if (found != nullptr)
+                throw std::runtime_error(label + ": two rising_edge arcs from " + point.related_pin + " in "
+                                         + library.source.string());
+            found = &arc;
+        }
+    if (found == nullptr)
+        throw std::runtime_error(label + ": no rising_edge arc from " + point.related_pin + " in "
+                                 + library.source.string());
+    return *found;
+}
+
+NetPointOutcome predict_point(const NetPoint& point, spice::Edge edge, const CornerLibraries& libraries,
+                              const std::filesystem::path& tables_folder, const std::string& kit)
+{
+    const std::string label = point.net.name + " " + edge_word(edge) + " at " + point.corner;
+    try {
+        const spice::Corner& corner = spice::corner(point.corner);
+        if (!libraries.own.nom_temperature || std::abs(*libraries.own.nom_temperature - corner.celsius) > 1e-9)
+            throw std::runtime_error(libraries.own.source.string() + " is not characterised at " + point.corner);
+
+        NetPointOutcome outcome;
+        outcome.point = point.net.name;
+        outcome.cell = point.net.driver_cell;
+        outcome.related_pin = point.related_pin;
+        outcome.output = point.net.driver_pin;
+        outcome.corner = point.corner;
+        outcome.edge = edge;
+        outcome.input_slew_s = point.input_slew_ns * 1e-9;
+        outcome.layer = point.net.wire.layer;
+        outcome.length_um = point.net.wire.length_um;
+
+        // R at the corner's temperature, receiver from the own library for both classes, so that both
+        // predict the very ladder that the reference run drives
+        const rc::PerLength per_length = rc::per_length_at(point.net.wire, tables_folder, kit, corner.celsius);
+        outcome.r_ohm = per_length.r_ohm_per_um * point.net.wire.length_um;
+        outcome.c_f = per_length.c_f_per_um * point.net.wire.length_um;
+        outcome.receiver_f = pin_capacitance_f(libraries.own, point.net.receiver_cell, point.net.receiver_pin);
+
+        const liberty::Timing& own_arc = driver_arc(libraries.own, point);
+        const liberty::Timing& kit_arc = driver_arc(libraries.kit, point);
+        const timing::TableUnits own_units = timing::table_units(libraries.own);
+        const timing::TableUnits kit_units = timing::table_units(libraries.kit);
+        const spice::Thresholds thresholds = timing::measurement_thresholds(libraries.own.thresholds());
+
+        // N on the own class's source, which a first prediction at 16 sections gives
+        rc::Ladder ladder{outcome.r_ohm, outcome.c_f, outcome.receiver_f, 16};
+        const auto first = timing::predict_wire_end(own_arc, own_units, edge, outcome.input_slew_s, ladder,
+                                                    libraries.own.thresholds(), corner.volts);
+        const spice::Thresholds rising = edge == spice::Edge::rise ? thresholds : timing::mirrored_for_fall(thresholds);
+        ladder.sections =
+            rc::choose_sections(ladder.r_ohm, ladder.c_f, ladder.receiver_f, first.source.driver, rising).sections;
+        outcome.sections = ladder.sections;
+
+        const auto own = timing::predict_wire_end(own_arc, own_units, edge, outcome.input_slew_s, ladder,
+                                                  libraries.own.thresholds(), corner.volts);
+        const auto shipped = timing::predict_wire_end(kit_arc, kit_units, edge, outcome.input_slew_s, ladder,
+                                                      libraries.kit.thresholds(), corner.volts);
+        outcome.own_ceff_f = own.ceff.ceff_f;
+        outcome.own_delay_s = own.delay_s;
+        outcome.own_slew_s = own.slew_s;
+        outcome.kit_ceff_f = shipped.ceff.ceff_f;
+        outcome.kit_delay_s = shipped.delay_s;
+        outcome.kit_slew_s = shipped.slew_s;
+        return outcome;
+    } catch (const std::exception& error) {
+        throw std::runtime_error(label + ": " + error.what());
+    }
+}
+
+std::string reference_timings_csv(const std::vector<ReferenceTiming>& timings)
+{
+    std::string text = timing_header + "\n";
+    for (const auto& one : timings)
+        text += one.point + "," + edge_word(one.edge) + "," + exact(one.delay_s) + "," + exact(one.slew_s) + ","
+                + exact(one.seconds) + "," + (one.cached ? "1" : "0") + "\n";
+    return text;
+}
+
+std::vector<ReferenceTiming> read_reference_timings(const std::filesystem::path& file)
+{
+    std::vector<ReferenceTiming> timings;
+    geometry::read_csv_rows<std::runtime_error>(
+        file, timing_header, "", "the reference timings",
+        [&](const std::vector<std::string>& fields, const std::string& where) {
+            if (fields.size() != 6)
+                throw std::runtime_error(where + ": expected 6 fields, found " + std::to_string(fields.size()));
+            ReferenceTiming one;
+            one.point = fields[0];
+            if (one.point.empty())
+                throw std::runtime_error(where + ": the point has no name");
+            one.edge = edge_of(fields[1], where);
+            double numbers[3] = {0, 0, 0};
+            for (int index = 0; index < 3; ++index) {
+                const std::string& text = fields[static_cast<std::size_t>(index) + 2];
+                std::size_t used = 0;
+                try {
+                    numbers[index] = std::stod(text, &used);
+                } catch (const std::exception&) {
+                    used = 0;
+                }
+                if (used == 0 || used != text.size() || !std::isfinite(numbers[index]) || numbers[index] < 0
+                    || (index < 2 && numbers[index] == 0))
+                    throw std::runtime_error(where + ": field " + std::to_string(index + 3) + " '" + text
+                                             + "' is not a finite positive number");
+            }
+            one.delay_s = numbers[0];
+            one.slew_s = numbers[1];
+            one.seconds = numbers[2];
+            if (fields[5] != "0" && fields[5] != "1")
+                throw std::runtime_error(where + ": the cached field '" + fields[5] + "' is neither 0 nor 1");
+            one.cached = fields[5] == "1";
+            timings.push_back(one);
+        });
+    return timings;
+}
+
+std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& program, const std::vector<NetPoint>& points,
+                                             const std::vector<std::string>& worker_arguments, int jobs,
+                                             const std::filesystem::path& work_folder,
+                                             std::vector<std::string>& failures)
+{
+    if (jobs < 1)
+        throw std::runtime_error("the worker count must be at least 1");
+    if (points.empty())
+        throw std::runtime_error("no net point to run");
+    std::filesystem::create_directories(work_folder);
+
+    const auto shares = deal_out(points.size(), jobs);
+    const int workers = static_cast<int>(shares.size());
+    std::vector<std::string> commands(static_cast<std::size_t>(workers));
+    for (int worker = 0; worker < workers; ++worker) {
+        const auto folder = work_folder / ("worker" + std::to_string(worker));
+        std::filesystem::remove_all(folder);
+        std::filesystem::create_directories(folder);
+        std::string names;
+        for (const auto index : shares[static_cast<std::size_t>(worker)])
+            names += (names.empty() ? "" : ",") + points[index].net.name;
+        std::string command = shell_quoted(program.string()) + " net";
+        for (const auto& argument : worker_arguments)
+            command += " " + shell_quoted(argument);
+        command += " --only " + shell_quoted(names) + " --values " + shell_quoted((folder / "values.csv").string())
+                   + " --run-folder " + shell_quoted((folder / "run").string()) + " > "
+                   + shell_quoted((folder / "worker.txt").string()) + " 2>&1";
+        commands[static_cast<std::size_t>(worker)] = command;
+    }
+
+    const auto statuses = run_at_once(commands);
+
+    std::vector<ReferenceTiming> found;
+    for (int worker = 0; worker < workers; ++worker) {
+        const auto folder = work_folder / ("worker" + std::to_string(worker));
+        const auto& share = shares[static_cast<std::size_t>(worker)];
+        const int status = statuses[static_cast<std::size_t>(worker)];
+        if (status != 0) {
+            std::ifstream log(folder / "worker.txt");
+            std::stringstream text;
+            text << log.rdbuf();
+            failures.push_back("worker " + std::to_string(worker) + " (status " + std::to_string(status)
+                               + "): " + text.str());
+        }
+        if (!std::filesystem::exists(folder / "values.csv"))
+            continue;
+        auto values = read_reference_timings(folder / "values.csv");
+        for (auto& value : values) {
+            const bool asked = std::any_of(share.begin(), share.end(),
+                                           [&](std::size_t index) { return points[index].net.name == value.point; });
+            if (!asked)
+                throw std::runtime_error("worker " + std::to_string(worker) + " gave point " + value.point
+                                         + ", which it was not given");
+            found.push_back(std::move(value));
+        }
+        // two edges of every point
+        if (status == 0 && values.size() != 2 * share.size())
+            throw std::runtime_error("worker " + std::to_string(worker) + " gave " + std::to_string(values.size())
+                                     + " timings for " + std::to_string(share.size()) + " points at two edges");
+    }
+    return found;
+}
+
+void attach_references(std::vector<NetPointOutcome>& outcomes, const std::vector<ReferenceTiming>& timings)
+{
+    for (auto& outcome : outcomes) {
+        const ReferenceTiming* match = nullptr;
+        for (const auto& timing : timings)
+            if (timing.point == outcome.point && timing.edge == outcome.edge) {
+                if (match != nullptr)
+                    throw std::runtime_error("two reference timings of " + outcome.point + " "
+                                             + edge_word(outcome.edge));
+                match = &timing;
+            }
+        if (match == nullptr)
+            throw std::runtime_error("no reference timing of " + outcome.point + " " + edge_word(outcome.edge));
+        outcome.reference_delay_s = match->delay_s;
+        outcome.reference_slew_s = match->slew_s;
+        outcome.reference_seconds = match->seconds;
+        outcome.cached = match->cached;
+    }
+}
+
+std::string net_report(const std::vector<NetPointOutcome>& outcomes, const ClassBound& own, const ClassBound& kit,
+                       const std::string& command_line)
+{
+    std::ostringstream out;
+    out << "# Wire-end predictions against the reference runs (`" << command_line << "`)\n\n";
+    out << "Each withheld point of `tests/cases/nets_withheld.toml` is run in libngspice with the kit's netlist of the "
+           "driver cell driving the net's ladder and the receiver pin's capacitance, at both output edges. The same "
+           "ladder is predicted from the project's own Liberty (own class) and from the kit's shipped Liberty (kit "
+           "class): Ceff against the pi model, a Thevenin source fitted at Ceff, and the exact response of the ladder. "
+           "Delays run from the related pin's 50% crossing to the wire end's, slews are 20-80%. An error is "
+           "(prediction - ngspice) / ngspice. The own class is bound by max("
+        << exact(own.pct) << "%, " << exact(own.ps) << " ps) and the kit class by max(" << exact(kit.pct) << "%, "
+        << exact(kit.ps) << " ps); a ratio is the error over its bound.\n\n";
+
+    out << "| arc and corner | class | points | worst ratio | where | worst delay % | worst delay ps | worst slew % "
+           "| worst slew ps | median delay % | median slew % | median % |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    auto groups = by_group(outcomes);
+    groups.push_back({"all", outcomes});
+    for (const auto& [label, members] : groups)
+        for (const auto which : {PredictionClass::own, PredictionClass::kit}) {
+            const bool is_own = which == PredictionClass::own;
+            const auto figures = class_figures(members, which, is_own ? own : kit);
+            out << "| " << label << " | " << (is_own ? "own" : "kit") << " | " << figures.points << " | "
+                << fixed(figures.worst_ratio, 3) << " | " << figures.worst_where << " | "
+                << fixed(figures.worst_delay_pct, 2) << " | " << fixed(figures.worst_delay_ps, 1) << " | "
+                << fixed(figures.worst_slew_pct, 2) << " | " << fixed(figures.worst_slew_ps, 1) << " | "
+                << fixed(figures.median_delay_pct, 2) << " | " << fixed(figures.median_slew_pct, 2) << " | "
+                << fixed(figures.median_pct, 2) << " |\n";
+        }
+
+    double seconds = 0;
+    int run = 0;
+    for (const auto& outcome : outcomes)
+        if (!outcome.cached) {
+            seconds += outcome.reference_seconds;
+            ++run;
+        }
+    out << "\n" << run << " of " << outcomes.size() << " reference runs were run in this report's run (the rest came "
+        << "from the cache), " << fixed(run > 0 ? seconds / run : 0, 1) << " s each on average.\n\n";
+
+    out << "| point | edge | corner | driver | layer | length um | input slew ns | R ohm | C fF | receiver fF | N | "
+           "own Ceff/C | kit Ceff/C | ngspice delay ps | own delay ps | own % | kit delay ps | kit % | ngspice slew ps "
+           "| own slew ps | own % | kit slew ps | kit % |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& one : outcomes) {
+        const double total = one.c_f + one.receiver_f;
+        out << "| " << one.point << " | " << edge_word(one.edge) << " | " << one.corner << " | " << one.cell << " "
+            << one.related_pin << " to " << one.output << " | " << one.layer << " | " << fixed(one.length_um, 1)
+            << " | " << fixed(one.input_slew_s * 1e9, 4) << " | " << fixed(one.r_ohm, 1) << " | "
+            << fixed(one.c_f * 1e15, 2) << " | " << fixed(one.receiver_f * 1e15, 3) << " | " << one.sections << " | "
+            << fixed(one.own_ceff_f / total, 4) << " | " << fixed(one.kit_ceff_f / total, 4) << " | "
+            << fixed(one.reference_delay_s * 1e12, 2) << " | " << fixed(one.own_delay_s * 1e12, 2) << " | "
+            << fixed(signed_pct(one.own_delay_s, one.reference_delay_s), 2) << " | " << fixed(one.kit_delay_s * 1e12, 2)
+            << " | " << fixed(signed_pct(one.kit_delay_s, one.reference_delay_s), 2) << " | "
+            << fixed(one.reference_slew_s * 1e12, 2) << " | " << fixed(one.own_slew_s * 1e12, 2) << " | "
+            << fixed(signed_pct(one.own_slew_s, one.reference_slew_s), 2) << " | " << fixed(one.kit_slew_s * 1e12, 2)
+            << " | " << fixed(signed_pct(one.kit_slew_s, one.reference_slew_s), 2) << " |\n";
+    }
+    return out.str();
+}
+
+}

@@ -1,0 +1,70 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "app/net_figures.hpp"
+#include "liberty/library.hpp"
+#include "rc/ladder.hpp"
+#include "rc/net.hpp"
+
+namespace bnc::app {
+
+// one withheld point as the bench takes it; both output edges are run
+struct NetPoint {
+    rc::Net net;
+    std::string corner;
+    std::string related_pin;
+    double input_slew_ns = 0;
+};
+
+// the own Liberty (blocknetcap_CORNER.lib in the folder) and the kit's shipped one of a corner
+struct CornerLibraries {
+    liberty::Library own;
+    liberty::Library kit;
+};
+CornerLibraries corner_libraries(const std::string& kit, const std::string& corner,
+                                 const std::filesystem::path& own_folder);
+
+// the arc of the net's driver output from the related pin; a cell, pin or arc that is not there throws
+const liberty::Timing& driver_arc(const liberty::Library& library, const NetPoint& point);
+
+// the ladder of the point, with R at the own library's temperature, the receiver pin's capacitance
+// from the own library, and N chosen on the own class's Thevenin source; then both classes'
+// predictions on that same ladder. The reference fields stay empty. Any failure throws naming the point
+NetPointOutcome predict_point(const NetPoint& point, spice::Edge edge, const CornerLibraries& libraries,
+                              const std::filesystem::path& tables_folder, const std::string& kit);
+
+// the reference runs of a worker: point, edge, delay and slew in seconds, the run's wall time and
+// whether the cache held it
+struct ReferenceTiming {
+    std::string point;
+    spice::Edge edge = spice::Edge::rise;
+    double delay_s = 0;
+    double slew_s = 0;
+    double seconds = 0;
+    bool cached = false;
+};
+std::string reference_timings_csv(const std::vector<ReferenceTiming>& timings);
+// a missing or garbled file, or a row that is not finite, throws naming the line
+std::vector<ReferenceTiming> read_reference_timings(const std::filesystem::path& file);
+
+// the points dealt out in turn to `jobs` worker processes of this program (`net --only`), each in a
+// folder of its own; the timings of every point that a worker gave back. Each failed worker is listed
+// in `failures`
+std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& program, const std::vector<NetPoint>& points,
+                                             const std::vector<std::string>& worker_arguments, int jobs,
+                                             const std::filesystem::path& work_folder,
+                                             std::vector<std::string>& failures);
+
+// the reference timing of each outcome, by point and edge; an outcome without one throws
+void attach_references(std::vector<NetPointOutcome>& outcomes, const std::vector<ReferenceTiming>& timings);
+
+// Markdown of both classes' figures per arc group and corner and of every point, with the command
+// that made it in its first line
+std::string net_report(const std::vector<NetPointOutcome>& outcomes, const ClassBound& own, const ClassBound& kit,
+                       const std::string& command_line);
+
+}
