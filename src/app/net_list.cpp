@@ -5,6 +5,8 @@
 #include <random>
 #include <stdexcept>
 
+#include "app/grid_draws.hpp"
+
 namespace bnc::app {
 
 namespace {
@@ -21,35 +23,6 @@ constexpr double long_from_um = 1500;
 const char* const flip_flop = "sg13g2_dfrbp_1/Q";
 const char* const latch = "sg13g2_dlhq_1/Q";
 const char* const receiver = "sg13g2_dfrbp_1/D";
-
-// the upper 53 bits, so the mapping is exact and the same in every standard library
-double uniform(std::mt19937_64& engine) { return static_cast<double>(engine() >> 11) * 0x1.0p-53; }
-
-// grid steps as decimal text with at least one fractional digit, built from integers; the grid must
-// divide 10^places
-std::string grid_text(std::int64_t steps, std::int64_t per_um, int places)
-{
-    std::int64_t scale = 1;
-    for (int place = 0; place < places; ++place)
-        scale *= 10;
-    const std::int64_t units = steps * (scale / per_um);
-    std::string fraction = std::to_string(units % scale);
-    fraction.insert(0, static_cast<std::size_t>(places) - fraction.size(), '0');
-    while (fraction.size() > 1 && fraction.back() == '0')
-        fraction.pop_back();
-    return std::to_string(units / scale) + "." + fraction;
-}
-
-// log-uniform between the limits, rounded to the grid and kept within it
-std::int64_t draw(std::mt19937_64& engine, double lowest_um, double highest_um, std::int64_t per_um)
-{
-    // the slack absorbs the binary error of limits such as 0.21, which sit on the grid
-    constexpr double slack = 1e-6;
-    const auto lowest = static_cast<std::int64_t>(std::ceil(lowest_um * per_um - slack));
-    const auto highest = static_cast<std::int64_t>(std::floor(highest_um * per_um + slack));
-    const double value_um = lowest_um * std::pow(highest_um / lowest_um, uniform(engine));
-    return std::clamp(static_cast<std::int64_t>(std::llround(value_um * per_um)), lowest, highest);
-}
 
 }
 

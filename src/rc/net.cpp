@@ -9,8 +9,8 @@
 #include <tuple>
 
 #include "geometry/csv.hpp"
-#include "geometry/toml_list.hpp"
 #include "kit/itf.hpp"
+#include "rc/net_table.hpp"
 
 namespace bnc::rc {
 
@@ -30,45 +30,6 @@ std::string number(double value)
     return text.str();
 }
 
-// file and line prefix for messages; the net part is added once the name is known
-class NetReader : public geometry::TomlReader<Error> {
-public:
-    using TomlReader::TomlReader;
-
-    void check_keys(const toml::table& table) const
-    {
-        TomlReader::check_keys(table, {"name", "driver", "layer", "width_um", "length_um", "receiver"},
-                               {"spacing_um"}, "");
-    }
-
-    std::string text(const toml::table& table, std::string_view key) const
-    {
-        const std::string value = TomlReader::text(table, key, "");
-        if (value.empty())
-            fail(*table.get(key), "key '" + std::string(key) + "' is empty");
-        return value;
-    }
-
-    double size(const toml::table& table, std::string_view key) const
-    {
-        const double value = number(table, key, "");
-        if (!(value > 0))
-            fail(*table.get(key), "key '" + std::string(key) + "' is " + rc::number(value) + ", which is not positive");
-        return value;
-    }
-
-    // CELL/PIN with one slash and a name on each side
-    std::pair<std::string, std::string> pin(const toml::table& table, std::string_view key) const
-    {
-        const std::string value = text(table, key);
-        const auto slash = value.find('/');
-        if (slash == std::string::npos || slash == 0 || slash + 1 == value.size()
-            || value.find('/', slash + 1) != std::string::npos)
-            fail(*table.get(key), "key '" + std::string(key) + "' is '" + value + "', which must read CELL/PIN");
-        return {value.substr(0, slash), value.substr(slash + 1)};
-    }
-};
-
 double field_number(const std::string& text, const std::string& column, const std::string& where)
 {
     std::size_t used = 0;
@@ -83,13 +44,7 @@ double field_number(const std::string& text, const std::string& column, const st
     return value;
 }
 
-struct TableRow {
-    double width_um = 0;
-    double spacing_um = 0;
-    int neighbours = 0;
-    double total_af_per_um = 0;
-    std::string where;
-};
+}
 
 std::vector<TableRow> read_table(const std::filesystem::path& file, const std::string& layer)
 {
@@ -139,6 +94,8 @@ std::vector<TableRow> read_table(const std::filesystem::path& file, const std::s
     return rows;
 }
 
+namespace {
+
 // a point of a line and its value
 struct Knot {
     double at = 0;
@@ -178,41 +135,90 @@ std::string describe(const Wire& wire)
 
 }
 
+NetReader::NetReader(const std::filesystem::path& file, std::string entry)
+    : TomlReader(file), entry_(std::move(entry))
+{
+}
+
+void NetReader::check_keys(const toml::table& table, std::initializer_list<std::string_view> more) const
+{
+    const std::vector<std::string_view> net_keys{"name", "driver", "layer", "width_um", "length_um", "receiver"};
+    const auto known = [&](std::string_view key) {
+        return key == "spacing_um" || std::find(net_keys.begin(), net_keys.end(), key) != net_keys.end()
+               || std::find(more.begin(), more.end(), key) != more.end();
+    };
+    for (auto&& [key, node] : table)
+        if (!known(key.str()))
+            fail(node, "unknown key '" + std::string(key.str()) + "'");
+    for (const auto& keys : {std::vector<std::string_view>(net_keys), std::vector<std::string_view>(more)})
+        for (std::string_view key : keys)
+            if (!table.contains(key))
+                fail(table, "no key '" + std::string(key) + "'");
+}
+
+std::string NetReader::text(const toml::table& table, std::string_view key) const
+{
+    const std::string value = TomlReader::text(table, key, "");
+    if (value.empty())
+        fail(*table.get(key), "key '" + std::string(key) + "' is empty");
+    return value;
+}
+
+double NetReader::size(const toml::table& table, std::string_view key) const
+{
+    const double value = number(table, key, "");
+    if (!(value > 0))
+        fail(*table.get(key), "key '" + std::string(key) + "' is " + rc::number(value) + ", which is not positive");
+    return value;
+}
+
+std::pair<std::string, std::string> NetReader::pin(const toml::table& table, std::string_view key) const
+{
+    const std::string value = text(table, key);
+    const auto slash = value.find('/');
+    if (slash == std::string::npos || slash == 0 || slash + 1 == value.size()
+        || value.find('/', slash + 1) != std::string::npos)
+        fail(*table.get(key), "key '" + std::string(key) + "' is '" + value + "', which must read CELL/PIN");
+    return {value.substr(0, slash), value.substr(slash + 1)};
+}
+
+Net NetReader::net(const toml::table& table, std::size_t index, std::initializer_list<std::string_view> more)
+{
+    const int line = static_cast<int>(table.source().begin.line);
+
+    // name first, so that later messages can give it
+    const toml::node* name_node = table.get("name");
+    if (name_node && name_node->is_string() && !name_node->as_string()->get().empty())
+        enter(entry_ + " '" + name_node->as_string()->get() + "'");
+    else
+        enter(entry_ + " " + std::to_string(index + 1));
+    check_keys(table, more);
+
+    Net net;
+    net.line = line;
+    net.name = text(table, "name");
+    const auto [duplicate, inserted] = first_line_.emplace(net.name, line);
+    if (!inserted)
+        fail(table, "the name is used already by the " + entry_ + " at line " + std::to_string(duplicate->second));
+    std::tie(net.driver_cell, net.driver_pin) = pin(table, "driver");
+    std::tie(net.receiver_cell, net.receiver_pin) = pin(table, "receiver");
+    net.wire.layer = text(table, "layer");
+    net.wire.width_um = size(table, "width_um");
+    net.wire.length_um = size(table, "length_um");
+    if (table.contains("spacing_um"))
+        net.wire.spacing_um = size(table, "spacing_um");
+    return net;
+}
+
 std::vector<Net> read_nets(const std::filesystem::path& file)
 {
-    NetReader reader(file);
+    NetReader reader(file, "net");
     const toml::table root = reader.parse_list("net", "net file");
     const toml::array* list = root.get("net")->as_array();
 
     std::vector<Net> nets;
-    std::map<std::string, int> first_line;
-    for (std::size_t index = 0; index < list->size(); ++index) {
-        const toml::table& table = *list->get(index)->as_table();
-        const int line = static_cast<int>(table.source().begin.line);
-
-        // name first, so that later messages can give it
-        const toml::node* name_node = table.get("name");
-        if (name_node && name_node->is_string() && !name_node->as_string()->get().empty())
-            reader.enter("net '" + name_node->as_string()->get() + "'");
-        else
-            reader.enter("net " + std::to_string(index + 1));
-        reader.check_keys(table);
-
-        Net net;
-        net.line = line;
-        net.name = reader.text(table, "name");
-        const auto [duplicate, inserted] = first_line.emplace(net.name, line);
-        if (!inserted)
-            reader.fail(table, "the name is used already by the net at line " + std::to_string(duplicate->second));
-        std::tie(net.driver_cell, net.driver_pin) = reader.pin(table, "driver");
-        std::tie(net.receiver_cell, net.receiver_pin) = reader.pin(table, "receiver");
-        net.wire.layer = reader.text(table, "layer");
-        net.wire.width_um = reader.size(table, "width_um");
-        net.wire.length_um = reader.size(table, "length_um");
-        if (table.contains("spacing_um"))
-            net.wire.spacing_um = reader.size(table, "spacing_um");
-        nets.push_back(std::move(net));
-    }
+    for (std::size_t index = 0; index < list->size(); ++index)
+        nets.push_back(reader.net(*list->get(index)->as_table(), index));
     return nets;
 }
 

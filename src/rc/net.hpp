@@ -53,6 +53,19 @@ enum class CapacitanceSource { table, formula };
 PerLength per_length(const Wire& wire, const std::filesystem::path& tables_folder, const std::string& kit,
                      CapacitanceSource source = CapacitanceSource::table);
 
+// one row of a per-length table file
+struct TableRow {
+    double width_um = 0;
+    double spacing_um = 0;   // 0 without neighbours
+    int neighbours = 0;      // 0 or 2
+    double total_af_per_um = 0;
+    std::string where;       // file:line
+};
+
+// the rows of one per-length table file (tables/LAYER.csv), which must all be of that layer; a garbled
+// row or a row given twice throws Error naming the file and line
+std::vector<TableRow> read_table(const std::filesystem::path& file, const std::string& layer);
+
 // C per um of a wire from one per-length table file: linear in width over the rows without
 // neighbours, or linear in spacing along each width and then linear in width over the rows with two
 // neighbours, which is bilinear on a full grid. A width or spacing past the rows, a garbled row, a row
