@@ -17,6 +17,7 @@
 #include "app/crossover_table.hpp"
 #include "app/length_table.hpp"
 #include "app/net_list.hpp"
+#include "app/withheld.hpp"
 #include "app/kit_tables.hpp"
 #include "app/ladder_bench.hpp"
 #include "app/reference_runs.hpp"
@@ -195,6 +196,20 @@ int main(int argc, char** argv)
     nets->add_option("--seed", net_seed, "seed of the draw")->required();
     nets->add_option("--count", net_count, "number of nets")->required();
     nets->add_option("--output", nets_output, "file to write")->required();
+
+    auto* withheld = app.add_subcommand("withheld", "generate the withheld points of the net bench");
+    std::string withheld_kit{kit::default_kit};
+    std::uint64_t withheld_seed = 0;
+    int withheld_count = 0;
+    std::string withheld_liberty;
+    std::string withheld_tables;
+    std::string withheld_output;
+    withheld->add_option("--kit", withheld_kit, "process kit under $PDK_ROOT")->capture_default_str();
+    withheld->add_option("--seed", withheld_seed, "seed of the draw")->required();
+    withheld->add_option("--count", withheld_count, "points drawn per corner and driver arc")->required();
+    withheld->add_option("--liberty", withheld_liberty, "driver Liberty of the grids and the comments")->required();
+    withheld->add_option("--tables", withheld_tables, "folder of the per-length tables")->required();
+    withheld->add_option("--output", withheld_output, "file to write")->required();
 
     auto* cap2d = app.add_subcommand("cap2d", "moment method against the finite-difference reference");
     add_kit_options(cap2d, kit_choice);
@@ -841,6 +856,17 @@ int main(int argc, char** argv)
             const std::string command = "blocknetcap nets --seed " + std::to_string(net_seed) + " --count "
                                         + std::to_string(net_count) + " --output " + nets_output;
             write_file(nets_output, app::generate_nets(kit_choice.load(), net_seed, net_count, command));
+            return 0;
+        }
+
+        if (withheld->parsed()) {
+            std::string command = "blocknetcap withheld";
+            if (withheld_kit != kit::default_kit)
+                command += " --kit " + withheld_kit;
+            command += " --seed " + std::to_string(withheld_seed) + " --count " + std::to_string(withheld_count)
+                       + " --liberty " + withheld_liberty + " --tables " + withheld_tables + " --output " + withheld_output;
+            const app::WithheldSources sources{withheld_kit, withheld_liberty, withheld_tables};
+            write_file(withheld_output, app::generate_withheld(sources, withheld_seed, withheld_count, command));
             return 0;
         }
 
