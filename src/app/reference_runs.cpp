@@ -12,6 +12,7 @@
 
 #include "geometry/csv.hpp"
 #include "kit/netlist.hpp"
+#include "writers/subckt.hpp"
 
 namespace bnc::app {
 
@@ -124,6 +125,81 @@ spice::KeyParts reference_key_parts(spice::Session& session, const std::string& 
     return parts;
 }
 
+namespace {
+
+struct Measured {
+    double delay_ns;
+    double transition_ns;
+    bool cached;
+};
+
+// from the cache where the point's key is there, else from a run of the bench that is then stored
+Measured measured_point(spice::Session& session, const std::string& kit, spice::ArcBench& bench,
+                        const ReferenceRow& row, const spice::Thresholds& thresholds, double step_seconds,
+                        const spice::ReferenceCache* cache)
+{
+    std::string key;
+    if (cache != nullptr) {
+        key = spice::reference_key(reference_key_parts(session, kit, bench, row, thresholds, step_seconds));
+        if (const auto stored = cache->find(key)) {
+            std::istringstream text(*stored);
+            double delay_ns = 0;
+            double transition_ns = 0;
+            if (!(text >> delay_ns >> transition_ns) || !std::isfinite(delay_ns) || !std::isfinite(transition_ns))
+                throw std::runtime_error("the cached result " + key + " is garbled");
+            return {delay_ns, transition_ns, true};
+        }
+    }
+
+    const spice::PointRun run = bench.run(row.point);
+    const Measured measured{run.timing.delay * 1e9, run.timing.slew * 1e9, false};
+    if (cache != nullptr)
+        cache->store(key, exact(measured.delay_ns) + " " + exact(measured.transition_ns) + "\n");
+    return measured;
+}
+
+spice::ArcSetup net_setup(const std::string& kit, const NetPoint& point, const spice::Thresholds& thresholds,
+                          double step_seconds, const std::filesystem::path& netlist)
+{
+    spice::ArcSetup setup{kit, point.cell, point.arc, point.corner, thresholds, step_seconds, {}, netlist};
+    setup.wire = ladder_wire(point.ladder);
+    return setup;
+}
+
+ReferenceRow net_row(const NetPoint& point)
+{
+    return {point.cell, point.arc, point.corner, {point.slew_ns, (point.ladder.c_f + point.ladder.receiver_f) * 1e12}};
+}
+
+}
+
+spice::Wire ladder_wire(const rc::Ladder& ladder)
+{
+    const std::string name = "wire";
+    const std::string title = "ladder of " + std::to_string(ladder.sections) + " sections, "
+                              + writers::spice_number(ladder.r_ohm) + " ohm, " + writers::spice_number(ladder.c_f) + " F";
+    return {writers::ladder_subckt(ladder, name, title), name, ladder.r_ohm, ladder.c_f, ladder.receiver_f};
+}
+
+std::string net_point_key(spice::Session& session, const std::string& kit, const NetPoint& point,
+                          const spice::Thresholds& thresholds, double step_seconds,
+                          const std::filesystem::path& deck_template, const std::filesystem::path& netlist)
+{
+    const spice::ArcBench bench(session, net_setup(kit, point, thresholds, step_seconds, netlist), deck_template);
+    return spice::reference_key(reference_key_parts(session, kit, bench, net_row(point), thresholds, step_seconds));
+}
+
+NetValue run_net_point(spice::Session& session, const std::string& kit, const NetPoint& point,
+                       const spice::Thresholds& thresholds, const std::filesystem::path& study_file,
+                       const spice::ReferenceCache* cache, double step_ps,
+                       const std::filesystem::path& deck_template, const std::filesystem::path& netlist)
+{
+    const double step = step_ps > 0 ? step_ps * 1e-12 : spice::study_step_seconds(study_file, point.cell, point.corner);
+    spice::ArcBench bench(session, net_setup(kit, point, thresholds, step, netlist), deck_template);
+    const Measured measured = measured_point(session, kit, bench, net_row(point), thresholds, step, cache);
+    return {step * 1e12, measured.delay_ns, measured.transition_ns, measured.cached};
+}
+
 std::vector<ReferenceValue> run_reference_points(spice::Session& session, const std::string& kit,
                                                  const std::vector<ReferenceRow>& rows,
                                                  const spice::Thresholds& thresholds,
@@ -156,25 +232,10 @@ std::vector<ReferenceValue> run_reference_points(spice::Session& session, const 
                               deck_template);
         for (const auto index : members) {
             const ReferenceRow& row = rows[index];
-            std::string key;
-            if (cache != nullptr) {
-                key = spice::reference_key(reference_key_parts(session, kit, bench, row, thresholds, step));
-                if (const auto stored = cache->find(key)) {
-                    std::istringstream text(*stored);
-                    double delay_ns = 0;
-                    double transition_ns = 0;
-                    if (!(text >> delay_ns >> transition_ns) || !std::isfinite(delay_ns) || !std::isfinite(transition_ns))
-                        throw std::runtime_error("the cached result " + key + " is garbled");
-                    values[index] = {row, step * 1e12, delay_ns, transition_ns};
-                    if (hits != nullptr)
-                        ++*hits;
-                    continue;
-                }
-            }
-            const spice::PointRun run = bench.run(row.point);
-            values[index] = {row, step * 1e12, run.timing.delay * 1e9, run.timing.slew * 1e9};
-            if (cache != nullptr)
-                cache->store(key, exact(values[index].delay_ns) + " " + exact(values[index].transition_ns) + "\n");
+            const Measured measured = measured_point(session, kit, bench, row, thresholds, step, cache);
+            values[index] = {row, step * 1e12, measured.delay_ns, measured.transition_ns};
+            if (measured.cached && hits != nullptr)
+                ++*hits;
         }
     }
     return values;

@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "rc/ladder.hpp"
 #include "spice/cache.hpp"
 #include "spice/reference.hpp"
 #include "spice/timestep.hpp"
@@ -48,6 +49,43 @@ std::vector<ReferenceValue> run_reference_points(spice::Session& session, const 
 // and the content of the kit's netlist, models, .spiceinit, OSDI libraries and libngspice
 spice::KeyParts reference_key_parts(spice::Session& session, const std::string& kit, const spice::ArcBench& bench,
                                     const ReferenceRow& row, const spice::Thresholds& thresholds, double step_seconds);
+
+// one point of an arc whose output drives a wire to one receiver pin
+struct NetPoint {
+    std::string cell;
+    spice::Arc arc;
+    std::string corner;
+    double slew_ns = 0;
+    // N already chosen, and receiver_f the receiver pin's capacitance at the far end
+    rc::Ladder ladder;
+};
+
+struct NetValue {
+    double step_ps;
+    // from the related pin's threshold crossing to the wire end's, and the slew at the wire end
+    double delay_ns;
+    double transition_ns;
+    bool cached;
+};
+
+// the ladder as the wire of a net deck, a subcircuit named "wire"; a ladder that ladder_subckt
+// refuses throws rc::Error
+spice::Wire ladder_wire(const rc::Ladder& ladder);
+
+// one net point in the session, at the step that the study chose for the cell and corner unless
+// step_ps is given, through the same cache and key as run_reference_points. The point's load is the
+// wire's C plus the receiver's, and the deck text holds the ladder, so another ladder is another key
+NetValue run_net_point(spice::Session& session, const std::string& kit, const NetPoint& point,
+                       const spice::Thresholds& thresholds, const std::filesystem::path& study_file,
+                       const spice::ReferenceCache* cache = nullptr, double step_ps = 0,
+                       const std::filesystem::path& deck_template = spice::default_net_template(),
+                       const std::filesystem::path& netlist = {});
+
+// the cache key of a net point that run_net_point uses at this step
+std::string net_point_key(spice::Session& session, const std::string& kit, const NetPoint& point,
+                          const spice::Thresholds& thresholds, double step_seconds,
+                          const std::filesystem::path& deck_template = spice::default_net_template(),
+                          const std::filesystem::path& netlist = {});
 
 std::string reference_points_csv(const std::vector<ReferenceValue>& values, const std::string& command_line);
 

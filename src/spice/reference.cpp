@@ -10,6 +10,7 @@
 
 #include "kit/itf.hpp"
 #include "kit/netlist.hpp"
+#include "spice/cache.hpp"
 
 namespace bnc::spice {
 
@@ -44,6 +45,93 @@ std::string lower(std::string text)
     std::transform(text.begin(), text.end(), text.begin(),
                    [](unsigned char character) { return static_cast<char>(std::tolower(character)); });
     return text;
+}
+
+std::string exact(double value)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, "%.17g", value);
+    return text;
+}
+
+// the lines of a netlist text with continuation lines joined, as words, comments left out
+std::vector<std::vector<std::string>> netlist_statements(const std::string& text)
+{
+    std::vector<std::vector<std::string>> statements;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::vector<std::string> list;
+        std::string word;
+        while (words >> word)
+            list.push_back(word);
+        if (list.empty() || list.front()[0] == '*')
+            continue;
+        if (list.front()[0] == '+' && !statements.empty()) {
+            if (list.front().size() > 1)
+                statements.back().push_back(list.front().substr(1));
+            statements.back().insert(statements.back().end(), list.begin() + 1, list.end());
+            continue;
+        }
+        statements.push_back(list);
+    }
+    return statements;
+}
+
+void check_wire(const Wire& wire, const std::string& label)
+{
+    const auto check_value = [&](double value, const std::string& what) {
+        if (!std::isfinite(value) || value < 0)
+            throw Error(label + ": the wire's " + what + " must be finite and not negative, not " + short_number(value));
+    };
+    check_value(wire.r_ohm, "resistance");
+    check_value(wire.c_f, "capacitance");
+    check_value(wire.receiver_f, "receiver capacitance");
+
+    const std::string& name = wire.subckt_name;
+    bool good_name = !name.empty() && std::isalpha(static_cast<unsigned char>(name.front())) != 0;
+    for (const char character : name)
+        good_name = good_name && (std::isalnum(static_cast<unsigned char>(character)) != 0 || character == '_');
+    if (!good_name)
+        throw Error(label + ": the wire's subcircuit name '" + name
+                    + "' must be a letter followed by letters, digits and underscores");
+
+    const auto statements = netlist_statements(wire.subckt);
+    if (statements.empty())
+        throw Error(label + ": the wire's subcircuit text is empty");
+
+    // the named definition must be there once, with the ports near and far, and closed at its own depth
+    int definitions = 0;
+    int depth = 0;
+    int open_at = -1;
+    bool closed = false;
+    for (const auto& words : statements) {
+        const std::string keyword = lower(words.front());
+        if (keyword == ".subckt") {
+            if (words.size() > 1 && lower(words[1]) == lower(name)) {
+                ++definitions;
+                if (words.size() != 4)
+                    throw Error(label + ": the wire's subcircuit " + name + " has " + std::to_string(words.size() - 2)
+                                + " ports, not two (near and far)");
+                open_at = depth;
+            }
+            ++depth;
+        } else if (keyword == ".ends") {
+            if (--depth < 0)
+                throw Error(label + ": the wire's subcircuit text has an .ends without its .subckt");
+            if (depth == open_at) {
+                closed = true;
+                open_at = -1;
+            }
+        }
+    }
+    if (definitions == 0)
+        throw Error(label + ": the wire's subcircuit text does not define " + name);
+    if (definitions > 1)
+        throw Error(label + ": the wire's subcircuit text defines " + name + " " + std::to_string(definitions) + " times");
+    if (!closed)
+        throw Error(label + ": the wire's subcircuit " + name + " has no .ends");
 }
 
 
@@ -212,12 +300,20 @@ std::filesystem::path mos_corner_library(const std::string& kit)
                     "MOS corner library");
 }
 
-std::filesystem::path default_arc_template()
+namespace {
+
+std::filesystem::path deck_file(const std::string& name)
 {
     const char* root = std::getenv("BLOCKNETCAP_ROOT");
     const std::filesystem::path base = root != nullptr && *root != '\0' ? root : ".";
-    return base / "decks" / "cell_arc.sp";
+    return base / "decks" / name;
 }
+
+}
+
+std::filesystem::path default_arc_template() { return deck_file("cell_arc.sp"); }
+
+std::filesystem::path default_net_template() { return deck_file("cell_net.sp"); }
 
 ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesystem::path& deck_template)
     : session_(session), setup_(setup), corner_(corner(setup.corner)), fixture_(nullptr), kind_(Kind::clock),
@@ -245,6 +341,8 @@ ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesyste
     if (!std::isfinite(setup.window.settle_seconds) || setup.window.settle_seconds <= 0
         || !std::isfinite(setup.window.settle_seconds_per_pf) || setup.window.settle_seconds_per_pf < 0)
         throw Error("the settling window of " + setup.cell + " needs a positive time and a per-load time of at least 0");
+    if (setup.wire)
+        check_wire(*setup.wire, label);
 
     try {
         netlist_ = setup.netlist.empty() ? kit::stdcell_netlist_path(setup.kit) : setup.netlist;
@@ -273,8 +371,17 @@ ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesyste
         side_name += "_" + pin + (high ? "1" : "0");
     name_ = lower(setup.cell + "_" + setup.arc.related_pin + "_" + setup.arc.output + "_"
                   + edge_name(setup.arc.output_edge) + side_name) + "_" + setup.corner;
+
+    // two wires of the same name differ in their hash, so no net runs on another net's loaded deck
+    if (setup.wire) {
+        const Wire& wire = *setup.wire;
+        const std::string identity = wire.subckt + "\n" + wire.subckt_name + " " + exact(wire.r_ohm) + " "
+                                     + exact(wire.c_f) + " " + exact(wire.receiver_f);
+        name_ += "_wire_" + lower(wire.subckt_name) + "_" + sha256_hex(identity).substr(0, 12);
+    }
+
     // the deck text is checked once, before any point runs
-    deck(loading_point);
+    deck(loading_point());
 }
 
 ArcBench::~ArcBench()
@@ -292,7 +399,24 @@ void ArcBench::set_step(double seconds)
 
 double ArcBench::settle(double load_pf) const
 {
-    return setup_.window.settle_seconds + setup_.window.settle_seconds_per_pf * load_pf;
+    return setup_.window.settle_seconds + setup_.window.settle_seconds_per_pf * load_pf + wire_seconds();
+}
+
+double ArcBench::wire_seconds() const
+{
+    if (!setup_.wire)
+        return 0;
+
+    // the far end trails the output by about the wire's Elmore time, and five of them take a single pole within 1%
+    const Wire& wire = *setup_.wire;
+    return 5 * wire.r_ohm * (wire.c_f / 2 + wire.receiver_f);
+}
+
+Point ArcBench::loading_point() const
+{
+    if (!setup_.wire)
+        return {0.1, 0.01};
+    return {0.1, (setup_.wire->c_f + setup_.wire->receiver_f) * 1e12};
 }
 
 bool ArcBench::stores_high_after() const
@@ -312,14 +436,18 @@ bool ArcBench::side_level(const std::string& pin) const
 
 double ArcBench::preparation_settle(double load_pf) const
 {
-    // the reset leaves a 0 stored, so a preparing edge that stores a 1 moves every output
+    // the reset leaves a 0 stored, so a preparing edge that stores a 1 moves every output. The window
+    // ahead of the measured edge is the bare cell's also with a wire, and the start-rail check at
+    // the wire end fails a wire that needs more
     const bool stores_high = kind_ == Kind::reset || !stores_high_after();
-    return settle(stores_high ? load_pf : 0);
+    return setup_.window.settle_seconds + (stores_high ? setup_.window.settle_seconds_per_pf * load_pf : 0);
 }
 
 std::string ArcBench::related_node() const { return lower(setup_.arc.related_pin); }
 
 std::string ArcBench::output_node() const { return lower(setup_.arc.output); }
+
+std::string ArcBench::measured_node() const { return setup_.wire ? "wire_end" : output_node(); }
 
 std::string ArcBench::point_label(const Point& point) const
 {
@@ -333,6 +461,13 @@ void ArcBench::check_point(const Point& point) const
                     + " ns");
     if (!std::isfinite(point.load_pf) || point.load_pf <= 0)
         throw Error("deck " + name_ + ": the load must be finite and positive, not " + short_number(point.load_pf) + " pF");
+    if (!setup_.wire)
+        return;
+
+    const double wire_pf = (setup_.wire->c_f + setup_.wire->receiver_f) * 1e12;
+    if (!(std::abs(point.load_pf - wire_pf) <= wire_load_tolerance * wire_pf))
+        throw Error("deck " + name_ + ": the load " + number(point.load_pf) + " pF is not the wire's C plus the receiver's, "
+                    + number(wire_pf) + " pF, within " + short_number(wire_load_tolerance) + " of it");
 }
 
 ArcBench::Times ArcBench::times(const Point& point) const
@@ -425,7 +560,7 @@ Deck ArcBench::deck(const Point& point) const
         instance += " " + lower(port);
     instance += " " + setup_.cell;
 
-    Deck rendered = load_deck(template_, {
+    Values values = {
         {"cell", setup_.cell},
         {"related_pin", setup_.arc.related_pin},
         {"output", setup_.arc.output},
@@ -439,10 +574,22 @@ Deck ArcBench::deck(const Point& point) const
         {"sources", source_lines},
         {"instance", instance},
         {"output_node", output_node()},
-        {"load", number(point.load_pf * 1e-12)},
         {"step", number(setup_.step_seconds)},
         {"stop", number(times.stop)},
-    });
+    };
+    if (setup_.wire) {
+        std::string subckt = setup_.wire->subckt;
+        while (!subckt.empty() && (subckt.back() == '\n' || subckt.back() == '\r'))
+            subckt.pop_back();
+        values["wire_subckt"] = subckt;
+        values["wire_name"] = setup_.wire->subckt_name;
+        values["wire_end"] = measured_node();
+        values["receiver"] = number(setup_.wire->receiver_f);
+    } else {
+        values["load"] = number(point.load_pf * 1e-12);
+    }
+
+    Deck rendered = load_deck(template_, values);
     rendered.name = name_;
     return rendered;
 }
@@ -452,11 +599,15 @@ PointRun ArcBench::measure(const Point& point, const Schedule& times, Run run) c
     const std::string label = "deck " + name_ + ", point " + point_label(point);
     const auto& time = run.vectors.at("time");
     const auto& input = run.vectors.at("v(" + related_node() + ")");
-    const auto& output = run.vectors.at("v(" + output_node() + ")");
+    const auto& output = run.vectors.at("v(" + measured_node() + ")");
 
-    // the preparation must have left the output at the rail it starts from
+    // the preparation must have left the output, and the wire end, at the rail it starts from
     const double start_rail = setup_.arc.output_edge == Edge::rise ? 0 : corner_.volts;
-    check_rail(time, output, times.edge_start, start_rail, swing(), start_rail_share, label + ", start of the measured edge");
+    if (setup_.wire)
+        check_rail(time, run.vectors.at("v(" + output_node() + ")"), times.edge_start, start_rail, swing(),
+                   start_rail_share, label + ", start of the measured edge at the output");
+    check_rail(time, output, times.edge_start, start_rail, swing(), start_rail_share,
+               label + (setup_.wire ? ", start of the measured edge at the wire end" : ", start of the measured edge"));
 
     PointRun result;
     result.schedule = times;
@@ -469,7 +620,7 @@ PointRun ArcBench::measure(const Point& point, const Schedule& times, Run run) c
 void ArcBench::load()
 {
     if (session_.loaded() != name_)
-        session_.load(deck(loading_point));
+        session_.load(deck(loading_point()));
 }
 
 PointRun ArcBench::run(const Point& point, const std::vector<std::string>& measures)
@@ -484,19 +635,27 @@ PointRun ArcBench::run(const Point& point, const std::vector<std::string>& measu
             text += " " + number(value);
         commands.push_back(text + " ]");
     }
-    commands.push_back("alter cload c = " + number(point.load_pf * 1e-12));
+    if (!setup_.wire)
+        commands.push_back("alter cload c = " + number(point.load_pf * 1e-12));
     const std::string analysis =
         "tran " + number(setup_.step_seconds) + " " + number(times.stop) + " 0 " + number(setup_.step_seconds);
 
-    Run run = session_.run_loaded(commands, analysis, {"time", "v(" + related_node() + ")", "v(" + output_node() + ")"},
-                                  measures, point_label(point));
+    Run run = session_.run_loaded(commands, analysis, vectors(), measures, point_label(point));
     return measure(point, times, std::move(run));
+}
+
+std::vector<std::string> ArcBench::vectors() const
+{
+    std::vector<std::string> list = {"time", "v(" + related_node() + ")", "v(" + output_node() + ")"};
+    if (setup_.wire)
+        list.push_back("v(" + measured_node() + ")");
+    return list;
 }
 
 PointRun ArcBench::run_fresh(const Point& point)
 {
     const Schedule times = schedule(point);
-    Run run = session_.tran(deck(point), {"time", "v(" + related_node() + ")", "v(" + output_node() + ")"});
+    Run run = session_.tran(deck(point), vectors());
     return measure(point, times, std::move(run));
 }
 

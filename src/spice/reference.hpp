@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -27,6 +28,16 @@ struct Window {
     double settle_seconds_per_pf = 16e-9;
 };
 
+// a wire from the arc's output to one receiver pin, in place of the load capacitor. The fields are
+// plain so that spice does not depend on rc; the subcircuit has the ports near and far
+struct Wire {
+    std::string subckt;
+    std::string subckt_name;
+    double r_ohm = 0;
+    double c_f = 0;
+    double receiver_f = 0;
+};
+
 struct ArcSetup {
     std::string kit;
     std::string cell;
@@ -38,6 +49,9 @@ struct ArcSetup {
     Window window = {};
     // a netlist that holds the cell's subcircuit, in place of the kit's whole netlist where given
     std::filesystem::path netlist = {};
+    // with a wire, delay and slew are taken at the wire's far end, and every point's load must be the
+    // wire's C plus the receiver's
+    std::optional<Wire> wire = {};
 };
 
 struct Point {
@@ -73,7 +87,10 @@ inline constexpr double start_rail_share = 0.05;
 
 // the deck of one arc at one corner, loaded once into a session; each point then changes the
 // related pin's ramp, the load and the window by alter and runs tran. an unknown cell or arc,
-// a cell whose ports differ from the fixture's, or a garbled setup throws Error
+// a cell whose ports differ from the fixture's, or a garbled setup throws Error. With a wire the
+// deck template must be decks/cell_net.sp, and a wire with a resistance, capacitance or receiver
+// that is not finite or is negative, an empty subcircuit text, or a text that does not define the
+// named subcircuit once with two ports and its .ends throws Error
 class ArcBench {
 public:
     ArcBench(Session& session, const ArcSetup& setup, const std::filesystem::path& deck_template);
@@ -86,7 +103,8 @@ public:
     void load();
 
     // a failed run or measurement, or an output that is not at its starting rail when the
-    // measured edge begins, throws Error naming the deck and the point
+    // measured edge begins, throws Error naming the deck and the point. With a wire, a point whose
+    // load differs from the wire's C plus the receiver's by more than 1e-9 of it throws Error
     PointRun run(const Point& point, const std::vector<std::string>& measures = {});
     // the same point from its own rendered deck, loaded afresh and removed after the run;
     // the arc's deck is loaded again for the next run
@@ -103,6 +121,10 @@ public:
     // node names of the related pin and the output in the deck
     std::string related_node() const;
     std::string output_node() const;
+    // the node where the output edge is measured: the wire's far end, or else the output
+    std::string measured_node() const;
+    // the wire's own settling time, 0 without a wire
+    double wire_seconds() const;
 
     struct Fixture;
     enum class Kind { clock, reset, data };
@@ -129,7 +151,9 @@ private:
     std::string point_label(const Point& point) const;
     void check_point(const Point& point) const;
     // a point whose deck stands for every point until they alter it
-    static constexpr Point loading_point{0.1, 0.01};
+    Point loading_point() const;
+    // the waveforms that a run keeps
+    std::vector<std::string> vectors() const;
     double settle(double load_pf) const;
     // settling time after the preparing clock edge, which moves the measured output only where it
     // stores a 1
@@ -194,5 +218,11 @@ std::filesystem::path mos_corner_library(const std::string& kit);
 
 // decks/cell_arc.sp under $BLOCKNETCAP_ROOT, or relative to the working folder
 std::filesystem::path default_arc_template();
+
+// decks/cell_net.sp, found in the same way
+std::filesystem::path default_net_template();
+
+// tolerance on the relative difference of a point's load from a wire's C plus the receiver's
+inline constexpr double wire_load_tolerance = 1e-9;
 
 }
