@@ -170,6 +170,17 @@ TEST(NetReference, WireEndIsMeasuredAndTheOutputIsKept)
     EXPECT_NEAR(spice::value_at(time, far, run.timing.output_time), half, 1e-6);
 }
 
+TEST(NetReference, UnsettledWireEndFails)
+{
+    // the bare cell's window puts the preparing clock edge 3.1 ns ahead of the measured fall, and
+    // 100 kOhm with 0.1 pF give the far end a slowest time constant of 4.5 ns behind 3.17 kOhm
+    const rc::Ladder slow_wire{100e3, 0.1e-12, receiver_f, 16};
+    spice::ArcBench bench(session(), net_setup(app::ladder_wire(slow_wire)), spice::default_net_template());
+    const auto message = error_of([&] { bench.run({slew_ns, (slow_wire.c_f + slow_wire.receiver_f) * 1e12}); });
+    expect_contains(message, "start of the measured edge at the wire end");
+    expect_contains(message, "not within 5% of the swing from 1.2 V");
+}
+
 TEST(NetReference, DeckHoldsTheWireAndTheReceiverInPlaceOfTheLoad)
 {
     const auto wire = plain_wire();
