@@ -125,7 +125,8 @@ TEST(NetReference, NegligibleWireGivesTheBareCellFigures)
                                             spice::default_study_file(), nullptr, coarse_step_ps);
         std::cout << "CLK to Q " << spice::edge_name(edge) << ", 0.0234 pF: bare cell " << cell.timing.delay * 1e9
                   << " ns and " << cell.timing.slew * 1e9 << " ns, wire end of 1 mOhm " << net.delay_ns << " ns and "
-                  << net.transition_ns << " ns\n";
+                  << net.transition_ns << " ns, apart by " << relative(net.delay_ns, cell.timing.delay * 1e9) << " and "
+                  << relative(net.transition_ns, cell.timing.slew * 1e9) << " of the bare cell's\n";
         EXPECT_DOUBLE_EQ(net.step_ps, coarse_step_ps);
         EXPECT_LT(relative(net.delay_ns, cell.timing.delay * 1e9), 0.001);
         EXPECT_LT(relative(net.transition_ns, cell.timing.slew * 1e9), 0.001);
