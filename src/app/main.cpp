@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <optional>
 #include <sstream>
 #include <thread>
@@ -20,6 +21,7 @@
 #include "app/withheld.hpp"
 #include "app/kit_tables.hpp"
 #include "app/ladder_bench.hpp"
+#include "app/net_bench.hpp"
 #include "app/reference_runs.hpp"
 #include "formula/coupling_fit.hpp"
 #include "formula/crossover_fit.hpp"
@@ -399,6 +401,40 @@ int main(int argc, char** argv)
     characterise->add_option("--cache", cache_folder, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
                                                       "else the user's cache folder)");
 
+    auto* net = app.add_subcommand("net", "wire-end predictions of the own and the kit class against libngspice "
+                                          "runs of the driver cell driving the ladder, over the withheld points");
+    net->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
+    std::string net_points = "tests/cases/nets_withheld.toml";
+    std::string net_liberty_folder = "build/liberty";
+    std::string net_tables = "tables";
+    std::vector<std::string> net_corners;
+    std::string net_report_file;
+    std::string net_work;
+    int net_jobs = 1;
+    std::vector<std::string> net_only;
+    std::string net_values;
+    std::string net_cache;
+    app::ClassBound own_bound;
+    app::ClassBound kit_bound;
+    net->add_option("--points", net_points, "withheld points")->capture_default_str();
+    net->add_option("--liberty-folder", net_liberty_folder, "folder of the own Liberty, blocknetcap_CORNER.lib")
+        ->capture_default_str();
+    net->add_option("--tables", net_tables, "folder of the per-length tables")->capture_default_str();
+    net->add_option("--corner", net_corners, "corners whose points run (default: $SIGNOFF_CORNER)");
+    net->add_option("--own-pct", own_bound.pct, "own class bound in percent of the reference")->required();
+    net->add_option("--own-ps", own_bound.ps, "own class bound in ps, where larger")->required();
+    net->add_option("--kit-pct", kit_bound.pct, "kit class bound in percent of the reference")->required();
+    net->add_option("--kit-ps", kit_bound.ps, "kit class bound in ps, where larger")->required();
+    net->add_option("--jobs", net_jobs, "worker processes, one libngspice each")->capture_default_str();
+    net->add_option("--report", net_report_file, "Markdown report of every point (default: build/net/report_CORNERS.md)");
+    net->add_option("--work", net_work, "folder of the workers' values and run folders (default: one of this "
+                                        "process under build/net, removed after a run without failures)");
+    net->add_option("--cache", net_cache, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
+                                          "else the user's cache folder)");
+    net->add_option("--only", net_only, "run only these points (a worker's share)")->delimiter(',');
+    net->add_option("--values", net_values, "write the reference timings of --only to this file (a worker's output)");
+    net->add_option("--run-folder", run_folder, "run folder of this process's libngspice");
+
     auto* ladder = app.add_subcommand("ladder", "ladders and pi models of a net list played back in libngspice "
                                                 "against their closed-form responses");
     ladder->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
@@ -647,6 +683,116 @@ int main(int argc, char** argv)
                       << figure(std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count())
                       << " s\n";
             return finish_output() == 0 && outcome.failed.empty() ? 0 : 1;
+        }
+
+        if (net->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            if (net_corners.empty()) {
+                const char* signoff_corner = std::getenv("SIGNOFF_CORNER");
+                if (signoff_corner == nullptr || *signoff_corner == '\0')
+                    throw std::runtime_error("net: give --corner, or run it under signoff, which sets SIGNOFF_CORNER");
+                net_corners.push_back(signoff_corner);
+            }
+            std::vector<app::WithheldPoint> chosen;
+            const auto all_points = app::read_withheld(net_points);
+            if (!net_only.empty()) {
+                for (const auto& name : net_only) {
+                    const auto found = std::find_if(all_points.begin(), all_points.end(),
+                                                    [&](const app::WithheldPoint& point) { return point.net.name == name; });
+                    if (found == all_points.end())
+                        throw std::runtime_error("net: point " + name + " is not in " + net_points);
+                    chosen.push_back(*found);
+                }
+            } else {
+                for (const auto& point : all_points)
+                    if (std::find(net_corners.begin(), net_corners.end(), point.corner) != net_corners.end())
+                        chosen.push_back(point);
+            }
+            if (chosen.empty())
+                throw std::runtime_error("net: " + net_points + " holds no point at the corners asked for");
+            const std::filesystem::path cache_path =
+                net_cache.empty() ? spice::ReferenceCache::default_folder() : std::filesystem::path(net_cache);
+            spice::ReferenceCache cache(cache_path);
+
+            std::vector<std::string> failures;
+            std::vector<app::ReferenceTiming> timings;
+            if (!net_values.empty()) {
+                spice::Session session({session_folder(run_folder), kit_choice.kit});
+                timings = app::run_reference_share(session, kit_choice.kit, chosen, net_liberty_folder, net_tables, &cache,
+                                                   failures);
+                for (const auto& failure : failures)
+                    std::cerr << "blocknetcap: net: " << failure << "\n";
+                if (!timings.empty())
+                    write_file(net_values, app::reference_timings_csv(timings));
+                if (run_folder.empty())
+                    std::filesystem::remove_all(session.run_folder());
+                return failures.empty() ? 0 : 1;
+            }
+
+            // predictions first, so that a point that cannot be predicted fails before any run
+            std::map<std::string, app::CornerLibraries> libraries;
+            std::vector<app::NetPointOutcome> outcomes;
+            for (const auto& point : chosen)
+                for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+                    if (libraries.count(point.corner) == 0)
+                        libraries.emplace(point.corner,
+                                          app::corner_libraries(kit_choice.kit, point.corner, net_liberty_folder));
+                    outcomes.push_back(app::predict_point(point, edge, libraries.at(point.corner), net_tables,
+                                                          kit_choice.kit));
+                }
+
+            const std::vector<std::string> arguments{"--points", net_points, "--liberty-folder", net_liberty_folder,
+                                                     "--tables", net_tables, "--kit", kit_choice.kit,
+                                                     "--cache", cache_path.string(), "--corner", net_corners.front(),
+                                                     "--own-pct", figure(own_bound.pct), "--own-ps", figure(own_bound.ps),
+                                                     "--kit-pct", figure(kit_bound.pct), "--kit-ps", figure(kit_bound.ps)};
+            // signoff runs the bench at each corner at once, so each run takes a folder of its own
+            const bool own_folder = net_work.empty();
+            const std::filesystem::path work =
+                own_folder ? std::filesystem::path("build/net") / ("work_" + std::to_string(::getpid()))
+                           : std::filesystem::path(net_work);
+            const auto start = std::chrono::steady_clock::now();
+            timings = app::run_net_workers(std::filesystem::canonical("/proc/self/exe"), chosen, arguments, net_jobs,
+                                           work, failures);
+            const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            for (const auto& failure : failures)
+                std::cerr << "blocknetcap: net: " << failure << "\n";
+            if (!failures.empty())
+                return 1;
+            if (own_folder)
+                std::filesystem::remove_all(work);
+            app::attach_references(outcomes, timings);
+
+            const auto own = app::class_figures(outcomes, app::PredictionClass::own, own_bound);
+            const auto shipped = app::class_figures(outcomes, app::PredictionClass::kit, kit_bound);
+            std::cout << "own_worst_ratio = " << figure(own.worst_ratio) << "\n";
+            std::cout << "kit_worst_ratio = " << figure(shipped.worst_ratio) << "\n";
+            std::cout << "kit_median_error_pct = " << figure(shipped.median_pct) << "\n";
+            for (const auto& [name, figures] : {std::pair<std::string, app::ClassFigures>{"own", own}, {"kit", shipped}}) {
+                std::cout << name << "_median_error_pct = " << figure(figures.median_pct) << "\n";
+                std::cout << name << "_worst_delay_error_pct = " << figure(figures.worst_delay_pct) << "\n";
+                std::cout << name << "_worst_delay_error_ps = " << figure(figures.worst_delay_ps) << "\n";
+                std::cout << name << "_worst_slew_error_pct = " << figure(figures.worst_slew_pct) << "\n";
+                std::cout << name << "_worst_slew_error_ps = " << figure(figures.worst_slew_ps) << "\n";
+                std::cout << name << "_median_delay_error_pct = " << figure(figures.median_delay_pct) << "\n";
+                std::cout << name << "_median_delay_error_ps = " << figure(figures.median_delay_ps) << "\n";
+                std::cout << name << "_median_slew_error_pct = " << figure(figures.median_slew_pct) << "\n";
+            }
+            std::cout << "points = " << outcomes.size() << "\n";
+            std::cout << "seconds = " << figure(seconds) << "\n";
+            std::cerr << "net: own class worst at " << own.worst_where << ", kit class worst at " << shipped.worst_where
+                      << "\n";
+
+            std::string corners_label;
+            for (const auto& one : net_corners)
+                corners_label += (corners_label.empty() ? "" : "_") + one;
+            const std::filesystem::path report_path =
+                net_report_file.empty() ? std::filesystem::path("build/net") / ("report_" + corners_label + ".md")
+                                        : std::filesystem::path(net_report_file);
+            if (report_path.has_parent_path())
+                std::filesystem::create_directories(report_path.parent_path());
+            write_file(report_path.string(), app::net_report(outcomes, own_bound, kit_bound, command_line(argc, argv)));
+            return finish_output();
         }
 
         if (ladder->parsed()) {

@@ -1,6 +1,7 @@
 #include "app/net_bench.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -9,6 +10,7 @@
 #include <stdexcept>
 
 #include "app/ladder_bench.hpp"
+#include "app/reference_runs.hpp"
 #include "app/workers.hpp"
 #include "geometry/csv.hpp"
 #include "kit/netlist.hpp"
@@ -57,7 +59,7 @@ CornerLibraries corner_libraries(const std::string& kit, const std::string& corn
     return {liberty::read_liberty_file(own_file), liberty::read_liberty_file(kit::stdcell_liberty_path(kit, corner))};
 }
 
-const liberty::Timing& driver_arc(const liberty::Library& library, const NetPoint& point)
+const liberty::Timing& driver_arc(const liberty::Library& library, const WithheldPoint& point)
 {
     const std::string label = point.net.name + ": " + point.net.driver_cell + "/" + point.net.driver_pin;
     const liberty::Cell* cell = library.cell(point.net.driver_cell);
@@ -80,7 +82,7 @@ const liberty::Timing& driver_arc(const liberty::Library& library, const NetPoin
     return *found;
 }
 
-NetPointOutcome predict_point(const NetPoint& point, spice::Edge edge, const CornerLibraries& libraries,
+NetPointOutcome predict_point(const WithheldPoint& point, spice::Edge edge, const CornerLibraries& libraries,
                               const std::filesystem::path& tables_folder, const std::string& kit)
 {
     const std::string label = point.net.name + " " + edge_word(edge) + " at " + point.corner;
@@ -185,7 +187,53 @@ std::vector<ReferenceTiming> read_reference_timings(const std::filesystem::path&
     return timings;
 }
 
-std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& program, const std::vector<NetPoint>& points,
+std::vector<ReferenceTiming> run_reference_share(spice::Session& session, const std::string& kit,
+                                                 const std::vector<WithheldPoint>& points,
+                                                 const std::filesystem::path& own_folder,
+                                                 const std::filesystem::path& tables_folder,
+                                                 const spice::ReferenceCache* cache, std::vector<std::string>& failures)
+{
+    std::vector<ReferenceTiming> timings;
+    std::map<std::string, CornerLibraries> libraries;
+    for (const auto& point : points)
+        for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+            try {
+                if (libraries.count(point.corner) == 0)
+                    libraries.emplace(point.corner, corner_libraries(kit, point.corner, own_folder));
+                const CornerLibraries& corner = libraries.at(point.corner);
+                const NetPointOutcome predicted = predict_point(point, edge, corner, tables_folder, kit);
+
+                const auto sides = spice::side_states(point.net.driver_cell, point.related_pin, point.net.driver_pin, edge);
+                if (sides.size() != 1)
+                    throw std::runtime_error("the arc leaves " + std::to_string(sides.size())
+                                             + " side states, and a net point runs one");
+                NetPoint run;
+                run.cell = point.net.driver_cell;
+                run.arc = {point.related_pin, point.net.driver_pin, edge, sides.front()};
+                run.corner = point.corner;
+                run.slew_ns = point.input_slew_ns;
+                run.ladder = {predicted.r_ohm, predicted.c_f, predicted.receiver_f, predicted.sections};
+
+                const auto start = std::chrono::steady_clock::now();
+                const NetValue value = run_net_point(session, kit, run,
+                                                     timing::measurement_thresholds(corner.own.thresholds()),
+                                                     spice::default_study_file(), cache);
+                ReferenceTiming timing;
+                timing.point = point.net.name;
+                timing.edge = edge;
+                timing.delay_s = value.delay_ns * 1e-9;
+                timing.slew_s = value.transition_ns * 1e-9;
+                timing.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+                timing.cached = value.cached;
+                timings.push_back(timing);
+            } catch (const std::exception& error) {
+                failures.push_back(point.net.name + " " + edge_word(edge) + ": " + error.what());
+            }
+        }
+    return timings;
+}
+
+std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& program, const std::vector<WithheldPoint>& points,
                                              const std::vector<std::string>& worker_arguments, int jobs,
                                              const std::filesystem::path& work_folder,
                                              std::vector<std::string>& failures)

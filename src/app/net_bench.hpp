@@ -6,19 +6,14 @@
 #include <vector>
 
 #include "app/net_figures.hpp"
+#include "app/withheld.hpp"
 #include "liberty/library.hpp"
 #include "rc/ladder.hpp"
 #include "rc/net.hpp"
+#include "spice/cache.hpp"
+#include "spice/session.hpp"
 
 namespace bnc::app {
-
-// one withheld point as the bench takes it; both output edges are run
-struct NetPoint {
-    rc::Net net;
-    std::string corner;
-    std::string related_pin;
-    double input_slew_ns = 0;
-};
 
 // the own Liberty (blocknetcap_CORNER.lib in the folder) and the kit's shipped one of a corner
 struct CornerLibraries {
@@ -29,12 +24,12 @@ CornerLibraries corner_libraries(const std::string& kit, const std::string& corn
                                  const std::filesystem::path& own_folder);
 
 // the arc of the net's driver output from the related pin; a cell, pin or arc that is not there throws
-const liberty::Timing& driver_arc(const liberty::Library& library, const NetPoint& point);
+const liberty::Timing& driver_arc(const liberty::Library& library, const WithheldPoint& point);
 
 // the ladder of the point, with R at the own library's temperature, the receiver pin's capacitance
 // from the own library, and N chosen on the own class's Thevenin source; then both classes'
 // predictions on that same ladder. The reference fields stay empty. Any failure throws naming the point
-NetPointOutcome predict_point(const NetPoint& point, spice::Edge edge, const CornerLibraries& libraries,
+NetPointOutcome predict_point(const WithheldPoint& point, spice::Edge edge, const CornerLibraries& libraries,
                               const std::filesystem::path& tables_folder, const std::string& kit);
 
 // the reference runs of a worker: point, edge, delay and slew in seconds, the run's wall time and
@@ -51,10 +46,19 @@ std::string reference_timings_csv(const std::vector<ReferenceTiming>& timings);
 // a missing or garbled file, or a row that is not finite, throws naming the line
 std::vector<ReferenceTiming> read_reference_timings(const std::filesystem::path& file);
 
+// the reference runs of both edges of every point in one session, each on the ladder that
+// predict_point gives it, through the cache where one is given. A failed point is listed in `failures`
+// and left out
+std::vector<ReferenceTiming> run_reference_share(spice::Session& session, const std::string& kit,
+                                                 const std::vector<WithheldPoint>& points,
+                                                 const std::filesystem::path& own_folder,
+                                                 const std::filesystem::path& tables_folder,
+                                                 const spice::ReferenceCache* cache, std::vector<std::string>& failures);
+
 // the points dealt out in turn to `jobs` worker processes of this program (`net --only`), each in a
 // folder of its own; the timings of every point that a worker gave back. Each failed worker is listed
 // in `failures`
-std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& program, const std::vector<NetPoint>& points,
+std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& program, const std::vector<WithheldPoint>& points,
                                              const std::vector<std::string>& worker_arguments, int jobs,
                                              const std::filesystem::path& work_folder,
                                              std::vector<std::string>& failures);
