@@ -206,12 +206,17 @@ int main(int argc, char** argv)
     std::string withheld_liberty;
     std::string withheld_tables;
     std::string withheld_output;
+    std::string withheld_prefix = "point";
+    double withheld_fixed_slew = 0.135;
     withheld->add_option("--kit", withheld_kit, "process kit under $PDK_ROOT")->capture_default_str();
     withheld->add_option("--seed", withheld_seed, "seed of the draw")->required();
     withheld->add_option("--count", withheld_count, "points drawn per corner and driver arc")->required();
     withheld->add_option("--liberty", withheld_liberty, "driver Liberty of the grids and the comments")->required();
     withheld->add_option("--tables", withheld_tables, "folder of the per-length tables")->required();
     withheld->add_option("--output", withheld_output, "file to write")->required();
+    withheld->add_option("--prefix", withheld_prefix, "point names, before their numbers")->capture_default_str();
+    withheld->add_option("--fixed-slew-ns", withheld_fixed_slew, "input slew of the two fixed points")
+        ->capture_default_str();
 
     auto* cap2d = app.add_subcommand("cap2d", "moment method against the finite-difference reference");
     add_kit_options(cap2d, kit_choice);
@@ -1010,8 +1015,14 @@ int main(int argc, char** argv)
             if (withheld_kit != kit::default_kit)
                 command += " --kit " + withheld_kit;
             command += " --seed " + std::to_string(withheld_seed) + " --count " + std::to_string(withheld_count)
-                       + " --liberty " + withheld_liberty + " --tables " + withheld_tables + " --output " + withheld_output;
-            const app::WithheldSources sources{withheld_kit, withheld_liberty, withheld_tables};
+                       + " --liberty " + withheld_liberty + " --tables " + withheld_tables;
+            if (withheld_prefix != "point")
+                command += " --prefix " + withheld_prefix;
+            if (withheld_fixed_slew != 0.135)
+                command += " --fixed-slew-ns " + figure(withheld_fixed_slew);
+            command += " --output " + withheld_output;
+            const app::WithheldSources sources{withheld_kit, withheld_liberty, withheld_tables, withheld_prefix,
+                                               withheld_fixed_slew};
             write_file(withheld_output, app::generate_withheld(sources, withheld_seed, withheld_count, command));
             return 0;
         }

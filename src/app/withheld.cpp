@@ -1,6 +1,7 @@
 #include "app/withheld.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <iterator>
@@ -43,7 +44,6 @@ constexpr double spacing_factor = 3;
 constexpr double least_total_pf = 0.003;
 constexpr double greatest_total_pf = 0.28;
 constexpr double grid_share = 0.05;
-constexpr double fixed_slew_ns = 0.135;
 constexpr int most_draws = 1000;
 
 constexpr double rise_fall_share = 0.05;
@@ -310,6 +310,13 @@ std::string generate_withheld(const WithheldSources& sources, std::uint64_t seed
         throw std::runtime_error("the command line contains a line break and cannot go into the first line");
 
     kit::check_kit(sources.kit);
+    const bool prefix_valid = !sources.prefix.empty() && std::isalpha(static_cast<unsigned char>(sources.prefix[0]))
+                              && std::all_of(sources.prefix.begin(), sources.prefix.end(), [](char character) {
+                                     return std::isalnum(static_cast<unsigned char>(character)) || character == '_';
+                                 });
+    if (!prefix_valid)
+        throw std::runtime_error("the name prefix '" + sources.prefix
+                                 + "' is not a letter followed by letters, digits and underscores");
     const kit::Stack stack = kit::read_itf(kit::itf_path(sources.kit));
     const auto metals = stack.metals();
     const int pairs = static_cast<int>(std::size(drawn_corners) * std::size(arcs));
@@ -346,7 +353,7 @@ std::string generate_withheld(const WithheldSources& sources, std::uint64_t seed
     const auto name_of = [&](int index) {
         std::string number = std::to_string(index + 1);
         number.insert(0, digits - number.size(), '0');
-        return "point" + number;
+        return sources.prefix + number;
     };
 
     bool any_differ = false;
@@ -436,7 +443,12 @@ std::string generate_withheld(const WithheldSources& sources, std::uint64_t seed
         point.layer = metal1;
         point.width = min_width;
         point.length = longest;
-        point.slew = std::llround(fixed_slew_ns * slew_grid_per_ns);
+        point.slew = std::llround(sources.fixed_slew_ns * slew_grid_per_ns);
+        const double fixed_slew = static_cast<double>(point.slew) / slew_grid_per_ns;
+        const auto& slews = point.arc->slews_ns;
+        if (!(fixed_slew > slews.front() && fixed_slew < slews.back()) || near_grid(fixed_slew, slews))
+            throw std::runtime_error("the fixed input slew of " + formatted("%.4f", fixed_slew)
+                                     + " ns lies outside the grid or within 5% of a grid slew");
 
         const Written written = write_point(point, sources, delays);
         if (fixed == 0 && !(written.share >= least_elmore_share))

@@ -43,6 +43,8 @@ struct WithheldSources {
     std::string kit;                  // R per um from its ITF
     std::filesystem::path liberty;    // grids, receiver pin capacitance and the delays of the comments
     std::filesystem::path tables;     // per-length C and the metals' temperature coefficients
+    std::string prefix = "point";     // of the point names, which end in the point's number
+    double fixed_slew_ns = 0.135;     // input slew of the two fixed points
 };
 
 // the withheld points of the net bench as TOML [[point]] tables, whose first line names the command
@@ -54,13 +56,14 @@ struct WithheldSources {
 // 0.0001 ns grid, and the total capacitance (wire at the corner plus the receiver sg13g2_dfrbp_1/D)
 // log-uniform from 0.003 to 0.28 pF, from which the length follows on a 0.1 um grid; each is drawn again
 // while it lies within 5% of a grid value of the table. Two points follow without draws: the longest
-// minimum-width Metal1 wire without neighbours whose total capacitance stays at or below 0.28 pF at an
-// input slew of 0.135 ns, driven by sg13g2_dfrbp_1 at typ_1p20V_25C and by sg13g2_dlhq_1 at
+// minimum-width Metal1 wire without neighbours whose total capacitance stays at or below 0.28 pF at the
+// sources' fixed input slew, driven by sg13g2_dfrbp_1 at typ_1p20V_25C and by sg13g2_dlhq_1 at
 // slow_1p08V_125C. A comment after every point gives its wire R and C, total C, Elmore time, the
 // Liberty's cell_rise and cell_fall there and the Elmore share. Draws come from std::mt19937_64 through
 // the exact mapping of the CI net list. A count too small to hold every metal, a missing or garbled
 // input, a first fixed point whose Elmore share lies below least_elmore_share and a file in which no
-// point's arc passes rise_fall_differ throw
+// point's arc passes rise_fall_differ throw, as do a prefix that is not a letter followed by letters,
+// digits and underscores and a fixed slew outside the grid or within 5% of a grid slew
 std::string generate_withheld(const WithheldSources& sources, std::uint64_t seed, int count,
                               const std::string& command_line);
 
