@@ -409,7 +409,7 @@ int main(int argc, char** argv)
     auto* net = app.add_subcommand("net", "wire-end predictions of the own and the kit class against libngspice "
                                           "runs of the driver cell driving the ladder, over the withheld points");
     net->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
-    std::string net_points = "tests/cases/nets_withheld.toml";
+    std::vector<std::string> net_points = {"tests/cases/nets_withheld.toml", "tests/cases/nets_unseen.toml"};
     std::string net_liberty_folder = "build/liberty";
     std::string net_tables = "tables";
     std::vector<std::string> net_corners;
@@ -421,7 +421,7 @@ int main(int argc, char** argv)
     std::string net_cache;
     app::ClassBound own_bound;
     app::ClassBound kit_bound;
-    net->add_option("--points", net_points, "withheld points")->capture_default_str();
+    net->add_option("--points", net_points, "files of withheld points")->capture_default_str();
     net->add_option("--liberty-folder", net_liberty_folder, "folder of the own Liberty, blocknetcap_CORNER.lib")
         ->capture_default_str();
     net->add_option("--tables", net_tables, "folder of the per-length tables")->capture_default_str();
@@ -699,13 +699,22 @@ int main(int argc, char** argv)
                 net_corners.push_back(signoff_corner);
             }
             std::vector<app::WithheldPoint> chosen;
-            const auto all_points = app::read_withheld(net_points);
+            std::vector<app::WithheldPoint> all_points;
+            for (const auto& file : net_points) {
+                for (const auto& point : app::read_withheld(file)) {
+                    for (const auto& known : all_points)
+                        if (known.net.name == point.net.name)
+                            throw std::runtime_error("net: point " + point.net.name + " of " + file
+                                                     + " is named in an earlier file too");
+                    all_points.push_back(point);
+                }
+            }
             if (!net_only.empty()) {
                 for (const auto& name : net_only) {
                     const auto found = std::find_if(all_points.begin(), all_points.end(),
                                                     [&](const app::WithheldPoint& point) { return point.net.name == name; });
                     if (found == all_points.end())
-                        throw std::runtime_error("net: point " + name + " is not in " + net_points);
+                        throw std::runtime_error("net: point " + name + " is in none of the point files");
                     chosen.push_back(*found);
                 }
             } else {
@@ -714,7 +723,7 @@ int main(int argc, char** argv)
                         chosen.push_back(point);
             }
             if (chosen.empty())
-                throw std::runtime_error("net: " + net_points + " holds no point at the corners asked for");
+                throw std::runtime_error("net: the point files hold no point at the corners asked for");
             const std::filesystem::path cache_path =
                 net_cache.empty() ? spice::ReferenceCache::default_folder() : std::filesystem::path(net_cache);
             spice::ReferenceCache cache(cache_path);
@@ -746,11 +755,15 @@ int main(int argc, char** argv)
                                                           kit_choice.kit));
                 }
 
-            const std::vector<std::string> arguments{"--points", net_points, "--liberty-folder", net_liberty_folder,
+            std::vector<std::string> arguments{"--liberty-folder", net_liberty_folder,
                                                      "--tables", net_tables, "--kit", kit_choice.kit,
                                                      "--cache", cache_path.string(), "--corner", net_corners.front(),
                                                      "--own-pct", figure(own_bound.pct), "--own-ps", figure(own_bound.ps),
                                                      "--kit-pct", figure(kit_bound.pct), "--kit-ps", figure(kit_bound.ps)};
+            for (const auto& file : net_points) {
+                arguments.push_back("--points");
+                arguments.push_back(file);
+            }
             // signoff runs the bench at each corner at once, so each run takes a folder of its own
             const bool own_folder = net_work.empty();
             const std::filesystem::path work =

@@ -193,47 +193,112 @@ double ramp_rc_crossing(double ramp_s, double tau_s, double level)
     return (low + high) / 2;
 }
 
-double pi_ramp_charge(const rc::Pi& pi, double volts, double ramp_s, double time_s)
+double drive_resistance(const liberty::Timing& arc, const TableUnits& units, spice::Edge output_edge,
+                        double input_slew_s, double total_f)
 {
-    require_finite_pi(pi);
-    require_positive(volts, "the swing");
-    require_positive(ramp_s, "the ramp length");
-    if (!std::isfinite(time_s))
-        throw Error("the charge of the pi model read at a non-finite time");
+    require_positive(total_f, "the total capacitance");
+    const liberty::Table& delays = table_of(arc, delay_type(output_edge));
+    require_finite_table(delays);
+    const std::vector<double>& loads = load_axis(delays).values;
+    if (loads.size() < 2)
+        throw Error(delays.where + ": " + delays.type + " needs two loads for a drive resistance");
 
-    // the far capacitor charges from the ramp through R, as a lone capacitor behind a source would
-    const double near = ramp_rc_fraction(ramp_s, 0, time_s);
-    const double far = ramp_rc_fraction(ramp_s, pi.r_ohm * pi.c_far_f, time_s);
-    return volts * (pi.c_near_f * near + pi.c_far_f * far);
+    const double load = total_f / units.capacitance_f;
+    std::size_t lower = 0;
+    while (lower + 2 < loads.size() && load >= loads[lower + 1])
+        ++lower;
+    const ArcTiming at_lower = arc_timing(arc, units, output_edge, input_slew_s, loads[lower] * units.capacitance_f);
+    const ArcTiming at_upper = arc_timing(arc, units, output_edge, input_slew_s, loads[lower + 1] * units.capacitance_f);
+    const double slope =
+        (at_upper.delay_s - at_lower.delay_s) / ((loads[lower + 1] - loads[lower]) * units.capacitance_f);
+    const double source_ohm = std::log(2.0) * slope;
+    require_positive(source_ohm, delays.where + ": the drive resistance from " + delays.type);
+    return source_ohm;
 }
 
-double charge_matched_capacitance(const rc::Pi& pi, double ramp_s, double fraction)
+TheveninSource fit_thevenin(double delay_s, double slew_s, double source_ohm, double load_f, spice::Edge output_edge,
+                            const spice::Thresholds& thresholds, double volts)
 {
-    if (!std::isfinite(fraction) || fraction <= 0 || fraction > 1)
-        throw Error("a charge fraction of " + exact(fraction) + " lies outside (0, 1]");
-    return pi_ramp_charge(pi, 1, ramp_s, fraction * ramp_s) / fraction;
+    require_positive(volts, "the swing");
+    require_positive(source_ohm, "the drive resistance");
+    require_positive(load_f, "the load");
+    require_positive(slew_s, "the slew");
+    if (!std::isfinite(delay_s))
+        throw Error("the delay " + exact(delay_s) + " s is not finite");
+
+    // levels of the slew thresholds in the share of the swing covered
+    const bool rise = output_edge == spice::Edge::rise;
+    const double first = progress(output_edge, rise ? thresholds.slew_lower_rise_pct : thresholds.slew_lower_fall_pct);
+    const double second = progress(output_edge, rise ? thresholds.slew_upper_rise_pct : thresholds.slew_upper_fall_pct);
+    const double early = std::min(first, second);
+    const double late = std::max(first, second);
+    const double tau_s = source_ohm * load_f;
+
+    // the span grows with the ramp from the step's R C ln((1 - early) / (1 - late))
+    auto span = [&](double ramp_s) {
+        return ramp_rc_crossing(ramp_s, tau_s, late) - ramp_rc_crossing(ramp_s, tau_s, early);
+    };
+    const double step_span = span(0);
+    if (slew_s < step_span)
+        throw Error("a slew of " + exact(slew_s) + " s at " + exact(load_f) + " F is faster than a step behind "
+                    + exact(source_ohm) + " ohm gives (" + exact(step_span) + " s)");
+
+    // the smoothed ramp spans the thresholds in at least the bare ramp's time
+    double low = 0;
+    double high = slew_s / (late - early);
+    for (int step = 0; step < 200 && high - low > 1e-15 * high; ++step) {
+        const double middle = (low + high) / 2;
+        (span(middle) < slew_s ? low : high) = middle;
+    }
+    const double ramp_s = (low + high) / 2;
+
+    const double output_time = ramp_rc_crossing(ramp_s, tau_s, threshold_fraction(output_edge, thresholds));
+    return {rc::LinearDriver{volts, ramp_s, source_ohm}, delay_s - output_time};
+}
+
+double pi_charge(const rc::Pi& pi, const rc::LinearDriver& driver, double time_s)
+{
+    require_finite_pi(pi);
+    if (!std::isfinite(time_s))
+        throw Error("the charge of the pi model read at a non-finite time");
+    if (time_s <= 0)
+        return 0;
+    try {
+        const rc::Response response = rc::pi_response(pi, 0, driver, {0.0, time_s});
+        return pi.c_near_f * response.near.back() + pi.c_far_f * response.far.back();
+    } catch (const rc::Error& error) {
+        throw Error(error.what());
+    }
 }
 
 CeffResult effective_capacitance(const liberty::Timing& arc, const TableUnits& units, spice::Edge output_edge,
                                  double input_slew_s, const rc::Pi& pi, const liberty::Thresholds& header,
-                                 int max_iterations)
+                                 double source_ohm, int max_iterations)
 {
     require_finite_pi(pi);
     require_positive(input_slew_s, "the input slew");
+    require_positive(source_ohm, "the drive resistance");
     if (max_iterations < 1)
         throw Error("Ceff needs at least one iteration, not " + std::to_string(max_iterations));
     const spice::Thresholds thresholds = measurement_thresholds(header);
-    const double fraction = threshold_fraction(output_edge, thresholds);
     require_finite_table(table_of(arc, delay_type(output_edge)));
     require_finite_table(table_of(arc, slew_type(output_edge)));
+    const bool rise = output_edge == spice::Edge::rise;
+    const double slew_span = std::abs(rise ? thresholds.slew_upper_rise_pct - thresholds.slew_lower_rise_pct
+                                           : thresholds.slew_upper_fall_pct - thresholds.slew_lower_fall_pct)
+                             / 100;
 
-    // charge up to the output threshold, the one-equation form of "Performance computation for
-    // precharacterized CMOS gates with RC loads", as a fixed point from the total capacitance
+    // a unit swing, since both charges scale with it
     double ceff = pi.c_near_f + pi.c_far_f;
     for (int iteration = 1; iteration <= max_iterations; ++iteration) {
         const ArcTiming at_ceff = arc_timing(arc, units, output_edge, input_slew_s, ceff);
-        const double ramp_s = spice::ramp_length(at_ceff.slew_s, output_edge, thresholds);
-        const double next = charge_matched_capacitance(pi, ramp_s, fraction);
+        const double measured_slew = at_ceff.slew_s * thresholds.slew_derate;
+        const TheveninSource source =
+            fit_thevenin(at_ceff.delay_s, measured_slew, source_ohm, ceff, output_edge, thresholds, 1);
+        const double window = std::min(measured_slew / slew_span, 1.4 * source.driver.ramp_seconds);
+        const double covered = ramp_rc_fraction(source.driver.ramp_seconds, source_ohm * ceff, window);
+        require_positive(covered, "the share of the swing that Ceff reaches in its window");
+        const double next = pi_charge(pi, source.driver, window) / covered;
         require_positive(next, "Ceff");
 
         if (std::abs(next - ceff) < 1e-3 * ceff) {
@@ -246,66 +311,13 @@ CeffResult effective_capacitance(const liberty::Timing& arc, const TableUnits& u
                 + std::to_string(max_iterations) + " iterations, last at " + exact(ceff) + " F");
 }
 
-TheveninSource thevenin_source(const liberty::Timing& arc, const TableUnits& units, spice::Edge output_edge,
-                               double input_slew_s, const CeffResult& ceff, const liberty::Thresholds& header,
-                               double volts)
+TheveninSource thevenin_source(const CeffResult& ceff, double source_ohm, spice::Edge output_edge,
+                               const liberty::Thresholds& header, double volts)
 {
-    require_positive(volts, "the swing");
     require_positive(ceff.ceff_f, "Ceff");
     const spice::Thresholds thresholds = measurement_thresholds(header);
-    require_finite_table(table_of(arc, delay_type(output_edge)));
-    require_finite_table(table_of(arc, slew_type(output_edge)));
-    const ArcTiming at_ceff = arc_timing(arc, units, output_edge, input_slew_s, ceff.ceff_f);
-
-    // levels of the slew thresholds in the share of the swing covered
-    const bool rise = output_edge == spice::Edge::rise;
-    const double first = progress(output_edge, rise ? thresholds.slew_lower_rise_pct : thresholds.slew_lower_fall_pct);
-    const double second = progress(output_edge, rise ? thresholds.slew_upper_rise_pct : thresholds.slew_upper_fall_pct);
-    const double early = std::min(first, second);
-    const double late = std::max(first, second);
-
-    // resistance from the slew's slope over the load interval that holds Ceff. The delay's slope over
-    // ln 2 is not used, because a ramp's delay grows by about R per unit load rather than R ln 2, and at
-    // small loads of the own library it gave an R Ceff ln 4 above the table's slew
-    const liberty::Table& slews = table_of(arc, slew_type(output_edge));
-    const std::vector<double>& loads = load_axis(slews).values;
-    const double load = ceff.ceff_f / units.capacitance_f;
-    if (loads.size() < 2)
-        throw Error(slews.where + ": " + slews.type + " needs two loads for a drive resistance");
-    std::size_t lower = 0;
-    while (lower + 2 < loads.size() && load >= loads[lower + 1])
-        ++lower;
-    const ArcTiming at_lower = arc_timing(arc, units, output_edge, input_slew_s, loads[lower] * units.capacitance_f);
-    const ArcTiming at_upper =
-        arc_timing(arc, units, output_edge, input_slew_s, loads[lower + 1] * units.capacitance_f);
-    const double slope = (at_upper.slew_s - at_lower.slew_s) * thresholds.slew_derate
-                         / ((loads[lower + 1] - loads[lower]) * units.capacitance_f);
-    const double source_ohm = slope / std::log((1 - early) / (1 - late));
-    require_positive(source_ohm, slews.where + ": the drive resistance from " + slews.type);
-    const double tau_s = source_ohm * ceff.ceff_f;
-
-    // ramp length from the slew, which grows with it from the step's R Ceff ln((1 - early) / (1 - late))
-    const double target_s = at_ceff.slew_s * thresholds.slew_derate;
-    auto span = [&](double ramp_s) {
-        return ramp_rc_crossing(ramp_s, tau_s, late) - ramp_rc_crossing(ramp_s, tau_s, early);
-    };
-    const double step_span = span(0);
-    if (target_s < step_span)
-        throw Error("the table's slew of " + exact(at_ceff.slew_s) + " s at Ceff " + exact(ceff.ceff_f)
-                    + " F is faster than a step behind " + exact(source_ohm) + " ohm gives ("
-                    + exact(step_span / thresholds.slew_derate) + " s)");
-
-    // the smoothed ramp spans the thresholds in at least the bare ramp's time
-    double low = 0;
-    double high = target_s / (late - early);
-    for (int step = 0; step < 200 && high - low > 1e-15 * high; ++step) {
-        const double middle = (low + high) / 2;
-        (span(middle) < target_s ? low : high) = middle;
-    }
-    const double ramp_s = (low + high) / 2;
-
-    const double output_time = ramp_rc_crossing(ramp_s, tau_s, threshold_fraction(output_edge, thresholds));
-    return {rc::LinearDriver{volts, ramp_s, source_ohm}, at_ceff.delay_s - output_time};
+    return fit_thevenin(ceff.delay_s, ceff.slew_s * thresholds.slew_derate, source_ohm, ceff.ceff_f, output_edge,
+                        thresholds, volts);
 }
 
 }

@@ -32,18 +32,34 @@ struct ArcTiming {
 ArcTiming arc_timing(const liberty::Timing& arc, const TableUnits& units, spice::Edge output_edge,
                      double input_slew_s, double load_f);
 
-// charge pushed into the pi model from the start of a saturated ramp from 0 to `volts` of full
-// length `ramp_s`, with the near end held at the ramp, up to `time_s` after the ramp's start
-double pi_ramp_charge(const rc::Pi& pi, double volts, double ramp_s, double time_s);
+// the drive resistance of the Thevenin source: ln 2 times the slope of the delay table over load, on
+// the load interval that holds `total_f` (the last one at or past the grid's last load), as OpenSTA's
+// delay calculator after Dartu, Menezes and Pileggi takes it. A table that does not rise with load
+// throws Error
+double drive_resistance(const liberty::Timing& arc, const TableUnits& units, spice::Edge output_edge,
+                        double input_slew_s, double total_f);
 
-// the capacitance that takes the same charge as the pi model from the start of a ramp of length
-// `ramp_s` to the ramp's crossing of `fraction` of its swing
-double charge_matched_capacitance(const rc::Pi& pi, double ramp_s, double fraction);
+// a ramp from 0 to `volts` behind `source_ohm` that, into a lone capacitor of `load_f`, crosses the
+// output threshold at `delay_s` and spans the slew thresholds in `slew_s` (the measured span, derate
+// applied). The start is taken from the related pin's threshold crossing and can be negative. A span
+// below the step's, R C ln((1 - lower) / (1 - upper)), has no such ramp and throws Error
+struct TheveninSource {
+    rc::LinearDriver driver;
+    double start_s = 0;
+};
+TheveninSource fit_thevenin(double delay_s, double slew_s, double source_ohm, double load_f, spice::Edge output_edge,
+                            const spice::Thresholds& thresholds, double volts);
 
-// Ceff with the delay and slew of the arc read at it. The ramp of the tables' slew at Ceff must put
-// the same charge into the pi model as into Ceff up to its own output-threshold crossing. The iteration
-// starts at the total capacitance and stops once Ceff moves by less than 0.1%; no convergence within
-// `max_iterations`, a non-finite input, or a table read that fails throws Error
+// charge that a ramp behind a resistance (driver.volts, driver.ramp_seconds, driver.source_ohm) has
+// put into the pi model `time_s` after the ramp's start
+double pi_charge(const rc::Pi& pi, const rc::LinearDriver& driver, double time_s);
+
+// Ceff after Dartu, Menezes and Pileggi, "Performance computation for precharacterized CMOS gates with
+// RC loads": the Thevenin source fitted to the tables' delay and slew at Ceff must put the same charge
+// into the pi model as into Ceff over the ramp's time, the table's slew over the span of the slew
+// thresholds, at most 1.4 times the fitted ramp (the window of OpenSTA's form). The iteration starts at
+// the total capacitance and stops once Ceff moves by less than 0.1%; no convergence within
+// `max_iterations`, a non-finite input, a fit or a table read that fails throws Error
 struct CeffResult {
     double ceff_f = 0;
     int iterations = 0;
@@ -52,7 +68,7 @@ struct CeffResult {
 };
 CeffResult effective_capacitance(const liberty::Timing& arc, const TableUnits& units, spice::Edge output_edge,
                                  double input_slew_s, const rc::Pi& pi, const liberty::Thresholds& thresholds,
-                                 int max_iterations = 50);
+                                 double source_ohm, int max_iterations = 50);
 
 // fraction of the swing that a saturated ramp of length `ramp_s` behind a resistance, charging a lone
 // capacitor with time constant `tau_s`, has reached `time_s` after the ramp's start
@@ -61,18 +77,8 @@ double ramp_rc_fraction(double ramp_s, double tau_s, double time_s);
 // the time after the ramp's start at which that fraction reaches `level` (between 0 and 1)
 double ramp_rc_crossing(double ramp_s, double tau_s, double level);
 
-// a ramp behind a resistance that, into a lone capacitor of Ceff, crosses the output threshold at
-// the table's delay and spans the slew thresholds in the table's slew. The resistance is the slope of
-// the slew table over load at Ceff divided by ln((1 - lower) / (1 - upper)) (ln 4 at 20-80%), the growth
-// of an RC step's slew. The ramp's length then follows from the slew and its start from the delay. The
-// start is taken from the related pin's threshold crossing and can be negative. A slew below the step's
-// R Ceff ln 4 has no such ramp and throws Error
-struct TheveninSource {
-    rc::LinearDriver driver;
-    double start_s = 0;
-};
-TheveninSource thevenin_source(const liberty::Timing& arc, const TableUnits& units, spice::Edge output_edge,
-                               double input_slew_s, const CeffResult& ceff, const liberty::Thresholds& thresholds,
-                               double volts);
+// the source fitted at Ceff: fit_thevenin at the tables' delay and slew there
+TheveninSource thevenin_source(const CeffResult& ceff, double source_ohm, spice::Edge output_edge,
+                               const liberty::Thresholds& thresholds, double volts);
 
 }

@@ -26,8 +26,11 @@ WireEndPrediction predict_wire_end(const liberty::Timing& arc, const TableUnits&
     } catch (const rc::Error& error) {
         throw Error(error.what());
     }
-    prediction.ceff = effective_capacitance(arc, units, output_edge, input_slew_s, prediction.pi, header);
-    prediction.source = thevenin_source(arc, units, output_edge, input_slew_s, prediction.ceff, header, volts);
+    prediction.source_ohm =
+        drive_resistance(arc, units, output_edge, input_slew_s, prediction.pi.c_near_f + prediction.pi.c_far_f);
+    prediction.ceff =
+        effective_capacitance(arc, units, output_edge, input_slew_s, prediction.pi, header, prediction.source_ohm);
+    prediction.source = thevenin_source(prediction.ceff, prediction.source_ohm, output_edge, header, volts);
 
     // the ladder's response is a rise; a fall is read on it through mirrored thresholds
     const spice::Thresholds measured = measurement_thresholds(header);

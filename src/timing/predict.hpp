@@ -11,6 +11,7 @@ namespace bnc::timing {
 // threshold crossing
 struct WireEndPrediction {
     rc::Pi pi;
+    double source_ohm = 0;
     CeffResult ceff;
     TheveninSource source;
     // the far end's threshold crossing and its slew between the slew thresholds, derated
@@ -20,8 +21,8 @@ struct WireEndPrediction {
     double wire_delay_s = 0;
 };
 
-// the pi model of the ladder's moments sets Ceff, the Thevenin source fitted at Ceff drives the whole
-// ladder, and the far end is read at the header's thresholds. A falling output is the mirror of a
+// the pi model of the ladder's moments sets Ceff with the drive resistance at the total capacitance,
+// the Thevenin source fitted at Ceff drives the whole ladder, and the far end is read at the header's thresholds. A falling output is the mirror of a
 // rising one, since the ladder is linear. Every failure of the parts throws Error
 WireEndPrediction predict_wire_end(const liberty::Timing& arc, const TableUnits& units, spice::Edge output_edge,
                                    double input_slew_s, const rc::Ladder& ladder,
