@@ -419,6 +419,7 @@ int main(int argc, char** argv)
     std::vector<std::string> net_only;
     std::string net_values;
     std::string net_cache;
+    std::vector<std::string> net_left_out;
     app::ClassBound own_bound;
     app::ClassBound kit_bound;
     net->add_option("--points", net_points, "files of withheld points")->capture_default_str();
@@ -436,6 +437,8 @@ int main(int argc, char** argv)
                                         "process under build/net, removed after a run without failures)");
     net->add_option("--cache", net_cache, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
                                           "else the user's cache folder)");
+    net->add_option("--leave-out", net_left_out, "CLASS:CELL/RELATED/OUTPUT/CORNER whose predictions miss the class "
+                                                "bound, left out of the class's figures and listed with its own");
     net->add_option("--only", net_only, "run only these points (a worker's share)")->delimiter(',');
     net->add_option("--values", net_values, "write the reference timings of --only to this file (a worker's output)");
     net->add_option("--run-folder", run_folder, "run folder of this process's libngspice");
@@ -781,8 +784,14 @@ int main(int argc, char** argv)
                 std::filesystem::remove_all(work);
             app::attach_references(outcomes, timings);
 
-            const auto own = app::class_figures(outcomes, app::PredictionClass::own, own_bound);
-            const auto shipped = app::class_figures(outcomes, app::PredictionClass::kit, kit_bound);
+            std::vector<app::LeftOut> left_out;
+            for (const auto& text : net_left_out)
+                left_out.push_back(app::parse_left_out(text));
+            const auto own = app::class_figures(app::judged(outcomes, app::PredictionClass::own, left_out),
+                                                app::PredictionClass::own, own_bound);
+            const auto shipped = app::class_figures(app::judged(outcomes, app::PredictionClass::kit, left_out),
+                                                    app::PredictionClass::kit, kit_bound);
+            const auto missed = app::left_out_figures(outcomes, left_out, net_corners, own_bound, kit_bound);
             std::cout << "own_worst_ratio = " << figure(own.worst_ratio) << "\n";
             std::cout << "kit_worst_ratio = " << figure(shipped.worst_ratio) << "\n";
             std::cout << "kit_median_error_pct = " << figure(shipped.median_pct) << "\n";
@@ -797,7 +806,13 @@ int main(int argc, char** argv)
                 std::cout << name << "_median_slew_error_pct = " << figure(figures.median_slew_pct) << "\n";
             }
             std::cout << "points = " << outcomes.size() << "\n";
+            std::cout << "own_points = " << own.points << "\n";
+            std::cout << "kit_points = " << shipped.points << "\n";
             std::cout << "seconds = " << figure(seconds) << "\n";
+            for (const auto& group : missed)
+                std::cerr << "net: left out of the " << app::class_word(group.group.which) << " class: " << group.group.key
+                          << ", worst ratio " << figure(group.figures.worst_ratio) << " at " << group.figures.worst_where
+                          << "\n";
             std::cerr << "net: own class worst at " << own.worst_where << ", kit class worst at " << shipped.worst_where
                       << "\n";
 
@@ -809,7 +824,7 @@ int main(int argc, char** argv)
                                         : std::filesystem::path(net_report_file);
             if (report_path.has_parent_path())
                 std::filesystem::create_directories(report_path.parent_path());
-            write_file(report_path.string(), app::net_report(outcomes, own_bound, kit_bound, command_line(argc, argv)));
+            write_file(report_path.string(), app::net_report(outcomes, own_bound, kit_bound, left_out, missed, command_line(argc, argv)));
             return finish_output();
         }
 

@@ -317,35 +317,47 @@ void attach_references(std::vector<NetPointOutcome>& outcomes, const std::vector
 }
 
 std::string net_report(const std::vector<NetPointOutcome>& outcomes, const ClassBound& own, const ClassBound& kit,
+                       const std::vector<LeftOut>& left_out, const std::vector<LeftOutFigures>& missed,
                        const std::string& command_line)
 {
     std::ostringstream out;
     out << "# Wire-end predictions against the reference runs (`" << command_line << "`)\n\n";
-    out << "Each withheld point of `tests/cases/nets_withheld.toml` is run in libngspice with the kit's netlist of the "
-           "driver cell driving the net's ladder and the receiver pin's capacitance, at both output edges. The same "
-           "ladder is predicted from the project's own Liberty (own class) and from the kit's shipped Liberty (kit "
-           "class): Ceff against the pi model, a Thevenin source fitted at Ceff, and the exact response of the ladder. "
-           "Delays run from the related pin's 50% crossing to the wire end's, slews are 20-80%. An error is "
-           "(prediction - ngspice) / ngspice. The own class is bound by max("
+    out << "Each withheld point is run in libngspice with the kit's netlist of the driver cell driving the net's "
+           "ladder and the receiver pin's capacitance, at both output edges. The same ladder is predicted from the "
+           "project's own Liberty (own class) and from the kit's shipped Liberty (kit class): Ceff against the pi "
+           "model, a Thevenin source fitted at Ceff, and the exact response of the ladder. Delays run from the "
+           "related pin's 50% crossing to the wire end's, slews are 20-80%. An error is (prediction - ngspice) / "
+           "ngspice. The own class is bound by max("
         << exact(own.pct) << "%, " << exact(own.ps) << " ps) and the kit class by max(" << exact(kit.pct) << "%, "
         << exact(kit.ps) << " ps); a ratio is the error over its bound.\n\n";
 
     out << "| arc and corner | class | points | worst ratio | where | worst delay % | worst delay ps | worst slew % "
            "| worst slew ps | median delay % | median slew % | median % |\n";
     out << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-    auto groups = by_group(outcomes);
-    groups.push_back({"all", outcomes});
-    for (const auto& [label, members] : groups)
-        for (const auto which : {PredictionClass::own, PredictionClass::kit}) {
-            const bool is_own = which == PredictionClass::own;
-            const auto figures = class_figures(members, which, is_own ? own : kit);
-            out << "| " << label << " | " << (is_own ? "own" : "kit") << " | " << figures.points << " | "
-                << fixed(figures.worst_ratio, 3) << " | " << figures.worst_where << " | "
-                << fixed(figures.worst_delay_pct, 2) << " | " << fixed(figures.worst_delay_ps, 1) << " | "
-                << fixed(figures.worst_slew_pct, 2) << " | " << fixed(figures.worst_slew_ps, 1) << " | "
-                << fixed(figures.median_delay_pct, 2) << " | " << fixed(figures.median_slew_pct, 2) << " | "
-                << fixed(figures.median_pct, 2) << " |\n";
-        }
+    const auto row = [&](const std::string& label, const std::string& which, const ClassFigures& figures) {
+        out << "| " << label << " | " << which << " | " << figures.points << " | " << fixed(figures.worst_ratio, 3)
+            << " | " << figures.worst_where << " | " << fixed(figures.worst_delay_pct, 2) << " | "
+            << fixed(figures.worst_delay_ps, 1) << " | " << fixed(figures.worst_slew_pct, 2) << " | "
+            << fixed(figures.worst_slew_ps, 1) << " | " << fixed(figures.median_delay_pct, 2) << " | "
+            << fixed(figures.median_slew_pct, 2) << " | " << fixed(figures.median_pct, 2) << " |\n";
+    };
+    for (const auto which : {PredictionClass::own, PredictionClass::kit}) {
+        const ClassBound& bound = which == PredictionClass::own ? own : kit;
+        const auto kept = judged(outcomes, which, left_out);
+        for (const auto& [label, members] : by_group(kept))
+            row(label, class_word(which), class_figures(members, which, bound));
+        row("all judged", class_word(which), class_figures(kept, which, bound));
+    }
+
+    if (!missed.empty()) {
+        out << "\nLeft out of their class, because their predictions miss the class bound; each stands in "
+               "`signoff/pending` with its error:\n\n";
+        out << "| cell/related/output/corner | class | points | worst ratio | where | worst delay % | worst delay ps "
+               "| worst slew % | worst slew ps | median delay % | median slew % | median % |\n";
+        out << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+        for (const auto& group : missed)
+            row(group.group.key, class_word(group.group.which), group.figures);
+    }
 
     double seconds = 0;
     int run = 0;

@@ -66,9 +66,11 @@ std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& progra
 // the reference timing of each outcome, by point and edge; an outcome without one throws
 void attach_references(std::vector<NetPointOutcome>& outcomes, const std::vector<ReferenceTiming>& timings);
 
-// Markdown of both classes' figures per arc group and corner and of every point, with the command
+// Markdown of both classes' figures per arc group and corner, of the groups left out of a class, and of
+// every point, with the command
 // that made it in its first line
 std::string net_report(const std::vector<NetPointOutcome>& outcomes, const ClassBound& own, const ClassBound& kit,
+                       const std::vector<LeftOut>& left_out, const std::vector<LeftOutFigures>& missed,
                        const std::string& command_line);
 
 }

@@ -112,4 +112,83 @@ ClassFigures class_figures(const std::vector<NetPointOutcome>& outcomes, Predict
     return figures;
 }
 
+std::string class_word(PredictionClass which) { return which == PredictionClass::own ? "own" : "kit"; }
+
+std::string left_out_key(const NetPointOutcome& outcome)
+{
+    return outcome.cell + "/" + outcome.related_pin + "/" + outcome.output + "/" + outcome.corner;
 }
+
+LeftOut parse_left_out(const std::string& text)
+{
+    const auto colon = text.find(':');
+    if (colon == std::string::npos)
+        throw std::runtime_error("the left-out group '" + text + "' names no class (own: or kit:)");
+    LeftOut group;
+    const std::string which = text.substr(0, colon);
+    if (which == "own")
+        group.which = PredictionClass::own;
+    else if (which == "kit")
+        group.which = PredictionClass::kit;
+    else
+        throw std::runtime_error("the left-out group '" + text + "' names the class '" + which
+                                 + "', which is neither own nor kit");
+    group.key = text.substr(colon + 1);
+    int parts = 1;
+    bool empty_part = group.key.empty() || group.key.front() == '/' || group.key.back() == '/';
+    for (std::size_t at = 0; at < group.key.size(); ++at)
+        if (group.key[at] == '/') {
+            ++parts;
+            empty_part = empty_part || (at + 1 < group.key.size() && group.key[at + 1] == '/');
+        }
+    if (parts != 4 || empty_part)
+        throw std::runtime_error("the left-out group '" + text + "' is not CLASS:CELL/RELATED/OUTPUT/CORNER");
+    return group;
+}
+
+std::vector<NetPointOutcome> judged(const std::vector<NetPointOutcome>& outcomes, PredictionClass which,
+                                    const std::vector<LeftOut>& left_out)
+{
+    std::vector<NetPointOutcome> kept;
+    for (const auto& outcome : outcomes) {
+        const bool out = std::any_of(left_out.begin(), left_out.end(), [&](const LeftOut& group) {
+            return group.which == which && group.key == left_out_key(outcome);
+        });
+        if (!out)
+            kept.push_back(outcome);
+    }
+    return kept;
+}
+
+std::vector<LeftOutFigures> left_out_figures(const std::vector<NetPointOutcome>& outcomes,
+                                             const std::vector<LeftOut>& left_out,
+                                             const std::vector<std::string>& corners, const ClassBound& own,
+                                             const ClassBound& kit)
+{
+    std::vector<LeftOutFigures> figures;
+    for (const auto& group : left_out) {
+        std::vector<NetPointOutcome> members;
+        for (const auto& outcome : outcomes)
+            if (left_out_key(outcome) == group.key)
+                members.push_back(outcome);
+        const std::string corner = group.key.substr(group.key.rfind('/') + 1);
+        const bool corner_run = std::find(corners.begin(), corners.end(), corner) != corners.end();
+        if (members.empty()) {
+            if (corner_run)
+                throw std::runtime_error("the left-out group " + class_word(group.which) + ":" + group.key
+                                         + " holds no point, although its corner was run");
+            continue;
+        }
+        const ClassFigures found =
+            class_figures(members, group.which, group.which == PredictionClass::own ? own : kit);
+        if (found.worst_ratio <= 1)
+            throw std::runtime_error("the left-out group " + class_word(group.which) + ":" + group.key
+                                     + " meets its bound (worst ratio " + exact(found.worst_ratio)
+                                     + "), so it goes back into its class and out of the pending list");
+        figures.push_back({group, found});
+    }
+    return figures;
+}
+
+}
+

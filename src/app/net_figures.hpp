@@ -77,4 +77,31 @@ std::vector<std::pair<std::string, std::vector<NetPointOutcome>>> by_group(
 
 std::string edge_word(spice::Edge edge);
 
+// a cell, arc and corner left out of one class because its predictions miss the class bound, given as
+// "own:CELL/RELATED/OUTPUT/CORNER" or "kit:..."
+struct LeftOut {
+    PredictionClass which = PredictionClass::own;
+    std::string key;   // CELL/RELATED/OUTPUT/CORNER
+};
+// a text without a class, with another class or without four parts throws
+LeftOut parse_left_out(const std::string& text);
+std::string left_out_key(const NetPointOutcome& outcome);
+std::string class_word(PredictionClass which);
+
+// the outcomes that a class is judged on: those of every group that is not left out of it
+std::vector<NetPointOutcome> judged(const std::vector<NetPointOutcome>& outcomes, PredictionClass which,
+                                    const std::vector<LeftOut>& left_out);
+
+// every group left out of a class, with its figures, where its corner was run. A group that is left out
+// but meets its class bound, and one whose corner was run but holds no point, throws: the first must go
+// back into its class, and the second names no group of the points
+struct LeftOutFigures {
+    LeftOut group;
+    ClassFigures figures;
+};
+std::vector<LeftOutFigures> left_out_figures(const std::vector<NetPointOutcome>& outcomes,
+                                             const std::vector<LeftOut>& left_out,
+                                             const std::vector<std::string>& corners, const ClassBound& own,
+                                             const ClassBound& kit);
+
 }

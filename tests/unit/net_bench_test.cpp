@@ -143,3 +143,56 @@ TEST(NetFigures, GroupsInOrderOfAppearance)
     EXPECT_EQ(groups[0].second.size(), 2u);
     EXPECT_EQ(groups[1].first, "sg13g2_dlhq_1 GATE to Q at typ_1p20V_25C");
 }
+
+TEST(NetLeftOut, ParsesClassAndGroup)
+{
+    const auto group = app::parse_left_out("kit:sg13g2_dfrbp_1/CLK/Q/slow_1p08V_125C");
+    EXPECT_EQ(group.which, app::PredictionClass::kit);
+    EXPECT_EQ(group.key, "sg13g2_dfrbp_1/CLK/Q/slow_1p08V_125C");
+    EXPECT_EQ(app::parse_left_out("own:a/b/c/d").which, app::PredictionClass::own);
+    for (const auto* bad : {"sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25C", "both:a/b/c/d", "own:a/b/c", "own:a/b/c/d/e",
+                            "own:a//c/d", "own:/b/c/d", "own:a/b/c/", "own:"})
+        EXPECT_THROW(app::parse_left_out(bad), std::runtime_error) << bad;
+}
+
+TEST(NetLeftOut, JudgedLeavesOutOnlyItsClassAndGroup)
+{
+    auto latch = outcome("w02", 200, 260, 200);
+    latch.cell = "sg13g2_dlhq_1";
+    latch.related_pin = "GATE";
+    const std::vector<app::NetPointOutcome> list = {outcome("w01", 200, 200, 200), latch};
+    const std::vector<app::LeftOut> left_out = {app::parse_left_out("own:sg13g2_dlhq_1/GATE/Q/typ_1p20V_25C")};
+
+    const auto own = app::judged(list, app::PredictionClass::own, left_out);
+    ASSERT_EQ(own.size(), 1u);
+    EXPECT_EQ(own[0].point, "w01");
+    EXPECT_EQ(app::judged(list, app::PredictionClass::kit, left_out).size(), 2u);
+
+    // the left-out point would have been the worst in either order
+    for (const auto& order : {list, std::vector<app::NetPointOutcome>{list[1], list[0]}}) {
+        EXPECT_LT(app::class_figures(app::judged(order, app::PredictionClass::own, left_out), app::PredictionClass::own,
+                                     own_bound)
+                      .worst_ratio,
+                  1);
+        EXPECT_GT(app::class_figures(order, app::PredictionClass::own, own_bound).worst_ratio, 1);
+    }
+}
+
+TEST(NetLeftOut, GroupThatMeetsItsBoundOrHoldsNoPointFails)
+{
+    // 10.4 ps over 200 ps is just past 5%, 9.6 ps just inside
+    const std::vector<app::NetPointOutcome> missing = {outcome("w01", 200, 210.4, 200)};
+    const std::vector<app::NetPointOutcome> meeting = {outcome("w01", 200, 209.6, 200)};
+    const std::vector<app::LeftOut> left_out = {app::parse_left_out("own:sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25C")};
+    const std::vector<std::string> corners = {"typ_1p20V_25C"};
+
+    const auto figures = app::left_out_figures(missing, left_out, corners, own_bound, kit_bound);
+    ASSERT_EQ(figures.size(), 1u);
+    EXPECT_NEAR(figures[0].figures.worst_ratio, 10.4 / 10, 1e-9);
+    EXPECT_THROW(app::left_out_figures(meeting, left_out, corners, own_bound, kit_bound), std::runtime_error);
+
+    // a group of another corner is skipped where that corner was not run, and fails where it was
+    const std::vector<app::LeftOut> slow = {app::parse_left_out("own:sg13g2_dfrbp_1/CLK/Q/slow_1p08V_125C")};
+    EXPECT_TRUE(app::left_out_figures(missing, slow, corners, own_bound, kit_bound).empty());
+    EXPECT_THROW(app::left_out_figures(missing, slow, {"slow_1p08V_125C"}, own_bound, kit_bound), std::runtime_error);
+}

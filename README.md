@@ -1,6 +1,6 @@
 # BlockNetCap
 
-BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments in the kit's layered dielectric stack, checked against a finite-difference reference on the same cross-section, per-length resistance and capacitance tables of every metal, 3D cross-over capacitance, closed-form formulas measured and fitted against the solver, a libngspice session that plays the tables back, reference runs of the cells' transistor-level netlists, and the project's own driver Liberty of the CI cells characterised on them. RC ladders of the nets with their pi models and exact response, played back in libngspice. Effective capacitance and SPEF follow in later parts (see `signoff/pending` for what is not built yet).
+BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments in the kit's layered dielectric stack, checked against a finite-difference reference on the same cross-section, per-length resistance and capacitance tables of every metal, 3D cross-over capacitance, closed-form formulas measured and fitted against the solver, a libngspice session that plays the tables back, reference runs of the cells' transistor-level netlists, and the project's own driver Liberty of the CI cells characterised on them. RC ladders of the nets with their pi models and exact response, played back in libngspice. Effective capacitance against the driver tables, a Thevenin source fitted at it into the whole ladder, and the wire-end predictions of the own and the kit class held against libngspice runs of each driver cell driving the ladder. SPEF follows in a later part (see `signoff/pending` for what is not built yet).
 
 ```
 make run     # installs missing Debian packages (as root), builds, writes the per-length tables of every metal to tables/
@@ -50,9 +50,11 @@ The checking build in `build-check/` compiles the unit tests a second time with 
 | `blocknetcap characterise --cells A,B --corner C [--jobs N] --output FILE [--add-loads L,...] [--add-slews S,...]` | the own driver Liberty of the cells at one corner: every delay arc that the kit's Liberty gives their outputs, run by worker processes through the cache on the kit's grid with the added loads (default 0.005 and 0.012 pF), and the capacitance of every input; a line per arc, and a failed cell is left out and fails the command (see `doc/liberty.rst`) |
 | `blocknetcap nets --seed N --count N --output FILE` | the seeded generator of the CI net list, which wrote `tests/cases/nets_ci.toml` |
 | `blocknetcap ladder --nets FILE [--liberty FILE] [--jobs N] [--report FILE]` | each net's ladder and pi model, their closed-form response under the driver's linear model, and their playback in libngspice; prints `playback_delay_error_pct`, `playback_slew_error_pct` and `pi_moment_error_pct` (see `doc/nets.rst`) |
+| `blocknetcap withheld --seed N --count N --liberty FILE --tables DIR [--prefix P] [--fixed-slew-ns S] --output FILE` | the seeded generator of the net bench's points, which wrote `tests/cases/nets_withheld.toml` and `tests/cases/nets_unseen.toml` |
+| `blocknetcap net --own-pct P --own-ps T --kit-pct P --kit-ps T [--corner C]... [--points FILE]... [--leave-out CLASS:CELL/RELATED/OUTPUT/CORNER]... [--jobs N] [--report FILE]` | each withheld point at both output edges: Ceff, the Thevenin source and the wire-end delay and slew from the own Liberty and from the kit's, against libngspice runs of the driver cell driving the ladder through the cache; prints `own_worst_ratio`, `kit_worst_ratio` and `kit_median_error_pct` (see `doc/timing.rst`); wrote `doc/net_report.md` |
 | `blocknetcap sections --seed N --count N --layers A,B [--medium M] [--slanted-every N] --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
 
-Reference results of `kit-tables` and `characterise` are cached by content in `$BLOCKNETCAP_CACHE`, else `${XDG_CACHE_HOME:-$HOME/.cache}/blocknetcap/reference`; the Makefile sets `/var/tmp/blocknetcap-reference-UID`, so the copies that signoff builds for planted faults find the same results, and `make release` starts from an empty cache of its own (see `doc/reference_runs.rst`).
+Reference results of `kit-tables`, `characterise` and `net` are cached by content in `$BLOCKNETCAP_CACHE`, else `${XDG_CACHE_HOME:-$HOME/.cache}/blocknetcap/reference`; the Makefile sets `/var/tmp/blocknetcap-reference-UID`, so the copies that signoff builds for planted faults find the same results, and `make release` starts from an empty cache of its own (see `doc/reference_runs.rst`).
 
 `liberty/blocknetcap_typ_1p20V_25C.lib` is a committed sample of the own Liberty (the CI cells at the typical corner), written by the command in its first comment; signoff's `rebuilt` check holds it to the file that `make liberty` builds. `synth/map.tcl` maps a small design of the project's own (`synth/shift_register.v`) with it in Yosys, flip-flops and latches with the own Liberty and the rest with the kit's, and the ctest `synth_map_own_liberty` runs it.
 
@@ -74,9 +76,10 @@ Every command takes `--kit` (only `ihp-sg13g2` is served), and every command but
 | `src/fdm` | finite-volume Laplace solver on a graded tensor mesh |
 | `src/formula` | closed-form self-capacitance formulas, the coupling forms of parallel lines and of the cross-over, their Levenberg-Marquardt fits |
 | `src/rc` | nets, per-length R and C from the ITF and the tables, RC ladders, admittance moments, pi models and their exact response |
+| `src/timing` | effective capacitance after Dartu, Menezes and Pileggi, the Thevenin source fitted at it, and the wire-end prediction |
 | `src/writers` | SPICE subcircuits of ladders and pi models |
-| `src/spice` | the libngspice session, deck templates, the reference runs of cell arcs with their measurement, time-step study and cache, input capacitance by charge over swing, and the playback of a ladder built from a per-length table |
-| `src/app` | the `blocknetcap` command, its benches (`cap2d`, `stack-bench`, `cap3d`, `fit`) and the cell listing (`cells`) |
+| `src/spice` | the libngspice session, deck templates, the reference runs of cell arcs, bare or driving a wire, with their measurement, time-step study and cache, input capacitance by charge over swing, and the playback of a ladder built from a per-length table |
+| `src/app` | the `blocknetcap` command, its benches (`cap2d`, `stack-bench`, `cap3d`, `fit`, `kit-tables`, `ladder`, `net`) and the cell listing (`cells`) |
 | `decks/` | SPICE deck templates |
 | `liberty/` | the committed sample of the own Liberty |
 | `synth/` | the Yosys mapping of a small design with the own Liberty |
