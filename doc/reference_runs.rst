@@ -62,6 +62,20 @@ when the measured edge begins, and a point whose output has not crossed the far 
 its window, or crosses back over it, fails. The window after the edge is 0.6 ns plus 16 ns/pF of load,
 more than three output time constants at the slow corner's largest load.
 
+A net point runs ``decks/cell_net.sp`` in place of the bare cell's deck. The same cell, fixture, clock
+ramp, side state and time step drive the net's ladder, written as a subcircuit ``wire`` with the ports
+``near`` and ``far``, with the receiver pin's capacitance at its far end and no other load. Delay and slew
+are measured from the related pin's threshold crossing to the wire end's, and the output as well as the
+wire end must start at their rail. The point's load must equal the wire's C plus the receiver's within a
+relative 1e-9, and sizes the window as for a bare load. The window after the edge then grows by 5 R (C/2 +
+C_receiver), five Elmore times of the wire, so that its far end settles after the driving point. The
+deck's name carries a hash of the wire, so that two nets never share a loaded deck, and the rendered deck
+text in the cache key holds the whole ladder. On sg13g2_dfrbp_1 CLK to Q at 0.0966 ns, a wire of 1 mOhm
+in four sections gives the bare cell's delay and slew at the same load within 6e-8, and a net point with
+2 kOhm and 0.1 pF takes 1.10 times the bare cell's run at typ and 1.11 times at slow, almost all of it
+the longer window (``ctest -R NetReference``, at the study's step for the time and at 5 ps for the
+comparisons).
+
 Each worker process holds one libngspice session with its own run folder, the kit's ``.spiceinit``
 beside the deck, ``PDK=ihp-sg13g2`` and one thread. The deck of an arc is loaded once, and every point
 changes the related pin's waveform, the load and the stop time by ``alter`` and runs ``tran``.

@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <limits>
@@ -105,6 +106,9 @@ TEST(TimingPredict, WireDelayByHand)
         const double total = ladder.c_f + ladder.receiver_f;
         const double shielded = std::log(2.0) * prediction.source.driver.source_ohm * (total - prediction.ceff.ceff_f);
         const double hand = elmore + shielded;
+        std::printf("%s: wire delay %.2f ps, Elmore %.2f ps, shielding %.2f ps, ratio %.3f\n",
+                    spice::edge_name(edge).c_str(), prediction.wire_delay_s * 1e12, elmore * 1e12, shielded * 1e12,
+                    prediction.wire_delay_s / hand);
         EXPECT_GT(elmore, 50e-12);
         EXPECT_GT(prediction.wire_delay_s, 0.75 * hand) << spice::edge_name(edge);
         EXPECT_LT(prediction.wire_delay_s, 1.25 * hand) << spice::edge_name(edge);
