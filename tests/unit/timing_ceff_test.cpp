@@ -756,7 +756,7 @@ TEST(TimingCeff, NonFiniteInputFails)
     }
 }
 
-TEST(TimingCeff, LoneCeffReproducesTheTables)
+TEST(TimingThevenin, LoneCeffReproducesTheTables)
 {
     const liberty::Library& library = own_library();
     const timing::TableUnits units = timing::table_units(library);
