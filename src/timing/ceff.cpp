@@ -298,8 +298,15 @@ CeffResult effective_capacitance(const liberty::Timing& arc, const TableUnits& u
         const double window = std::min(measured_slew / slew_span, 1.4 * source.driver.ramp_seconds);
         const double covered = ramp_rc_fraction(source.driver.ramp_seconds, source_ohm * ceff, window);
         require_positive(covered, "the share of the swing that Ceff reaches in its window");
-        const double next = pi_charge(pi, source.driver, window) / covered;
+        double next = pi_charge(pi, source.driver, window) / covered;
         require_positive(next, "Ceff");
+
+        // the two charges take different routes, so a pi model without resistance can come out a few
+        // ulps above its total, which would read past a table's last load
+        const double total = pi.c_near_f + pi.c_far_f;
+        if (next > total * (1 + 1e-9))
+            throw Error("Ceff of " + exact(next) + " F lies above the total capacitance of " + exact(total) + " F");
+        next = std::min(next, total);
 
         if (std::abs(next - ceff) < 1e-3 * ceff) {
             const ArcTiming at_next = arc_timing(arc, units, output_edge, input_slew_s, next);
