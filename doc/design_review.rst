@@ -8,7 +8,9 @@ came from a second reading of the plan and the specification; three further case
 already answered by the plan and are carried by the rows of ``signoff/pending`` for their parts. R17 came
 from a review, on concrete cases, of the characteriser of the own Liberty (side states, fixtures, input
 capacitance and the prepared netlist) before its first library was committed. R18 is the second reading's
-case of the wire resistance at the corner's temperature, settled with the ladders. Each row
+case of the wire resistance at the corner's temperature, settled with the ladders, and R19 its case of the
+kit class's median, settled with the net gate. R20 was found by the first run of the net gate, and R21 by
+the tests of the effective capacitance. Each row
 gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover the
 finding, and that part stands in ``signoff/pending``.
@@ -35,7 +37,10 @@ finding, and that part stands in ``signoff/pending``.
        ``tests/cases/r1_recorded_run.csv`` (0.2616 against 0.2487 ns, 12.9 ps, 5.2%). The own class's
        Liberty is written by ``make liberty`` for the CI cells at both CI corners, and signoff's ``arcs``
        check re-simulates it on the kit's netlist (``doc/liberty.rst``; the figures of each arc are in
-       the closing note of its part). The ``net`` bench with both classes comes with ``plan:bench:net``.
+       the closing note of its part). The ``net`` bench holds both classes on the withheld points
+       (``doc/timing.rst``, ``doc/net_report.md``): the own class within its bound on every group but
+       sg13g2_dfrbp_1 CLK to Q at typ, which is left out with its error (``plan:net:own:...``), and the
+       kit class on every group but sg13g2_dfrbp_1 CLK to Q at slow (``plan:net:kit:...``).
    * - R2
      - Merging every layer below the lowest trace into one series region gives εr 4.79 under Metal1:
        self +3.2% and coupling at 3 µm +7.2% against FD on the full stack. For TopMetal2 nitTop became
@@ -101,7 +106,11 @@ finding, and that part stands in ``signoff/pending``.
        ``PiModel.ZeroResistanceIsLumped``, ``PiModel.NegligibleTimeConstantOnBothSides`` (R at the
        threshold times 1 - 1e-6 and 1 + 1e-6) and ``PiModel.NonFiniteOrNegativeMomentThrows``. Moments
        whose y3 y1/y2^2 lies below 1 - 1e-9 would give a negative near capacitance and throw
-       (``PiModel.NegativeNearCapacitanceThrows``).
+       (``PiModel.NegativeNearCapacitanceThrows``). Ceff stays at or below the total and at or above C_near
+       on every CI net in range (``TimingCeff.AtOrBelowTotalOnCiNets``), a non-finite value in the pi
+       model, the tables or the units fails (``TimingCeff.NonFiniteInputFails``), and the net gate's folds
+       throw on a non-finite prediction or reference (``NetFigures.NonFiniteFailsTheFold``,
+       ``NetBound.RefusesWhatCannotBeJudged``).
    * - R8
      - Read literally, the ITF puts Metal1 1.48 µm above the substrate (28.7 aF/µm²), while the kit's
        Magic rules give 35.0 aF/µm² and its KLayout cross-section puts Metal1 at 1.04 µm.
@@ -205,6 +214,33 @@ finding, and that part stands in ``signoff/pending``.
        27 °C value on Metal2).
      - ``RcTemperature.Metal2At125C`` (0.44 Ohm/µm times 1 + 3500e-6 times 98 gives 0.59092 Ohm/µm),
        ``RcTemperature.JustPastTheRangeFails`` and ``RcTemperature.CommittedCoefficients``.
+   * - R19
+     - Every kit-class prediction 9% slow near 200 ps scores 0.9 of the max(10%, 4 ps) bound and passes,
+       while the class's median error is 9%, past the specification's 5%, and no row shows it.
+     - serious
+     - The kit class's median error is a figure of its own, ``net.kit_median_error_pct``, held to 5% by
+       ``net_kit_median`` beside the worst-case row.
+     - ``NetFigures.MedianCatchesAShiftThatTheWorstBoundHides`` (worst ratio 0.9, median of the delay errors
+       9%); the ``net_kit_median`` row at both corners (``doc/net_report.md``).
+   * - R20
+     - The first Ceff form (charge up to the 50% point under an ideal ramp, drive resistance from the slew
+       table's slope over ln 4) predicted the far-end slew of 3485.3 µm of minimum-width Metal1 10.2% (rise)
+       and 17.8% (fall) too slow behind sg13g2_dfrbp_1 at typ, and 9.9% and 16.3% behind sg13g2_dlhq_1 at
+       slow, with the delays within 2.4%.
+     - serious
+     - Ceff in the three-condition form of Dartu, Menezes and Pileggi as OpenSTA builds it, with the drive
+       resistance at ln 2 times the delay table's slope. The points that showed the miss are not unseen for
+       this choice, so a second set, ``tests/cases/nets_unseen.toml``, was drawn and committed before the
+       new form ran on it, and both sets gate.
+     - The ``net`` bench on both sets (``doc/timing.rst``, ``doc/net_report.md``). The rising far-end slew of
+       the long net stays 5.76% too fast behind sg13g2_dfrbp_1 at typ, and that group is left out of the own
+       class (``plan:net:own:sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25C``).
+   * - R21
+     - A pi model without resistance at exactly the table's last load, 0.3 pF: the charge-matched Ceff came
+       out at 0.3000000000000001 pF and its table read failed as outside the grid.
+     - minor
+     - A charge-matched value up to 1e-9 above the total is the total, and one further above it fails.
+     - ``TimingCeff.TotalAtTheLastLoadPasses``.
    * - T1
      - sg13g2_dfrbp_1 Q into a second dfrbp_1's D pin, clock slew 0.0966 ns, slow corner, 1 µm wire:
        OpenSTA with the kit's Liberty gives 0.3198 ns and ngspice 0.2894 ns, +10.5%, because the kit's
@@ -236,14 +272,21 @@ finding, and that part stands in ``signoff/pending``.
        corner whose kit-class prediction misses is left out of the class and listed by name.
      - The ``kit_tables`` bench and ``doc/kit_tables_report.md`` over every grid point: the
        largest delay offset is +8.4% at typ and +8.8% at slow (sg13g2_dfrbp_1, fall, 0.0966 ns, 0.001 pF). The
-       kit class itself comes with ``plan:bench:net``.
+       ``net`` bench's kit class and its report, ``doc/net_report.md``. sg13g2_dfrbp_1 CLK to Q at slow misses
+       the kit bound by its rise slew at a 3.6 fF load, read between the shipped table's first two loads, and
+       is left out of the class with ``--leave-out`` and listed in ``signoff/pending`` with its error
+       (``NetLeftOut.JudgedLeavesOutOnlyItsClassAndGroup``,
+       ``NetLeftOut.GroupThatMeetsItsBoundOrHoldsNoPointFails``).
    * - T4
      - With the ``net`` rows held at 1 as a fraction of the class bound, the 5%, 2 ps, 10% and 4 ps bounds
        would live in bench code, where a patch could change them past every check.
      - moderate
      - The class bounds are ``[vars]`` of the locked limits file, passed to the bench as arguments.
-     - The lock (``net_own_pct``, ``net_own_ps``, ``net_kit_pct``, ``net_kit_ps``); the bench test that a
-       bound just past the error fails comes with ``plan:bench:net``.
+     - The lock (``net_own_pct``, ``net_own_ps``, ``net_kit_pct``, ``net_kit_ps``), passed by the ``net``
+       bench's command in ``signoff/blocknetcap.toml`` as ``$net_own_pct`` and so on, which take no default
+       in the bench. ``NetFigures.BoundJustBelowTheWorstFails`` shows a bound just below the worst error
+       failing and one just above it passing; ``NetBound.PercentAboveTheFloor`` and
+       ``NetBound.FloorBelowFortyPicoseconds`` hold each side of max(pct, ps).
    * - T5
      - ``mos_tt`` and ``mos_ss`` are sections of one model file and the transistor code is an OSDI library
        loaded by ``.spiceinit``, so a cache key over model files alone lets a slow point reuse a typical

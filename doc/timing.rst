@@ -118,6 +118,7 @@ Hand check
 Ceff, with a hand estimate: the ladder's Elmore time R (C/2 + C_receiver), by which the far end lags the
 driving point, plus ln 2 Rd (C_total - Ceff), by which the driving point with the whole ladder lags a lone
 Ceff. The prediction must lie within 25% of the estimate on both edges, which a factor of 2 in either part
-breaks. ``TimingPredict.NoWireResistanceGivesTheTables`` holds the prediction to the table's delay and
+breaks. The test prints 66.07 ps against an Elmore time of 63.10 ps and a shielding term of 14.15 ps on the
+rise (0.855 of the estimate) and 64.54 ps against 63.10 and 15.29 ps on the fall (0.823). ``TimingPredict.NoWireResistanceGivesTheTables`` holds the prediction to the table's delay and
 slew at the total capacitance within 0.1% when the wire has no resistance, on both cells and both
 edges.
