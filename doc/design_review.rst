@@ -230,8 +230,9 @@ finding, and that part stands in ``signoff/pending``.
      - serious
      - Ceff in the three-condition form of Dartu, Menezes and Pileggi as OpenSTA builds it, with the drive
        resistance at ln 2 times the delay table's slope. The points that showed the miss are not unseen for
-       this choice, so a second set, ``tests/cases/nets_unseen.toml``, was drawn and committed before the
-       new form ran on it, and both sets gate.
+       this choice, so a second set, ``tests/cases/nets_withheld_second.toml``, was drawn and committed before the
+       new form ran on it, and both sets gate. Its fixed points are the same long wires at another slew, so
+       no long wire is unseen for the choice.
      - The ``net`` bench on both sets (``doc/timing.rst``, ``doc/net_report.md``). The rising far-end slew of
        the long net stays 5.76% too fast behind sg13g2_dfrbp_1 at typ, and that group is left out of the own
        class (``plan:net:own:sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25C``).

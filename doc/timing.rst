@@ -43,8 +43,20 @@ table's slope over ln 4. On ``tests/cases/nets_withheld.toml`` it predicted the 
 the far-end slew of point17 (3485.3 µm of minimum-width Metal1, 2.38 kOhm, 0.28 pF) 10.2% (rise) and
 17.8% (fall) too slow, and point18 9.9% and 16.3% (``blocknetcap net`` at each corner, own class). The
 three-condition form replaced it. That choice was made with these points in view, so they are not unseen
-for it, and ``tests/cases/nets_unseen.toml`` was drawn afterwards and committed before the new form ran
-on it. Rd's factor of ln 2 is OpenSTA's and was not fitted.
+for it. ``tests/cases/nets_withheld_second.toml`` was drawn afterwards and committed before the new form ran
+on it. Its 16 drawn points are new, but its two fixed points are the same wires as point17 and point18 at
+another input slew, so no wire whose Elmore time is a large share of its delay has been tried that the
+choice was not made on. Rd's factor of ln 2 is OpenSTA's and was not fitted.
+
+Rd is not the resistance of a linear driver. On a made-up arc whose tables are exactly the response of a
+100 ps ramp behind 3000 Ohm, ln 2 times the delay slope gives 1440 Ohm, and the far end of point17's wire
+comes out 4.2% early (956.5 against 998.1 ps) and 21% fast in slew (1172.6 against 1488.4 ps), while the same
+chain given 3000 Ohm is within 0.1% (``TimingPredict.LinearDriverBias``). A resistance
+consistent with a linear driver lies between the delay slope and the slope over ln 2, and on the CI
+cells' tables it leaves no solvable fit, because their slew at Ceff is faster than a step behind it.
+The tables hold no information on the driver's tail below the slew thresholds, where the far end of a
+resistive wire takes its last 20%, so a single drive resistance is a compromise. The rising wire-end slew
+of the long Metal1 wires is 4.4% to 5.8% too fast with it, and the falling one within 1.3%.
 
 Two classes
 -----------
@@ -101,14 +113,91 @@ throughout.
    * - ``tests/cases/nets_withheld.toml``
      - ``blocknetcap withheld --seed 13 --count 4 ...``
      - 18, fixed points at an input slew of 0.135 ns
-   * - ``tests/cases/nets_unseen.toml``
-     - ``blocknetcap withheld --seed 14 --count 4 --prefix unseen --fixed-slew-ns 0.5 ...``
-     - 18, drawn after the Ceff form was chosen
+   * - ``tests/cases/nets_withheld_second.toml``
+     - ``blocknetcap withheld --seed 14 --count 4 --prefix second --fixed-slew-ns 0.5 ...``
+     - 18, drawn after the Ceff form was chosen, fixed points at 0.5 ns
 
 Results
 -------
 
-FIGURES
+``doc/net_report.md`` lists every point at both edges with both predictions, the reference and the
+errors, written by the command in its first line over both point sets at both corners, with an empty
+cache so that every reference run was made in it (72 runs on 6 workers in 107.6 s, 5.7 s per run on
+average). Counts are of point edges, a point at one output edge.
+
+.. list-table:: Judged figures (``doc/net_report.md``)
+   :header-rows: 1
+
+   * - Class
+     - Cell, arc and corner
+     - Point edges
+     - Worst ratio
+     - Worst delay error
+     - Worst slew error
+     - Median error
+   * - own
+     - sg13g2_dlhq_1 GATE to Q at typ
+     - 16
+     - 0.400
+     - 0.96%
+     - 2.00% (point08 rise)
+     - 0.40%
+   * - own
+     - sg13g2_dfrbp_1 CLK to Q at slow
+     - 16
+     - 0.241
+     - 1.21% (7.5 ps)
+     - 1.15%
+     - 0.19%
+   * - own
+     - sg13g2_dlhq_1 GATE to Q at slow
+     - 20
+     - 0.882
+     - 0.67%
+     - 4.41% (86.8 ps, point18 rise)
+     - 0.22%
+   * - kit
+     - sg13g2_dfrbp_1 CLK to Q at typ
+     - 20
+     - 0.959
+     - 4.12%
+     - 11.02% (3.9 ps, second02 rise)
+     - 1.20%
+   * - kit
+     - sg13g2_dlhq_1 GATE to Q at typ
+     - 16
+     - 0.741
+     - 4.97%
+     - 8.26%
+     - 1.64%
+   * - kit
+     - sg13g2_dlhq_1 GATE to Q at slow
+     - 20
+     - 0.621
+     - 4.83%
+     - 6.21%
+     - 1.81%
+
+Over the judged point edges the own class's worst ratio is 0.882 and its median error 0.24%, and the kit
+class's worst ratio is 0.959 and its median error 1.50%, against the gate's 1, 1 and 5%. The kit class's
+errors in delay are mostly the shipped tables' own offset: its median delay error is 1.72% against the
+own class's 0.35%.
+
+Two groups miss their class bound and are left out of it, each with a row in ``signoff/pending``:
+
+- own, sg13g2_dfrbp_1 CLK to Q at typ: the rising wire-end slew of point17 and second17, 3485.3 µm of
+  minimum-width Metal1 (2.38 kOhm, 0.28 pF), is 5.76% (75.5 ps) too fast, a ratio of 1.152. Every delay of the
+  group lies within 0.70%. The miss follows the wire rather than the cell: sg13g2_dlhq_1 GATE to Q at typ
+  on the same wire gives the same 5.76%, and sg13g2_dfrbp_1 at slow 4.41% (``tests/cases/nets_long_wire_probe.toml``,
+  run by ``blocknetcap net --points tests/cases/nets_long_wire_probe.toml --corner typ_1p20V_25C --corner
+  slow_1p08V_125C`` with the class bounds). Those two cases are listed misses outside the gated sets, and
+  no gated point of their groups carries such a wire, so the judged figures do not show them.
+- kit, sg13g2_dfrbp_1 CLK to Q at slow: the rising slew at point12, 3.6 fF, is 11.50% slow, a ratio of
+  1.150, where the shipped rise_transition table is read between its first two loads of 0.001 and
+  0.0234 pF. The own class meets its bound there.
+
+Ceff over the total capacitance runs from 0.704 (point17, fall, own class) to 1.000 on the shortest
+wires.
 
 Hand check
 ----------
@@ -117,8 +206,9 @@ Hand check
 (1.02 kOhm, 0.12 pF) and compares the predicted wire delay, the wire-end delay less the table's delay at
 Ceff, with a hand estimate: the ladder's Elmore time R (C/2 + C_receiver), by which the far end lags the
 driving point, plus ln 2 Rd (C_total - Ceff), by which the driving point with the whole ladder lags a lone
-Ceff. The prediction must lie within 25% of the estimate on both edges, which a factor of 2 in either part
-breaks. The test prints 66.07 ps against an Elmore time of 63.10 ps and a shielding term of 14.15 ps on the
+Ceff. The prediction must lie within 25% of the estimate on both edges, which a factor of 2 in the wire
+delay breaks. The shielding term is the smaller and cruder part (the prediction's own share of it is
+about a fifth of the estimate here), so the check does not catch a factor of 2 in that part alone. The test prints 66.07 ps against an Elmore time of 63.10 ps and a shielding term of 14.15 ps on the
 rise (0.855 of the estimate) and 64.54 ps against 63.10 and 15.29 ps on the fall (0.823). ``TimingPredict.NoWireResistanceGivesTheTables`` holds the prediction to the table's delay and
 slew at the total capacitance within 0.1% when the wire has no resistance, on both cells and both
 edges.

@@ -38,6 +38,7 @@
 #include "liberty/library.hpp"
 #include "liberty/writer.hpp"
 #include "rc/net.hpp"
+#include "spice/corner.hpp"
 
 using namespace bnc;
 
@@ -409,7 +410,7 @@ int main(int argc, char** argv)
     auto* net = app.add_subcommand("net", "wire-end predictions of the own and the kit class against libngspice "
                                           "runs of the driver cell driving the ladder, over the withheld points");
     net->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
-    std::vector<std::string> net_points = {"tests/cases/nets_withheld.toml", "tests/cases/nets_unseen.toml"};
+    std::vector<std::string> net_points = {"tests/cases/nets_withheld.toml", "tests/cases/nets_withheld_second.toml"};
     std::string net_liberty_folder = "build/liberty";
     std::string net_tables = "tables";
     std::vector<std::string> net_corners;
@@ -701,6 +702,9 @@ int main(int argc, char** argv)
                     throw std::runtime_error("net: give --corner, or run it under signoff, which sets SIGNOFF_CORNER");
                 net_corners.push_back(signoff_corner);
             }
+            std::vector<app::LeftOut> left_out;
+            for (const auto& text : net_left_out)
+                left_out.push_back(app::parse_left_out(text));
             std::vector<app::WithheldPoint> chosen;
             std::vector<app::WithheldPoint> all_points;
             for (const auto& file : net_points) {
@@ -725,6 +729,13 @@ int main(int argc, char** argv)
                     if (std::find(net_corners.begin(), net_corners.end(), point.corner) != net_corners.end())
                         chosen.push_back(point);
             }
+            if (net_only.empty())
+                for (const auto& corner : net_corners) {
+                    spice::corner(corner);
+                    if (std::none_of(chosen.begin(), chosen.end(),
+                                     [&](const app::WithheldPoint& point) { return point.corner == corner; }))
+                        throw std::runtime_error("net: the point files hold no point at " + corner);
+                }
             if (chosen.empty())
                 throw std::runtime_error("net: the point files hold no point at the corners asked for");
             const std::filesystem::path cache_path =
@@ -784,9 +795,6 @@ int main(int argc, char** argv)
                 std::filesystem::remove_all(work);
             app::attach_references(outcomes, timings);
 
-            std::vector<app::LeftOut> left_out;
-            for (const auto& text : net_left_out)
-                left_out.push_back(app::parse_left_out(text));
             const auto own = app::class_figures(app::judged(outcomes, app::PredictionClass::own, left_out),
                                                 app::PredictionClass::own, own_bound);
             const auto shipped = app::class_figures(app::judged(outcomes, app::PredictionClass::kit, left_out),
@@ -824,7 +832,9 @@ int main(int argc, char** argv)
                                         : std::filesystem::path(net_report_file);
             if (report_path.has_parent_path())
                 std::filesystem::create_directories(report_path.parent_path());
-            write_file(report_path.string(), app::net_report(outcomes, own_bound, kit_bound, left_out, missed, command_line(argc, argv)));
+            write_file(report_path.string(), app::net_report(outcomes, own_bound, kit_bound, left_out, missed,
+                                                         libraries.begin()->second.own.thresholds(),
+                                                         command_line(argc, argv)));
             return finish_output();
         }
 

@@ -56,7 +56,23 @@ CornerLibraries corner_libraries(const std::string& kit, const std::string& corn
     const auto own_file = own_folder / ("blocknetcap_" + corner + ".lib");
     if (!std::filesystem::exists(own_file))
         throw std::runtime_error("the own Liberty " + own_file.string() + " is not there; make liberty writes it");
-    return {liberty::read_liberty_file(own_file), liberty::read_liberty_file(kit::stdcell_liberty_path(kit, corner))};
+    CornerLibraries libraries{liberty::read_liberty_file(own_file),
+                              liberty::read_liberty_file(kit::stdcell_liberty_path(kit, corner))};
+
+    // both classes are measured against the same reference runs, so their headers must agree
+    const liberty::Thresholds own = libraries.own.thresholds();
+    const liberty::Thresholds shipped = libraries.kit.thresholds();
+    const double own_values[] = {own.input_rise,      own.input_fall,      own.output_rise,     own.output_fall,
+                                 own.slew_lower_rise, own.slew_lower_fall, own.slew_upper_rise, own.slew_upper_fall,
+                                 own.slew_derate};
+    const double kit_values[] = {shipped.input_rise,      shipped.input_fall,      shipped.output_rise,
+                                 shipped.output_fall,     shipped.slew_lower_rise, shipped.slew_lower_fall,
+                                 shipped.slew_upper_rise, shipped.slew_upper_fall, shipped.slew_derate};
+    for (std::size_t index = 0; index < std::size(own_values); ++index)
+        if (!(own_values[index] == kit_values[index]))
+            throw std::runtime_error(own_file.string() + " and " + libraries.kit.source.string()
+                                     + " give other thresholds or derates, so one reference cannot judge both");
+    return libraries;
 }
 
 const liberty::Timing& driver_arc(const liberty::Library& library, const WithheldPoint& point)
@@ -318,7 +334,7 @@ void attach_references(std::vector<NetPointOutcome>& outcomes, const std::vector
 
 std::string net_report(const std::vector<NetPointOutcome>& outcomes, const ClassBound& own, const ClassBound& kit,
                        const std::vector<LeftOut>& left_out, const std::vector<LeftOutFigures>& missed,
-                       const std::string& command_line)
+                       const liberty::Thresholds& header, const std::string& command_line)
 {
     std::ostringstream out;
     out << "# Wire-end predictions against the reference runs (`" << command_line << "`)\n\n";
@@ -326,12 +342,17 @@ std::string net_report(const std::vector<NetPointOutcome>& outcomes, const Class
            "ladder and the receiver pin's capacitance, at both output edges. The same ladder is predicted from the "
            "project's own Liberty (own class) and from the kit's shipped Liberty (kit class): Ceff against the pi "
            "model, a Thevenin source fitted at Ceff, and the exact response of the ladder. Delays run from the "
-           "related pin's 50% crossing to the wire end's, slews are 20-80%. An error is (prediction - ngspice) / "
-           "ngspice. The own class is bound by max("
+           "related pin's "
+        << exact(header.input_rise) << "% (rising) or " << exact(header.input_fall) << "% (falling) crossing to the "
+        << "wire end's " << exact(header.output_rise) << "% or " << exact(header.output_fall) << "% crossing, and slews "
+        << "are taken from " << exact(header.slew_lower_rise) << "% to " << exact(header.slew_upper_rise)
+        << "% (rising) or " << exact(header.slew_upper_fall) << "% to " << exact(header.slew_lower_fall)
+        << "% (falling) over a derate of " << exact(header.slew_derate) << ", the own Liberty's header. An error is "
+           "(prediction - ngspice) / ngspice. The own class is bound by max("
         << exact(own.pct) << "%, " << exact(own.ps) << " ps) and the kit class by max(" << exact(kit.pct) << "%, "
         << exact(kit.ps) << " ps); a ratio is the error over its bound.\n\n";
 
-    out << "| arc and corner | class | points | worst ratio | where | worst delay % | worst delay ps | worst slew % "
+    out << "| arc and corner | class | point edges | worst ratio | where | worst delay % | worst delay ps | worst slew % "
            "| worst slew ps | median delay % | median slew % | median % |\n";
     out << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     const auto row = [&](const std::string& label, const std::string& which, const ClassFigures& figures) {
@@ -352,7 +373,7 @@ std::string net_report(const std::vector<NetPointOutcome>& outcomes, const Class
     if (!missed.empty()) {
         out << "\nLeft out of their class, because their predictions miss the class bound; each stands in "
                "`signoff/pending` with its error:\n\n";
-        out << "| cell/related/output/corner | class | points | worst ratio | where | worst delay % | worst delay ps "
+        out << "| cell/related/output/corner | class | point edges | worst ratio | where | worst delay % | worst delay ps "
                "| worst slew % | worst slew ps | median delay % | median slew % | median % |\n";
         out << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
         for (const auto& group : missed)

@@ -71,6 +71,6 @@ void attach_references(std::vector<NetPointOutcome>& outcomes, const std::vector
 // that made it in its first line
 std::string net_report(const std::vector<NetPointOutcome>& outcomes, const ClassBound& own, const ClassBound& kit,
                        const std::vector<LeftOut>& left_out, const std::vector<LeftOutFigures>& missed,
-                       const std::string& command_line);
+                       const liberty::Thresholds& header, const std::string& command_line);
 
 }

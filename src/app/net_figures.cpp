@@ -5,6 +5,9 @@
 #include <cstdio>
 #include <stdexcept>
 
+#include "spice/corner.hpp"
+#include "spice/reference.hpp"
+
 namespace bnc::app {
 
 namespace {
@@ -143,6 +146,24 @@ LeftOut parse_left_out(const std::string& text)
         }
     if (parts != 4 || empty_part)
         throw std::runtime_error("the left-out group '" + text + "' is not CLASS:CELL/RELATED/OUTPUT/CORNER");
+
+    // a group must name an arc with a fixture at a corner of the reference runs, so that a garbled name
+    // never matches nothing in silence
+    std::vector<std::string> fields;
+    std::size_t begin = 0;
+    for (std::size_t end = group.key.find('/'); ; end = group.key.find('/', begin)) {
+        fields.push_back(group.key.substr(begin, end == std::string::npos ? std::string::npos : end - begin));
+        if (end == std::string::npos)
+            break;
+        begin = end + 1;
+    }
+    if (!spice::has_fixture(fields[0], fields[1], fields[2]))
+        throw std::runtime_error("the left-out group '" + text + "' names no arc that the reference runs set up");
+    try {
+        spice::corner(fields[3]);
+    } catch (const std::exception& error) {
+        throw std::runtime_error("the left-out group '" + text + "': " + error.what());
+    }
     return group;
 }
 

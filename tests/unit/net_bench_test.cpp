@@ -149,9 +149,13 @@ TEST(NetLeftOut, ParsesClassAndGroup)
     const auto group = app::parse_left_out("kit:sg13g2_dfrbp_1/CLK/Q/slow_1p08V_125C");
     EXPECT_EQ(group.which, app::PredictionClass::kit);
     EXPECT_EQ(group.key, "sg13g2_dfrbp_1/CLK/Q/slow_1p08V_125C");
-    EXPECT_EQ(app::parse_left_out("own:a/b/c/d").which, app::PredictionClass::own);
-    for (const auto* bad : {"sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25C", "both:a/b/c/d", "own:a/b/c", "own:a/b/c/d/e",
-                            "own:a//c/d", "own:/b/c/d", "own:a/b/c/", "own:"})
+    EXPECT_EQ(app::parse_left_out("own:sg13g2_dlhq_1/GATE/Q/typ_1p20V_25C").which, app::PredictionClass::own);
+    for (const auto* bad : {"sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25C", "both:sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25C",
+                            "own:sg13g2_dfrbp_1/CLK/Q", "own:sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25C/x",
+                            "own:sg13g2_dfrbp_1//Q/typ_1p20V_25C", "own:/CLK/Q/typ_1p20V_25C",
+                            "own:sg13g2_dfrbp_1/CLK/Q/", "own:", "own:sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25c",
+                            "own:sg13g2_dfrbp_1/CLK/Q/typ_1p2V_25C", "own:sg13g2_dfrbp_1/CLK/Q/fast_1p32V_m40C",
+                            "own:sg13g2_dfrbp_1/GATE/Q/typ_1p20V_25C", "own:nocell/CLK/Q/typ_1p20V_25C"})
         EXPECT_THROW(app::parse_left_out(bad), std::runtime_error) << bad;
 }
 

@@ -97,7 +97,8 @@ TEST(TimingPredict, WireDelayByHand)
     // 1.5 mm of minimum-width Metal1 behind sg13g2_dfrbp_1: the far end lags the driving point by
     // about the ladder's Elmore time R (C/2 + C_receiver), and the driving point with the whole
     // ladder lags a lone Ceff by about ln 2 R_source (C_total - Ceff), a step's share. The sum must
-    // hold the predicted wire delay within 25%, which a factor of 2 in either part breaks
+    // hold the predicted wire delay within 25%, which a factor of 2 in the wire delay breaks; the
+    // second term is the smaller, so a factor of 2 in it alone stays inside
     const rc::Ladder ladder = metal1_ladder(1500);
     for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
         const auto prediction = timing::predict_wire_end(clock_arc("sg13g2_dfrbp_1"), ns_pf, edge, 0.5e-9, ladder,
@@ -145,4 +146,66 @@ TEST(TimingPredict, FailuresOfThePartsThrow)
     EXPECT_THROW(timing::predict_wire_end(arc, ns_pf, spice::Edge::rise, 0.135e-9, ladder, own_library().thresholds(),
                                           0),
                  timing::Error);
+}
+
+TEST(TimingPredict, LinearDriverBias)
+{
+    // tables that are exactly a 100 ps ramp behind 3 kOhm into a lone load, starting 100 ps after the
+    // clock: ln 2 times the delay slope takes about half the resistance, and the long Metal1 wire's far
+    // end comes out early and fast, while the fit given the true resistance is exact
+    const double ramp_s = 100e-12;
+    const double source_ohm = 3000;
+    const double start_s = 100e-12;
+    const std::vector<double> loads{0.001, 0.005, 0.012, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3};
+    std::vector<double> delays;
+    std::vector<double> slews;
+    for (int row = 0; row < 2; ++row)
+        for (const double load : loads) {
+            const double tau_s = source_ohm * load * 1e-12;
+            delays.push_back((start_s + timing::ramp_rc_crossing(ramp_s, tau_s, 0.5)) * 1e9);
+            slews.push_back((timing::ramp_rc_crossing(ramp_s, tau_s, 0.8) - timing::ramp_rc_crossing(ramp_s, tau_s, 0.2))
+                            * 1e9);
+        }
+    liberty::Timing arc;
+    arc.related_pin = "CLK";
+    arc.timing_type = "rising_edge";
+    for (const auto& [type, values] : {std::pair<std::string, std::vector<double>>{"cell_rise", delays},
+                                       {"rise_transition", slews}}) {
+        liberty::Table table;
+        table.type = type;
+        table.template_name = "made_up";
+        table.axes = {{"input_net_transition", {0.01, 1}}, {"total_output_net_capacitance", loads}};
+        table.values = values;
+        table.where = "made_up:1";
+        arc.tables.emplace(type, table);
+    }
+    const liberty::Thresholds header{50, 50, 50, 50, 20, 20, 80, 80, 1};
+    const spice::Thresholds thresholds = timing::measurement_thresholds(header);
+
+    const rc::Ladder ladder{2379.8, 278.27e-15, 1.72e-15, 16};
+    const rc::LinearDriver exact{volts, ramp_s, source_ohm};
+    const spice::Timing far =
+        rc::wire_end_timing(rc::ladder_response(ladder, exact, rc::response_times(ladder, exact)), exact, thresholds);
+    const double exact_delay_s = start_s + far.output_time;
+
+    const auto prediction =
+        timing::predict_wire_end(arc, ns_pf, spice::Edge::rise, 0.1e-9, ladder, header, volts);
+    std::printf("drive resistance %.1f ohm; wire end %.2f ps and %.2f ps against %.2f ps and %.2f ps exact\n",
+                prediction.source_ohm, prediction.delay_s * 1e12, prediction.slew_s * 1e12, exact_delay_s * 1e12,
+                far.slew * 1e12);
+    EXPECT_NEAR(prediction.source_ohm / source_ohm, 0.48, 0.01);
+    EXPECT_LT(prediction.slew_s, 0.85 * far.slew);
+    EXPECT_LT(prediction.delay_s, 0.97 * exact_delay_s);
+
+    // the same chain given the true resistance; the tables are read between their loads, so the fitted
+    // ramp is not the 100 ps one, but the far end is within 1%
+    const rc::Pi pi = rc::pi_model(rc::ladder_moments(ladder));
+    const auto ceff = timing::effective_capacitance(arc, ns_pf, spice::Edge::rise, 0.1e-9, pi, header, source_ohm);
+    const auto source = timing::thevenin_source(ceff, source_ohm, spice::Edge::rise, header, volts);
+    const spice::Timing fitted = rc::wire_end_timing(
+        rc::ladder_response(ladder, source.driver, rc::response_times(ladder, source.driver)), source.driver, thresholds);
+    std::printf("with %.0f ohm: wire end %.2f ps and %.2f ps\n", source_ohm, (source.start_s + fitted.output_time) * 1e12,
+                fitted.slew * 1e12);
+    EXPECT_NEAR(source.start_s + fitted.output_time, exact_delay_s, 0.01 * exact_delay_s);
+    EXPECT_NEAR(fitted.slew, far.slew, 0.01 * far.slew);
 }

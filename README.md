@@ -50,7 +50,7 @@ The checking build in `build-check/` compiles the unit tests a second time with 
 | `blocknetcap characterise --cells A,B --corner C [--jobs N] --output FILE [--add-loads L,...] [--add-slews S,...]` | the own driver Liberty of the cells at one corner: every delay arc that the kit's Liberty gives their outputs, run by worker processes through the cache on the kit's grid with the added loads (default 0.005 and 0.012 pF), and the capacitance of every input; a line per arc, and a failed cell is left out and fails the command (see `doc/liberty.rst`) |
 | `blocknetcap nets --seed N --count N --output FILE` | the seeded generator of the CI net list, which wrote `tests/cases/nets_ci.toml` |
 | `blocknetcap ladder --nets FILE [--liberty FILE] [--jobs N] [--report FILE]` | each net's ladder and pi model, their closed-form response under the driver's linear model, and their playback in libngspice; prints `playback_delay_error_pct`, `playback_slew_error_pct` and `pi_moment_error_pct` (see `doc/nets.rst`) |
-| `blocknetcap withheld --seed N --count N --liberty FILE --tables DIR [--prefix P] [--fixed-slew-ns S] --output FILE` | the seeded generator of the net bench's points, which wrote `tests/cases/nets_withheld.toml` and `tests/cases/nets_unseen.toml` |
+| `blocknetcap withheld --seed N --count N --liberty FILE --tables DIR [--prefix P] [--fixed-slew-ns S] --output FILE` | the seeded generator of the net bench's points, which wrote `tests/cases/nets_withheld.toml` and `tests/cases/nets_withheld_second.toml` |
 | `blocknetcap net --own-pct P --own-ps T --kit-pct P --kit-ps T [--corner C]... [--points FILE]... [--leave-out CLASS:CELL/RELATED/OUTPUT/CORNER]... [--jobs N] [--report FILE]` | each withheld point at both output edges: Ceff, the Thevenin source and the wire-end delay and slew from the own Liberty and from the kit's, against libngspice runs of the driver cell driving the ladder through the cache; prints `own_worst_ratio`, `kit_worst_ratio` and `kit_median_error_pct` (see `doc/timing.rst`); wrote `doc/net_report.md` |
 | `blocknetcap sections --seed N --count N --layers A,B [--medium M] [--slanted-every N] --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
 
