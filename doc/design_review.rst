@@ -9,8 +9,9 @@ already answered by the plan and are carried by the rows of ``signoff/pending`` 
 from a review, on concrete cases, of the characteriser of the own Liberty (side states, fixtures, input
 capacitance and the prepared netlist) before its first library was committed. R18 is the second reading's
 case of the wire resistance at the corner's temperature, settled with the ladders, and R19 its case of the
-kit class's median, settled with the net gate. R20 was found by the first run of the net gate, and R21 by
-the tests of the effective capacitance. Each row
+kit class's median, settled with the net gate. R20 was found by the first run of the net gate, R21 by
+the tests of the effective capacitance, and R22 to R29 by a review, on concrete cases, of the effective
+capacitance and the net gate as built. Each row
 gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover the
 finding, and that part stands in ``signoff/pending``.
@@ -242,6 +243,67 @@ finding, and that part stands in ``signoff/pending``.
      - minor
      - A charge-matched value up to 1e-9 above the total is the total, and one further above it fails.
      - ``TimingCeff.TotalAtTheLastLoadPasses``.
+   * - R22
+     - Tables that are exactly a 100 ps ramp behind 3 kOhm: ln 2 times the delay slope gives 1440 Ohm, and
+       the far end of the 3485.3 µm Metal1 wire comes out 4.2% early and 21% fast in slew, while the same
+       chain given 3 kOhm is within 0.1%.
+     - moderate
+     - None in the method: a resistance consistent with a linear driver leaves no solvable fit on the CI
+       cells' tables, whose slew at Ceff is faster than a step behind it. The bias is a test and a pending
+       row, and the manual states it.
+     - ``TimingPredict.LinearDriverBias``; ``plan:timing:drive-resistance``.
+   * - R23
+     - The own-class miss on the long wire follows the wire, not the cell: sg13g2_dlhq_1 GATE to Q at typ
+       on the same wire misses by the same 5.76%, and that group passes only because no gated point of it
+       carries such a wire. Leaving out sg13g2_dfrbp_1 CLK to Q at typ also leaves out its passing falling
+       edges and every flip-flop point at typ.
+     - serious
+     - The two cases are committed as listed misses outside the gated sets, with a pending row. The gated
+       sets stay as committed, and the group that misses on them is left out by the rule.
+     - ``tests/cases/nets_long_wire_probe.toml``; ``plan:net:long-wire-probe``.
+   * - R24
+     - With sg13g2_dfrbp_1 CLK to Q at typ left out of the own class, the pi-swap fault gives an own worst
+       ratio of 0.485 at typ and is caught only at slow, by point18 and second18 (1.86), one wire at two
+       slews.
+     - moderate
+     - None: the fault's row fails at the slow corner, which is enough for signoff's fault check, and the
+       nets that catch it are kept for their own sake.
+     - The ``pi_swap`` fault in ``.ci/run``.
+   * - R25
+     - The second point set was called unseen, but its two fixed points are the wires of the first set's
+       fixed points at another slew, so no long wire is unseen for the choice of the Ceff form.
+     - minor
+     - The set is named ``nets_withheld_second.toml``, and the manual says which of its points are new.
+     - ``doc/timing.rst``.
+   * - R26
+     - At the commit that first added the faults, ``tests/unit/timing_ceff_test.cpp`` did not compile, so
+       ``make liberty`` in a fault's copy failed, and the Ceff tests of the new form were missing.
+     - serious
+     - The Ceff tests were rewritten for the three-condition form before the faults ran in CI.
+     - ``TimingCeff.*``, ``TimingDriveResistance.*``, ``TimingThevenin.*``, ``TimingPiCharge.*``; the faults in
+       ``.ci/run``.
+   * - R27
+     - The hand check of the wire delay takes the drive resistance from the prediction, and its shielding
+       term is a fifth of the prediction's own, so a factor of 2 in that part alone passes.
+     - minor
+     - The test and the manual say that it catches a factor of 2 in the wire delay and not in that part
+       alone.
+     - ``TimingPredict.WireDelayByHand``.
+   * - R28
+     - ``--leave-out own:sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25c`` and ``net --corner fast_1p32V_m40C`` both
+       passed in silence.
+     - moderate
+     - A left-out group must name an arc with a fixture and a corner of the reference runs, and every corner
+       asked for must hold points.
+     - ``NetLeftOut.ParsesClassAndGroup``, ``cli_net_garbled_left_out``, ``cli_net_unknown_corner``,
+       ``cli_net_no_point_at_corner``.
+   * - R29
+     - The net report named the 50% and 20-80% thresholds in its text, whatever the header held, and the
+       manual and pending rows cited a report not yet written.
+     - minor
+     - The report takes its thresholds from the own Liberty's header, the bench fails where the kit's header
+       differs, and the committed report names its run.
+     - ``doc/net_report.md``.
    * - T1
      - sg13g2_dfrbp_1 Q into a second dfrbp_1's D pin, clock slew 0.0966 ns, slow corner, 1 µm wire:
        OpenSTA with the kit's Liberty gives 0.3198 ns and ngspice 0.2894 ns, +10.5%, because the kit's
