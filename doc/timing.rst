@@ -122,7 +122,7 @@ Results
 
 ``doc/net_report.md`` lists every point at both edges with both predictions, the reference and the
 errors, written by the command in its first line over both point sets at both corners, with an empty
-cache so that every reference run was made in it (72 runs on 6 workers in 107.6 s, 5.7 s per run on
+cache so that every reference run was made in it (72 runs on 6 workers in 138.3 s, 8.5 s per run on
 average). Counts are of point edges, a point at one output edge.
 
 .. list-table:: Judged figures (``doc/net_report.md``)

@@ -20,7 +20,7 @@ Left out of their class, because their predictions miss the class bound; each st
 | sg13g2_dfrbp_1/CLK/Q/typ_1p20V_25C | own | 20 | 1.152 | point17 rise slew | 0.70 | 3.9 | 5.76 | 75.5 | 0.30 | 0.16 | 0.19 |
 | sg13g2_dfrbp_1/CLK/Q/slow_1p08V_125C | kit | 16 | 1.150 | point12 rise slew | 5.54 | 19.9 | 11.50 | 5.7 | 2.34 | 4.54 | 2.91 |
 
-72 of 72 reference runs were run in this report's run (the rest came from the cache), 5.7 s each on average.
+72 of 72 reference runs were run in this report's run (the rest came from the cache), 8.5 s each on average.
 
 | point | edge | corner | driver | layer | length um | input slew ns | R ohm | C fF | receiver fF | N | own Ceff/C | kit Ceff/C | ngspice delay ps | own delay ps | own % | kit delay ps | kit % | ngspice slew ps | own slew ps | own % | kit slew ps | kit % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
