@@ -39,6 +39,7 @@
 #include "liberty/writer.hpp"
 #include "rc/net.hpp"
 #include "spice/corner.hpp"
+#include "writers/spef.hpp"
 
 using namespace bnc;
 
@@ -468,6 +469,25 @@ int main(int argc, char** argv)
     ladder->add_option("--values", ladder_values, "write the outcomes of the nets to this CSV file and no report "
                                                   "(a worker's output)");
     ladder->add_option("--run-folder", run_folder, "ngspice run folder (default: a new one in the temporary folder)");
+
+    auto* spef = app.add_subcommand("spef", "one SPEF file per net of a net list or a withheld point list, with the "
+                                            "ladder of the ladder or the net bench");
+    spef->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
+    std::string spef_nets;
+    std::string spef_points;
+    std::string spef_output;
+    std::string spef_tables = "tables";
+    std::string spef_liberty_folder = "build/liberty";
+    std::string spef_corner{kit::default_corner};
+    auto* spef_nets_option = spef->add_option("--nets", spef_nets, "[[net]] list, or [[point]] list told by its tables");
+    auto* spef_points_option = spef->add_option("--points", spef_points, "[[point]] list of withheld points");
+    spef_nets_option->excludes(spef_points_option);
+    spef->add_option("--output", spef_output, "folder for NET.spef")->required();
+    spef->add_option("--tables", spef_tables, "folder of the per-length tables")->capture_default_str();
+    spef->add_option("--liberty-folder", spef_liberty_folder, "folder of the own Liberty, blocknetcap_CORNER.lib")
+        ->capture_default_str();
+    auto* spef_corner_option =
+        spef->add_option("--corner", spef_corner, "corner of a [[net]] list; a point takes its own")->capture_default_str();
 
     auto* reference_speed = app.add_subcommand("reference-speed", "time per point with the deck loaded once, "
                                                                   "loaded afresh and in a fresh process");
@@ -923,6 +943,92 @@ int main(int argc, char** argv)
                           << summary->slew.where << "; report in " << ladder_report << "\n";
             }
             return finish_output() == 0 && complete ? 0 : 1;
+        }
+
+        if (spef->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            if (spef_nets.empty() && spef_points.empty())
+                throw std::runtime_error("spef: give --nets or --points");
+
+            // a list of points is told by its first table
+            bool points = !spef_points.empty();
+            const std::string list = points ? spef_points : spef_nets;
+            if (!points) {
+                std::ifstream in(list);
+                if (!in)
+                    throw std::runtime_error("spef: cannot read " + list);
+                for (std::string line; std::getline(in, line);) {
+                    const auto first = line.find_first_not_of(" \t");
+                    if (first == std::string::npos || line[first] == '#')
+                        continue;
+                    points = line.compare(first, 9, "[[point]]") == 0;
+                    break;
+                }
+            }
+            if (points && spef_corner_option->count() > 0)
+                throw std::runtime_error("spef: a point takes its own corner, so --corner applies to a [[net]] list only");
+
+            std::vector<std::pair<rc::Net, rc::Ladder>> ladders;
+            if (points) {
+                std::map<std::string, app::CornerLibraries> libraries;
+                for (const auto& point : app::read_withheld(list)) {
+                    if (libraries.count(point.corner) == 0)
+                        libraries.emplace(point.corner,
+                                          app::corner_libraries(kit_choice.kit, point.corner, spef_liberty_folder));
+
+                    // the reference runs of the two edges may take other section counts, and the file holds one
+                    rc::Ladder ladder;
+                    for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+                        const auto outcome = app::predict_point(point, edge, libraries.at(point.corner), spef_tables,
+                                                                kit_choice.kit);
+                        ladder = {outcome.r_ohm, outcome.c_f, outcome.receiver_f, std::max(ladder.sections, outcome.sections)};
+                    }
+                    ladders.emplace_back(point.net, ladder);
+                }
+            } else {
+                const spice::Corner& corner = spice::corner(spef_corner);
+                const auto library_file = std::filesystem::path(spef_liberty_folder) / ("blocknetcap_" + spef_corner + ".lib");
+                if (!std::filesystem::exists(library_file))
+                    throw std::runtime_error("spef: the own Liberty " + library_file.string()
+                                             + " is not there; make liberty writes it");
+                const liberty::Library library = liberty::read_liberty_file(library_file);
+                const spice::Thresholds thresholds = app::header_thresholds(library);
+                for (const auto& net : rc::read_nets(list)) {
+                    try {
+                        // the ladder bench's rule at the corner
+                        const rc::PerLength per_length =
+                            rc::per_length_at(net.wire, spef_tables, kit_choice.kit, corner.celsius);
+                        rc::Ladder ladder{per_length.r_ohm_per_um * net.wire.length_um,
+                                          per_length.c_f_per_um * net.wire.length_um,
+                                          app::pin_capacitance_f(library, net.receiver_cell, net.receiver_pin), 0};
+                        const auto driver = app::liberty_driver(library, net.driver_cell, net.driver_pin,
+                                                                ladder.c_f + ladder.receiver_f);
+                        ladder.sections = rc::choose_sections(ladder.r_ohm, ladder.c_f, ladder.receiver_f,
+                                                              driver.driver, thresholds)
+                                              .sections;
+                        ladders.emplace_back(net, ladder);
+                    } catch (const std::exception& error) {
+                        throw std::runtime_error("spef: net " + net.name + ": " + error.what());
+                    }
+                }
+            }
+
+            // every file is made before any is written, so a failed net leaves none
+            std::vector<std::pair<std::string, std::string>> files;
+            for (const auto& [net, ladder] : ladders) {
+                writers::SpefNet written;
+                written.name = net.name;
+                written.driver = {"launch", net.driver_pin, net.driver_cell, ""};
+                written.receiver = {"capture", net.receiver_pin, net.receiver_cell, ""};
+                written.ladder = ladder;
+                files.emplace_back(net.name, writers::spef(net.name, {written}));
+                std::cout << net.name << "_sections = " << ladder.sections << "\n";
+            }
+            std::filesystem::create_directories(spef_output);
+            for (const auto& [name, text] : files)
+                write_file((std::filesystem::path(spef_output) / (name + ".spef")).string(), text);
+            std::cout << "files = " << files.size() << "\n";
+            return finish_output();
         }
 
         if (reference_speed->parsed()) {
