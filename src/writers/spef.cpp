@@ -153,6 +153,7 @@ std::string spef(const std::string& design, const std::vector<SpefNet>& nets)
     text << "*VENDOR \"BlockNetCap\"\n";
     text << "*PROGRAM \"blocknetcap\"\n";
     text << "*VERSION \"" << program_version << "\"\n";
+    // the receiver pin capacitance stays in the Liberty, and every name is local to the design
     text << "*DESIGN_FLOW \"PIN_CAP NONE\" \"NAME_SCOPE LOCAL\"\n";
     text << "*DIVIDER /\n";
     text << "*DELIMITER :\n";
