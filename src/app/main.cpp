@@ -470,8 +470,8 @@ int main(int argc, char** argv)
                                                   "(a worker's output)");
     ladder->add_option("--run-folder", run_folder, "ngspice run folder (default: a new one in the temporary folder)");
 
-    auto* spef = app.add_subcommand("spef", "one SPEF file per net of a net list or a withheld point list, with the "
-                                            "ladder of the ladder or the net bench");
+    auto* spef = app.add_subcommand("spef", "one SPEF file per net of a net list or per withheld point, with the "
+                                            "ladder that the ladder bench or the net bench builds");
     spef->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
     std::string spef_nets;
     std::string spef_points;
@@ -981,7 +981,8 @@ int main(int argc, char** argv)
                     for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
                         const auto outcome = app::predict_point(point, edge, libraries.at(point.corner), spef_tables,
                                                                 kit_choice.kit);
-                        ladder = {outcome.r_ohm, outcome.c_f, outcome.receiver_f, std::max(ladder.sections, outcome.sections)};
+                        ladder = {outcome.r_ohm, outcome.c_f, outcome.receiver_f,
+                                  std::max(ladder.sections, outcome.sections)};
                     }
                     ladders.emplace_back(point.net, ladder);
                 }
@@ -992,6 +993,8 @@ int main(int argc, char** argv)
                     throw std::runtime_error("spef: the own Liberty " + library_file.string()
                                              + " is not there; make liberty writes it");
                 const liberty::Library library = liberty::read_liberty_file(library_file);
+                if (!library.nom_temperature || std::abs(*library.nom_temperature - corner.celsius) > 1e-9)
+                    throw std::runtime_error("spef: " + library_file.string() + " is not characterised at " + spef_corner);
                 const spice::Thresholds thresholds = app::header_thresholds(library);
                 for (const auto& net : rc::read_nets(list)) {
                     try {
