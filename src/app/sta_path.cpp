@@ -417,7 +417,8 @@ EdgeTiming parse_path_report(const std::string& text, const std::string& net, co
         view.fail(view.member(end, "arrival"), "the arrival at capture/D is not positive");
     if (timing.slew_s <= 0)
         view.fail(view.member(end, "slew"), "the slew at capture/D is not positive");
-    if (view.number(check, "data_arrival_time") != timing.arrival_s)
+    // an unconstrained path has no data_arrival_time
+    if (type == "check" && view.number(check, "data_arrival_time") != timing.arrival_s)
         view.fail(view.member(check, "data_arrival_time"), "data_arrival_time differs from the arrival at capture/D");
     return timing;
 }

@@ -252,6 +252,38 @@ TEST(StaPath, KitLibertyLatchRun)
     EXPECT_NO_THROW(app::read_back_sdf(latch_point(), run, timing.sdf));
 }
 
+// runs on the own Liberty, which has no setup check at capture/D, so the paths are unconstrained
+
+TEST(StaPath, OwnLibertyRuns)
+{
+    for (const app::WithheldPoint& point : {flop_point(), latch_point()}) {
+        app::StaPathRun run = kit_run("own_" + point.net.driver_cell, point.related_pin == "CLK"
+                                                                           ? "sta_path_ladder.spef"
+                                                                           : "sta_path_ladder_latch.spef");
+        run.liberty = {project_path("liberty/blocknetcap_typ_1p20V_25C.lib")};
+        const app::StaPathTiming timing = app::run_sta_path(point, run);
+        for (const app::EdgeTiming& edge : {timing.rise, timing.fall}) {
+            EXPECT_GT(edge.arrival_s, 100e-12);
+            EXPECT_LT(edge.arrival_s, 1e-9);
+            EXPECT_GT(edge.slew_s, 10e-12);
+            EXPECT_LT(edge.slew_s, 1e-9);
+        }
+        std::cout << point.net.driver_cell << ": arrival rise " << timing.rise.arrival_s << " s, fall "
+                  << timing.fall.arrival_s << " s; slew rise " << timing.rise.slew_s << " s, fall "
+                  << timing.fall.slew_s << " s\n";
+        EXPECT_NO_THROW(app::read_back_sdf(point, run, timing.sdf));
+    }
+}
+
+TEST(StaPath, KitAndOwnLibertyTogetherFail)
+{
+    app::StaPathRun run = kit_run("kit_and_own");
+    run.liberty.push_back(project_path("liberty/blocknetcap_typ_1p20V_25C.lib"));
+    const std::string error = error_of([&] { app::run_sta_path(flop_point(), run); });
+    EXPECT_TRUE(holds(error, "Warning")) << error;
+    EXPECT_TRUE(holds(error, "not found in cell blocknetcap_typ_1p20V_25C")) << error;
+}
+
 // failing runs
 
 TEST(StaPath, LibertyWithWarningFails)
@@ -397,6 +429,10 @@ TEST_F(StaPathReport, OtherPathFails)
     text = report_;
     text.replace(text.find("\"endpoint\": \"capture/D\""), 23, "\"endpoint\": \"capture/Q\"");
     EXPECT_TRUE(holds(error_of([&] { parse(text); }), "'endpoint' is 'capture/Q'"));
+
+    text = report_;
+    text.replace(text.find("\"type\": \"check\""), 15, "\"type\": \"other\"");
+    EXPECT_TRUE(holds(error_of([&] { parse(text); }), "path type 'other'"));
 
     const int first = line_of(report_, "\"checks\"");
     EXPECT_TRUE(holds(error_of([&] { parse(with_line(report_, first, "{\"checks\": [], \"other\": [")); }),
