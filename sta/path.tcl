@@ -20,4 +20,4 @@ report_checks -from [get_pins launch/$launch_pin] -rise_to [get_pins capture/D] 
 report_checks -from [get_pins launch/$launch_pin] -fall_to [get_pins capture/D] -path_delay max \
   -unconstrained -fields {slew cap} -format json > $fall_report
 
-write_sdf -digits 6 -no_timestamp -no_version $sdf_file
+write_sdf -digits 9 -no_timestamp -no_version $sdf_file
