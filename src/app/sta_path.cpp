@@ -6,6 +6,7 @@
 #include <fstream>
 #include <regex>
 #include <sstream>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include "rc/net.hpp"
@@ -292,8 +293,11 @@ void run_sta(const StaPathRun& run, const std::string& wrapper_name, const std::
             throw rc::Error("run " + folder + ": " + log + ":" + std::to_string(number) + ": unexpected output '"
                             + line + "'");
     }
-    if (status != 0)
-        throw rc::Error("run " + folder + ": " + run.program + " exits with status " + std::to_string(status));
+    if (status == -1 || !WIFEXITED(status))
+        throw rc::Error("run " + folder + ": " + run.program + " cannot be run");
+    if (WEXITSTATUS(status) != 0)
+        throw rc::Error("run " + folder + ": " + run.program + " exits with status "
+                        + std::to_string(WEXITSTATUS(status)));
 }
 
 std::string tcl_list(const std::vector<std::filesystem::path>& paths)

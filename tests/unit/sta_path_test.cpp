@@ -324,7 +324,14 @@ TEST(StaPath, NonZeroExitFails)
     app::StaPathRun run = kit_run("non_zero_exit");
     run.program = "false";
     const std::string error = error_of([&] { app::run_sta_path(flop_point(), run); });
-    EXPECT_TRUE(holds(error, "exits with status")) << error;
+    EXPECT_TRUE(holds(error, "false exits with status 1")) << error;
+}
+
+TEST(StaPath, PathThatTclCannotCarryFails)
+{
+    EXPECT_TRUE(holds(error_of([] { app::run_sta_path(flop_point(), kit_run("run folder")); }), "cannot carry"));
+    EXPECT_TRUE(holds(error_of([] { app::run_sta_path(flop_point(), kit_run("run{folder")); }), "cannot carry"));
+    EXPECT_NO_THROW(app::run_sta_path(flop_point(), kit_run("run_folder")));
 }
 
 TEST(StaPath, InputSlewNotPositiveFails)
