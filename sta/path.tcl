@@ -12,9 +12,9 @@ create_clock -name clk -period 10 [get_ports clk]
 set_input_transition $input_slew_ns [all_inputs]
 set_input_delay 0 -clock clk [get_ports {d_in rst_n}]
 
-# paths start at the launch clock pin, so that the latch's path from d_in through D is never the one
-# reported; -unconstrained keeps the path when the Liberty has no setup check at capture/D. The json
-# format prints four significant digits whatever -digits asks for
+# paths start at the launch clock pin, so the latch's path from d_in through D is never reported.
+# -unconstrained keeps the path where the Liberty has no setup check at capture/D. The json format
+# prints four significant digits whatever -digits asks for
 report_checks -from [get_pins launch/$launch_pin] -rise_to [get_pins capture/D] -path_delay max \
   -unconstrained -fields {slew cap} -format json > $rise_report
 report_checks -from [get_pins launch/$launch_pin] -fall_to [get_pins capture/D] -path_delay max \
