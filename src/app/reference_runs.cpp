@@ -166,6 +166,14 @@ spice::ArcSetup net_setup(const std::string& kit, const NetPoint& point, const s
     return setup;
 }
 
+spice::ArcSetup path_setup(const std::string& kit, const PathPoint& point, const spice::Thresholds& thresholds,
+                           double step_seconds, const std::filesystem::path& netlist)
+{
+    spice::ArcSetup setup = net_setup(kit, point.net, thresholds, step_seconds, netlist);
+    setup.wire->receiver = point.receiver;
+    return setup;
+}
+
 ReferenceRow net_row(const NetPoint& point)
 {
     return {point.cell, point.arc, point.corner, {point.slew_ns, (point.ladder.c_f + point.ladder.receiver_f) * 1e12}};
@@ -197,6 +205,26 @@ NetValue run_net_point(spice::Session& session, const std::string& kit, const Ne
     const double step = step_ps > 0 ? step_ps * 1e-12 : spice::study_step_seconds(study_file, point.cell, point.corner);
     spice::ArcBench bench(session, net_setup(kit, point, thresholds, step, netlist), deck_template);
     const Measured measured = measured_point(session, kit, bench, net_row(point), thresholds, step, cache);
+    return {step * 1e12, measured.delay_ns, measured.transition_ns, measured.cached};
+}
+
+std::string path_point_key(spice::Session& session, const std::string& kit, const PathPoint& point,
+                           const spice::Thresholds& thresholds, double step_seconds,
+                           const std::filesystem::path& deck_template, const std::filesystem::path& netlist)
+{
+    const spice::ArcBench bench(session, path_setup(kit, point, thresholds, step_seconds, netlist), deck_template);
+    return spice::reference_key(reference_key_parts(session, kit, bench, net_row(point.net), thresholds, step_seconds));
+}
+
+NetValue run_path_point(spice::Session& session, const std::string& kit, const PathPoint& point,
+                        const spice::Thresholds& thresholds, const std::filesystem::path& study_file,
+                        const spice::ReferenceCache* cache, double step_ps,
+                        const std::filesystem::path& deck_template, const std::filesystem::path& netlist)
+{
+    const double step =
+        step_ps > 0 ? step_ps * 1e-12 : spice::study_step_seconds(study_file, point.net.cell, point.net.corner);
+    spice::ArcBench bench(session, path_setup(kit, point, thresholds, step, netlist), deck_template);
+    const Measured measured = measured_point(session, kit, bench, net_row(point.net), thresholds, step, cache);
     return {step * 1e12, measured.delay_ns, measured.transition_ns, measured.cached};
 }
 

@@ -87,6 +87,27 @@ std::string net_point_key(spice::Session& session, const std::string& kit, const
                           const std::filesystem::path& deck_template = spice::default_net_template(),
                           const std::filesystem::path& netlist = {});
 
+// a net point whose wire ends at the input pin of a kit cell, with the ladder's receiver_f that
+// pin's capacitance in the own Liberty
+struct PathPoint {
+    NetPoint net;
+    spice::Receiver receiver;
+};
+
+// one path point, in the same way and through the same cache and key as run_net_point, with the
+// receiving cell in place of the receiver capacitor; the deck text holds the receiver's instance
+NetValue run_path_point(spice::Session& session, const std::string& kit, const PathPoint& point,
+                        const spice::Thresholds& thresholds, const std::filesystem::path& study_file,
+                        const spice::ReferenceCache* cache = nullptr, double step_ps = 0,
+                        const std::filesystem::path& deck_template = spice::default_path_template(),
+                        const std::filesystem::path& netlist = {});
+
+// the cache key of a path point that run_path_point uses at this step
+std::string path_point_key(spice::Session& session, const std::string& kit, const PathPoint& point,
+                           const spice::Thresholds& thresholds, double step_seconds,
+                           const std::filesystem::path& deck_template = spice::default_path_template(),
+                           const std::filesystem::path& netlist = {});
+
 std::string reference_points_csv(const std::vector<ReferenceValue>& values, const std::string& command_line);
 
 // reads a file written by reference_points_csv; a missing or garbled file throws

@@ -315,6 +315,8 @@ std::filesystem::path default_arc_template() { return deck_file("cell_arc.sp"); 
 
 std::filesystem::path default_net_template() { return deck_file("cell_net.sp"); }
 
+std::filesystem::path default_path_template() { return deck_file("cell_path.sp"); }
+
 ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesystem::path& deck_template)
     : session_(session), setup_(setup), corner_(corner(setup.corner)), fixture_(nullptr), kind_(Kind::clock),
       inverted_(false), input_edge_(Edge::rise), template_(deck_template)
@@ -366,6 +368,9 @@ ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesyste
         if (present.count(pin) == 0)
             throw Error("the cell " + setup.cell + " has no port " + pin + " in " + netlist_.string());
 
+    if (setup.wire && setup.wire->receiver)
+        check_receiver(label);
+
     std::string side_name;
     for (const auto& [pin, high] : side_)
         side_name += "_" + pin + (high ? "1" : "0");
@@ -375,13 +380,80 @@ ArcBench::ArcBench(Session& session, const ArcSetup& setup, const std::filesyste
     // two wires of the same name differ in their hash, so no net runs on another net's loaded deck
     if (setup.wire) {
         const Wire& wire = *setup.wire;
-        const std::string identity = wire.subckt + "\n" + wire.subckt_name + " " + exact(wire.r_ohm) + " "
-                                     + exact(wire.c_f) + " " + exact(wire.receiver_f);
+        std::string identity = wire.subckt + "\n" + wire.subckt_name + " " + exact(wire.r_ohm) + " "
+                               + exact(wire.c_f) + " " + exact(wire.receiver_f);
+        if (wire.receiver)
+            identity += " receiver " + wire.receiver->cell + " " + wire.receiver->pin;
         name_ += "_wire_" + lower(wire.subckt_name) + "_" + sha256_hex(identity).substr(0, 12);
     }
 
     // the deck text is checked once, before any point runs
     deck(loading_point());
+}
+
+void ArcBench::check_receiver(const std::string& label)
+{
+    const Receiver& receiver = *setup_.wire->receiver;
+    if (receiver.cell.empty() || receiver.pin.empty())
+        throw Error(label + ": the receiver needs a cell and a pin, not '" + receiver.cell + "' and '" + receiver.pin
+                    + "'");
+    try {
+        receiver_ports_ = kit::subcircuit_ports(netlist_, receiver.cell);
+    } catch (const kit::Error& error) {
+        throw Error(label + ": the receiver cannot be placed (" + error.what() + ")");
+    }
+    const auto* fixture = find_fixture(receiver.cell);
+    if (fixture == nullptr)
+        throw Error(label + ": the receiver " + receiver.cell + " has no fixture that holds its state");
+    if (std::find(receiver_ports_.begin(), receiver_ports_.end(), receiver.pin) == receiver_ports_.end())
+        throw Error(label + ": the receiver " + receiver.cell + " has no pin " + receiver.pin + " in "
+                    + netlist_.string());
+    if (receiver.pin != fixture->data_pin)
+        throw Error(label + ": the receiver " + receiver.cell + " takes the wire on its data pin " + fixture->data_pin
+                    + ", not on " + receiver.pin);
+
+    // every port must be held, supplied or left open
+    for (const auto& port : receiver_ports_) {
+        const bool output = std::any_of(fixture->outputs.begin(), fixture->outputs.end(),
+                                        [&](const auto& one) { return one.first == port; });
+        if (!output && port != supply_pin && port != ground_pin && port != fixture->clock_pin
+            && port != fixture->data_pin && port != fixture->reset_pin)
+            throw Error(label + ": the receiver " + receiver.cell + " has the port " + port
+                        + ", which its fixture does not hold or name");
+    }
+}
+
+std::string ArcBench::receiver_instance() const
+{
+    const Receiver& receiver = *setup_.wire->receiver;
+    const auto* fixture = find_fixture(receiver.cell);
+
+    // the clock or gate is tied low and the reset high, so the stored state holds through the run
+    std::string line = "xreceiver";
+    for (const auto& port : receiver_ports_) {
+        std::string node = "receiver_" + lower(port);
+        if (port == receiver.pin)
+            node = measured_node();
+        else if (port == supply_pin || port == fixture->reset_pin)
+            node = "vdd";
+        else if (port == ground_pin || port == fixture->clock_pin)
+            node = "vss";
+        line += " " + node;
+    }
+    return line + " " + receiver.cell;
+}
+
+std::vector<std::string> ArcBench::receiver_output_nodes() const
+{
+    if (!setup_.wire || !setup_.wire->receiver)
+        return {};
+    const auto* fixture = find_fixture(setup_.wire->receiver->cell);
+    std::vector<std::string> nodes;
+    for (const auto& port : receiver_ports_)
+        if (std::any_of(fixture->outputs.begin(), fixture->outputs.end(),
+                        [&](const auto& one) { return one.first == port; }))
+            nodes.push_back("receiver_" + lower(port));
+    return nodes;
 }
 
 ArcBench::~ArcBench()
@@ -584,7 +656,10 @@ Deck ArcBench::deck(const Point& point) const
         values["wire_subckt"] = subckt;
         values["wire_name"] = setup_.wire->subckt_name;
         values["wire_end"] = measured_node();
-        values["receiver"] = number(setup_.wire->receiver_f);
+        if (setup_.wire->receiver)
+            values["receiver_instance"] = receiver_instance();
+        else
+            values["receiver"] = number(setup_.wire->receiver_f);
     } else {
         values["load"] = number(point.load_pf * 1e-12);
     }
@@ -649,6 +724,8 @@ std::vector<std::string> ArcBench::vectors() const
     std::vector<std::string> list = {"time", "v(" + related_node() + ")", "v(" + output_node() + ")"};
     if (setup_.wire)
         list.push_back("v(" + measured_node() + ")");
+    for (const auto& node : receiver_output_nodes())
+        list.push_back("v(" + node + ")");
     return list;
 }
 

@@ -28,14 +28,25 @@ struct Window {
     double settle_seconds_per_pf = 16e-9;
 };
 
+// a kit cell whose input pin is placed at the wire's far end in place of the receiver capacitor. It
+// comes from the driver's netlist, holds its state with the clock low and the reset deasserted, and
+// its outputs are left open
+struct Receiver {
+    std::string cell;
+    std::string pin;
+};
+
 // a wire from the arc's output to one receiver pin, in place of the load capacitor. The fields are
-// plain so that spice does not depend on rc; the subcircuit has the ports near and far
+// plain so that spice does not depend on rc; the subcircuit has the ports near and far. receiver_f is
+// the receiver pin's capacitance, and with a receiver cell it is that pin's capacitance in the own
+// Liberty, which sizes the window and the point's load but is not placed in the deck
 struct Wire {
     std::string subckt;
     std::string subckt_name;
     double r_ohm = 0;
     double c_f = 0;
     double receiver_f = 0;
+    std::optional<Receiver> receiver = {};
 };
 
 struct ArcSetup {
@@ -88,9 +99,11 @@ inline constexpr double start_rail_share = 0.05;
 // the deck of one arc at one corner, loaded once into a session; each point then changes the
 // related pin's ramp, the load and the window by alter and runs tran. an unknown cell or arc,
 // a cell whose ports differ from the fixture's, or a garbled setup throws Error. With a wire the
-// deck template must be decks/cell_net.sp, and a wire with a resistance, capacitance or receiver
-// that is not finite or is negative, an empty subcircuit text, or a text that does not define the
-// named subcircuit once with two ports and its .ends throws Error
+// deck template must be decks/cell_net.sp, or decks/cell_path.sp with a receiver cell, and a wire
+// with a resistance, capacitance or receiver that is not finite or is negative, an empty subcircuit
+// text, or a text that does not define the named subcircuit once with two ports and its .ends throws
+// Error. A receiver cell that the netlist does not hold or that has no fixture, or a pin other than
+// the fixture's data pin of that cell, throws Error
 class ArcBench {
 public:
     ArcBench(Session& session, const ArcSetup& setup, const std::filesystem::path& deck_template);
@@ -125,6 +138,8 @@ public:
     std::string measured_node() const;
     // the wire's own settling time, 0 without a wire
     double wire_seconds() const;
+    // node names of the receiver cell's outputs, which a run keeps; empty without a receiver cell
+    std::vector<std::string> receiver_output_nodes() const;
 
     struct Fixture;
     enum class Kind { clock, reset, data };
@@ -162,6 +177,9 @@ private:
     bool stores_high_after() const;
     // the level that the side state gives the pin
     bool side_level(const std::string& pin) const;
+    // the instance line of the receiver cell
+    std::string receiver_instance() const;
+    void check_receiver(const std::string& label);
 
     Session& session_;
     ArcSetup setup_;
@@ -175,6 +193,7 @@ private:
     std::filesystem::path models_;
     std::filesystem::path netlist_;
     std::vector<std::string> ports_;
+    std::vector<std::string> receiver_ports_;
     std::string name_;
 };
 
@@ -221,6 +240,9 @@ std::filesystem::path default_arc_template();
 
 // decks/cell_net.sp, found in the same way
 std::filesystem::path default_net_template();
+
+// decks/cell_path.sp, found in the same way
+std::filesystem::path default_path_template();
 
 // tolerance on the relative difference of a point's load from a wire's C plus the receiver's
 inline constexpr double wire_load_tolerance = 1e-9;
