@@ -684,6 +684,10 @@ PointRun ArcBench::measure(const Point& point, const Schedule& times, Run run) c
     check_rail(time, output, times.edge_start, start_rail, swing(), start_rail_share,
                label + (setup_.wire ? ", start of the measured edge at the wire end" : ", start of the measured edge"));
 
+    // the receiver's stored state must hold, so that its pin stays the one of the own Liberty
+    for (const auto& node : receiver_output_nodes())
+        check_held(run.vectors.at("v(" + node + ")"), swing(), receiver_hold_share, label + ", receiver output " + node);
+
     PointRun result;
     result.schedule = times;
     result.timing = measure_timing(time, input, output, swing(), input_edge_, setup_.arc.output_edge, setup_.thresholds,
@@ -734,6 +738,20 @@ PointRun ArcBench::run_fresh(const Point& point)
     const Schedule times = schedule(point);
     Run run = session_.tran(deck(point), vectors());
     return measure(point, times, std::move(run));
+}
+
+void check_held(const std::vector<double>& wave, const Swing& swing, double share, const std::string& label)
+{
+    if (wave.empty())
+        throw Error(label + ": the waveform is empty");
+    for (const double value : wave)
+        if (!std::isfinite(value))
+            throw Error(label + ": the waveform holds a value that is not finite");
+    const auto [low, high] = std::minmax_element(wave.begin(), wave.end());
+    const double limit = share * (swing.high_volts - swing.low_volts);
+    if (!(*high - *low <= limit))
+        throw Error(label + ": moves by " + short_number(*high - *low) + " V, more than " + short_number(limit)
+                    + " V (" + short_number(share * 100) + "% of the swing)");
 }
 
 std::vector<PointResult> reference_points(Session& session, const ArcSetup& setup, const std::vector<Point>& points,

@@ -117,7 +117,8 @@ public:
 
     // a failed run or measurement, or an output that is not at its starting rail when the
     // measured edge begins, throws Error naming the deck and the point. With a wire, a point whose
-    // load differs from the wire's C plus the receiver's by more than 1e-9 of it throws Error
+    // load differs from the wire's C plus the receiver's by more than 1e-9 of it throws Error, and
+    // so does a receiver cell whose output moves by more than receiver_hold_share of the swing
     PointRun run(const Point& point, const std::vector<std::string>& measures = {});
     // the same point from its own rendered deck, loaded afresh and removed after the run;
     // the arc's deck is loaded again for the next run
@@ -246,5 +247,12 @@ std::filesystem::path default_path_template();
 
 // tolerance on the relative difference of a point's load from a wire's C plus the receiver's
 inline constexpr double wire_load_tolerance = 1e-9;
+
+// largest move of a receiver cell's output over a run, as a share of the swing
+inline constexpr double receiver_hold_share = 0.01;
+
+// a waveform that moves by more than the share of the swing from its lowest to its highest value,
+// or one that is empty or not finite, throws Error naming the label
+void check_held(const std::vector<double>& wave, const Swing& swing, double share, const std::string& label);
 
 }

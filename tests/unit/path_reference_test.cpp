@@ -187,7 +187,7 @@ TEST(PathReference, ReceiverStateIsHeld)
         std::cout << "CLK to Q " << spice::edge_name(edge) << ": receiver Q from " << *low << " V to " << *high
                   << " V, Q_N from " << *low_n << " V to " << *high_n << " V over " << q.size() << " time points\n";
 
-        // Q sits at a rail and moves by less than 1% of the swing, and Q_N sits at the other
+        // the run checks that Q and Q_N move by less than 1% of the swing, and Q sits at a rail with Q_N at the other
         const double swing = 1.2;
         EXPECT_LT(*high - *low, 0.01 * swing);
         EXPECT_LT(*high_n - *low_n, 0.01 * swing);
@@ -195,6 +195,27 @@ TEST(PathReference, ReceiverStateIsHeld)
         EXPECT_LT(std::abs(q.front() - (stored_high ? swing : 0.0)), 0.05 * swing);
         EXPECT_LT(std::abs(q_n.front() - (stored_high ? 0.0 : swing)), 0.05 * swing);
     }
+}
+
+TEST(PathReference, HeldOutputPastItsShareFails)
+{
+    // 1% of 1.2 V is 12 mV
+    const spice::Swing swing{0, 1.2};
+    const auto held_error = [&](const std::vector<double>& wave) {
+        return error_of([&] { spice::check_held(wave, swing, spice::receiver_hold_share, "receiver output q"); });
+    };
+    const double limit = 0.012;
+    for (const double start : {0.0, 1.2}) {
+        const double past = start == 0 ? limit * (1 + 1e-6) : start - limit * (1 + 1e-6);
+        const double within = start == 0 ? limit * (1 - 1e-6) : start - limit * (1 - 1e-6);
+        expect_contains(held_error({start, past, start}), "receiver output q: moves by 0.012 V, more than 0.012 V (1% of");
+        expect_contains(held_error({past, start}), "more than 0.012 V");
+        EXPECT_NO_THROW(spice::check_held({start, within, start}, swing, spice::receiver_hold_share, "q"));
+        EXPECT_NO_THROW(spice::check_held({within, start}, swing, spice::receiver_hold_share, "q"));
+    }
+    expect_contains(held_error({}), "the waveform is empty");
+    expect_contains(held_error({0, not_a_number, 0}), "not finite");
+    expect_contains(held_error({0, std::numeric_limits<double>::infinity()}), "not finite");
 }
 
 TEST(PathReference, DeckHoldsTheReceivingCellInPlaceOfTheCapacitor)
