@@ -8,7 +8,10 @@ read_verilog $verilog_file
 link_design $top
 read_spef $spef_file
 
+# an ideal clock gives the flop's clock pin no slew, so the clock is propagated and the port's input
+# transition reaches launch/CLK
 create_clock -name clk -period 10 [get_ports clk]
+set_propagated_clock [get_clocks clk]
 set_input_transition $input_slew_ns [all_inputs]
 set_input_delay 0 -clock clk [get_ports {d_in rst_n}]
 
