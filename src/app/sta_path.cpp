@@ -415,6 +415,7 @@ EdgeTiming parse_path_report(const std::string& text, const std::string& net, co
 
     const Json& end = data_path[1];
     EdgeTiming timing;
+    timing.clock_slew_s = view.number(clock_path[1], "slew");
     timing.arrival_s = view.number(end, "arrival");
     timing.slew_s = view.number(end, "slew");
     if (timing.arrival_s <= 0)
@@ -525,6 +526,13 @@ StaPathTiming run_sta_path(const WithheldPoint& point, const StaPathRun& run)
     const std::string folder = plain_path(run.folder);
     timing.rise = parse_path_report(read_whole(rise_report), name, point.related_pin, rise_report.string());
     timing.fall = parse_path_report(read_whole(fall_report), name, point.related_pin, fall_report.string());
+
+    // the json report holds four significant digits
+    for (const EdgeTiming* edge : {&timing.rise, &timing.fall})
+        if (!(std::abs(edge->clock_slew_s - point.input_slew_ns * 1e-9) <= 1e-3 * point.input_slew_ns * 1e-9))
+            throw rc::Error(run.folder.string() + ": the slew at launch/" + point.related_pin + " is "
+                            + std::to_string(edge->clock_slew_s) + " s, not the input slew of "
+                            + std::to_string(point.input_slew_ns) + " ns");
     if (!std::filesystem::exists(timing.sdf))
         throw rc::Error("run " + folder + ": no SDF written");
     return timing;

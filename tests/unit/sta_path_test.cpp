@@ -516,3 +516,16 @@ TEST(StaPathSdf, MissingSdfFails)
 {
     EXPECT_THROW(app::read_back_sdf(flop_point(), kit_run("missing_sdf"), case_path("no_such.sdf")), rc::Error);
 }
+
+TEST(StaPath, ClockPinWithoutTheInputSlewFails)
+{
+    // an ideal clock leaves launch/CLK at no slew, so the cell delay would be read at the wrong input slew
+    app::StaPathRun run = kit_run("ideal_clock");
+    run.scripts = case_path("sta_ideal_clock");
+    try {
+        app::run_sta_path(flop_point(), run);
+        ADD_FAILURE() << "a run whose clock pin misses the input slew passed";
+    } catch (const rc::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("not the input slew"), std::string::npos) << error.what();
+    }
+}

@@ -1,0 +1,24 @@
+# sta/path.tcl with an ideal clock, whose clock pin gets no slew, for the test that such a run fails
+# set by the run's wrapper: liberty_files, verilog_file, top, spef_file, launch_pin, input_slew_ns,
+# rise_report, fall_report, sdf_file
+
+foreach liberty_file $liberty_files {
+  read_liberty $liberty_file
+}
+read_verilog $verilog_file
+link_design $top
+read_spef $spef_file
+
+create_clock -name clk -period 10 [get_ports clk]
+set_input_transition $input_slew_ns [all_inputs]
+set_input_delay 0 -clock clk [get_ports {d_in rst_n}]
+
+# paths start at the launch clock pin, so the latch's path from d_in through D is never reported.
+# -unconstrained keeps the path where the Liberty has no setup check at capture/D. The json format
+# prints four significant digits whatever -digits asks for
+report_checks -from [get_pins launch/$launch_pin] -rise_to [get_pins capture/D] -path_delay max \
+  -unconstrained -fields {slew cap} -format json > $rise_report
+report_checks -from [get_pins launch/$launch_pin] -fall_to [get_pins capture/D] -path_delay max \
+  -unconstrained -fields {slew cap} -format json > $fall_report
+
+write_sdf -digits 9 -no_timestamp -no_version $sdf_file
