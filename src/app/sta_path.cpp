@@ -415,7 +415,6 @@ EdgeTiming parse_path_report(const std::string& text, const std::string& net, co
 
     const Json& end = data_path[1];
     EdgeTiming timing;
-    timing.clock_slew_s = view.number(clock_path[1], "slew");
     timing.arrival_s = view.number(end, "arrival");
     timing.slew_s = view.number(end, "slew");
     if (timing.arrival_s <= 0)
@@ -510,7 +509,8 @@ StaPathTiming run_sta_path(const WithheldPoint& point, const StaPathRun& run)
     timing.sdf = run.folder / (name + ".sdf");
     const std::filesystem::path rise_report = run.folder / (name + "_rise.json");
     const std::filesystem::path fall_report = run.folder / (name + "_fall.json");
-    for (const auto& file : {timing.sdf, rise_report, fall_report})
+    const std::filesystem::path clock_report = run.folder / (name + "_clock.txt");
+    for (const auto& file : {timing.sdf, rise_report, fall_report, clock_report})
         std::filesystem::remove(file);
 
     const std::string wrapper = design_variables(point, run)
@@ -519,20 +519,21 @@ StaPathTiming run_sta_path(const WithheldPoint& point, const StaPathRun& run)
                                 + "set input_slew_ns " + writers::spice_number(point.input_slew_ns) + "\n"
                                 + "set rise_report {" + plain_path(rise_report) + "}\n"
                                 + "set fall_report {" + plain_path(fall_report) + "}\n"
+                                + "set clock_report {" + plain_path(clock_report) + "}\n"
                                 + "set sdf_file {" + plain_path(timing.sdf) + "}\n"
                                 + "source {" + plain_path(run.scripts / "path.tcl") + "}\n";
     run_sta(run, "path_wrapper.tcl", wrapper);
+
+    // an ideal clock reaches launch/CLK with no slew whatever the reports print for it, so the clock must
+    // be propagated for the cell delay to be read at the input slew
+    if (!std::filesystem::exists(clock_report) || read_whole(clock_report) != "propagated 1\n")
+        throw rc::Error("run " + plain_path(run.folder) + ": the clock is not propagated, so launch/"
+                        + point.related_pin + " would get no slew (" + clock_report.string() + ")");
 
     const std::string folder = plain_path(run.folder);
     timing.rise = parse_path_report(read_whole(rise_report), name, point.related_pin, rise_report.string());
     timing.fall = parse_path_report(read_whole(fall_report), name, point.related_pin, fall_report.string());
 
-    // the json report holds four significant digits
-    for (const EdgeTiming* edge : {&timing.rise, &timing.fall})
-        if (!(std::abs(edge->clock_slew_s - point.input_slew_ns * 1e-9) <= 1e-3 * point.input_slew_ns * 1e-9))
-            throw rc::Error(run.folder.string() + ": the slew at launch/" + point.related_pin + " is "
-                            + std::to_string(edge->clock_slew_s) + " s, not the input slew of "
-                            + std::to_string(point.input_slew_ns) + " ns");
     if (!std::filesystem::exists(timing.sdf))
         throw rc::Error("run " + folder + ": no SDF written");
     return timing;

@@ -27,7 +27,6 @@ struct StaPathRun {
 struct EdgeTiming {
     double arrival_s = 0;
     double slew_s = 0;
-    double clock_slew_s = 0;   // at the launching clock pin
 };
 
 struct StaPathTiming {

@@ -1,6 +1,6 @@
 # sta/path.tcl with an ideal clock, whose clock pin gets no slew, for the test that such a run fails
 # set by the run's wrapper: liberty_files, verilog_file, top, spef_file, launch_pin, input_slew_ns,
-# rise_report, fall_report, sdf_file
+# rise_report, fall_report, clock_report, sdf_file
 
 foreach liberty_file $liberty_files {
   read_liberty $liberty_file
@@ -12,6 +12,10 @@ read_spef $spef_file
 create_clock -name clk -period 10 [get_ports clk]
 set_input_transition $input_slew_ns [all_inputs]
 set_input_delay 0 -clock clk [get_ports {d_in rst_n}]
+
+set clock_channel [open $clock_report w]
+puts $clock_channel "propagated [get_property [get_clocks clk] is_propagated]"
+close $clock_channel
 
 # paths start at the launch clock pin, so the latch's path from d_in through D is never reported.
 # -unconstrained keeps the path where the Liberty has no setup check at capture/D. The json format
