@@ -22,6 +22,7 @@
 #include "app/kit_tables.hpp"
 #include "app/ladder_bench.hpp"
 #include "app/net_bench.hpp"
+#include "app/sta_bench.hpp"
 #include "app/reference_runs.hpp"
 #include "formula/coupling_fit.hpp"
 #include "formula/crossover_fit.hpp"
@@ -39,6 +40,7 @@
 #include "liberty/writer.hpp"
 #include "rc/net.hpp"
 #include "spice/corner.hpp"
+#include "timing/predict.hpp"
 #include "writers/spef.hpp"
 
 using namespace bnc;
@@ -408,6 +410,36 @@ int main(int argc, char** argv)
     characterise->add_option("--cache", cache_folder, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
                                                       "else the user's cache folder)");
 
+    auto* sta = app.add_subcommand("sta", "OpenSTA's path delay on each withheld point's SPEF, with the kit's and the "
+                                          "own Liberty, against ngspice on the same transistors and ladder");
+    sta->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
+    std::vector<std::string> sta_points = {"tests/cases/nets_withheld.toml", "tests/cases/nets_withheld_second.toml"};
+    std::string sta_liberty_folder = "build/liberty";
+    std::string sta_tables = "tables";
+    std::vector<std::string> sta_corners;
+    std::string sta_report_file;
+    std::string sta_work;
+    int sta_jobs = 1;
+    std::vector<std::string> sta_only;
+    std::string sta_values;
+    std::string sta_cache;
+    std::string sta_scripts = "sta";
+    sta->add_option("--points", sta_points, "files of withheld points")->capture_default_str();
+    sta->add_option("--liberty-folder", sta_liberty_folder, "folder of the own Liberty, blocknetcap_CORNER.lib")
+        ->capture_default_str();
+    sta->add_option("--tables", sta_tables, "folder of the per-length tables")->capture_default_str();
+    sta->add_option("--scripts", sta_scripts, "folder of path.tcl and sdf_read.tcl")->capture_default_str();
+    sta->add_option("--corner", sta_corners, "corners whose points run (default: $SIGNOFF_CORNER)");
+    sta->add_option("--jobs", sta_jobs, "worker processes of the ngspice runs, one libngspice each")->capture_default_str();
+    sta->add_option("--report", sta_report_file, "Markdown report of every point (default: build/sta/report_CORNERS.md)");
+    sta->add_option("--work", sta_work, "folder of the path designs, the OpenSTA runs and the workers (default: one "
+                                        "of this process under build/sta, removed after a run without failures)");
+    sta->add_option("--cache", sta_cache, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
+                                          "else the user's cache folder)");
+    sta->add_option("--only", sta_only, "run only these points (a worker's share)")->delimiter(',');
+    sta->add_option("--values", sta_values, "write the ngspice path timings of --only to this file (a worker's output)");
+    sta->add_option("--run-folder", run_folder, "run folder of this process's libngspice");
+
     auto* net = app.add_subcommand("net", "wire-end predictions of the own and the kit class against libngspice "
                                           "runs of the driver cell driving the ladder, over the withheld points");
     net->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
@@ -712,6 +744,230 @@ int main(int argc, char** argv)
                       << figure(std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count())
                       << " s\n";
             return finish_output() == 0 && outcome.failed.empty() ? 0 : 1;
+        }
+
+        if (sta->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            if (sta_corners.empty()) {
+                const char* signoff_corner = std::getenv("SIGNOFF_CORNER");
+                if (signoff_corner == nullptr || *signoff_corner == '\0')
+                    throw std::runtime_error("sta: give --corner, or run it under signoff, which sets SIGNOFF_CORNER");
+                sta_corners.push_back(signoff_corner);
+            }
+            std::vector<app::WithheldPoint> all_points;
+            for (const auto& file : sta_points)
+                for (const auto& point : app::read_withheld(file)) {
+                    for (const auto& known : all_points)
+                        if (known.net.name == point.net.name)
+                            throw std::runtime_error("sta: point " + point.net.name + " of " + file
+                                                     + " is named in an earlier file too");
+                    all_points.push_back(point);
+                }
+            std::vector<app::WithheldPoint> chosen;
+            if (!sta_only.empty()) {
+                for (const auto& name : sta_only) {
+                    const auto found = std::find_if(all_points.begin(), all_points.end(),
+                                                    [&](const app::WithheldPoint& point) { return point.net.name == name; });
+                    if (found == all_points.end())
+                        throw std::runtime_error("sta: point " + name + " is in none of the point files");
+                    chosen.push_back(*found);
+                }
+            } else {
+                for (const auto& corner : sta_corners) {
+                    spice::corner(corner);
+                    const auto before = chosen.size();
+                    for (const auto& point : all_points)
+                        if (point.corner == corner)
+                            chosen.push_back(point);
+                    if (chosen.size() == before)
+                        throw std::runtime_error("sta: the point files hold no point at " + corner);
+                }
+            }
+            const std::filesystem::path cache_path =
+                sta_cache.empty() ? spice::ReferenceCache::default_folder() : std::filesystem::path(sta_cache);
+            spice::ReferenceCache cache(cache_path);
+
+            std::vector<std::string> failures;
+            if (!sta_values.empty()) {
+                spice::Session session({session_folder(run_folder), kit_choice.kit});
+                const auto timings = app::run_path_share(session, kit_choice.kit, chosen, sta_liberty_folder, sta_tables,
+                                                         &cache, failures);
+                for (const auto& failure : failures)
+                    std::cerr << "blocknetcap: sta: " << failure << "\n";
+                if (!timings.empty())
+                    write_file(sta_values, app::reference_timings_csv(timings));
+                if (run_folder.empty())
+                    std::filesystem::remove_all(session.run_folder());
+                return failures.empty() ? 0 : 1;
+            }
+
+            // the path designs first, so that a point that cannot be written fails before any run
+            const bool own_folder = sta_work.empty();
+            const std::filesystem::path work =
+                own_folder ? std::filesystem::path("build/sta") / ("work_" + std::to_string(::getpid()))
+                           : std::filesystem::path(sta_work);
+            std::filesystem::remove_all(work);
+            std::map<std::string, app::CornerLibraries> libraries;
+            std::map<std::string, rc::Ladder> ladders;
+            for (const auto& point : chosen) {
+                if (libraries.count(point.corner) == 0)
+                    libraries.emplace(point.corner, app::corner_libraries(kit_choice.kit, point.corner, sta_liberty_folder));
+                const rc::Ladder ladder = app::path_ladder(point, libraries.at(point.corner), sta_tables, kit_choice.kit);
+                ladders[point.net.name] = ladder;
+                const auto folder = work / "paths" / point.net.name;
+                std::filesystem::create_directories(folder);
+                write_file((folder / (point.net.name + ".spef")).string(),
+                           writers::spef(point.net.name, {app::path_spef_net(point, ladder)}));
+            }
+
+            // ngspice in workers beside OpenSTA in this process
+            std::vector<std::string> arguments{"--liberty-folder", sta_liberty_folder, "--tables", sta_tables,
+                                               "--kit", kit_choice.kit, "--cache", cache_path.string()};
+            for (const auto& corner : sta_corners) {
+                arguments.push_back("--corner");
+                arguments.push_back(corner);
+            }
+            for (const auto& file : sta_points) {
+                arguments.push_back("--points");
+                arguments.push_back(file);
+            }
+            std::vector<app::ReferenceTiming> timings;
+            std::thread workers([&] {
+                timings = app::run_net_workers(std::filesystem::canonical("/proc/self/exe"), chosen, arguments, sta_jobs,
+                                               work / "workers", failures, "sta");
+            });
+
+            std::vector<app::StaEdgeOutcome> outcomes;
+            std::vector<std::string> sdf_lines;
+            double sta_seconds = 0;
+            std::string sta_failure;
+            try {
+                std::map<std::string, const app::WithheldPoint*> longest;
+                for (const auto& point : chosen) {
+                    const rc::Ladder& ladder = ladders.at(point.net.name);
+                    const auto*& best = longest[point.corner];
+                    if (best == nullptr
+                        || ladder.r_ohm * ladder.c_f > ladders.at(best->net.name).r_ohm * ladders.at(best->net.name).c_f)
+                        best = &point;
+                }
+                for (const auto& point : chosen) {
+                    const auto folder = work / "paths" / point.net.name;
+                    const app::CornerLibraries& corner = libraries.at(point.corner);
+                    app::StaPathTiming classes[2];
+                    const std::filesystem::path liberty_files[2] = {corner.own.source, corner.kit.source};
+                    for (int which = 0; which < 2; ++which) {
+                        app::StaPathRun run;
+                        run.liberty = {liberty_files[which]};
+                        run.spef = folder / (point.net.name + ".spef");
+                        run.folder = folder / (which == 0 ? "own" : "kit");
+                        run.scripts = sta_scripts;
+                        const auto start = std::chrono::steady_clock::now();
+                        classes[which] = app::run_sta_path(point, run);
+                        sta_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+                        app::read_back_sdf(point, run, classes[which].sdf);
+                    }
+                    for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+                        const bool rise = edge == spice::Edge::rise;
+                        app::StaEdgeOutcome outcome;
+                        outcome.point = point.net.name;
+                        outcome.corner = point.corner;
+                        outcome.cell = point.net.driver_cell;
+                        outcome.length_um = point.net.wire.length_um;
+                        outcome.edge = edge;
+                        outcome.own_s = rise ? classes[0].rise.arrival_s : classes[0].fall.arrival_s;
+                        outcome.kit_s = rise ? classes[1].rise.arrival_s : classes[1].fall.arrival_s;
+                        outcomes.push_back(outcome);
+                    }
+
+                    // the SDF check on the corner's net of the largest wire R times C, own class
+                    if (longest.at(point.corner) == &point) {
+                        std::ifstream in(classes[0].sdf);
+                        std::stringstream text;
+                        text << in.rdbuf();
+                        const auto interconnect = app::sdf_interconnect(text.str(), "launch/Q", "capture/D",
+                                                                        classes[0].sdf.string());
+                        const rc::Ladder& ladder = ladders.at(point.net.name);
+                        for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+                            const auto predicted = timing::predict_wire_end(
+                                app::driver_arc(corner.own, point), timing::table_units(corner.own), edge,
+                                point.input_slew_ns * 1e-9, ladder, corner.own.thresholds(), spice::corner(point.corner).volts);
+                            const double sdf_s = edge == spice::Edge::rise ? interconnect.rise_s : interconnect.fall_s;
+                            const double ratio = app::sdf_wire_ratio(sdf_s, predicted.wire_delay_s);
+                            std::cout << point.corner << "_sdf_wire_ratio_" << app::edge_word(edge) << " = "
+                                      << figure(ratio) << "\n";
+                            sdf_lines.push_back("SDF check at " + point.corner + ", " + point.net.name + " ("
+                                                + figure(point.net.wire.length_um) + " um of " + point.net.wire.layer + ", "
+                                                + app::edge_word(edge) + "): OpenSTA's interconnect delay "
+                                                + figure(sdf_s * 1e12) + " ps against the net part's wire delay "
+                                                + figure(predicted.wire_delay_s * 1e12) + " ps, a ratio of "
+                                                + figure(ratio) + ".");
+                        }
+                    }
+                }
+            } catch (const std::exception& error) {
+                sta_failure = error.what();
+            }
+            workers.join();
+            for (const auto& failure : failures)
+                std::cerr << "blocknetcap: sta: " << failure << "\n";
+            if (!sta_failure.empty())
+                std::cerr << "blocknetcap: sta: " << sta_failure << "\n";
+            if (!failures.empty() || !sta_failure.empty())
+                return 1;
+
+            double ngspice_seconds = 0;
+            int ngspice_runs = 0;
+            for (auto& outcome : outcomes) {
+                const app::ReferenceTiming* match = nullptr;
+                for (const auto& timing : timings)
+                    if (timing.point == outcome.point && timing.edge == outcome.edge) {
+                        if (match != nullptr)
+                            throw std::runtime_error("sta: two ngspice timings of " + outcome.point);
+                        match = &timing;
+                    }
+                if (match == nullptr)
+                    throw std::runtime_error("sta: no ngspice timing of " + outcome.point + " " + app::edge_word(outcome.edge));
+                outcome.ngspice_s = match->delay_s;
+                outcome.ngspice_seconds = match->seconds;
+                outcome.cached = match->cached;
+                if (!match->cached) {
+                    ngspice_seconds += match->seconds;
+                    ++ngspice_runs;
+                }
+            }
+
+            const auto shipped = app::path_figures(outcomes, false);
+            const auto own = app::path_figures(outcomes, true);
+            std::cout << "path_error_pct = " << figure(shipped.worst_pct) << "\n";
+            std::cout << "path_error_own_pct = " << figure(own.worst_pct) << "\n";
+            std::cout << "path_median_error_pct = " << figure(shipped.median_pct) << "\n";
+            std::cout << "path_median_error_own_pct = " << figure(own.median_pct) << "\n";
+            for (const auto& one : outcomes) {
+                const std::string stem = one.point + "_" + app::edge_word(one.edge);
+                std::cout << stem << "_ngspice_ps = " << figure(one.ngspice_s * 1e12) << "\n";
+                std::cout << stem << "_own_ps = " << figure(one.own_s * 1e12) << "\n";
+                std::cout << stem << "_kit_ps = " << figure(one.kit_s * 1e12) << "\n";
+            }
+            std::cout << "sta_seconds = " << figure(sta_seconds) << "\n";
+            if (ngspice_runs > 0) {
+                std::cout << "ngspice_seconds = " << figure(ngspice_seconds) << "\n";
+                std::cout << "ngspice_to_sta_time_ratio = " << figure(ngspice_seconds / sta_seconds) << "\n";
+            }
+            std::cerr << "sta: kit class worst at " << shipped.worst_where << ", own class worst at " << own.worst_where << "\n";
+
+            std::string corners_label;
+            for (const auto& one : sta_corners)
+                corners_label += (corners_label.empty() ? "" : "_") + one;
+            const std::filesystem::path report_path =
+                sta_report_file.empty() ? std::filesystem::path("build/sta") / ("report_" + corners_label + ".md")
+                                        : std::filesystem::path(sta_report_file);
+            if (report_path.has_parent_path())
+                std::filesystem::create_directories(report_path.parent_path());
+            write_file(report_path.string(), app::sta_report(outcomes, sdf_lines, sta_seconds, ngspice_seconds,
+                                                             ngspice_runs, command_line(argc, argv)));
+            if (own_folder)
+                std::filesystem::remove_all(work);
+            return finish_output();
         }
 
         if (net->parsed()) {

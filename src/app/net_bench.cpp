@@ -252,7 +252,7 @@ std::vector<ReferenceTiming> run_reference_share(spice::Session& session, const 
 std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& program, const std::vector<WithheldPoint>& points,
                                              const std::vector<std::string>& worker_arguments, int jobs,
                                              const std::filesystem::path& work_folder,
-                                             std::vector<std::string>& failures)
+                                             std::vector<std::string>& failures, const std::string& subcommand)
 {
     if (jobs < 1)
         throw std::runtime_error("the worker count must be at least 1");
@@ -270,7 +270,7 @@ std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& progra
         std::string names;
         for (const auto index : shares[static_cast<std::size_t>(worker)])
             names += (names.empty() ? "" : ",") + points[index].net.name;
-        std::string command = shell_quoted(program.string()) + " net";
+        std::string command = shell_quoted(program.string()) + " " + subcommand;
         for (const auto& argument : worker_arguments)
             command += " " + shell_quoted(argument);
         command += " --only " + shell_quoted(names) + " --values " + shell_quoted((folder / "values.csv").string())

@@ -55,13 +55,13 @@ std::vector<ReferenceTiming> run_reference_share(spice::Session& session, const 
                                                  const std::filesystem::path& tables_folder,
                                                  const spice::ReferenceCache* cache, std::vector<std::string>& failures);
 
-// the points dealt out in turn to `jobs` worker processes of this program (`net --only`), each in a
+// the points dealt out in turn to `jobs` worker processes of this program (`SUBCOMMAND --only`), each in a
 // folder of its own; the timings of every point that a worker gave back. Each failed worker is listed
 // in `failures`
 std::vector<ReferenceTiming> run_net_workers(const std::filesystem::path& program, const std::vector<WithheldPoint>& points,
                                              const std::vector<std::string>& worker_arguments, int jobs,
                                              const std::filesystem::path& work_folder,
-                                             std::vector<std::string>& failures);
+                                             std::vector<std::string>& failures, const std::string& subcommand = "net");
 
 // the reference timing of each outcome, by point and edge; an outcome without one throws
 void attach_references(std::vector<NetPointOutcome>& outcomes, const std::vector<ReferenceTiming>& timings);

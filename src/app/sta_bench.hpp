@@ -1,0 +1,70 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "app/net_bench.hpp"
+#include "app/sta_path.hpp"
+#include "app/withheld.hpp"
+#include "rc/ladder.hpp"
+#include "spice/cache.hpp"
+#include "spice/session.hpp"
+#include "writers/spef.hpp"
+
+namespace bnc::app {
+
+// the one ladder of a point's path design: R and C of the net part, N the larger of the two edges'
+// counts, since one SPEF file and one reference deck hold both edges
+rc::Ladder path_ladder(const WithheldPoint& point, const CornerLibraries& libraries,
+                       const std::filesystem::path& tables_folder, const std::string& kit);
+
+// the SPEF net of a point's path design: launch/PIN to capture/PIN over the ladder
+writers::SpefNet path_spef_net(const WithheldPoint& point, const rc::Ladder& ladder);
+
+// the ngspice path runs of both edges of every point in one session: the driver cell, the ladder and the
+// receiving flop's transistors at its D pin. A failed point is listed in `failures` and left out
+std::vector<ReferenceTiming> run_path_share(spice::Session& session, const std::string& kit,
+                                            const std::vector<WithheldPoint>& points,
+                                            const std::filesystem::path& own_folder,
+                                            const std::filesystem::path& tables_folder,
+                                            const spice::ReferenceCache* cache, std::vector<std::string>& failures);
+
+// one point at one data edge at capture/D: ngspice and OpenSTA with the kit's and the own Liberty
+struct StaEdgeOutcome {
+    std::string point;
+    std::string corner;
+    std::string cell;
+    double length_um = 0;
+    spice::Edge edge = spice::Edge::rise;
+    double ngspice_s = 0;
+    double kit_s = 0;
+    double own_s = 0;
+    double ngspice_seconds = 0;
+    bool cached = false;
+};
+
+// |sta - ngspice| / ngspice in percent; a reference at or below zero or a non-finite value throws
+double path_error_pct(double sta_s, double ngspice_s);
+
+// worst and median of the path errors of one class over the outcomes, and where the worst lies; no
+// outcome or a non-finite value throws
+struct PathFigures {
+    double worst_pct = 0;
+    std::string worst_where;
+    double median_pct = 0;
+};
+PathFigures path_figures(const std::vector<StaEdgeOutcome>& outcomes, bool own);
+
+// the SDF check: OpenSTA's interconnect delay of the net over the net part's prediction of the wire's
+// own delay (wire end less the table's delay at Ceff). A ratio outside [1/1.5, 1.5], which a factor of
+// 2 on either side lands in, fails, as does a value that is not finite and positive
+double sdf_wire_ratio(double sdf_s, double predicted_s);
+inline constexpr double sdf_wire_ratio_limit = 1.5;
+
+// Markdown of both classes' errors per corner and cell, the SDF check and every point edge, with the
+// command that made it in its first line
+std::string sta_report(const std::vector<StaEdgeOutcome>& outcomes, const std::vector<std::string>& sdf_lines,
+                       double sta_seconds, double ngspice_seconds, int ngspice_runs, const std::string& command_line);
+
+}
