@@ -312,7 +312,10 @@ finding, and that part stands in ``signoff/pending``.
      - The 10% path bound is held with the project's own Liberty. OpenSTA with the kit's Liberty is a
        second class bounded at 20%, whose reason is the table offset that ``kit_tables`` measures. The
        SPEF-scale fault is caught on a net of 1 mm or more.
-     - Not built (``plan:bench:sta``, ``plan:fault:spef-scale``).
+     - The ``sta`` bench with rows ``sta_path_error_own`` (10%) and ``sta_path_error`` (20%) over every
+       withheld point at both corners (``doc/sta.rst``, ``doc/sta_report.md``: own class within 2.76%, kit class
+       within 7.13%), and the ``spef_scale`` fault, caught on the 3485.3 µm Metal1 nets of the withheld
+       sets.
    * - T2
      - Each planted fault rebuilt the whole project in its copy: the swapped-permittivity fault took 329 s
        in CI, and five faults with a second characterisation come to about 30 minutes.

@@ -123,9 +123,9 @@ characterised arc. ``max_capacitance`` of an output is its largest characterised
 from the project's runs, and no value is taken from the shipped tables.
 
 ``make liberty`` writes ``build/liberty/blocknetcap_typ_1p20V_25C.lib`` and
-``build/liberty/blocknetcap_slow_1p08V_125C.lib`` with the CI cells. The typical one is committed as
-``liberty/blocknetcap_typ_1p20V_25C.lib``, and signoff's ``rebuilt`` check holds it to the file just
-built. Signoff's ``liberty``, ``logic``, ``arcs`` and ``reference`` checks judge both files against the
+``build/liberty/blocknetcap_slow_1p08V_125C.lib`` with the CI cells. Both are committed under
+``liberty/``, and signoff's ``rebuilt`` check holds each to the file just built. The unit tests of the
+SPEF command read the committed pair, since they run before ``make liberty``. Signoff's ``liberty``, ``logic``, ``arcs`` and ``reference`` checks judge both files against the
 kit's netlist of each cell.
 
 Sign-off figures

@@ -76,6 +76,14 @@ in four sections gives the bare cell's delay and slew at the same load within 6e
 the longer window (``ctest -R NetReference``, at the study's step for the time and at 5 ps for the
 comparisons).
 
+A path point runs ``decks/cell_path.sp``, which places the kit's sg13g2_dfrbp_1 from the driver's netlist
+at the wire end in place of the receiver capacitor, with D on ``wire_end``, CLK tied low, RESET_B high and
+Q and Q_N open. The point's load for the window is the wire's C plus the D pin's capacitance in the own
+Liberty. A receiver output that moves by more than 1% of the swing fails the point. Against a capacitor of
+1.72 fF on 100 Ohm and 10 fF at typ, the delay agrees within 0.62%, and the slew is 2.4% (fall) and 2.8%
+(rise) faster at the real pin, a listed miss of its 2% test (``plan:spice:receiver-slew``). A path point
+took 1.6 to 1.8 times a net point's run at the study step in two runs of ``ctest -R PathReference``.
+
 Each worker process holds one libngspice session with its own run folder, the kit's ``.spiceinit``
 beside the deck, ``PDK=ihp-sg13g2`` and one thread. The deck of an arc is loaded once, and every point
 changes the related pin's waveform, the load and the stop time by ``alter`` and runs ``tran``.

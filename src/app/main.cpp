@@ -839,6 +839,8 @@ int main(int argc, char** argv)
 
             std::vector<app::StaEdgeOutcome> outcomes;
             std::vector<std::string> sdf_lines;
+            double sdf_rise = 0;
+            double sdf_fall = 0;
             double sta_seconds = 0;
             std::string sta_failure;
             try {
@@ -893,8 +895,8 @@ int main(int argc, char** argv)
                                 point.input_slew_ns * 1e-9, ladder, corner.own.thresholds(), spice::corner(point.corner).volts);
                             const double sdf_s = edge == spice::Edge::rise ? interconnect.rise_s : interconnect.fall_s;
                             const double ratio = app::sdf_wire_ratio(sdf_s, predicted.wire_delay_s);
-                            std::cout << point.corner << "_sdf_wire_ratio_" << app::edge_word(edge) << " = "
-                                      << figure(ratio) << "\n";
+                            double& kept = edge == spice::Edge::rise ? sdf_rise : sdf_fall;
+                            kept = kept == 0 ? ratio : app::farther_from_one(kept, ratio);
                             sdf_lines.push_back("SDF check at " + point.corner + ", " + point.net.name + " ("
                                                 + figure(point.net.wire.length_um) + " um of " + point.net.wire.layer + ", "
                                                 + app::edge_word(edge) + "): OpenSTA's interconnect delay "
@@ -942,6 +944,8 @@ int main(int argc, char** argv)
             std::cout << "path_error_own_pct = " << figure(own.worst_pct) << "\n";
             std::cout << "path_median_error_pct = " << figure(shipped.median_pct) << "\n";
             std::cout << "path_median_error_own_pct = " << figure(own.median_pct) << "\n";
+            std::cout << "sdf_wire_ratio_rise = " << figure(sdf_rise) << "\n";
+            std::cout << "sdf_wire_ratio_fall = " << figure(sdf_fall) << "\n";
             for (const auto& one : outcomes) {
                 const std::string stem = one.point + "_" + app::edge_word(one.edge);
                 std::cout << stem << "_ngspice_ps = " << figure(one.ngspice_s * 1e12) << "\n";

@@ -149,12 +149,14 @@ double sdf_wire_ratio(double sdf_s, double predicted_s)
         throw std::runtime_error("the SDF interconnect delay " + exact(sdf_s) + " s is not finite and positive");
     if (!std::isfinite(predicted_s) || predicted_s <= 0)
         throw std::runtime_error("the predicted wire delay " + exact(predicted_s) + " s is not finite and positive");
-    const double ratio = sdf_s / predicted_s;
-    if (ratio > sdf_wire_ratio_limit || ratio < 1 / sdf_wire_ratio_limit)
-        throw std::runtime_error("the SDF interconnect delay of " + exact(sdf_s * 1e12) + " ps is " + exact(ratio)
-                                 + " times the predicted wire delay of " + exact(predicted_s * 1e12)
-                                 + " ps, outside 1/1.5 to 1.5");
-    return ratio;
+    return sdf_s / predicted_s;
+}
+
+double farther_from_one(double first, double second)
+{
+    if (!(first > 0) || !(second > 0) || !std::isfinite(first) || !std::isfinite(second))
+        throw std::runtime_error("a ratio of " + exact(first) + " or " + exact(second) + " is not finite and positive");
+    return std::abs(std::log(first)) >= std::abs(std::log(second)) ? first : second;
 }
 
 std::string sta_report(const std::vector<StaEdgeOutcome>& outcomes, const std::vector<std::string>& sdf_lines,

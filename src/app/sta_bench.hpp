@@ -57,10 +57,13 @@ struct PathFigures {
 PathFigures path_figures(const std::vector<StaEdgeOutcome>& outcomes, bool own);
 
 // the SDF check: OpenSTA's interconnect delay of the net over the net part's prediction of the wire's
-// own delay (wire end less the table's delay at Ceff). A ratio outside [1/1.5, 1.5], which a factor of
-// 2 on either side lands in, fails, as does a value that is not finite and positive
+// own delay (wire end less the table's delay at Ceff); a value that is not finite and positive throws.
+// The sign-off rows hold it between 1/1.5 and 1.5, where a factor of 2 either way falls outside
 double sdf_wire_ratio(double sdf_s, double predicted_s);
-inline constexpr double sdf_wire_ratio_limit = 1.5;
+
+// of two ratios, the one farther from 1 by its logarithm, the first where both are as far; a ratio that
+// is not finite and positive throws
+double farther_from_one(double first, double second);
 
 // Markdown of both classes' errors per corner and cell, the SDF check and every point edge, with the
 // command that made it in its first line

@@ -54,18 +54,19 @@ TEST(StaBench, WorstAndMedianInBothOrders)
     EXPECT_THROW(app::path_figures({small, bad}, true), std::runtime_error);
 }
 
-TEST(StaBench, SdfRatioJustInsideAndJustPastEachLimit)
+TEST(StaBench, SdfRatioAndTheFartherOfTwo)
 {
-    EXPECT_NEAR(app::sdf_wire_ratio(149.9e-12, 100e-12), 1.499, 1e-9);
-    EXPECT_THROW(app::sdf_wire_ratio(150.1e-12, 100e-12), std::runtime_error);
-    EXPECT_NEAR(app::sdf_wire_ratio(100e-12, 149.9e-12), 100 / 149.9, 1e-9);
-    EXPECT_THROW(app::sdf_wire_ratio(100e-12, 150.1e-12), std::runtime_error);
-
-    // a factor of 2 either way fails
-    EXPECT_THROW(app::sdf_wire_ratio(200e-12, 100e-12), std::runtime_error);
-    EXPECT_THROW(app::sdf_wire_ratio(50e-12, 100e-12), std::runtime_error);
+    EXPECT_NEAR(app::sdf_wire_ratio(150e-12, 100e-12), 1.5, 1e-12);
     for (const double bad : {not_a_number, 0.0, -1e-12}) {
         EXPECT_THROW(app::sdf_wire_ratio(bad, 100e-12), std::runtime_error);
         EXPECT_THROW(app::sdf_wire_ratio(100e-12, bad), std::runtime_error);
     }
+
+    // 0.6 lies farther from 1 than 1.5 by its logarithm, in both orders
+    EXPECT_DOUBLE_EQ(app::farther_from_one(0.6, 1.5), 0.6);
+    EXPECT_DOUBLE_EQ(app::farther_from_one(1.5, 0.6), 0.6);
+    EXPECT_DOUBLE_EQ(app::farther_from_one(1.2, 0.9), 1.2);
+    EXPECT_DOUBLE_EQ(app::farther_from_one(0.9, 1.2), 1.2);
+    EXPECT_THROW(app::farther_from_one(not_a_number, 1.0), std::runtime_error);
+    EXPECT_THROW(app::farther_from_one(1.0, 0.0), std::runtime_error);
 }

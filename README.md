@@ -1,6 +1,6 @@
 # BlockNetCap
 
-BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments in the kit's layered dielectric stack, checked against a finite-difference reference on the same cross-section, per-length resistance and capacitance tables of every metal, 3D cross-over capacitance, closed-form formulas measured and fitted against the solver, a libngspice session that plays the tables back, reference runs of the cells' transistor-level netlists, and the project's own driver Liberty of the CI cells characterised on them. RC ladders of the nets with their pi models and exact response, played back in libngspice. Effective capacitance against the driver tables, a Thevenin source fitted at it into the whole ladder, and the wire-end predictions of the own and the kit class held against libngspice runs of each driver cell driving the ladder. SPEF follows in a later part (see `signoff/pending` for what is not built yet).
+BlockNetCap gives reference data on the wires that hang off the outputs of the IHP SG13G2 flip-flops and latches: per-unit-length capacitance by the method of moments in the kit's layered dielectric stack, checked against a finite-difference reference on the same cross-section, per-length resistance and capacitance tables of every metal, 3D cross-over capacitance, closed-form formulas measured and fitted against the solver, a libngspice session that plays the tables back, reference runs of the cells' transistor-level netlists, and the project's own driver Liberty of the CI cells characterised on them. RC ladders of the nets with their pi models and exact response, played back in libngspice. Effective capacitance against the driver tables, a Thevenin source fitted at it into the whole ladder, and the wire-end predictions of the own and the kit class held against libngspice runs of each driver cell driving the ladder. SPEF of each net, and OpenSTA's path delay on it with the kit's and the own Liberty held against ngspice on the same transistors and ladder (see `signoff/pending` for what is not built yet).
 
 ```
 make run     # installs missing Debian packages (as root), builds, writes the per-length tables of every metal to tables/
@@ -52,11 +52,13 @@ The checking build in `build-check/` compiles the unit tests a second time with 
 | `blocknetcap ladder --nets FILE [--liberty FILE] [--jobs N] [--report FILE]` | each net's ladder and pi model, their closed-form response under the driver's linear model, and their playback in libngspice; prints `playback_delay_error_pct`, `playback_slew_error_pct` and `pi_moment_error_pct` (see `doc/nets.rst`) |
 | `blocknetcap withheld --seed N --count N --liberty FILE --tables DIR [--prefix P] [--fixed-slew-ns S] --output FILE` | the seeded generator of the net bench's points, which wrote `tests/cases/nets_withheld.toml` and `tests/cases/nets_withheld_second.toml` |
 | `blocknetcap net --own-pct P --own-ps T --kit-pct P --kit-ps T [--corner C]... [--points FILE]... [--leave-out CLASS:CELL/RELATED/OUTPUT/CORNER]... [--jobs N] [--report FILE]` | each withheld point at both output edges: Ceff, the Thevenin source and the wire-end delay and slew from the own Liberty and from the kit's, against libngspice runs of the driver cell driving the ladder through the cache; prints `own_worst_ratio`, `kit_worst_ratio` and `kit_median_error_pct` (see `doc/timing.rst`); wrote `doc/net_report.md` |
+| `blocknetcap spef --nets FILE \| --points FILE --output DIR [--corner C] [--liberty-folder DIR]` | one IEEE 1481 SPEF file per net of a net list or withheld point list, with the driver as instance `launch` and the receiver as `capture` (see `doc/sta.rst`) |
+| `blocknetcap sta [--corner C]... [--points FILE]... [--jobs N] [--report FILE]` | each withheld point as a path design (Verilog, SPEF), OpenSTA's arrival at the receiving flop's D pin with the kit's and with the own Liberty (`sta/path.tcl`), and ngspice on the driver cell, the ladder and the receiving flop's transistors through the cache; prints `path_error_pct`, `path_error_own_pct` and the SDF check's `sdf_wire_ratio_rise` and `_fall`; wrote `doc/sta_report.md` |
 | `blocknetcap sections --seed N --count N --layers A,B [--medium M] [--slanted-every N] --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
 
 Reference results of `kit-tables`, `characterise` and `net` are cached by content in `$BLOCKNETCAP_CACHE`, else `${XDG_CACHE_HOME:-$HOME/.cache}/blocknetcap/reference`; the Makefile sets `/var/tmp/blocknetcap-reference-UID`, so the copies that signoff builds for planted faults find the same results, and `make release` starts from an empty cache of its own (see `doc/reference_runs.rst`).
 
-`liberty/blocknetcap_typ_1p20V_25C.lib` is a committed sample of the own Liberty (the CI cells at the typical corner), written by the command in its first comment; signoff's `rebuilt` check holds it to the file that `make liberty` builds. `synth/map.tcl` maps a small design of the project's own (`synth/shift_register.v`) with it in Yosys, flip-flops and latches with the own Liberty and the rest with the kit's, and the ctest `synth_map_own_liberty` runs it.
+`liberty/blocknetcap_typ_1p20V_25C.lib` and `liberty/blocknetcap_slow_1p08V_125C.lib` are committed samples of the own Liberty (the CI cells at both CI corners), each written by the command in its first comment; signoff's `rebuilt` check holds them to the files that `make liberty` builds. `synth/map.tcl` maps a small design of the project's own (`synth/shift_register.v`) with it in Yosys, flip-flops and latches with the own Liberty and the rest with the kit's, and the ctest `synth_map_own_liberty` runs it.
 
 Every command takes `--kit` (only `ihp-sg13g2` is served), and every command but `cells` takes `--itf FILE` to read another ITF (`cells` takes `--liberty FILE` and `--netlist FILE` instead). Lengths are in um and capacitance per unit length in aF/um.
 
@@ -77,10 +79,11 @@ Every command takes `--kit` (only `ihp-sg13g2` is served), and every command but
 | `src/formula` | closed-form self-capacitance formulas, the coupling forms of parallel lines and of the cross-over, their Levenberg-Marquardt fits |
 | `src/rc` | nets, per-length R and C from the ITF and the tables, RC ladders, admittance moments, pi models and their exact response |
 | `src/timing` | effective capacitance after Dartu, Menezes and Pileggi, the Thevenin source fitted at it, and the wire-end prediction |
-| `src/writers` | SPICE subcircuits of ladders and pi models |
+| `src/writers` | SPICE subcircuits of ladders and pi models, SPEF of ladder nets and its read-back |
 | `src/spice` | the libngspice session, deck templates, the reference runs of cell arcs, bare or driving a wire, with their measurement, time-step study and cache, input capacitance by charge over swing, and the playback of a ladder built from a per-length table |
-| `src/app` | the `blocknetcap` command, its benches (`cap2d`, `stack-bench`, `cap3d`, `fit`, `kit-tables`, `ladder`, `net`) and the cell listing (`cells`) |
+| `src/app` | the `blocknetcap` command, its benches (`cap2d`, `stack-bench`, `cap3d`, `fit`, `kit-tables`, `ladder`, `net`, `sta`), the path designs for OpenSTA and the cell listing (`cells`) |
 | `decks/` | SPICE deck templates |
+| `sta/` | OpenSTA Tcl of the path designs and of the SDF read-back |
 | `liberty/` | the committed sample of the own Liberty |
 | `synth/` | the Yosys mapping of a small design with the own Liberty |
 | `tables/` | per-length tables of every metal, generated by `blocknetcap table`, and `metal_temperature.csv`, each metal's temperature coefficient as the kit's process specification gives it |
