@@ -11,7 +11,8 @@ capacitance and the prepared netlist) before its first library was committed. R1
 case of the wire resistance at the corner's temperature, settled with the ladders, and R19 its case of the
 kit class's median, settled with the net gate. R20 was found by the first run of the net gate, R21 by
 the tests of the effective capacitance, and R22 to R29 by a review, on concrete cases, of the effective
-capacitance and the net gate as built. Each row
+capacitance and the net gate as built. R30 to R33 came from a review, on concrete cases, of the SPEF
+writer, the OpenSTA path runs, the path reference and the ``sta`` bench. Each row
 gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover the
 finding, and that part stands in ``signoff/pending``.
@@ -304,6 +305,32 @@ finding, and that part stands in ``signoff/pending``.
      - The report takes its thresholds from the own Liberty's header, the bench fails where the kit's header
        differs, and the committed report names its run.
      - ``doc/net_report.md``.
+   * - R30
+     - ``blocknetcap sta --work DIR`` removed DIR before the run, whatever it held.
+     - moderate
+     - Only the bench's own folder under ``build/sta`` is removed; a given folder must be empty or absent.
+     - ``cli_sta_work_not_empty``.
+   * - R31
+     - ``blocknetcap sta --jobs 0`` aborted with ``terminate`` from the worker thread, printing no reason.
+     - minor
+     - A failure in the worker thread becomes one of the bench's failures.
+     - ``cli_sta_no_workers``.
+   * - R32
+     - point17's SPEF without its ``*RES`` section, or without one resistor, is read by OpenSTA without a
+       warning, and the net is timed on the capacitance before the cut (8.7 fF of 280 fF); 22 of 72 point
+       edges still lay within 10% with every ``*RES`` section removed.
+     - serious
+     - The script writes ``report_parasitic_annotation -report_unannotated``, and a run fails where the
+       net's driver is unannotated or any driver is partially unannotated.
+     - ``StaPath.SpefWithACutChainFails`` (``tests/cases/sta_path_ladder_cut.spef``),
+       ``StaPathAnnotation.DriverOfTheNetAndNoPartialOne``.
+   * - R33
+     - The SPEF writer put the same coupling capacitance at every one of the N + 1 node pairs, so no value
+       gave both the right total and the pi sections' spread (+25% in total at N = 4 for Cc/N).
+     - minor
+     - Coupling is given as a total and spread as the ground capacitance is, Cc/(2N) at the end pairs and
+       Cc/N inside.
+     - ``Spef.CouplingInBothNets``.
    * - T1
      - sg13g2_dfrbp_1 Q into a second dfrbp_1's D pin, clock slew 0.0966 ns, slow corner, 1 µm wire:
        OpenSTA with the kit's Liberty gives 0.3198 ns and ngspice 0.2894 ns, +10.5%, because the kit's

@@ -18,8 +18,8 @@ to its design. ``*NAME_MAP`` lists the nets and then the instances, ``*PORTS`` e
 and each ``*D_NET`` holds its total capacitance, ``*CONN`` with the driver pin (``O``) and the receiver
 pin (``I``) and their cells, ``*CAP`` with the ground capacitance of each of the ladder's N + 1 nodes (the
 two section capacitors meeting at a node are one entry, C/(2N) at the ends and C/N inside), coupling to
-another net of the design where given (the CI nets have grounded neighbours, so none), and ``*RES`` with N
-resistors of R/N. Values are the shortest decimal text that reads back to the same double.
+another net of the design where given, spread over the node pairs as the ground capacitance is (the CI
+nets have grounded neighbours, so none), and ``*RES`` with N resistors of R/N. Values are the shortest decimal text that reads back to the same double.
 
 A ladder without sections, a non-finite or negative value, a net without a driver, two nets of one name
 and a name outside letters, digits and underscores (with a letter or underscore first) are refused, and
@@ -45,7 +45,10 @@ no setup check, so the path is unconstrained there, and ``-unconstrained`` keeps
 carries four significant digits. The kit's and the own Liberty must be read in separate runs, since the
 kit's cells in the own Liberty lack the kit's setup groups and OpenSTA warns.
 
-Every line that OpenSTA prints fails the run, since the reports go to files and a clean run prints
+OpenSTA reads a SPEF whose resistor chain is cut without a warning and times the net on what remains,
+so the script writes ``report_parasitic_annotation -report_unannotated``, and the runner fails a run in
+which ``launch/Q`` is unannotated or any driver is partially unannotated
+(``StaPath.SpefWithACutChainFails``). Every line that OpenSTA prints fails the run, since the reports go to files and a clean run prints
 nothing, as do a non-zero exit, a report of another shape (another start or end pin, net or clock edge),
 a missing or garbled figure and a non-finite value. ``sta/sdf_read.tcl`` reads the design and its SDF
 back in a second run under the same rule.

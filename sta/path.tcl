@@ -1,5 +1,5 @@
 # set by the run's wrapper: liberty_files, verilog_file, top, spef_file, launch_pin, input_slew_ns,
-# rise_report, fall_report, clock_report, sdf_file
+# rise_report, fall_report, clock_report, annotation_report, sdf_file
 
 foreach liberty_file $liberty_files {
   read_liberty $liberty_file
@@ -7,6 +7,7 @@ foreach liberty_file $liberty_files {
 read_verilog $verilog_file
 link_design $top
 read_spef $spef_file
+report_parasitic_annotation -report_unannotated > $annotation_report
 
 # an ideal clock gives the flop's clock pin no slew, so the clock is propagated and the port's input
 # transition reaches launch/CLK

@@ -806,7 +806,11 @@ int main(int argc, char** argv)
             const std::filesystem::path work =
                 own_folder ? std::filesystem::path("build/sta") / ("work_" + std::to_string(::getpid()))
                            : std::filesystem::path(sta_work);
-            std::filesystem::remove_all(work);
+            if (own_folder)
+                std::filesystem::remove_all(work);
+            else if (std::filesystem::exists(work) && !std::filesystem::is_empty(work))
+                throw std::runtime_error("sta: the work folder " + work.string()
+                                         + " is not empty, and the bench writes its path designs there");
             std::map<std::string, app::CornerLibraries> libraries;
             std::map<std::string, rc::Ladder> ladders;
             for (const auto& point : chosen) {
@@ -832,9 +836,14 @@ int main(int argc, char** argv)
                 arguments.push_back(file);
             }
             std::vector<app::ReferenceTiming> timings;
+            std::string worker_failure;
             std::thread workers([&] {
-                timings = app::run_net_workers(std::filesystem::canonical("/proc/self/exe"), chosen, arguments, sta_jobs,
-                                               work / "workers", failures, "sta");
+                try {
+                    timings = app::run_net_workers(std::filesystem::canonical("/proc/self/exe"), chosen, arguments,
+                                                   sta_jobs, work / "workers", failures, "sta");
+                } catch (const std::exception& error) {
+                    worker_failure = error.what();
+                }
             });
 
             std::vector<app::StaEdgeOutcome> outcomes;
@@ -865,7 +874,6 @@ int main(int argc, char** argv)
                         run.scripts = sta_scripts;
                         const auto start = std::chrono::steady_clock::now();
                         classes[which] = app::run_sta_path(point, run);
-                        sta_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
                         app::read_back_sdf(point, run, classes[which].sdf);
                     }
                     for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
@@ -910,6 +918,8 @@ int main(int argc, char** argv)
                 sta_failure = error.what();
             }
             workers.join();
+            if (!worker_failure.empty())
+                failures.push_back(worker_failure);
             for (const auto& failure : failures)
                 std::cerr << "blocknetcap: sta: " << failure << "\n";
             if (!sta_failure.empty())

@@ -2,6 +2,7 @@
 
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <regex>
@@ -427,6 +428,47 @@ EdgeTiming parse_path_report(const std::string& text, const std::string& net, co
     return timing;
 }
 
+void check_annotation(const std::string& text, const std::string& where)
+{
+    std::istringstream in(text);
+    std::string line;
+    int number = 0;
+    int sections = 0;
+    bool partial = false;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string at = where + ":" + std::to_string(number);
+        int count = 0;
+        char rest[64] = {0};
+        if (std::sscanf(line.c_str(), "Found %d unannotated drivers%63s", &count, rest) == 2 && std::string(rest) == ".") {
+            if (sections != 0)
+                throw rc::Error(at + ": a second list of unannotated drivers");
+            sections = 1;
+            partial = false;
+            continue;
+        }
+        if (std::sscanf(line.c_str(), "Found %d partially unannotated drivers%63s", &count, rest) == 2
+            && std::string(rest) == ".") {
+            if (sections != 1)
+                throw rc::Error(at + ": the partially unannotated drivers come before the unannotated ones");
+            if (count != 0)
+                throw rc::Error(at + ": OpenSTA found " + std::to_string(count)
+                                + " partially unannotated drivers, so a net's parasitics are cut");
+            sections = 2;
+            partial = true;
+            continue;
+        }
+        if (sections == 0 || line.empty() || line[0] != ' ')
+            throw rc::Error(at + ": '" + line + "' is not a line of the annotation report");
+        if (partial)
+            throw rc::Error(at + ": '" + line + "' lies under no partially unannotated driver");
+        if (line == " launch/Q")
+            throw rc::Error(at + ": the net's driver launch/Q has no parasitics");
+    }
+    if (sections != 2)
+        throw rc::Error(where + ": the annotation report is not complete");
+}
+
 InterconnectDelay sdf_interconnect(const std::string& text, const std::string& from, const std::string& to,
                                    const std::string& where)
 {
@@ -510,7 +552,8 @@ StaPathTiming run_sta_path(const WithheldPoint& point, const StaPathRun& run)
     const std::filesystem::path rise_report = run.folder / (name + "_rise.json");
     const std::filesystem::path fall_report = run.folder / (name + "_fall.json");
     const std::filesystem::path clock_report = run.folder / (name + "_clock.txt");
-    for (const auto& file : {timing.sdf, rise_report, fall_report, clock_report})
+    const std::filesystem::path annotation_report = run.folder / (name + "_annotation.txt");
+    for (const auto& file : {timing.sdf, rise_report, fall_report, clock_report, annotation_report})
         std::filesystem::remove(file);
 
     const std::string wrapper = design_variables(point, run)
@@ -520,9 +563,14 @@ StaPathTiming run_sta_path(const WithheldPoint& point, const StaPathRun& run)
                                 + "set rise_report {" + plain_path(rise_report) + "}\n"
                                 + "set fall_report {" + plain_path(fall_report) + "}\n"
                                 + "set clock_report {" + plain_path(clock_report) + "}\n"
+                                + "set annotation_report {" + plain_path(annotation_report) + "}\n"
                                 + "set sdf_file {" + plain_path(timing.sdf) + "}\n"
                                 + "source {" + plain_path(run.scripts / "path.tcl") + "}\n";
     run_sta(run, "path_wrapper.tcl", wrapper);
+
+    if (!std::filesystem::exists(annotation_report))
+        throw rc::Error("run " + plain_path(run.folder) + ": no annotation report");
+    check_annotation(read_whole(annotation_report), annotation_report.string());
 
     // an ideal clock reaches launch/CLK with no slew whatever the reports print for it, so the clock must
     // be propagated for the cell delay to be read at the input slew

@@ -62,6 +62,12 @@ struct InterconnectDelay {
 // -include_typ). One triple stands for both edges. A missing entry or one given twice, a garbled
 // INTERCONNECT line, a triple without max, another timescale, unbalanced parentheses and a non-finite
 // or negative value throw rc::Error naming `where` and the line
+// the text of report_parasitic_annotation -report_unannotated: the net's driver (launch/Q) must not be
+// among the unannotated drivers, and no driver may be partially unannotated, since OpenSTA reads a SPEF
+// whose chain is cut without a warning and times the net on what remains. Another shape of text throws
+// rc::Error naming `where` and the line
+void check_annotation(const std::string& text, const std::string& where);
+
 InterconnectDelay sdf_interconnect(const std::string& text, const std::string& from, const std::string& to,
                                    const std::string& where);
 

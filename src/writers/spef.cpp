@@ -136,12 +136,12 @@ std::string spef(const std::string& design, const std::vector<SpefNet>& nets)
                 throw rc::Error("SPEF net " + net.name + ": the coupled net " + coupling.net + " has "
                                 + std::to_string(nets[other->second].ladder.sections) + " sections, not "
                                 + std::to_string(net.ladder.sections));
-            check_value(coupling.per_node_f, "coupling to " + coupling.net, net.name);
+            check_value(coupling.total_f, "coupling to " + coupling.net, net.name);
             const auto pair = std::minmax(index, other->second);
             if (!pairs.insert(pair).second)
                 throw rc::Error("SPEF net " + net.name + ": the coupling to " + coupling.net + " is given twice");
-            coupled[index].emplace_back(other->second, coupling.per_node_f);
-            coupled[other->second].emplace_back(index, coupling.per_node_f);
+            coupled[index].emplace_back(other->second, coupling.total_f);
+            coupled[other->second].emplace_back(index, coupling.total_f);
         }
     }
 
@@ -195,8 +195,8 @@ std::string spef(const std::string& design, const std::vector<SpefNet>& nets)
         const SpefNet& net = nets[index];
         const int sections = net.ladder.sections;
         double total_f = net.ladder.c_f;
-        for (const auto& [other, per_node_f] : coupled[index])
-            total_f += per_node_f * (sections + 1);
+        for (const auto& [other, coupling_f] : coupled[index])
+            total_f += coupling_f;
         text << "\n*D_NET *" << index + 1 << " " << femto(total_f) << "\n";
 
         text << "\n*CONN\n";
@@ -216,9 +216,10 @@ std::string spef(const std::string& design, const std::vector<SpefNet>& nets)
         const double inner_f = net.ladder.c_f / sections;
         for (int k = 0; k <= sections; ++k)
             text << ++entry << " " << node(index, k) << " " << femto(k == 0 || k == sections ? end_f : inner_f) << "\n";
-        for (const auto& [other, per_node_f] : coupled[index])
+        for (const auto& [other, coupling_f] : coupled[index])
             for (int k = 0; k <= sections; ++k)
-                text << ++entry << " " << node(index, k) << " " << node(other, k) << " " << femto(per_node_f) << "\n";
+                text << ++entry << " " << node(index, k) << " " << node(other, k) << " "
+                     << femto(k == 0 || k == sections ? coupling_f / (2.0 * sections) : coupling_f / sections) << "\n";
 
         text << "\n*RES\n";
         const double section_ohm = net.ladder.r_ohm / sections;

@@ -16,11 +16,12 @@ struct SpefEnd {
     std::string port;
 };
 
-// capacitance between node k of the net and node k of another net of the design, at every node
-// k = 0 to N; both nets must have the same number of sections
+// coupling capacitance between the net and another net of the design, distributed as the pi sections
+// distribute the ground capacitance: Cc/(2N) between the two end nodes and Cc/N between each pair of
+// inner nodes k; both nets must have the same number of sections
 struct SpefCoupling {
     std::string net;
-    double per_node_f = 0;
+    double total_f = 0;
 };
 
 // the ladder's wire R and C only; the receiver pin's capacitance belongs to the Liberty and is not

@@ -172,13 +172,14 @@ TEST(Spef, CouplingInBothNets)
     writers::SpefNet second = flop_net("net02", {150, 2e-14, 1e-15, 4});
     second.driver.instance = "launch2";
     second.receiver.instance = "capture2";
-    first.coupling = {{"net02", 0.5e-15}};
+    // 2 fF over four sections: 0.25 fF at the ends and 0.5 fF inside
+    first.coupling = {{"net02", 2e-15}};
     const std::string text = writers::spef("pair", {first, second});
     const auto file = writers::read_spef_text(text, "pair.spef");
     ASSERT_EQ(file.nets.size(), 2u);
     for (const auto& net : file.nets) {
         EXPECT_EQ(net.coupling_entries, 5) << net.name;
-        EXPECT_LE(relative(net.coupling_f, 2.5e-15), 1e-12) << net.name;
+        EXPECT_LE(relative(net.coupling_f, 2e-15), 1e-12) << net.name;
         EXPECT_LE(relative(net.total_f, net.ground_f + net.coupling_f), 1e-12) << net.name;
         EXPECT_EQ(net.nodes, 5) << net.name;
     }
@@ -187,8 +188,8 @@ TEST(Spef, CouplingInBothNets)
 
     // the entry of each side names the same two nodes
     const auto lines = lines_of(text);
-    EXPECT_NE(std::find(lines.begin(), lines.end(), "6 *3:Q *5:Q 0.5"), lines.end());
-    EXPECT_NE(std::find(lines.begin(), lines.end(), "6 *5:Q *3:Q 0.5"), lines.end());
+    EXPECT_NE(std::find(lines.begin(), lines.end(), "6 *3:Q *5:Q 0.25"), lines.end());
+    EXPECT_NE(std::find(lines.begin(), lines.end(), "6 *5:Q *3:Q 0.25"), lines.end());
     EXPECT_NE(std::find(lines.begin(), lines.end(), "7 *1:1 *2:1 0.5"), lines.end());
     EXPECT_NE(std::find(lines.begin(), lines.end(), "7 *2:1 *1:1 0.5"), lines.end());
 }

@@ -529,3 +529,38 @@ TEST(StaPath, ClockPinWithoutTheInputSlewFails)
         EXPECT_NE(std::string(error.what()).find("the clock is not propagated"), std::string::npos) << error.what();
     }
 }
+
+TEST(StaPathAnnotation, DriverOfTheNetAndNoPartialOne)
+{
+    const std::string good = "Found 2 unannotated drivers.\n clk\n launch/Q_N\nFound 0 partially unannotated drivers.\n";
+    EXPECT_NO_THROW(app::check_annotation(good, "good"));
+
+    // a cut chain, the net's own driver without parasitics, other shapes, and nothing at all
+    const std::string cut = "Found 1 unannotated drivers.\n clk\nFound 1 partially unannotated drivers.\n launch/Q\n  capture/D\n";
+    const std::string bare = "Found 2 unannotated drivers.\n clk\n launch/Q\nFound 0 partially unannotated drivers.\n";
+    const std::string swapped = "Found 0 partially unannotated drivers.\nFound 1 unannotated drivers.\n clk\n";
+    const std::string garbled = "Found 1 unannotated drivers.\nclk\nFound 0 partially unannotated drivers.\n";
+    const std::string short_text = "Found 1 unannotated drivers.\n clk\n";
+    for (const auto& [text, part] : std::vector<std::pair<std::string, std::string>>{
+             {cut, "partially unannotated"}, {bare, "has no parasitics"}, {swapped, "come before"},
+             {garbled, "is not a line"}, {short_text, "not complete"}, {"", "not complete"}}) {
+        try {
+            app::check_annotation(text, "report");
+            ADD_FAILURE() << "passed: " << text;
+        } catch (const rc::Error& error) {
+            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+        }
+    }
+}
+
+TEST(StaPath, SpefWithACutChainFails)
+{
+    // the test ladder without its second resistor: OpenSTA reads it without a warning
+    app::StaPathRun run = kit_run("cut_chain", "sta_path_ladder_cut.spef");
+    try {
+        app::run_sta_path(flop_point(), run);
+        ADD_FAILURE() << "a path on a cut chain passed";
+    } catch (const rc::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("partially unannotated"), std::string::npos) << error.what();
+    }
+}

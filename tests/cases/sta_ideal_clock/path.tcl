@@ -1,6 +1,6 @@
 # sta/path.tcl with an ideal clock, whose clock pin gets no slew, for the test that such a run fails
 # set by the run's wrapper: liberty_files, verilog_file, top, spef_file, launch_pin, input_slew_ns,
-# rise_report, fall_report, clock_report, sdf_file
+# rise_report, fall_report, clock_report, annotation_report, sdf_file
 
 foreach liberty_file $liberty_files {
   read_liberty $liberty_file
@@ -8,6 +8,7 @@ foreach liberty_file $liberty_files {
 read_verilog $verilog_file
 link_design $top
 read_spef $spef_file
+report_parasitic_annotation -report_unannotated > $annotation_report
 
 create_clock -name clk -period 10 [get_ports clk]
 set_input_transition $input_slew_ns [all_inputs]
