@@ -341,8 +341,8 @@ finding, and that part stands in ``signoff/pending``.
        SPEF-scale fault is caught on a net of 1 mm or more.
      - The ``sta`` bench with rows ``sta_path_error_own`` (10%) and ``sta_path_error`` (20%) over every
        withheld point at both corners (``doc/sta.rst``, ``doc/sta_report.md``: own class within 2.76%, kit class
-       within 7.13%), and the ``spef_scale`` fault, caught on the 3485.3 µm Metal1 nets of the withheld
-       sets.
+       within 7.13%), and the ``spef_scale`` fault, caught by ``sta_path_error_own``; the withheld sets hold
+       3485.3 µm Metal1 nets at both corners.
    * - T2
      - Each planted fault rebuilt the whole project in its copy: the swapped-permittivity fault took 329 s
        in CI, and five faults with a second characterisation come to about 30 minutes.
