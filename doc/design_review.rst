@@ -12,7 +12,7 @@ case of the wire resistance at the corner's temperature, settled with the ladder
 kit class's median, settled with the net gate. R20 was found by the first run of the net gate, R21 by
 the tests of the effective capacitance, and R22 to R29 by a review, on concrete cases, of the effective
 capacitance and the net gate as built. R30 to R33 came from a review, on concrete cases, of the SPEF
-writer, the OpenSTA path runs, the path reference and the ``sta`` bench. Each row
+writer, the OpenSTA path runs, the path reference and the ``sta`` bench, and R34 from a CI run. Each row
 gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover the
 finding, and that part stands in ``signoff/pending``.
@@ -331,6 +331,16 @@ finding, and that part stands in ``signoff/pending``.
      - Coupling is given as a total and spread as the ground capacitance is, Cc/(2N) at the end pairs and
        Cc/N inside.
      - ``Spef.CouplingInBothNets``.
+   * - R34
+     - In a CI run, three planted faults ran ``make liberty`` in their copies at once, and each rewrote the
+       prepared netlist of sg13g2_dfrbp_1, named by its content in the shared cache folder, in place. A worker
+       of one copy loaded its deck while another copy had the file truncated, ngspice reported ``unknown
+       subckt``, and the rise-fall-swap fault's build failed, which signoff counts as no catch.
+     - serious
+     - A prepared netlist whose file already holds the same text is left alone, and a new or damaged one is
+       written beside and renamed into place.
+     - ``Characterise.PreparedNetlistIsNeverSeenHalfWritten`` (four threads preparing and reading in 50
+       rounds; the in-place write failed it in three runs of three).
    * - T1
      - sg13g2_dfrbp_1 Q into a second dfrbp_1's D pin, clock slew 0.0966 ns, slow corner, 1 µm wire:
        OpenSTA with the kit's Liberty gives 0.3198 ns and ngspice 0.2894 ns, +10.5%, because the kit's

@@ -1,5 +1,9 @@
 #include "characterise/characterise.hpp"
 
+#include <functional>
+#include <unistd.h>
+#include <thread>
+#include <sstream>
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -301,11 +305,31 @@ std::filesystem::path prepare_netlist(const std::string& kit, const std::string&
     // the deck text in the cache key stays the same
     std::filesystem::create_directories(folder);
     const auto path = folder / (cell + "_" + spice::sha256_hex(text).substr(0, 16) + ".spice");
-    std::ofstream out(path);
-    out << text;
-    out.close();
-    if (!out)
-        throw std::runtime_error("cannot write " + path.string());
+    if (std::filesystem::exists(path)) {
+        std::ifstream in(path, std::ios::binary);
+        std::stringstream found;
+        found << in.rdbuf();
+        if (in && found.str() == text)
+            return path;
+    }
+
+    // other processes (signoff's fault copies) prepare and read the same file at once, so it is written
+    // beside and renamed into place, and a reader never sees it half written
+    const auto temporary = folder / (path.filename().string() + ".tmp" + std::to_string(::getpid()) + "_"
+                                     + std::to_string(std::hash<std::thread::id>{}(std::this_thread::get_id())));
+    {
+        std::ofstream out(temporary, std::ios::binary);
+        out << text;
+        out.close();
+        if (!out)
+            throw std::runtime_error("cannot write " + temporary.string());
+    }
+    std::error_code error;
+    std::filesystem::rename(temporary, path, error);
+    if (error) {
+        std::filesystem::remove(temporary);
+        throw std::runtime_error("cannot move " + temporary.string() + " to " + path.string() + ": " + error.message());
+    }
     return path;
 }
 

@@ -1,5 +1,9 @@
 #include "characterise/characterise.hpp"
 
+#include <fstream>
+#include <sstream>
+#include <thread>
+#include <atomic>
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -185,6 +189,38 @@ TEST(Characterise, PreparedNetlistHoldsTheKitsSubcircuits)
     }
     EXPECT_THROW(characterise::prepare_netlist("ihp-sg13g2", "sg13g2_nothing_1", folder), std::exception);
     EXPECT_THROW(characterise::prepare_netlist("nokit", "sg13g2_dlhq_1", folder), std::exception);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(Characterise, PreparedNetlistIsNeverSeenHalfWritten)
+{
+    // writers and a reader at once, as signoff's fault copies are; a damaged file is written again
+    const auto folder = std::filesystem::temp_directory_path() / "blocknetcap_characterise_netlist_race";
+    std::filesystem::remove_all(folder);
+    const auto path = characterise::prepare_netlist("ihp-sg13g2", "sg13g2_dfrbp_1", folder);
+    std::stringstream expected;
+    expected << std::ifstream(path).rdbuf();
+    std::ofstream(path) << "* damaged";
+    EXPECT_EQ(characterise::prepare_netlist("ihp-sg13g2", "sg13g2_dfrbp_1", folder), path);
+
+    // each round starts without the file, and every thread reads it right after its own preparation, as a
+    // worker's deck includes it
+    std::atomic<int> torn{0};
+    for (int round = 0; round < 50; ++round) {
+        std::filesystem::remove(path);
+        std::vector<std::thread> workers;
+        for (int worker = 0; worker < 4; ++worker)
+            workers.emplace_back([&] {
+                characterise::prepare_netlist("ihp-sg13g2", "sg13g2_dfrbp_1", folder);
+                std::stringstream seen;
+                seen << std::ifstream(path).rdbuf();
+                if (seen.str() != expected.str())
+                    ++torn;
+            });
+        for (auto& worker : workers)
+            worker.join();
+    }
+    EXPECT_EQ(torn.load(), 0);
     std::filesystem::remove_all(folder);
 }
 
