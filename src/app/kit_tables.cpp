@@ -9,10 +9,12 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "app/net_figures.hpp"
 #include "app/workers.hpp"
 #include "spice/corner.hpp"
 #include "spice/reference.hpp"
 #include "spice/timestep.hpp"
+#include "timing/ceff.hpp"
 
 namespace bnc::app {
 
@@ -108,12 +110,7 @@ std::string why_not_runnable(const TableArc& arc, const std::string& corner, con
 
 spice::Thresholds header_thresholds(const liberty::Library& library)
 {
-    const liberty::Thresholds header = library.thresholds();
-    const spice::Thresholds thresholds{header.input_rise,      header.input_fall,      header.output_rise,
-                                       header.output_fall,     header.slew_lower_rise, header.slew_upper_rise,
-                                       header.slew_lower_fall, header.slew_upper_fall, header.slew_derate};
-    spice::check_thresholds(thresholds);
-    return thresholds;
+    return timing::measurement_thresholds(library.thresholds());
 }
 
 const liberty::Timing& arc_timing(const liberty::Library& library, const TableArc& arc)
@@ -226,9 +223,7 @@ ErrorSummary summarise(const std::vector<TablePoint>& points)
     }
     if (sizes.empty())
         throw std::runtime_error("no table point to take the median of");
-    std::sort(sizes.begin(), sizes.end());
-    const std::size_t middle = sizes.size() / 2;
-    summary.median_pct = sizes.size() % 2 == 1 ? sizes[middle] : 0.5 * (sizes[middle - 1] + sizes[middle]);
+    summary.median_pct = median(sizes);
     summary.worst_pct = worst;
     summary.values = static_cast<int>(sizes.size());
     return summary;

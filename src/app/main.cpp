@@ -748,41 +748,8 @@ int main(int argc, char** argv)
 
         if (sta->parsed()) {
             kit::check_kit(kit_choice.kit);
-            if (sta_corners.empty()) {
-                const char* signoff_corner = std::getenv("SIGNOFF_CORNER");
-                if (signoff_corner == nullptr || *signoff_corner == '\0')
-                    throw std::runtime_error("sta: give --corner, or run it under signoff, which sets SIGNOFF_CORNER");
-                sta_corners.push_back(signoff_corner);
-            }
-            std::vector<app::WithheldPoint> all_points;
-            for (const auto& file : sta_points)
-                for (const auto& point : app::read_withheld(file)) {
-                    for (const auto& known : all_points)
-                        if (known.net.name == point.net.name)
-                            throw std::runtime_error("sta: point " + point.net.name + " of " + file
-                                                     + " is named in an earlier file too");
-                    all_points.push_back(point);
-                }
-            std::vector<app::WithheldPoint> chosen;
-            if (!sta_only.empty()) {
-                for (const auto& name : sta_only) {
-                    const auto found = std::find_if(all_points.begin(), all_points.end(),
-                                                    [&](const app::WithheldPoint& point) { return point.net.name == name; });
-                    if (found == all_points.end())
-                        throw std::runtime_error("sta: point " + name + " is in none of the point files");
-                    chosen.push_back(*found);
-                }
-            } else {
-                for (const auto& corner : sta_corners) {
-                    spice::corner(corner);
-                    const auto before = chosen.size();
-                    for (const auto& point : all_points)
-                        if (point.corner == corner)
-                            chosen.push_back(point);
-                    if (chosen.size() == before)
-                        throw std::runtime_error("sta: the point files hold no point at " + corner);
-                }
-            }
+            sta_corners = app::corners_or_signoff(sta_corners, "sta");
+            const std::vector<app::WithheldPoint> chosen = app::select_points(sta_points, sta_only, sta_corners, "sta");
             const std::filesystem::path cache_path =
                 sta_cache.empty() ? spice::ReferenceCache::default_folder() : std::filesystem::path(sta_cache);
             spice::ReferenceCache cache(cache_path);
@@ -821,7 +788,7 @@ int main(int argc, char** argv)
                 const auto folder = work / "paths" / point.net.name;
                 std::filesystem::create_directories(folder);
                 write_file((folder / (point.net.name + ".spef")).string(),
-                           writers::spef(point.net.name, {app::path_spef_net(point, ladder)}));
+                           writers::spef(point.net.name, {app::path_spef_net(point.net, ladder)}));
             }
 
             // ngspice in workers beside OpenSTA in this process
@@ -874,6 +841,7 @@ int main(int argc, char** argv)
                         run.scripts = sta_scripts;
                         const auto start = std::chrono::steady_clock::now();
                         classes[which] = app::run_sta_path(point, run);
+                        sta_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
                         app::read_back_sdf(point, run, classes[which].sdf);
                     }
                     for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
@@ -907,7 +875,7 @@ int main(int argc, char** argv)
                             kept = kept == 0 ? ratio : app::farther_from_one(kept, ratio);
                             sdf_lines.push_back("SDF check at " + point.corner + ", " + point.net.name + " ("
                                                 + figure(point.net.wire.length_um) + " um of " + point.net.wire.layer + ", "
-                                                + app::edge_word(edge) + "): OpenSTA's interconnect delay "
+                                                + spice::edge_name(edge) + "): OpenSTA's interconnect delay "
                                                 + figure(sdf_s * 1e12) + " ps against the net part's wire delay "
                                                 + figure(predicted.wire_delay_s * 1e12) + " ps, a ratio of "
                                                 + figure(ratio) + ".");
@@ -938,7 +906,7 @@ int main(int argc, char** argv)
                         match = &timing;
                     }
                 if (match == nullptr)
-                    throw std::runtime_error("sta: no ngspice timing of " + outcome.point + " " + app::edge_word(outcome.edge));
+                    throw std::runtime_error("sta: no ngspice timing of " + outcome.point + " " + spice::edge_name(outcome.edge));
                 outcome.ngspice_s = match->delay_s;
                 outcome.ngspice_seconds = match->seconds;
                 outcome.cached = match->cached;
@@ -957,7 +925,7 @@ int main(int argc, char** argv)
             std::cout << "sdf_wire_ratio_rise = " << figure(sdf_rise) << "\n";
             std::cout << "sdf_wire_ratio_fall = " << figure(sdf_fall) << "\n";
             for (const auto& one : outcomes) {
-                const std::string stem = one.point + "_" + app::edge_word(one.edge);
+                const std::string stem = one.point + "_" + spice::edge_name(one.edge);
                 std::cout << stem << "_ngspice_ps = " << figure(one.ngspice_s * 1e12) << "\n";
                 std::cout << stem << "_own_ps = " << figure(one.own_s * 1e12) << "\n";
                 std::cout << stem << "_kit_ps = " << figure(one.kit_s * 1e12) << "\n";
@@ -986,48 +954,11 @@ int main(int argc, char** argv)
 
         if (net->parsed()) {
             kit::check_kit(kit_choice.kit);
-            if (net_corners.empty()) {
-                const char* signoff_corner = std::getenv("SIGNOFF_CORNER");
-                if (signoff_corner == nullptr || *signoff_corner == '\0')
-                    throw std::runtime_error("net: give --corner, or run it under signoff, which sets SIGNOFF_CORNER");
-                net_corners.push_back(signoff_corner);
-            }
+            net_corners = app::corners_or_signoff(net_corners, "net");
             std::vector<app::LeftOut> left_out;
             for (const auto& text : net_left_out)
                 left_out.push_back(app::parse_left_out(text));
-            std::vector<app::WithheldPoint> chosen;
-            std::vector<app::WithheldPoint> all_points;
-            for (const auto& file : net_points) {
-                for (const auto& point : app::read_withheld(file)) {
-                    for (const auto& known : all_points)
-                        if (known.net.name == point.net.name)
-                            throw std::runtime_error("net: point " + point.net.name + " of " + file
-                                                     + " is named in an earlier file too");
-                    all_points.push_back(point);
-                }
-            }
-            if (!net_only.empty()) {
-                for (const auto& name : net_only) {
-                    const auto found = std::find_if(all_points.begin(), all_points.end(),
-                                                    [&](const app::WithheldPoint& point) { return point.net.name == name; });
-                    if (found == all_points.end())
-                        throw std::runtime_error("net: point " + name + " is in none of the point files");
-                    chosen.push_back(*found);
-                }
-            } else {
-                for (const auto& point : all_points)
-                    if (std::find(net_corners.begin(), net_corners.end(), point.corner) != net_corners.end())
-                        chosen.push_back(point);
-            }
-            if (net_only.empty())
-                for (const auto& corner : net_corners) {
-                    spice::corner(corner);
-                    if (std::none_of(chosen.begin(), chosen.end(),
-                                     [&](const app::WithheldPoint& point) { return point.corner == corner; }))
-                        throw std::runtime_error("net: the point files hold no point at " + corner);
-                }
-            if (chosen.empty())
-                throw std::runtime_error("net: the point files hold no point at the corners asked for");
+            const std::vector<app::WithheldPoint> chosen = app::select_points(net_points, net_only, net_corners, "net");
             const std::filesystem::path cache_path =
                 net_cache.empty() ? spice::ReferenceCache::default_folder() : std::filesystem::path(net_cache);
             spice::ReferenceCache cache(cache_path);
@@ -1246,15 +1177,8 @@ int main(int argc, char** argv)
                         libraries.emplace(point.corner,
                                           app::corner_libraries(kit_choice.kit, point.corner, spef_liberty_folder));
 
-                    // the reference runs of the two edges may take other section counts, and the file holds one
-                    rc::Ladder ladder;
-                    for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
-                        const auto outcome = app::predict_point(point, edge, libraries.at(point.corner), spef_tables,
-                                                                kit_choice.kit);
-                        ladder = {outcome.r_ohm, outcome.c_f, outcome.receiver_f,
-                                  std::max(ladder.sections, outcome.sections)};
-                    }
-                    ladders.emplace_back(point.net, ladder);
+                    ladders.emplace_back(point.net,
+                                         app::path_ladder(point, libraries.at(point.corner), spef_tables, kit_choice.kit));
                 }
             } else {
                 const spice::Corner& corner = spice::corner(spef_corner);
@@ -1289,12 +1213,7 @@ int main(int argc, char** argv)
             // every file is made before any is written, so a failed net leaves none
             std::vector<std::pair<std::string, std::string>> files;
             for (const auto& [net, ladder] : ladders) {
-                writers::SpefNet written;
-                written.name = net.name;
-                written.driver = {"launch", net.driver_pin, net.driver_cell, ""};
-                written.receiver = {"capture", net.receiver_pin, net.receiver_cell, ""};
-                written.ladder = ladder;
-                files.emplace_back(net.name, writers::spef(net.name, {written}));
+                files.emplace_back(net.name, writers::spef(net.name, {app::path_spef_net(net, ladder)}));
                 std::cout << net.name << "_sections = " << ladder.sections << "\n";
             }
             std::filesystem::create_directories(spef_output);

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <fstream>
 #include <iomanip>
@@ -39,15 +40,52 @@ std::string fixed(double value, int digits)
 
 double signed_pct(double predicted, double reference) { return 100 * (predicted - reference) / reference; }
 
-spice::Edge edge_of(const std::string& word, const std::string& where)
-{
-    if (word == "rise")
-        return spice::Edge::rise;
-    if (word == "fall")
-        return spice::Edge::fall;
-    throw std::runtime_error(where + ": the edge '" + word + "' is neither rise nor fall");
 }
 
+std::vector<std::string> corners_or_signoff(const std::vector<std::string>& corners, const std::string& command)
+{
+    if (!corners.empty())
+        return corners;
+    const char* signoff_corner = std::getenv("SIGNOFF_CORNER");
+    if (signoff_corner == nullptr || *signoff_corner == '\0')
+        throw std::runtime_error(command + ": give --corner, or run it under signoff, which sets SIGNOFF_CORNER");
+    return {signoff_corner};
+}
+
+std::vector<WithheldPoint> select_points(const std::vector<std::string>& files, const std::vector<std::string>& only,
+                                         const std::vector<std::string>& corners, const std::string& command)
+{
+    std::vector<WithheldPoint> all;
+    for (const auto& file : files)
+        for (const auto& point : read_withheld(file)) {
+            for (const auto& known : all)
+                if (known.net.name == point.net.name)
+                    throw std::runtime_error(command + ": point " + point.net.name + " of " + file
+                                             + " is named in an earlier file too");
+            all.push_back(point);
+        }
+
+    std::vector<WithheldPoint> chosen;
+    if (!only.empty()) {
+        for (const auto& name : only) {
+            const auto found = std::find_if(all.begin(), all.end(),
+                                            [&](const WithheldPoint& point) { return point.net.name == name; });
+            if (found == all.end())
+                throw std::runtime_error(command + ": point " + name + " is in none of the point files");
+            chosen.push_back(*found);
+        }
+        return chosen;
+    }
+    for (const auto& corner : corners) {
+        spice::corner(corner);
+        const auto before = chosen.size();
+        for (const auto& point : all)
+            if (point.corner == corner)
+                chosen.push_back(point);
+        if (chosen.size() == before)
+            throw std::runtime_error(command + ": the point files hold no point at " + corner);
+    }
+    return chosen;
 }
 
 CornerLibraries corner_libraries(const std::string& kit, const std::string& corner,
@@ -101,7 +139,7 @@ const liberty::Timing& driver_arc(const liberty::Library& library, const Withhel
 NetPointOutcome predict_point(const WithheldPoint& point, spice::Edge edge, const CornerLibraries& libraries,
                               const std::filesystem::path& tables_folder, const std::string& kit)
 {
-    const std::string label = point.net.name + " " + edge_word(edge) + " at " + point.corner;
+    const std::string label = point.net.name + " " + spice::edge_name(edge) + " at " + point.corner;
     try {
         const spice::Corner& corner = spice::corner(point.corner);
         if (!libraries.own.nom_temperature || std::abs(*libraries.own.nom_temperature - corner.celsius) > 1e-9)
@@ -160,7 +198,7 @@ std::string reference_timings_csv(const std::vector<ReferenceTiming>& timings)
 {
     std::string text = timing_header + "\n";
     for (const auto& one : timings)
-        text += one.point + "," + edge_word(one.edge) + "," + exact(one.delay_s) + "," + exact(one.slew_s) + ","
+        text += one.point + "," + spice::edge_name(one.edge) + "," + exact(one.delay_s) + "," + exact(one.slew_s) + ","
                 + exact(one.seconds) + "," + (one.cached ? "1" : "0") + "\n";
     return text;
 }
@@ -177,7 +215,11 @@ std::vector<ReferenceTiming> read_reference_timings(const std::filesystem::path&
             one.point = fields[0];
             if (one.point.empty())
                 throw std::runtime_error(where + ": the point has no name");
-            one.edge = edge_of(fields[1], where);
+            try {
+                one.edge = spice::parse_edge(fields[1]);
+            } catch (const spice::Error& error) {
+                throw std::runtime_error(where + ": " + error.what());
+            }
             double numbers[3] = {0, 0, 0};
             for (int index = 0; index < 3; ++index) {
                 const std::string& text = fields[static_cast<std::size_t>(index) + 2];
@@ -203,6 +245,36 @@ std::vector<ReferenceTiming> read_reference_timings(const std::filesystem::path&
     return timings;
 }
 
+ReferenceTiming reference_timing(spice::Session& session, const std::string& kit, const WithheldPoint& point,
+                                 spice::Edge edge, const rc::Ladder& ladder, const spice::Thresholds& thresholds,
+                                 const spice::ReferenceCache* cache, bool receiving_cell)
+{
+    const auto sides = spice::side_states(point.net.driver_cell, point.related_pin, point.net.driver_pin, edge);
+    if (sides.size() != 1)
+        throw std::runtime_error("the arc leaves " + std::to_string(sides.size())
+                                 + " side states, and a point runs one");
+    PathPoint run;
+    run.net.cell = point.net.driver_cell;
+    run.net.arc = {point.related_pin, point.net.driver_pin, edge, sides.front()};
+    run.net.corner = point.corner;
+    run.net.slew_ns = point.input_slew_ns;
+    run.net.ladder = ladder;
+    run.receiver = {point.net.receiver_cell, point.net.receiver_pin};
+
+    const auto start = std::chrono::steady_clock::now();
+    const NetValue value = receiving_cell
+                               ? run_path_point(session, kit, run, thresholds, spice::default_study_file(), cache)
+                               : run_net_point(session, kit, run.net, thresholds, spice::default_study_file(), cache);
+    ReferenceTiming timing;
+    timing.point = point.net.name;
+    timing.edge = edge;
+    timing.delay_s = value.delay_ns * 1e-9;
+    timing.slew_s = value.transition_ns * 1e-9;
+    timing.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    timing.cached = value.cached;
+    return timing;
+}
+
 std::vector<ReferenceTiming> run_reference_share(spice::Session& session, const std::string& kit,
                                                  const std::vector<WithheldPoint>& points,
                                                  const std::filesystem::path& own_folder,
@@ -218,32 +290,12 @@ std::vector<ReferenceTiming> run_reference_share(spice::Session& session, const 
                     libraries.emplace(point.corner, corner_libraries(kit, point.corner, own_folder));
                 const CornerLibraries& corner = libraries.at(point.corner);
                 const NetPointOutcome predicted = predict_point(point, edge, corner, tables_folder, kit);
-
-                const auto sides = spice::side_states(point.net.driver_cell, point.related_pin, point.net.driver_pin, edge);
-                if (sides.size() != 1)
-                    throw std::runtime_error("the arc leaves " + std::to_string(sides.size())
-                                             + " side states, and a net point runs one");
-                NetPoint run;
-                run.cell = point.net.driver_cell;
-                run.arc = {point.related_pin, point.net.driver_pin, edge, sides.front()};
-                run.corner = point.corner;
-                run.slew_ns = point.input_slew_ns;
-                run.ladder = {predicted.r_ohm, predicted.c_f, predicted.receiver_f, predicted.sections};
-
-                const auto start = std::chrono::steady_clock::now();
-                const NetValue value = run_net_point(session, kit, run,
-                                                     timing::measurement_thresholds(corner.own.thresholds()),
-                                                     spice::default_study_file(), cache);
-                ReferenceTiming timing;
-                timing.point = point.net.name;
-                timing.edge = edge;
-                timing.delay_s = value.delay_ns * 1e-9;
-                timing.slew_s = value.transition_ns * 1e-9;
-                timing.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-                timing.cached = value.cached;
-                timings.push_back(timing);
+                const rc::Ladder ladder{predicted.r_ohm, predicted.c_f, predicted.receiver_f, predicted.sections};
+                timings.push_back(reference_timing(session, kit, point, edge, ladder,
+                                                   timing::measurement_thresholds(corner.own.thresholds()), cache,
+                                                   false));
             } catch (const std::exception& error) {
-                failures.push_back(point.net.name + " " + edge_word(edge) + ": " + error.what());
+                failures.push_back(point.net.name + " " + spice::edge_name(edge) + ": " + error.what());
             }
         }
     return timings;
@@ -320,11 +372,11 @@ void attach_references(std::vector<NetPointOutcome>& outcomes, const std::vector
             if (timing.point == outcome.point && timing.edge == outcome.edge) {
                 if (match != nullptr)
                     throw std::runtime_error("two reference timings of " + outcome.point + " "
-                                             + edge_word(outcome.edge));
+                                             + spice::edge_name(outcome.edge));
                 match = &timing;
             }
         if (match == nullptr)
-            throw std::runtime_error("no reference timing of " + outcome.point + " " + edge_word(outcome.edge));
+            throw std::runtime_error("no reference timing of " + outcome.point + " " + spice::edge_name(outcome.edge));
         outcome.reference_delay_s = match->delay_s;
         outcome.reference_slew_s = match->slew_s;
         outcome.reference_seconds = match->seconds;
@@ -396,7 +448,7 @@ std::string net_report(const std::vector<NetPointOutcome>& outcomes, const Class
     out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& one : outcomes) {
         const double total = one.c_f + one.receiver_f;
-        out << "| " << one.point << " | " << edge_word(one.edge) << " | " << one.corner << " | " << one.cell << " "
+        out << "| " << one.point << " | " << spice::edge_name(one.edge) << " | " << one.corner << " | " << one.cell << " "
             << one.related_pin << " to " << one.output << " | " << one.layer << " | " << fixed(one.length_um, 1)
             << " | " << fixed(one.input_slew_s * 1e9, 4) << " | " << fixed(one.r_ohm, 1) << " | "
             << fixed(one.c_f * 1e15, 2) << " | " << fixed(one.receiver_f * 1e15, 3) << " | " << one.sections << " | "

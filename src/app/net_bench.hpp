@@ -15,6 +15,15 @@
 
 namespace bnc::app {
 
+// the corners asked for, else the one in $SIGNOFF_CORNER; neither throws naming the command
+std::vector<std::string> corners_or_signoff(const std::vector<std::string>& corners, const std::string& command);
+
+// the points of the files, where a name given in two files throws. With `only`, those points in that
+// order (a worker's share), else every point at the corners, each of which must be a corner of the
+// reference runs and hold a point. Errors name the command
+std::vector<WithheldPoint> select_points(const std::vector<std::string>& files, const std::vector<std::string>& only,
+                                         const std::vector<std::string>& corners, const std::string& command);
+
 // the own Liberty (blocknetcap_CORNER.lib in the folder) and the kit's shipped one of a corner
 struct CornerLibraries {
     liberty::Library own;
@@ -45,6 +54,13 @@ struct ReferenceTiming {
 std::string reference_timings_csv(const std::vector<ReferenceTiming>& timings);
 // a missing or garbled file, or a row that is not finite, throws naming the line
 std::vector<ReferenceTiming> read_reference_timings(const std::filesystem::path& file);
+
+// one point's reference run at one output edge on the given ladder, through the cache: the driver
+// cell drives the ladder into a capacitor of the ladder's receiver_f or, with `receiving_cell`, into the
+// receiver cell's transistors at its pin. An arc with other than one side state throws
+ReferenceTiming reference_timing(spice::Session& session, const std::string& kit, const WithheldPoint& point,
+                                 spice::Edge edge, const rc::Ladder& ladder, const spice::Thresholds& thresholds,
+                                 const spice::ReferenceCache* cache, bool receiving_cell);
 
 // the reference runs of both edges of every point in one session, each on the ladder that
 // predict_point gives it, through the cache where one is given. A failed point is listed in `failures`

@@ -19,16 +19,16 @@ std::string exact(double value)
     return text;
 }
 
-double median_of(std::vector<double> values)
+}
+
+double median(std::vector<double> values)
 {
+    if (values.empty())
+        throw std::runtime_error("no value to take the median of");
     std::sort(values.begin(), values.end());
     const std::size_t middle = values.size() / 2;
     return values.size() % 2 == 1 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
 }
-
-}
-
-std::string edge_word(spice::Edge edge) { return edge == spice::Edge::rise ? "rise" : "fall"; }
 
 double bound_ratio(double predicted_s, double reference_s, const ClassBound& bound)
 {
@@ -78,7 +78,7 @@ ClassFigures class_figures(const std::vector<NetPointOutcome>& outcomes, Predict
         const bool own = which == PredictionClass::own;
         const double delay = own ? outcome.own_delay_s : outcome.kit_delay_s;
         const double slew = own ? outcome.own_slew_s : outcome.kit_slew_s;
-        const std::string where = outcome.point + " " + edge_word(outcome.edge);
+        const std::string where = outcome.point + " " + spice::edge_name(outcome.edge);
 
         // ratios first, since they refuse every non-finite value
         const double delay_ratio = bound_ratio(delay, outcome.reference_delay_s, bound);
@@ -108,10 +108,10 @@ ClassFigures class_figures(const std::vector<NetPointOutcome>& outcomes, Predict
 
     std::vector<double> both = delay_pct;
     both.insert(both.end(), slew_pct.begin(), slew_pct.end());
-    figures.median_delay_pct = median_of(delay_pct);
-    figures.median_slew_pct = median_of(slew_pct);
-    figures.median_pct = median_of(both);
-    figures.median_delay_ps = median_of(delay_ps);
+    figures.median_delay_pct = median(delay_pct);
+    figures.median_slew_pct = median(slew_pct);
+    figures.median_pct = median(both);
+    figures.median_delay_ps = median(delay_ps);
     return figures;
 }
 

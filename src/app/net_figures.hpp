@@ -7,6 +7,9 @@
 
 namespace bnc::app {
 
+// the median of the values, the mean of the middle two for an even count; no value throws
+double median(std::vector<double> values);
+
 // a class bound of the net gate: an error is within it when at most pct of the reference or ps,
 // whichever is larger
 struct ClassBound {
@@ -75,7 +78,6 @@ std::string arc_group(const NetPointOutcome& outcome);
 std::vector<std::pair<std::string, std::vector<NetPointOutcome>>> by_group(
     const std::vector<NetPointOutcome>& outcomes);
 
-std::string edge_word(spice::Edge edge);
 
 // a cell, arc and corner left out of one class because its predictions miss the class bound, given as
 // "own:CELL/RELATED/OUTPUT/CORNER" or "kit:..."

@@ -33,13 +33,6 @@ std::string fixed(double value, int digits)
     return text.str();
 }
 
-double median_of(std::vector<double> values)
-{
-    std::sort(values.begin(), values.end());
-    const std::size_t middle = values.size() / 2;
-    return values.size() % 2 == 1 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
-}
-
 }
 
 rc::Ladder path_ladder(const WithheldPoint& point, const CornerLibraries& libraries,
@@ -53,14 +46,14 @@ rc::Ladder path_ladder(const WithheldPoint& point, const CornerLibraries& librar
     return ladder;
 }
 
-writers::SpefNet path_spef_net(const WithheldPoint& point, const rc::Ladder& ladder)
+writers::SpefNet path_spef_net(const rc::Net& net, const rc::Ladder& ladder)
 {
-    writers::SpefNet net;
-    net.name = point.net.name;
-    net.driver = {"launch", point.net.driver_pin, point.net.driver_cell, ""};
-    net.receiver = {"capture", point.net.receiver_pin, point.net.receiver_cell, ""};
-    net.ladder = ladder;
-    return net;
+    writers::SpefNet written;
+    written.name = net.name;
+    written.driver = {"launch", net.driver_pin, net.driver_cell, ""};
+    written.receiver = {"capture", net.receiver_pin, net.receiver_cell, ""};
+    written.ladder = ladder;
+    return written;
 }
 
 std::vector<ReferenceTiming> run_path_share(spice::Session& session, const std::string& kit,
@@ -84,32 +77,11 @@ std::vector<ReferenceTiming> run_path_share(spice::Session& session, const std::
         const CornerLibraries& corner = libraries.at(point.corner);
         for (const auto edge : {spice::Edge::rise, spice::Edge::fall}) {
             try {
-                const auto sides = spice::side_states(point.net.driver_cell, point.related_pin, point.net.driver_pin, edge);
-                if (sides.size() != 1)
-                    throw std::runtime_error("the arc leaves " + std::to_string(sides.size())
-                                             + " side states, and a path point runs one");
-                PathPoint run;
-                run.net.cell = point.net.driver_cell;
-                run.net.arc = {point.related_pin, point.net.driver_pin, edge, sides.front()};
-                run.net.corner = point.corner;
-                run.net.slew_ns = point.input_slew_ns;
-                run.net.ladder = ladder;
-                run.receiver = {point.net.receiver_cell, point.net.receiver_pin};
-
-                const auto start = std::chrono::steady_clock::now();
-                const NetValue value = run_path_point(session, kit, run,
-                                                      timing::measurement_thresholds(corner.own.thresholds()),
-                                                      spice::default_study_file(), cache);
-                ReferenceTiming timing;
-                timing.point = point.net.name;
-                timing.edge = edge;
-                timing.delay_s = value.delay_ns * 1e-9;
-                timing.slew_s = value.transition_ns * 1e-9;
-                timing.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-                timing.cached = value.cached;
-                timings.push_back(timing);
+                timings.push_back(reference_timing(session, kit, point, edge, ladder,
+                                                   timing::measurement_thresholds(corner.own.thresholds()), cache,
+                                                   true));
             } catch (const std::exception& error) {
-                failures.push_back(point.net.name + " " + edge_word(edge) + ": " + error.what());
+                failures.push_back(point.net.name + " " + spice::edge_name(edge) + ": " + error.what());
             }
         }
     }
@@ -135,11 +107,11 @@ PathFigures path_figures(const std::vector<StaEdgeOutcome>& outcomes, bool own)
         const double error = path_error_pct(own ? outcome.own_s : outcome.kit_s, outcome.ngspice_s);
         if (errors.empty() || error > figures.worst_pct) {
             figures.worst_pct = error;
-            figures.worst_where = outcome.point + " " + edge_word(outcome.edge);
+            figures.worst_where = outcome.point + " " + spice::edge_name(outcome.edge);
         }
         errors.push_back(error);
     }
-    figures.median_pct = median_of(errors);
+    figures.median_pct = median(errors);
     return figures;
 }
 
@@ -201,7 +173,7 @@ std::string sta_report(const std::vector<StaEdgeOutcome>& outcomes, const std::v
     out << "| point | edge | corner | driver | length um | ngspice ps | own ps | own % | kit ps | kit % |\n";
     out << "|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& one : outcomes)
-        out << "| " << one.point << " | " << edge_word(one.edge) << " | " << one.corner << " | " << one.cell << " | "
+        out << "| " << one.point << " | " << spice::edge_name(one.edge) << " | " << one.corner << " | " << one.cell << " | "
             << fixed(one.length_um, 1) << " | " << fixed(one.ngspice_s * 1e12, 2) << " | " << fixed(one.own_s * 1e12, 2)
             << " | " << fixed(100 * (one.own_s - one.ngspice_s) / one.ngspice_s, 2) << " | "
             << fixed(one.kit_s * 1e12, 2) << " | " << fixed(100 * (one.kit_s - one.ngspice_s) / one.ngspice_s, 2)

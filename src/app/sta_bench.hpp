@@ -19,8 +19,9 @@ namespace bnc::app {
 rc::Ladder path_ladder(const WithheldPoint& point, const CornerLibraries& libraries,
                        const std::filesystem::path& tables_folder, const std::string& kit);
 
-// the SPEF net of a point's path design: launch/PIN to capture/PIN over the ladder
-writers::SpefNet path_spef_net(const WithheldPoint& point, const rc::Ladder& ladder);
+// the SPEF net of a path design: the net's driver as instance launch, its receiver as capture, over
+// the ladder
+writers::SpefNet path_spef_net(const rc::Net& net, const rc::Ladder& ladder);
 
 // the ngspice path runs of both edges of every point in one session: the driver cell, the ladder and the
 // receiving flop's transistors at its D pin. A failed point is listed in `failures` and left out

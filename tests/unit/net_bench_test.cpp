@@ -200,3 +200,11 @@ TEST(NetLeftOut, GroupThatMeetsItsBoundOrHoldsNoPointFails)
     EXPECT_TRUE(app::left_out_figures(missing, slow, corners, own_bound, kit_bound).empty());
     EXPECT_THROW(app::left_out_figures(missing, slow, {"slow_1p08V_125C"}, own_bound, kit_bound), std::runtime_error);
 }
+
+TEST(NetFigures, MedianOfOddAndEvenCounts)
+{
+    EXPECT_DOUBLE_EQ(app::median({3, 1, 2}), 2);
+    EXPECT_DOUBLE_EQ(app::median({4, 1, 3, 2}), 2.5);
+    EXPECT_DOUBLE_EQ(app::median({7}), 7);
+    EXPECT_THROW(app::median({}), std::runtime_error);
+}

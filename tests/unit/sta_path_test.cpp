@@ -519,9 +519,25 @@ TEST(StaPathSdf, MissingSdfFails)
 
 TEST(StaPath, ClockPinWithoutTheInputSlewFails)
 {
-    // an ideal clock leaves launch/CLK at no slew, so the cell delay would be read at the wrong input slew
+    // an ideal clock leaves launch/CLK at no slew, so the cell delay would be read at the wrong input slew;
+    // the project's scripts without the line that propagates the clock
     app::StaPathRun run = kit_run("ideal_clock");
-    run.scripts = case_path("sta_ideal_clock");
+    run.scripts = std::filesystem::path(STA_TEST_RUN_FOLDER) / "ideal_clock_scripts";
+    std::filesystem::create_directories(run.scripts);
+    std::filesystem::copy_file(project_path("sta/sdf_read.tcl"), run.scripts / "sdf_read.tcl",
+                               std::filesystem::copy_options::overwrite_existing);
+    std::ifstream script(project_path("sta/path.tcl"));
+    std::ofstream ideal(run.scripts / "path.tcl");
+    int dropped = 0;
+    for (std::string line; std::getline(script, line);) {
+        if (line.rfind("set_propagated_clock", 0) == 0) {
+            ++dropped;
+            continue;
+        }
+        ideal << line << "\n";
+    }
+    ideal.close();
+    ASSERT_EQ(dropped, 1);
     try {
         app::run_sta_path(flop_point(), run);
         ADD_FAILURE() << "a run whose clock pin misses the input slew passed";
