@@ -179,6 +179,25 @@ Pin capacitance lies within 0.1% of signoff's charge over swing in the same stat
 sg13g2_dlhq_1 GATE 3.224 fF and D 2.799 fF at typ). Signoff changes the other pins as well, which moves
 RESET_B to between 3.785 and 4.695 fF and the flip-flop's D to between 0.965 and 1.72 fF at typ.
 
+Side states between grid points
+-------------------------------
+
+Signoff's ``arcs`` check reads each table at one point between grid points, which need not fall where
+the slowest side state changes. The ``side_states`` bench holds the reset arcs there. Each point of
+``tests/cases/side_state_points.csv`` lies between grid points of RESET_B to Q or RESET_B to Q_N, at a
+slew and load where the slowest state changes, and runs in all four CLK and D states on the kit's
+netlist. The table, read by bilinear interpolation as OpenSTA reads it, is held to the largest delay over
+the states and, independently, to the largest transition, within the own class's max(5%, 2 ps). The
+bench prints ``worst_ratio`` (the largest error over that bound), and the row ``side_state_worst`` holds
+it at 1 or below at both CI corners::
+
+    blocknetcap side-states --corner typ_1p20V_25C --pct 5 --ps 2 --jobs 4
+
+The command reads ``build/liberty/blocknetcap_CORNER.lib`` and writes every state of every point to
+``build/side_states/report_CORNER.md``. A point that names a side state, an arc without free side pins,
+a corner without a point, a point outside the table's grid, a missing state and a library of another
+corner each fail the run.
+
 Not yet in the library
 ----------------------
 

@@ -22,6 +22,7 @@
 #include "app/kit_tables.hpp"
 #include "app/ladder_bench.hpp"
 #include "app/net_bench.hpp"
+#include "app/side_state_bench.hpp"
 #include "app/sta_bench.hpp"
 #include "app/reference_runs.hpp"
 #include "formula/coupling_fit.hpp"
@@ -410,6 +411,34 @@ int main(int argc, char** argv)
     characterise->add_option("--cache", cache_folder, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
                                                       "else the user's cache folder)");
 
+    auto* side_states = app.add_subcommand("side-states", "the own Liberty between grid points of the arcs with free "
+                                                          "side pins, against libngspice runs of every side state");
+    side_states->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
+    std::string side_points = "tests/cases/side_state_points.csv";
+    std::string side_liberty_folder = "build/liberty";
+    std::vector<std::string> side_corners;
+    std::string side_report_file;
+    std::string side_work;
+    std::string side_cache;
+    int side_jobs = 1;
+    app::ClassBound side_bound;
+    side_states->add_option("--points", side_points, "points file, one row per point with no side state")
+        ->capture_default_str();
+    side_states->add_option("--liberty-folder", side_liberty_folder, "folder of the own Liberty, blocknetcap_CORNER.lib")
+        ->capture_default_str();
+    side_states->add_option("--corner", side_corners, "corners whose points run (default: $SIGNOFF_CORNER)");
+    side_states->add_option("--pct", side_bound.pct, "bound in percent of the reference")->required();
+    side_states->add_option("--ps", side_bound.ps, "bound in ps, where larger")->required();
+    side_states->add_option("--jobs", side_jobs, "worker processes, one libngspice each")
+        ->check(CLI::PositiveNumber)
+        ->capture_default_str();
+    side_states->add_option("--report", side_report_file, "Markdown report of every point "
+                                                          "(default: build/side_states/report_CORNERS.md)");
+    side_states->add_option("--work", side_work, "folder of the workers' points, values and run folders (default: one "
+                                                 "of this process under build/side_states, removed after a run)");
+    side_states->add_option("--cache", side_cache, "folder of cached reference results (default: $BLOCKNETCAP_CACHE, "
+                                                   "else the user's cache folder)");
+
     auto* sta = app.add_subcommand("sta", "OpenSTA's path delay on each withheld point's SPEF, with the kit's and the "
                                           "own Liberty, against ngspice on the same transistors and ladder");
     sta->add_option("--kit", kit_choice.kit, "process kit under $PDK_ROOT")->capture_default_str();
@@ -744,6 +773,80 @@ int main(int argc, char** argv)
                       << figure(std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count())
                       << " s\n";
             return finish_output() == 0 && outcome.failed.empty() ? 0 : 1;
+        }
+
+        if (side_states->parsed()) {
+            kit::check_kit(kit_choice.kit);
+            side_corners = app::corners_or_signoff(side_corners, "side-states");
+            for (const auto& one : side_corners)
+                spice::corner(one);
+            const auto rows = app::side_state_rows(app::read_reference_points(side_points), side_corners);
+            const std::filesystem::path cache_path =
+                side_cache.empty() ? spice::ReferenceCache::default_folder() : std::filesystem::path(side_cache);
+            spice::ReferenceCache cache(cache_path);
+            const auto program = std::filesystem::canonical("/proc/self/exe");
+
+            std::string corners_label;
+            for (const auto& one : side_corners)
+                corners_label += (corners_label.empty() ? "" : "_") + one;
+            // signoff runs the bench at each corner at once, so each run takes a folder of its own
+            const bool own_folder = side_work.empty();
+            const std::filesystem::path work =
+                own_folder ? std::filesystem::path("build/side_states")
+                                 / ("work_" + corners_label + "_" + std::to_string(::getpid()))
+                           : std::filesystem::path(side_work);
+
+            const auto start = std::chrono::steady_clock::now();
+            std::vector<app::SideStatePoint> points;
+            int runs = 0;
+            int hits = 0;
+            for (const auto& side_corner : side_corners) {
+                const auto library_file =
+                    std::filesystem::path(side_liberty_folder) / ("blocknetcap_" + side_corner + ".lib");
+                if (!std::filesystem::exists(library_file))
+                    throw std::runtime_error("side-states: the own Liberty " + library_file.string()
+                                             + " is not there; make liberty writes it");
+                const auto library = liberty::read_liberty_file(library_file);
+                std::vector<app::ReferenceRow> corner_rows;
+                for (const auto& row : rows)
+                    if (row.corner == side_corner)
+                        corner_rows.push_back(row);
+                int corner_hits = 0;
+                const auto values = app::run_in_workers(program, kit_choice.kit, corner_rows,
+                                                        app::header_thresholds(library), side_jobs, cache.folder(),
+                                                        work / side_corner, &corner_hits);
+                const auto compared = app::compare_side_states(library, corner_rows, values, side_bound);
+                points.insert(points.end(), compared.begin(), compared.end());
+                runs += static_cast<int>(corner_rows.size());
+                hits += corner_hits;
+            }
+            const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            if (own_folder)
+                std::filesystem::remove_all(work);
+
+            const auto summary = app::summarise_side_states(points);
+            std::cout << "worst_ratio = " << figure(summary.worst_ratio) << "\n";
+            std::cout << "worst_delay_ratio = " << figure(summary.worst_delay_ratio) << "\n";
+            std::cout << "worst_transition_ratio = " << figure(summary.worst_transition_ratio) << "\n";
+            std::cout << "misses = " << summary.misses << "\n";
+            std::cout << "points = " << summary.points << "\n";
+            std::cout << "runs = " << runs << "\n";
+            std::cout << "cache_hits = " << hits << "\n";
+            std::cout << "seconds = " << figure(seconds) << "\n";
+            std::cerr << "side-states: worst at " << summary.worst_where << "\n";
+
+            const std::filesystem::path report_path =
+                side_report_file.empty() ? std::filesystem::path("build/side_states") / ("report_" + corners_label + ".md")
+                                         : std::filesystem::path(side_report_file);
+            if (report_path.has_parent_path())
+                std::filesystem::create_directories(report_path.parent_path());
+            std::string command = "blocknetcap side-states --points " + side_points + " --liberty-folder "
+                                  + side_liberty_folder + " --pct " + figure(side_bound.pct)
+                                  + " --ps " + figure(side_bound.ps);
+            for (const auto& one : side_corners)
+                command += " --corner " + one;
+            write_file(report_path.string(), app::side_state_report(points, side_bound, command));
+            return finish_output();
         }
 
         if (sta->parsed()) {
