@@ -58,12 +58,13 @@ simulates, and its content enters the cache key of every point.
 Side states
 -----------
 
-Where an arc leaves side pins free, the table must give its slowest state. The reset arcs of
-sg13g2_dfrbp_1 leave CLK and D free, which makes four states. All four run at the four corners of the
-arc's grid (smallest and largest slew with smallest and largest load). The characteriser then takes the
-fewest states that hold, at every corner, one whose delay lies within 0.1% of the slowest there, the
-resolution of the time-step study, and runs those states at the other grid points. Each table point
-takes the largest delay over the states run there, with the transition of that state.
+Where an arc leaves side pins free, each table must give the largest value over the states of those
+pins. The reset arcs of sg13g2_dfrbp_1 leave CLK and D free, which makes four states. All four run at the
+four corners of the arc's grid (smallest and largest slew with smallest and largest load). The
+characteriser then takes the fewest states that hold, at every corner, the largest delay and the largest
+transition there within 0.1% (the resolution of the time-step study), and runs those states at the other
+grid points. Each table point takes the largest delay over the states run there and, independently, the
+largest transition, so that the transition table never steps where the slowest state changes.
 
 States can differ widely. At typ, RESET_B to Q fall at 0.0186 ns and 0.001 pF is slowest with CLK low
 (0.2391 ns against 0.2291 ns with CLK high), and at 2.5074 ns and 0.001 pF with CLK high (0.7413 ns

@@ -28,7 +28,7 @@ namespace bnc::characterise {
 namespace {
 
 const std::vector<std::string> delay_arc_types = {"rising_edge", "falling_edge", "clear", "preset", "combinational"};
-// side states whose delays differ by less than this share are one for the choice of the slowest
+// side states whose delays or transitions differ by less than this share are one in the choice of states
 constexpr double side_tie = 0.001;
 
 const std::vector<std::string> table_types = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
@@ -181,11 +181,13 @@ std::map<spice::Edge, std::vector<std::string>> slowest_side_states(const ArcPla
     for (const auto edge : arc.edges) {
         const auto states = spice::side_states(arc.cell, arc.related_pin, arc.output, edge);
 
-        // the delay of every state at every grid corner
+        // delay and transition of every state at every grid corner
         std::vector<std::vector<double>> delays;
+        std::vector<std::vector<double>> transitions;
         for (const double slew : {arc.slews_ns.front(), arc.slews_ns.back()})
             for (const double load : {arc.loads_pf.front(), arc.loads_pf.back()}) {
-                std::vector<double> of_states(states.size(), -1);
+                std::vector<double> delay_of(states.size(), -1);
+                std::vector<double> transition_of(states.size(), -1);
                 std::size_t found = 0;
                 for (const auto& value : corner_values) {
                     const auto& row = value.row;
@@ -194,24 +196,38 @@ std::map<spice::Edge, std::vector<std::string>> slowest_side_states(const ArcPla
                     const auto state = std::find(states.begin(), states.end(), row.arc.side);
                     if (state == states.end())
                         throw std::runtime_error(label + ": a value in the unknown side state '" + row.arc.side + "'");
-                    of_states[static_cast<std::size_t>(state - states.begin())] = value.delay_ns;
+                    if (!std::isfinite(value.delay_ns) || value.delay_ns <= 0 || !std::isfinite(value.transition_ns)
+                        || value.transition_ns <= 0)
+                        throw std::runtime_error(label + ": the " + spice::edge_name(edge) + " at slew " + figure(slew)
+                                                 + " ns, load " + figure(load) + " pF in the side state '" + row.arc.side
+                                                 + "' has no finite positive delay and transition");
+                    const auto index = static_cast<std::size_t>(state - states.begin());
+                    delay_of[index] = value.delay_ns;
+                    transition_of[index] = value.transition_ns;
                     ++found;
                 }
-                if (found != states.size() || *std::min_element(of_states.begin(), of_states.end()) < 0)
+                if (found != states.size() || *std::min_element(delay_of.begin(), delay_of.end()) < 0)
                     throw std::runtime_error(label + ": the " + spice::edge_name(edge) + " at slew " + figure(slew)
                                              + " ns, load " + figure(load) + " pF has " + std::to_string(found)
                                              + " values for " + std::to_string(states.size()) + " side states");
-                delays.push_back(of_states);
+                delays.push_back(delay_of);
+                transitions.push_back(transition_of);
             }
 
-        // the fewest states that hold, at every corner, one within the step study's 0.1% of the slowest there,
-        // taken greedily by the corners each covers and then by their delays; states that differ by less
-        // than the runs resolve count as one
-        const auto covers = [&](std::size_t state, std::size_t corner) {
-            const auto& of_states = delays[corner];
+        // targets are the largest delay and the largest transition at each corner. A state within 0.1% of a
+        // target holds it, because the time-step study resolves no finer
+        std::vector<const std::vector<double>*> targets;
+        for (std::size_t corner = 0; corner < delays.size(); ++corner) {
+            targets.push_back(&delays[corner]);
+            targets.push_back(&transitions[corner]);
+        }
+        const auto covers = [&](std::size_t state, std::size_t target) {
+            const auto& of_states = *targets[target];
             return of_states[state] >= *std::max_element(of_states.begin(), of_states.end()) * (1 - side_tie);
         };
-        std::vector<bool> covered(delays.size(), false);
+
+        // greedy cover by the targets not yet held, then by total delay
+        std::vector<bool> covered(targets.size(), false);
         std::vector<std::string> set;
         while (std::find(covered.begin(), covered.end(), false) != covered.end()) {
             std::size_t best = states.size();
@@ -219,19 +235,19 @@ std::map<spice::Edge, std::vector<std::string>> slowest_side_states(const ArcPla
             double best_total = 0;
             for (std::size_t state = 0; state < states.size(); ++state) {
                 int count = 0;
+                for (std::size_t target = 0; target < targets.size(); ++target)
+                    count += !covered[target] && covers(state, target);
                 double total = 0;
-                for (std::size_t corner = 0; corner < delays.size(); ++corner) {
-                    count += !covered[corner] && covers(state, corner);
-                    total += delays[corner][state];
-                }
+                for (const auto& delay_of : delays)
+                    total += delay_of[state];
                 if (count > best_count || (count == best_count && count > 0 && total > best_total)) {
                     best = state;
                     best_count = count;
                     best_total = total;
                 }
             }
-            for (std::size_t corner = 0; corner < delays.size(); ++corner)
-                covered[corner] = covered[corner] || covers(best, corner);
+            for (std::size_t target = 0; target < targets.size(); ++target)
+                covered[target] = covered[target] || covers(best, target);
             set.push_back(states[best]);
         }
         chosen[edge] = set;
@@ -242,9 +258,14 @@ std::map<spice::Edge, std::vector<std::string>> slowest_side_states(const ArcPla
 liberty::ArcTables reduce_arc(const ArcPlan& arc, const std::vector<app::ReferenceValue>& values)
 {
     const std::string label = arc_name(arc);
-    // the slowest state of every edge and grid point
+
+    // largest delay and, apart from it, largest transition of every edge and grid point
     using Key = std::tuple<int, std::size_t, std::size_t>;
-    std::map<Key, const app::ReferenceValue*> slowest;
+    struct Largest {
+        double delay_ns = 0;
+        double transition_ns = 0;
+    };
+    std::map<Key, Largest> largest;
     const auto index_of = [&](const std::vector<double>& axis, double value, const std::string& what) {
         for (std::size_t index = 0; index < axis.size(); ++index)
             if (std::abs(axis[index] - value) <= 1e-9 * std::abs(value))
@@ -262,9 +283,9 @@ liberty::ArcTables reduce_arc(const ArcPlan& arc, const std::vector<app::Referen
                                      + figure(row.point.load_pf) + " pF has no finite positive delay and transition");
         const Key key{static_cast<int>(row.arc.output_edge), index_of(arc.slews_ns, row.point.slew_ns, "slew"),
                       index_of(arc.loads_pf, row.point.load_pf, "load")};
-        auto& best = slowest[key];
-        if (best == nullptr || value.delay_ns > best->delay_ns)
-            best = &value;
+        auto& point = largest[key];
+        point.delay_ns = std::max(point.delay_ns, value.delay_ns);
+        point.transition_ns = std::max(point.transition_ns, value.transition_ns);
     }
 
     liberty::ArcTables tables{arc.related_pin, arc.timing_type, arc.timing_sense, arc.when, {}, {}, {}, {}};
@@ -275,13 +296,13 @@ liberty::ArcTables reduce_arc(const ArcPlan& arc, const std::vector<app::Referen
             delay.values.emplace_back();
             transition.values.emplace_back();
             for (std::size_t load = 0; load < arc.loads_pf.size(); ++load) {
-                const auto found = slowest.find({static_cast<int>(edge), slew, load});
-                if (found == slowest.end())
+                const auto found = largest.find({static_cast<int>(edge), slew, load});
+                if (found == largest.end())
                     throw std::runtime_error(label + ": no value for the " + spice::edge_name(edge) + " at slew "
                                              + figure(arc.slews_ns[slew]) + " ns, load " + figure(arc.loads_pf[load])
                                              + " pF");
-                delay.values.back().push_back(found->second->delay_ns);
-                transition.values.back().push_back(found->second->transition_ns);
+                delay.values.back().push_back(found->second.delay_ns);
+                transition.values.back().push_back(found->second.transition_ns);
             }
         }
         if (edge == spice::Edge::rise) {
@@ -404,7 +425,7 @@ Outcome characterise(const Options& options, const std::function<void(const std:
                 };
 
                 // where side pins are free, every state runs at the grid's corners first, and the rest of the
-                // grid takes the state that is slowest at all four, or every state where they differ
+                // grid takes the fewest states that hold the largest delay and the largest transition at all four
                 int hits = 0;
                 std::vector<app::ReferenceValue> values;
                 std::string states_note;

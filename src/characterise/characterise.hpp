@@ -41,13 +41,15 @@ std::vector<app::ReferenceRow> arc_rows(const ArcPlan& arc, const std::string& c
 bool at_grid_corner(const ArcPlan& arc, const spice::Point& point);
 
 // per edge, the fewest side states that hold, at each of the four grid corners, one whose delay lies
-// within 0.1% of the largest there; they run at the other grid points. An edge with a grid corner whose
-// states are not all there throws
+// within 0.1% of the largest delay there and one whose transition lies within 0.1% of the largest
+// transition there; they run at the other grid points. States are taken greedily by the figures they
+// hold that no state taken holds yet, and of equals by the larger total delay. An edge with a grid
+// corner whose states are not all there, or whose value is not finite and positive, throws
 std::map<spice::Edge, std::vector<std::string>> slowest_side_states(const ArcPlan& arc,
                                                                     const std::vector<app::ReferenceValue>& corner_values);
 
-// the slowest side state at each point: per edge, the delay and transition of the state with the largest
-// delay. A point without a value, or a value that is not finite and positive, throws
+// per edge and point, the largest delay over the side states given there and, independently, the
+// largest transition. A point without a value, or a value that is not finite and positive, throws
 liberty::ArcTables reduce_arc(const ArcPlan& arc, const std::vector<app::ReferenceValue>& values);
 
 // the cell's subcircuit as the kit's netlist gives it, in a file of its own in `folder` named by the cell

@@ -130,6 +130,7 @@ TEST(Characterise, KitArcsOfTheSampleCells)
 
 TEST(Characterise, SlowestSideStateInBothOrders)
 {
+    // the state with the larger delay has the smaller transition, and is listed first, then last
     const auto plan = reset_plan();
     std::vector<bnc::app::ReferenceValue> values;
     for (const double slew : plan.slews_ns)
@@ -137,16 +138,87 @@ TEST(Characterise, SlowestSideStateInBothOrders)
             values.push_back(value_of("RESET_B", spice::Edge::fall, "CLK=0 D=0", slew, load, 0.30, 0.07));
             values.push_back(value_of("RESET_B", spice::Edge::fall, "CLK=1 D=0", slew, load, 0.20, 0.09));
         }
-    // the slower state first at one point and last at another
-    values[0].delay_ns = 0.10;
-    const auto tables = characterise::reduce_arc(plan, values);
-    ASSERT_TRUE(tables.cell_fall);
-    EXPECT_FALSE(tables.cell_rise);
-    EXPECT_DOUBLE_EQ(tables.cell_fall->values[0][0], 0.20);
-    EXPECT_DOUBLE_EQ(tables.fall_transition->values[0][0], 0.09);
-    EXPECT_DOUBLE_EQ(tables.cell_fall->values[1][1], 0.30);
-    EXPECT_DOUBLE_EQ(tables.fall_transition->values[1][1], 0.07);
-    EXPECT_EQ(tables.timing_type, "clear");
+    for (int order = 0; order < 2; ++order) {
+        const auto tables = characterise::reduce_arc(plan, values);
+        ASSERT_TRUE(tables.cell_fall);
+        ASSERT_TRUE(tables.fall_transition);
+        EXPECT_FALSE(tables.cell_rise);
+        EXPECT_FALSE(tables.rise_transition);
+        EXPECT_EQ(tables.timing_type, "clear");
+        for (std::size_t slew = 0; slew < 2; ++slew)
+            for (std::size_t load = 0; load < 2; ++load) {
+                EXPECT_DOUBLE_EQ(tables.cell_fall->values[slew][load], 0.30) << order << " " << slew << " " << load;
+                EXPECT_DOUBLE_EQ(tables.fall_transition->values[slew][load], 0.09) << order << " " << slew << " " << load;
+            }
+        std::reverse(values.begin(), values.end());
+    }
+
+    // where the other state is slower at one point, that point's delay is its own and the transition stays
+    for (auto& value : values)
+        if (value.row.arc.side == "CLK=0 D=0" && value.row.point.slew_ns == 0.1 && value.row.point.load_pf == 0.001)
+            value.delay_ns = 0.10;
+    for (int order = 0; order < 2; ++order) {
+        const auto tables = characterise::reduce_arc(plan, values);
+        EXPECT_DOUBLE_EQ(tables.cell_fall->values[0][0], 0.20) << order;
+        EXPECT_DOUBLE_EQ(tables.fall_transition->values[0][0], 0.09) << order;
+        EXPECT_DOUBLE_EQ(tables.cell_fall->values[1][1], 0.30) << order;
+        EXPECT_DOUBLE_EQ(tables.fall_transition->values[1][1], 0.09) << order;
+        std::reverse(values.begin(), values.end());
+    }
+}
+
+TEST(Characterise, EveryPointIsTheLargestOfItsStates)
+{
+    auto plan = reset_plan();
+    plan.slews_ns = {0.1, 0.2, 0.4};
+    plan.loads_pf = {0.001, 0.01, 0.3};
+    const std::vector<std::string> states = {"CLK=0 D=0", "CLK=0 D=1", "CLK=1 D=0"};
+
+    // each point has its own figures, and the state with the largest delay and the one with the largest
+    // transition move from point to point and differ at most points
+    const auto delay_at = [](std::size_t state, std::size_t slew, std::size_t load) {
+        return 0.1 + 0.01 * static_cast<double>(3 * slew + load) + 0.001 * static_cast<double>((state + slew + load) % 3);
+    };
+    const auto transition_at = [](std::size_t state, std::size_t slew, std::size_t load) {
+        return 0.05 + 0.01 * static_cast<double>(3 * slew + load)
+               + 0.001 * static_cast<double>((state + 2 * slew + 2 * load + 1) % 3);
+    };
+    std::vector<bnc::app::ReferenceValue> values;
+    for (std::size_t slew = 0; slew < 3; ++slew)
+        for (std::size_t load = 0; load < 3; ++load)
+            for (std::size_t state = 0; state < states.size(); ++state)
+                values.push_back(value_of("RESET_B", spice::Edge::fall, states[state], plan.slews_ns[slew],
+                                          plan.loads_pf[load], delay_at(state, slew, load), transition_at(state, slew, load)));
+
+    for (int order = 0; order < 2; ++order) {
+        const auto tables = characterise::reduce_arc(plan, values);
+        ASSERT_TRUE(tables.cell_fall);
+        ASSERT_TRUE(tables.fall_transition);
+        int apart = 0;
+        for (std::size_t slew = 0; slew < 3; ++slew)
+            for (std::size_t load = 0; load < 3; ++load) {
+                double delay = 0;
+                double transition = 0;
+                std::size_t slowest = 0;
+                std::size_t longest = 0;
+                for (std::size_t state = 0; state < states.size(); ++state) {
+                    if (delay_at(state, slew, load) > delay) {
+                        delay = delay_at(state, slew, load);
+                        slowest = state;
+                    }
+                    if (transition_at(state, slew, load) > transition) {
+                        transition = transition_at(state, slew, load);
+                        longest = state;
+                    }
+                }
+                apart += slowest != longest;
+                EXPECT_DOUBLE_EQ(tables.cell_fall->values[slew][load], delay) << order << " " << slew << " " << load;
+                EXPECT_DOUBLE_EQ(tables.fall_transition->values[slew][load], transition)
+                    << order << " " << slew << " " << load;
+            }
+        EXPECT_GE(apart, 6);
+        std::reverse(values.begin(), values.end());
+    }
 }
 
 TEST(Characterise, MissingOffGridAndGarbledValuesFail)
@@ -167,6 +239,22 @@ TEST(Characterise, MissingOffGridAndGarbledValuesFail)
     auto not_finite = values;
     not_finite[2].delay_ns = std::numeric_limits<double>::quiet_NaN();
     expect_contains(error_of([&] { characterise::reduce_arc(plan, not_finite); }), "no finite positive delay");
+    auto transition_not_finite = values;
+    transition_not_finite[2].transition_ns = std::numeric_limits<double>::quiet_NaN();
+    expect_contains(error_of([&] { characterise::reduce_arc(plan, transition_not_finite); }),
+                    "no finite positive delay and transition");
+    auto transition_zero = values;
+    transition_zero[3].transition_ns = 0;
+    expect_contains(error_of([&] { characterise::reduce_arc(plan, transition_zero); }),
+                    "no finite positive delay and transition");
+
+    // a garbled value fails even beside a larger one of another state at the same point
+    auto beside = values;
+    beside.push_back(value_of("RESET_B", spice::Edge::fall, "CLK=1 D=0", 0.1, 0.001, 0.4, 0.09));
+    EXPECT_NO_THROW(characterise::reduce_arc(plan, beside));
+    beside[0].transition_ns = std::numeric_limits<double>::quiet_NaN();
+    expect_contains(error_of([&] { characterise::reduce_arc(plan, beside); }), "no finite positive delay and transition");
+
     auto other_arc = values;
     other_arc[3].row.arc.related_pin = "CLK";
     expect_contains(error_of([&] { characterise::reduce_arc(plan, other_arc); }), "is among its values");
@@ -278,4 +366,64 @@ TEST(Characterise, SlowestSideStatesAtTheGridCorners)
     // a corner without every state cannot decide
     values.pop_back();
     expect_contains(error_of([&] { characterise::slowest_side_states(plan, values); }), "3 values for 4 side states");
+}
+
+TEST(Characterise, SideStateWithTheLargestTransitionJoinsTheChoice)
+{
+    auto plan = reset_plan();
+    plan.slews_ns = {0.1, 0.2, 0.4};
+    const auto states = spice::side_states("sg13g2_dfrbp_1", "RESET_B", "Q", spice::Edge::fall);
+    ASSERT_EQ(states.size(), 4u);
+    using States = std::vector<std::string>;
+    const auto chosen = [&](const std::vector<bnc::app::ReferenceValue>& values) {
+        return characterise::slowest_side_states(plan, values).at(spice::Edge::fall);
+    };
+
+    // the third state is slowest in delay everywhere, and the joining state, never slowest in delay, has
+    // the larger transition at one corner only; it is taken from before and from after the third
+    for (const std::size_t joining : {std::size_t{0}, std::size_t{3}}) {
+        std::vector<bnc::app::ReferenceValue> values;
+        for (const double slew : {0.1, 0.4})
+            for (const double load : {0.001, 0.3})
+                for (std::size_t state = 0; state < states.size(); ++state)
+                    values.push_back(value_of("RESET_B", spice::Edge::fall, states[state], slew, load,
+                                              state == 2 ? 0.5 : 0.3 + 0.01 * state, 0.07));
+        const auto set_transition = [&](double transition) {
+            for (auto& value : values)
+                if (value.row.point.slew_ns == 0.1 && value.row.point.load_pf == 0.3
+                    && value.row.arc.side == states[joining])
+                    value.transition_ns = transition;
+        };
+        for (int order = 0; order < 2; ++order) {
+            set_transition(0.07 * 1.0009);
+            EXPECT_EQ(chosen(values), States{states[2]}) << joining << " " << order;
+            set_transition(0.07 * 1.0011);
+            EXPECT_EQ(chosen(values), (States{states[2], states[joining]})) << joining << " " << order;
+            std::reverse(values.begin(), values.end());
+        }
+    }
+
+    // one state with both the largest delay and the largest transition is chosen alone
+    std::vector<bnc::app::ReferenceValue> values;
+    for (const double slew : {0.1, 0.4})
+        for (const double load : {0.001, 0.3})
+            for (std::size_t state = 0; state < states.size(); ++state)
+                values.push_back(value_of("RESET_B", spice::Edge::fall, states[state], slew, load,
+                                          state == 1 ? 0.5 : 0.3, state == 1 ? 0.09 : 0.07 + 0.001 * state));
+    EXPECT_EQ(chosen(values), States{states[1]});
+    std::reverse(values.begin(), values.end());
+    EXPECT_EQ(chosen(values), States{states[1]});
+
+    // a transition that is not a number or zero at a corner fails
+    auto not_finite = values;
+    not_finite[5].transition_ns = std::numeric_limits<double>::quiet_NaN();
+    expect_contains(error_of([&] { characterise::slowest_side_states(plan, not_finite); }),
+                    "has no finite positive delay and transition");
+    auto zero = values;
+    zero[6].transition_ns = 0;
+    expect_contains(error_of([&] { characterise::slowest_side_states(plan, zero); }),
+                    "has no finite positive delay and transition");
+    auto missing = values;
+    missing.erase(missing.begin() + 9);
+    expect_contains(error_of([&] { characterise::slowest_side_states(plan, missing); }), "3 values for 4 side states");
 }
