@@ -12,7 +12,8 @@ case of the wire resistance at the corner's temperature, settled with the ladder
 kit class's median, settled with the net gate. R20 was found by the first run of the net gate, R21 by
 the tests of the effective capacitance, and R22 to R29 by a review, on concrete cases, of the effective
 capacitance and the net gate as built. R30 to R33 came from a review, on concrete cases, of the SPEF
-writer, the OpenSTA path runs, the path reference and the ``sta`` bench, and R34 from a CI run. Each row
+writer, the OpenSTA path runs, the path reference and the ``sta`` bench, R34 from a CI run, and R35
+from a check of the reset arcs between grid points. Each row
 gives the failing case, its severity, the fix taken in the design or the reason for none, and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover the
 finding, and that part stands in ``signoff/pending``.
@@ -341,6 +342,12 @@ finding, and that part stands in ``signoff/pending``.
        written beside and renamed into place.
      - ``Characterise.PreparedNetlistIsNeverSeenHalfWritten`` (four threads preparing and reading in 50
        rounds; the in-place write failed it in three runs of three).
+   * - R35
+     - sg13g2_dfrbp_1 RESET_B to Q_N rise at typ, 0.13 ns and 0.002 pF: the table gave 32.21 ps against
+       41.05 ps in the slowest state (-21.5%).
+     - serious
+     - Each point takes the largest transition over the states, apart from the delay.
+     - ``side_state_worst``, ``Characterise.EveryPointIsTheLargestOfItsStates``.
    * - T1
      - sg13g2_dfrbp_1 Q into a second dfrbp_1's D pin, clock slew 0.0966 ns, slow corner, 1 µm wire:
        OpenSTA with the kit's Liberty gives 0.3198 ns and ngspice 0.2894 ns, +10.5%, because the kit's

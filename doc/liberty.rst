@@ -160,7 +160,7 @@ that ``make liberty`` wrote with the sample committed here.
      - -1.79% (-1.0 ps, rise between points)
    * - sg13g2_dfrbp_1
      - RESET_B to Q_N
-     - -1.31% (-0.7 ps, rise at a bend)
+     - -0.75% (-6.7 ps, rise between points)
      - -0.76% (-3.7 ps, rise between points)
    * - sg13g2_dlhq_1
      - D to Q
@@ -173,7 +173,7 @@ that ``make liberty`` wrote with the sample committed here.
 
 The reset arc at typ stands above signoff's slowest state: the table gives 269.2 ps at 0.0186 ns and
 0.012 pF, from the state with CLK low, where signoff's states give 253.4 to 260.3 ps. Signoff's ``reference``
-check puts the median difference of the written tables from the kit's at 1.83% (typ) and 1.74% (slow),
+check puts the median difference of the written tables from the kit's at 1.85% (typ) and 1.76% (slow),
 and its ``liberty`` check notes that the library leaves out the setup and hold of D of both cells.
 
 Pin capacitance lies within 0.1% of signoff's charge over swing in the same state (CLK 3.749 fF,
@@ -198,6 +198,14 @@ The command reads ``build/liberty/blocknetcap_CORNER.lib`` and writes every stat
 ``build/side_states/report_CORNER.md``. A point that names a side state, an arc without free side pins,
 a corner without a point, a point outside the table's grid, a missing state and a library of another
 corner each fail the run.
+
+On the libraries committed here the worst ratio is 0.414 at typ and 0.403 at slow, both on the
+transition of RESET_B to Q_N, with every delay within 0.15 of the bound (``doc/side_state_report.md``,
+written by the command in its first line). The same command on ``tests/cases/side_state_probe.csv``,
+the centre of every grid cell of both reset arcs below 2.5074 ns and 0.0648 pF (60 points per corner),
+gave 0.418 at typ. At slow, 51 of the 60 points ran and gave 0.409. The other nine stop in ngspice with
+"Timestep too small" at the end of the run's window, so they have no figure, and they stand in
+``signoff/pending``. The probe runs outside CI.
 
 Not yet in the library
 ----------------------

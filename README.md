@@ -48,6 +48,7 @@ The checking build in `build-check/` compiles the unit tests a second time with 
 | `blocknetcap reference-speed` | time per point with the deck loaded once, loaded afresh and in a fresh process |
 | `blocknetcap kit-tables [--corner C]... [--jobs N] [--report FILE] [--release]` | the kit's clock-to-Q and gate-to-Q tables of the CI cells against reference runs at every grid point, one worker process per core, through the cache; prints `median_error_pct` and `worst_error_pct`; wrote `doc/kit_tables_report.md` |
 | `blocknetcap characterise --cells A,B --corner C [--jobs N] --output FILE [--add-loads L,...] [--add-slews S,...]` | the own driver Liberty of the cells at one corner: every delay arc that the kit's Liberty gives their outputs, run by worker processes through the cache on the kit's grid with the added loads (default 0.005 and 0.012 pF), and the capacitance of every input; a line per arc, and a failed cell is left out and fails the command (see `doc/liberty.rst`) |
+| `blocknetcap side-states --pct P --ps T [--corner C]... [--points FILE] [--liberty-folder DIR] [--jobs N] [--report FILE]` | the own Liberty between grid points of the reset arcs, read by bilinear interpolation, against the largest delay and the largest transition over every CLK and D state in libngspice through the cache; prints `worst_ratio` (see `doc/liberty.rst`); wrote `doc/side_state_report.md` |
 | `blocknetcap nets --seed N --count N --output FILE` | the seeded generator of the CI net list, which wrote `tests/cases/nets_ci.toml` |
 | `blocknetcap ladder --nets FILE [--liberty FILE] [--jobs N] [--report FILE]` | each net's ladder and pi model, their closed-form response under the driver's linear model, and their playback in libngspice; prints `playback_delay_error_pct`, `playback_slew_error_pct` and `pi_moment_error_pct` (see `doc/nets.rst`) |
 | `blocknetcap withheld --seed N --count N --liberty FILE --tables DIR [--prefix P] [--fixed-slew-ns S] --output FILE` | the seeded generator of the net bench's points, which wrote `tests/cases/nets_withheld.toml` and `tests/cases/nets_withheld_second.toml` |
@@ -56,7 +57,7 @@ The checking build in `build-check/` compiles the unit tests a second time with 
 | `blocknetcap sta [--corner C]... [--points FILE]... [--jobs N] [--report FILE]` | each withheld point as a path design (Verilog, SPEF), OpenSTA's arrival at the receiving flop's D pin with the kit's and with the own Liberty (`sta/path.tcl`), and ngspice on the driver cell, the ladder and the receiving flop's transistors through the cache; prints `path_error_pct`, `path_error_own_pct` and the SDF check's `sdf_wire_ratio_rise` and `_fall`; wrote `doc/sta_report.md` |
 | `blocknetcap sections --seed N --count N --layers A,B [--medium M] [--slanted-every N] --output FILE` | the seeded cross-section generator that wrote `tests/cases/sections_ci.toml` |
 
-Reference results of `kit-tables`, `characterise` and `net` are cached by content in `$BLOCKNETCAP_CACHE`, else `${XDG_CACHE_HOME:-$HOME/.cache}/blocknetcap/reference`; the Makefile sets `/var/tmp/blocknetcap-reference-UID`, so the copies that signoff builds for planted faults find the same results, and `make release` starts from an empty cache of its own (see `doc/reference_runs.rst`).
+Reference results of `kit-tables`, `characterise`, `side-states` and `net` are cached by content in `$BLOCKNETCAP_CACHE`, else `${XDG_CACHE_HOME:-$HOME/.cache}/blocknetcap/reference`; the Makefile sets `/var/tmp/blocknetcap-reference-UID`, so the copies that signoff builds for planted faults find the same results, and `make release` starts from an empty cache of its own (see `doc/reference_runs.rst`).
 
 `liberty/blocknetcap_typ_1p20V_25C.lib` and `liberty/blocknetcap_slow_1p08V_125C.lib` are committed samples of the own Liberty (the CI cells at both CI corners), each written by the command in its first comment; signoff's `rebuilt` check holds them to the files that `make liberty` builds. `synth/map.tcl` maps a small design of the project's own (`synth/shift_register.v`) with it in Yosys, flip-flops and latches with the own Liberty and the rest with the kit's, and the ctest `synth_map_own_liberty` runs it.
 
@@ -81,7 +82,7 @@ Every command takes `--kit` (only `ihp-sg13g2` is served), and every command but
 | `src/timing` | effective capacitance after Dartu, Menezes and Pileggi, the Thevenin source fitted at it, and the wire-end prediction |
 | `src/writers` | SPICE subcircuits of ladders and pi models, SPEF of ladder nets and its read-back |
 | `src/spice` | the libngspice session, deck templates, the reference runs of cell arcs, bare or driving a wire, with their measurement, time-step study and cache, input capacitance by charge over swing, and the playback of a ladder built from a per-length table |
-| `src/app` | the `blocknetcap` command, its benches (`cap2d`, `stack-bench`, `cap3d`, `fit`, `kit-tables`, `ladder`, `net`, `sta`), the path designs for OpenSTA and the cell listing (`cells`) |
+| `src/app` | the `blocknetcap` command, its benches (`cap2d`, `stack-bench`, `cap3d`, `fit`, `kit-tables`, `side-states`, `ladder`, `net`, `sta`), the path designs for OpenSTA and the cell listing (`cells`) |
 | `decks/` | SPICE deck templates |
 | `sta/` | OpenSTA Tcl of the path designs and of the SDF read-back |
 | `liberty/` | the committed sample of the own Liberty |
