@@ -200,10 +200,10 @@ a corner without a point, a point outside the table's grid, a missing state and 
 corner each fail the run.
 
 On the libraries committed here the worst ratio is 0.414 at typ and 0.403 at slow, both on the
-transition of RESET_B to Q_N, with every delay within 0.15 of the bound (``doc/side_state_report.md``,
+transition of RESET_B to Q_N, and no delay stands above 0.15 of the bound (``doc/side_state_report.md``,
 written by the command in its first line). The same command on ``tests/cases/side_state_probe.csv``,
 the centre of every grid cell of both reset arcs below 2.5074 ns and 0.0648 pF (60 points per corner),
-gave 0.418 at typ. At slow, 51 of the 60 points ran and gave 0.409. The other nine stop in ngspice with
+gave 0.418 at typ. At slow, run one point per command, 51 of the 60 points ran and gave 0.409. The other nine stop in ngspice with
 "Timestep too small" at the end of the run's window, so they have no figure, and they stand in
 ``signoff/pending``. The probe runs outside CI.
 
