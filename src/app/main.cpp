@@ -801,12 +801,7 @@ int main(int argc, char** argv)
             int runs = 0;
             int hits = 0;
             for (const auto& side_corner : side_corners) {
-                const auto library_file =
-                    std::filesystem::path(side_liberty_folder) / ("blocknetcap_" + side_corner + ".lib");
-                if (!std::filesystem::exists(library_file))
-                    throw std::runtime_error("side-states: the own Liberty " + library_file.string()
-                                             + " is not there; make liberty writes it");
-                const auto library = liberty::read_liberty_file(library_file);
+                const auto library = app::own_liberty(side_liberty_folder, side_corner);
                 std::vector<app::ReferenceRow> corner_rows;
                 for (const auto& row : rows)
                     if (row.corner == side_corner)
@@ -1285,13 +1280,7 @@ int main(int argc, char** argv)
                 }
             } else {
                 const spice::Corner& corner = spice::corner(spef_corner);
-                const auto library_file = std::filesystem::path(spef_liberty_folder) / ("blocknetcap_" + spef_corner + ".lib");
-                if (!std::filesystem::exists(library_file))
-                    throw std::runtime_error("spef: the own Liberty " + library_file.string()
-                                             + " is not there; make liberty writes it");
-                const liberty::Library library = liberty::read_liberty_file(library_file);
-                if (!library.nom_temperature || std::abs(*library.nom_temperature - corner.celsius) > 1e-9)
-                    throw std::runtime_error("spef: " + library_file.string() + " is not characterised at " + spef_corner);
+                const liberty::Library library = app::own_liberty(spef_liberty_folder, spef_corner);
                 const spice::Thresholds thresholds = app::header_thresholds(library);
                 for (const auto& net : rc::read_nets(list)) {
                     try {

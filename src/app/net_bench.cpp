@@ -88,14 +88,25 @@ std::vector<WithheldPoint> select_points(const std::vector<std::string>& files, 
     return chosen;
 }
 
+liberty::Library own_liberty(const std::filesystem::path& folder, const std::string& corner)
+{
+    const auto file = folder / ("blocknetcap_" + corner + ".lib");
+    if (!std::filesystem::exists(file))
+        throw std::runtime_error("the own Liberty " + file.string() + " is not there; make liberty writes it");
+    auto library = liberty::read_liberty_file(file);
+    const spice::Corner& conditions = spice::corner(corner);
+    if (!library.nom_temperature || std::abs(*library.nom_temperature - conditions.celsius) > 1e-9
+        || !library.nom_voltage || std::abs(*library.nom_voltage - conditions.volts) > 1e-9)
+        throw std::runtime_error(file.string() + " is not characterised at " + corner);
+    return library;
+}
+
 CornerLibraries corner_libraries(const std::string& kit, const std::string& corner,
                                  const std::filesystem::path& own_folder)
 {
-    const auto own_file = own_folder / ("blocknetcap_" + corner + ".lib");
-    if (!std::filesystem::exists(own_file))
-        throw std::runtime_error("the own Liberty " + own_file.string() + " is not there; make liberty writes it");
-    CornerLibraries libraries{liberty::read_liberty_file(own_file),
+    CornerLibraries libraries{own_liberty(own_folder, corner),
                               liberty::read_liberty_file(kit::stdcell_liberty_path(kit, corner))};
+    const auto& own_file = libraries.own.source;
 
     // both classes are measured against the same reference runs, so their headers must agree
     const liberty::Thresholds own = libraries.own.thresholds();

@@ -24,6 +24,10 @@ std::vector<std::string> corners_or_signoff(const std::vector<std::string>& corn
 std::vector<WithheldPoint> select_points(const std::vector<std::string>& files, const std::vector<std::string>& only,
                                          const std::vector<std::string>& corners, const std::string& command);
 
+// the own Liberty of a corner, blocknetcap_CORNER.lib in the folder; a missing file, or a library whose
+// nominal temperature or voltage is not the corner's, throws
+liberty::Library own_liberty(const std::filesystem::path& folder, const std::string& corner);
+
 // the own Liberty (blocknetcap_CORNER.lib in the folder) and the kit's shipped one of a corner
 struct CornerLibraries {
     liberty::Library own;

@@ -8,6 +8,7 @@
 
 #include "spice/corner.hpp"
 #include "spice/reference.hpp"
+#include "timing/ceff.hpp"
 
 namespace bnc::app {
 
@@ -41,16 +42,6 @@ bool same_point(const ReferenceRow& one, const ReferenceRow& other)
            && one.point.slew_ns == other.point.slew_ns && one.point.load_pf == other.point.load_pf;
 }
 
-void check_inside(const liberty::Table& table, double slew, double load, const std::string& label)
-{
-    for (const auto& axis : table.axes) {
-        const bool slew_axis = axis.variable == "input_net_transition" || axis.variable == "input_transition_time";
-        const double value = slew_axis ? slew : load;
-        if (axis.values.empty() || value < axis.values.front() || value > axis.values.back())
-            throw std::runtime_error(label + ": the point lies outside the " + axis.variable + " axis of the "
-                                     + table.type + " table at " + table.where + ", which reads it between grid points");
-    }
-}
 
 }
 
@@ -114,10 +105,7 @@ const liberty::Timing& unconditional_timing(const liberty::Library& library, con
 std::vector<SideStatePoint> compare_side_states(const liberty::Library& library, const std::vector<ReferenceRow>& rows,
                                                 const std::vector<ReferenceValue>& values, const ClassBound& bound)
 {
-    if (!library.units.time || !library.units.capacitance)
-        throw std::runtime_error(library.source.string() + " gives no time or capacitance unit");
-    const double time_unit = library.units.time->si;
-    const double capacitance_unit = library.units.capacitance->si;
+    const auto units = timing::table_units(library);
 
     std::vector<SideStatePoint> points;
     for (const auto& row : rows) {
@@ -168,23 +156,15 @@ std::vector<SideStatePoint> compare_side_states(const liberty::Library& library,
             }
         }
 
-        const auto& timing = unconditional_timing(library, row.cell, row.arc.related_pin, row.arc.output);
-        const bool rise = row.arc.output_edge == spice::Edge::rise;
-        const auto* delay = timing.table(rise ? "cell_rise" : "cell_fall");
-        const auto* transition = timing.table(rise ? "rise_transition" : "fall_transition");
-        if (delay == nullptr || transition == nullptr)
-            throw std::runtime_error(label + ": the library gives no " + (rise ? "cell_rise and rise_transition"
-                                                                            : "cell_fall and fall_transition"));
-        const double slew = row.point.slew_ns * 1e-9 / time_unit;
-        const double load = row.point.load_pf * 1e-12 / capacitance_unit;
-        check_inside(*delay, slew, load, label);
-        check_inside(*transition, slew, load, label);
-        point.table_delay_ns = delay->lookup(slew, load) * time_unit * 1e9;
-        point.table_transition_ns = transition->lookup(slew, load) * time_unit * 1e9;
+        // on the grid only, since a point outside it would judge extrapolated values
+        const auto& arc = unconditional_timing(library, row.cell, row.arc.related_pin, row.arc.output);
         try {
-            point.delay_ratio = bound_ratio(point.table_delay_ns * 1e-9, point.reference_delay_ns * 1e-9, bound);
-            point.transition_ratio =
-                bound_ratio(point.table_transition_ns * 1e-9, point.reference_transition_ns * 1e-9, bound);
+            const auto table = timing::arc_timing(arc, units, row.arc.output_edge, row.point.slew_ns * 1e-9,
+                                                  row.point.load_pf * 1e-12);
+            point.table_delay_ns = table.delay_s * 1e9;
+            point.table_transition_ns = table.slew_s * 1e9;
+            point.delay_ratio = bound_ratio(table.delay_s, point.reference_delay_ns * 1e-9, bound);
+            point.transition_ratio = bound_ratio(table.slew_s, point.reference_transition_ns * 1e-9, bound);
         } catch (const std::exception& error) {
             throw std::runtime_error(label + ": " + error.what());
         }

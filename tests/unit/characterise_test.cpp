@@ -14,39 +14,17 @@
 #include <string>
 
 #include "kit/netlist.hpp"
+#include "test_support.hpp"
 
 namespace characterise = bnc::characterise;
 namespace spice = bnc::spice;
 
 namespace {
 
-std::filesystem::path case_path(const std::string& name)
-{
-    const char* root = std::getenv("BLOCKNETCAP_ROOT");
-    return std::filesystem::path(root != nullptr ? root : ".") / "tests" / "cases" / name;
-}
-
 const bnc::liberty::Library& plans_library()
 {
     static const auto library = bnc::liberty::read_liberty_file(case_path("characterise_plans.lib"));
     return library;
-}
-
-template <typename Call>
-std::string error_of(Call&& call)
-{
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error was thrown";
-    return {};
-}
-
-void expect_contains(const std::string& message, const std::string& part)
-{
-    EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' is not in: " << message;
 }
 
 bnc::app::ReferenceValue value_of(const std::string& related, spice::Edge edge, const std::string& side, double slew,
@@ -58,6 +36,20 @@ bnc::app::ReferenceValue value_of(const std::string& related, spice::Edge edge, 
 characterise::ArcPlan reset_plan()
 {
     return {"sg13g2_dfrbp_1", "RESET_B", "Q", "clear", "positive_unate", "", {spice::Edge::fall}, {0.1, 0.4}, {0.001, 0.3}};
+}
+
+// every state at the four corners of the reset plan's grid, with its delay and transition by state
+template <typename Delay, typename Transition>
+std::vector<bnc::app::ReferenceValue> corner_values(const std::vector<std::string>& states, Delay delay,
+                                                    Transition transition)
+{
+    std::vector<bnc::app::ReferenceValue> values;
+    for (const double slew : {0.1, 0.4})
+        for (const double load : {0.001, 0.3})
+            for (std::size_t state = 0; state < states.size(); ++state)
+                values.push_back(value_of("RESET_B", spice::Edge::fall, states[state], slew, load, delay(state),
+                                          transition(state)));
+    return values;
 }
 
 }
@@ -332,12 +324,9 @@ TEST(Characterise, SlowestSideStatesAtTheGridCorners)
         return characterise::slowest_side_states(plan, values).at(spice::Edge::fall);
     };
     // the third state is slowest everywhere, listed before and after the others
-    std::vector<bnc::app::ReferenceValue> values;
-    for (const double slew : {0.1, 0.4})
-        for (const double load : {0.001, 0.3})
-            for (std::size_t state = 0; state < states.size(); ++state)
-                values.push_back(value_of("RESET_B", spice::Edge::fall, states[state], slew, load,
-                                          state == 2 ? 0.5 : 0.3 + 0.01 * state, 0.07));
+    const auto third_slowest = [](std::size_t state) { return state == 2 ? 0.5 : 0.3 + 0.01 * static_cast<double>(state); };
+    const auto same_transition = [](std::size_t) { return 0.07; };
+    auto values = corner_values(states, third_slowest, same_transition);
     EXPECT_EQ(chosen(values), States{states[2]});
     std::reverse(values.begin(), values.end());
     EXPECT_EQ(chosen(values), States{states[2]});
@@ -382,12 +371,9 @@ TEST(Characterise, SideStateWithTheLargestTransitionJoinsTheChoice)
     // the third state is slowest in delay everywhere, and the joining state, never slowest in delay, has
     // the larger transition at one corner only; it is taken from before and from after the third
     for (const std::size_t joining : {std::size_t{0}, std::size_t{3}}) {
-        std::vector<bnc::app::ReferenceValue> values;
-        for (const double slew : {0.1, 0.4})
-            for (const double load : {0.001, 0.3})
-                for (std::size_t state = 0; state < states.size(); ++state)
-                    values.push_back(value_of("RESET_B", spice::Edge::fall, states[state], slew, load,
-                                              state == 2 ? 0.5 : 0.3 + 0.01 * state, 0.07));
+        auto values = corner_values(
+            states, [](std::size_t state) { return state == 2 ? 0.5 : 0.3 + 0.01 * static_cast<double>(state); },
+            [](std::size_t) { return 0.07; });
         const auto set_transition = [&](double transition) {
             for (auto& value : values)
                 if (value.row.point.slew_ns == 0.1 && value.row.point.load_pf == 0.3
@@ -404,12 +390,9 @@ TEST(Characterise, SideStateWithTheLargestTransitionJoinsTheChoice)
     }
 
     // one state with both the largest delay and the largest transition is chosen alone
-    std::vector<bnc::app::ReferenceValue> values;
-    for (const double slew : {0.1, 0.4})
-        for (const double load : {0.001, 0.3})
-            for (std::size_t state = 0; state < states.size(); ++state)
-                values.push_back(value_of("RESET_B", spice::Edge::fall, states[state], slew, load,
-                                          state == 1 ? 0.5 : 0.3, state == 1 ? 0.09 : 0.07 + 0.001 * state));
+    auto values = corner_values(
+        states, [](std::size_t state) { return state == 1 ? 0.5 : 0.3; },
+        [](std::size_t state) { return state == 1 ? 0.09 : 0.07 + 0.001 * static_cast<double>(state); });
     EXPECT_EQ(chosen(values), States{states[1]});
     std::reverse(values.begin(), values.end());
     EXPECT_EQ(chosen(values), States{states[1]});

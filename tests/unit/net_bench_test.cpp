@@ -1,11 +1,16 @@
 #include "app/net_figures.hpp"
+#include "app/net_bench.hpp"
 
 #include <gtest/gtest.h>
 
+#include <filesystem>
 #include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
+#include <unistd.h>
+
+#include "test_support.hpp"
 
 namespace app = bnc::app;
 namespace spice = bnc::spice;
@@ -207,4 +212,20 @@ TEST(NetFigures, MedianOfOddAndEvenCounts)
     EXPECT_DOUBLE_EQ(app::median({4, 1, 3, 2}), 2.5);
     EXPECT_DOUBLE_EQ(app::median({7}), 7);
     EXPECT_THROW(app::median({}), std::runtime_error);
+}
+
+TEST(OwnLiberty, CornerOfTheFileAndOfTheLibrary)
+{
+    const auto library = app::own_liberty(project_path("liberty"), "typ_1p20V_25C");
+    EXPECT_EQ(library.name, "blocknetcap_typ_1p20V_25C");
+
+    // the typical library under the slow corner's name
+    const auto folder = std::filesystem::temp_directory_path() / ("own_liberty_" + std::to_string(::getpid()));
+    std::filesystem::create_directories(folder);
+    std::filesystem::copy_file(project_path("liberty/blocknetcap_typ_1p20V_25C.lib"),
+                               folder / "blocknetcap_slow_1p08V_125C.lib",
+                               std::filesystem::copy_options::overwrite_existing);
+    expect_contains(error_of([&] { app::own_liberty(folder, "slow_1p08V_125C"); }), "is not characterised at slow_1p08V_125C");
+    expect_contains(error_of([&] { app::own_liberty(folder, "typ_1p20V_25C"); }), "make liberty writes it");
+    std::filesystem::remove_all(folder);
 }

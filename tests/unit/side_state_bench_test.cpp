@@ -7,42 +7,21 @@
 #include <filesystem>
 #include <limits>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "spice/reference.hpp"
+#include "test_support.hpp"
 
 namespace app = bnc::app;
 namespace spice = bnc::spice;
 
 namespace {
 
-std::filesystem::path case_path(const std::string& name)
-{
-    const char* root = std::getenv("BLOCKNETCAP_ROOT");
-    return std::filesystem::path(root != nullptr ? root : ".") / "tests" / "cases" / name;
-}
-
 const bnc::liberty::Library& small_library()
 {
     static const auto library = bnc::liberty::read_liberty_file(case_path("side_states_small.lib"));
     return library;
-}
-
-template <typename Call>
-std::string error_of(Call&& call)
-{
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error was thrown";
-    return {};
-}
-
-void expect_contains(const std::string& message, const std::string& part)
-{
-    EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' is not in: " << message;
 }
 
 const app::ClassBound bound{5, 2};
@@ -250,9 +229,13 @@ TEST(SideStateBench, PointsOutsideTheGridOrCornerFail)
         const auto values = state_values(preset_row(slew, load), {0.3, 0.3, 0.3, 0.3}, {0.1, 0.1, 0.1, 0.1});
         return error_of([&] { app::compare_side_states(small_library(), rows_of(values), values, bound); });
     };
-    expect_contains(outside(0.5, 0.01), "outside the input_net_transition axis");
-    expect_contains(outside(0.05, 0.01), "outside the input_net_transition axis");
-    expect_contains(outside(0.3, 0.03), "outside the total_output_net_capacitance axis");
+    for (const auto& [slew, load, axis] : {std::tuple{0.5, 0.01, "input_net_transition"},
+                                           std::tuple{0.05, 0.01, "input_net_transition"},
+                                           std::tuple{0.3, 0.03, "total_output_net_capacitance"}}) {
+        const auto message = outside(slew, load);
+        expect_contains(message, std::string("read at ") + axis);
+        expect_contains(message, "outside its grid");
+    }
 
     const auto slow = state_values(preset_row(0.25, 0.014, "slow_1p08V_125C"), {0.3, 0.3, 0.3, 0.3}, {0.1, 0.1, 0.1, 0.1});
     expect_contains(error_of([&] { app::compare_side_states(small_library(), rows_of(slow), slow, bound); }),
